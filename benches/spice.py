@@ -1,0 +1,150 @@
+# ngspice runs and extracted netlists for the benches
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"(?im)^(?:error|.*\berror:|.*\bfatal\b|.*could not find|.*unknown subckt|.*no such vector|.*simulation\(s\) aborted|.*doAnalyses:)")
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:meas\w*\s+\w+\s+(\w+)\b.*\bfailed|(\w+)\s*=\s*failed)")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: list
+
+    def npn(self):
+        return [device for device in self.devices if device.model.lower().startswith("npn13g2")]
+
+    def find(self, name):
+        for device in self.devices:
+            if device.name.lower() == name.lower():
+                return device
+        raise BenchError(f"subcircuit {self.name} has no device {name}")
+
+
+def read_netlist(path):
+    """Subcircuits of a SPICE netlist, with their X devices and parameters."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no netlist at {path}")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found, current = {}, None
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"{path}:{number}: .subckt without a name")
+            current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word], [])
+            found[current.name.lower()] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if len(nodes) < 2:
+                raise BenchError(f"{path}:{number}: device line without nodes: {line.strip()}")
+            current.devices.append(Device(words[0], nodes[:-1], nodes[-1], params))
+    return found
+
+
+def subcircuit(netlist, name):
+    try:
+        return netlist[name.lower()]
+    except KeyError:
+        raise BenchError(f"the netlist has no subcircuit {name}") from None
+
+
+def net(node):
+    """The net a piece of extracted wiring belongs to (Q__label0xt0 is on Q)."""
+    return node.split("__")[0]
+
+
+def environment():
+    """Header, netlist and conditions that signoff passes to a command bench."""
+    names = ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER")
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(f"SIGNOFF_{name}" for name in missing) + " unset")
+    values = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    try:
+        values["vdd"] = float(values["vdd"])
+        values["temp"] = float(values["temp"])
+    except ValueError:
+        raise BenchError(f"garbled conditions: vdd {values['vdd']!r}, temp {values['temp']!r}") from None
+    return values
+
+
+def run(deck, folder, name):
+    """Run one ngspice deck in batch mode, single-threaded, and return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    output = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice stopped with exit code {done.returncode} on {path}: {first_error(output) or 'no message'}")
+    if error := first_error(output):
+        raise BenchError(f"ngspice on {path}: {error}")
+    return output
+
+
+def first_error(output):
+    match = ERROR.search(output)
+    return match[0].strip() if match else ""
+
+
+def values(output, names):
+    """The measurements printed as 'name = number', each exactly once."""
+    found = {}
+    for name in names:
+        failed = [match for match in FAILED_MEASURE.finditer(output) if (match[1] or match[2]).lower() == name.lower()]
+        if failed:
+            raise BenchError(f"measurement {name} failed: {failed[0][0].strip()}")
+        lines = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(.*)$", output)
+        if not lines:
+            raise BenchError(f"ngspice printed no measurement {name}")
+        if len(lines) > 1:
+            raise BenchError(f"ngspice printed {name} {len(lines)} times")
+        match = re.fullmatch(rf"({NUMBER})(?:\s+(?:at|from|targ|trig)\s*=.*)?", lines[0].strip())
+        if not match:
+            raise BenchError(f"unparsable line for {name}: {lines[0].strip()!r}")
+        found[name] = float(match[1])
+    return found
+
+
+def figure(name, value):
+    """Print one figure for signoff."""
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def fail(error):
+    print(f"bench failed: {error}", file=sys.stderr)
+    return 1

@@ -1,0 +1,354 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ph_ecl_latch_static_pair
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN ph_ecl_latch_static_pair 0 0 ;
+  SIZE 106.560 BY 18.900 ;
+  SYMMETRY X ;
+  PIN CLK0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 29.520 2.000 30.000 3.700 ;
+    END
+  END CLK0
+  PIN CLK1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 82.800 2.000 83.280 3.700 ;
+    END
+  END CLK1
+  PIN CLK_N0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 46.800 2.000 47.280 3.700 ;
+    END
+  END CLK_N0
+  PIN CLK_N1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 100.080 2.000 100.560 3.700 ;
+    END
+  END CLK_N1
+  PIN D0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 3.120 2.000 3.600 3.700 ;
+    END
+  END D0
+  PIN D1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 56.400 2.000 56.880 3.700 ;
+    END
+  END D1
+  PIN D_N0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 22.800 2.000 23.280 3.700 ;
+    END
+  END D_N0
+  PIN D_N1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 76.080 2.000 76.560 3.700 ;
+    END
+  END D_N1
+  PIN Q0
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 19.920 13.000 20.400 13.800 ;
+    END
+  END Q0
+  PIN Q1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 73.200 13.000 73.680 13.800 ;
+    END
+  END Q1
+  PIN Q_N0
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.480 13.000 6.960 13.800 ;
+    END
+  END Q_N0
+  PIN Q_N1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 59.760 13.000 60.240 13.800 ;
+    END
+  END Q_N1
+  PIN VBR0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 38.160 2.000 38.640 3.700 ;
+    END
+  END VBR0
+  PIN VBR1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 91.440 2.000 91.920 3.700 ;
+    END
+  END VBR1
+  PIN VCC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 17.700 106.560 18.900 ;
+    END
+  END VCC
+  PIN VEE
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 0.000 106.560 1.200 ;
+    END
+  END VEE
+  OBS
+    LAYER Metal1 ;
+      RECT 1.140 0.180 1.640 0.780 ;
+      RECT 51.620 0.180 52.120 0.780 ;
+      RECT 54.420 0.180 54.920 0.780 ;
+      RECT 104.900 0.180 105.400 0.780 ;
+      RECT 40.055 0.520 41.575 0.570 ;
+      RECT 93.335 0.520 94.855 0.570 ;
+      RECT 39.835 0.570 41.795 0.870 ;
+      RECT 93.115 0.570 95.075 0.870 ;
+      RECT 40.055 0.870 41.575 0.920 ;
+      RECT 93.335 0.870 94.855 0.920 ;
+      RECT 39.835 2.400 41.795 3.150 ;
+      RECT 93.115 2.400 95.075 3.150 ;
+      RECT 3.160 3.200 3.560 7.740 ;
+      RECT 22.840 3.200 23.240 7.740 ;
+      RECT 29.560 3.200 29.960 7.740 ;
+      RECT 38.200 3.200 38.600 7.740 ;
+      RECT 46.840 3.200 47.240 7.740 ;
+      RECT 56.440 3.200 56.840 7.740 ;
+      RECT 76.120 3.200 76.520 7.740 ;
+      RECT 82.840 3.200 83.240 7.740 ;
+      RECT 91.480 3.200 91.880 7.740 ;
+      RECT 100.120 3.200 100.520 7.740 ;
+      RECT 16.790 3.970 17.190 7.740 ;
+      RECT 70.070 3.970 70.470 7.740 ;
+      RECT 10.090 4.770 10.490 7.740 ;
+      RECT 63.370 4.770 63.770 7.740 ;
+      RECT 2.615 7.740 4.565 7.980 ;
+      RECT 9.315 7.740 11.265 7.980 ;
+      RECT 16.015 7.740 17.965 7.980 ;
+      RECT 22.715 7.740 24.665 7.980 ;
+      RECT 29.415 7.740 33.215 7.980 ;
+      RECT 37.965 7.740 41.765 7.980 ;
+      RECT 46.515 7.740 50.315 7.980 ;
+      RECT 55.895 7.740 57.845 7.980 ;
+      RECT 62.595 7.740 64.545 7.980 ;
+      RECT 69.295 7.740 71.245 7.980 ;
+      RECT 75.995 7.740 77.945 7.980 ;
+      RECT 82.695 7.740 86.495 7.980 ;
+      RECT 91.245 7.740 95.045 7.980 ;
+      RECT 99.795 7.740 103.595 7.980 ;
+      RECT 3.240 8.215 3.940 9.770 ;
+      RECT 9.940 8.215 10.640 9.770 ;
+      RECT 16.640 8.215 17.340 9.770 ;
+      RECT 23.340 8.215 24.040 9.770 ;
+      RECT 30.040 8.215 30.740 9.770 ;
+      RECT 31.890 8.215 32.590 9.770 ;
+      RECT 38.590 8.215 39.290 9.770 ;
+      RECT 40.440 8.215 41.140 9.770 ;
+      RECT 47.140 8.215 47.840 9.770 ;
+      RECT 48.990 8.215 49.690 9.770 ;
+      RECT 56.520 8.215 57.220 9.770 ;
+      RECT 63.220 8.215 63.920 9.770 ;
+      RECT 69.920 8.215 70.620 9.770 ;
+      RECT 76.620 8.215 77.320 9.770 ;
+      RECT 83.320 8.215 84.020 9.770 ;
+      RECT 85.170 8.215 85.870 9.770 ;
+      RECT 91.870 8.215 92.570 9.770 ;
+      RECT 93.720 8.215 94.420 9.770 ;
+      RECT 100.420 8.215 101.120 9.770 ;
+      RECT 102.270 8.215 102.970 9.770 ;
+      RECT 2.665 10.010 4.515 10.250 ;
+      RECT 9.365 10.010 11.215 10.250 ;
+      RECT 16.065 10.010 17.915 10.250 ;
+      RECT 22.765 10.010 24.615 10.250 ;
+      RECT 55.945 10.010 57.795 10.250 ;
+      RECT 62.645 10.010 64.495 10.250 ;
+      RECT 69.345 10.010 71.195 10.250 ;
+      RECT 76.045 10.010 77.895 10.250 ;
+      RECT 29.465 10.020 33.165 10.460 ;
+      RECT 38.015 10.020 41.715 10.460 ;
+      RECT 46.565 10.020 50.265 10.460 ;
+      RECT 82.745 10.020 86.445 10.460 ;
+      RECT 91.295 10.020 94.995 10.460 ;
+      RECT 99.845 10.020 103.545 10.460 ;
+      RECT 3.190 10.250 3.990 13.000 ;
+      RECT 9.890 10.250 10.690 13.000 ;
+      RECT 16.590 10.250 17.390 13.000 ;
+      RECT 23.290 10.250 24.090 13.800 ;
+      RECT 56.470 10.250 57.270 13.000 ;
+      RECT 63.170 10.250 63.970 13.000 ;
+      RECT 69.870 10.250 70.670 13.000 ;
+      RECT 76.570 10.250 77.370 13.800 ;
+      RECT 29.665 10.460 30.465 14.500 ;
+      RECT 39.465 10.460 40.265 14.500 ;
+      RECT 46.765 10.460 47.565 15.600 ;
+      RECT 82.945 10.460 83.745 14.500 ;
+      RECT 92.745 10.460 93.545 14.500 ;
+      RECT 100.045 10.460 100.845 15.600 ;
+      RECT 3.190 13.000 6.480 13.800 ;
+      RECT 6.960 13.000 12.390 13.800 ;
+      RECT 16.590 13.000 19.920 13.800 ;
+      RECT 20.400 13.000 23.290 13.800 ;
+      RECT 56.470 13.000 59.760 13.800 ;
+      RECT 60.240 13.000 65.670 13.800 ;
+      RECT 69.870 13.000 73.200 13.800 ;
+      RECT 73.680 13.000 76.570 13.800 ;
+      RECT 6.540 13.800 7.340 16.450 ;
+      RECT 19.940 13.800 20.740 16.450 ;
+      RECT 59.820 13.800 60.620 16.450 ;
+      RECT 73.220 13.800 74.020 16.450 ;
+      RECT 29.715 14.500 30.415 14.850 ;
+      RECT 39.515 14.500 40.215 14.850 ;
+      RECT 82.995 14.500 83.695 14.850 ;
+      RECT 92.795 14.500 93.495 14.850 ;
+      RECT 46.815 15.600 47.515 15.950 ;
+      RECT 100.095 15.600 100.795 15.950 ;
+      RECT 5.460 16.450 8.420 16.750 ;
+      RECT 18.860 16.450 21.820 16.750 ;
+      RECT 58.740 16.450 61.700 16.750 ;
+      RECT 72.140 16.450 75.100 16.750 ;
+      RECT 5.770 17.850 8.110 17.900 ;
+      RECT 19.170 17.850 21.510 17.900 ;
+      RECT 59.050 17.850 61.390 17.900 ;
+      RECT 72.450 17.850 74.790 17.900 ;
+      RECT 5.460 17.900 8.420 18.200 ;
+      RECT 18.860 17.900 21.820 18.200 ;
+      RECT 58.740 17.900 61.700 18.200 ;
+      RECT 72.140 17.900 75.100 18.200 ;
+      RECT 5.770 18.200 8.110 18.250 ;
+      RECT 19.170 18.200 21.510 18.250 ;
+      RECT 59.050 18.200 61.390 18.250 ;
+      RECT 72.450 18.200 74.790 18.250 ;
+    LAYER Metal2 ;
+      RECT 40.115 2.350 41.515 2.400 ;
+      RECT 93.395 2.350 94.795 2.400 ;
+      RECT 40.055 2.400 41.575 3.100 ;
+      RECT 93.335 2.400 94.855 3.100 ;
+      RECT 40.115 3.100 41.515 8.215 ;
+      RECT 93.395 3.100 94.795 8.215 ;
+      RECT 3.160 3.200 3.560 3.600 ;
+      RECT 22.840 3.200 23.240 3.600 ;
+      RECT 29.560 3.200 29.960 3.600 ;
+      RECT 38.200 3.200 38.600 3.600 ;
+      RECT 46.840 3.200 47.240 3.600 ;
+      RECT 56.440 3.200 56.840 3.600 ;
+      RECT 76.120 3.200 76.520 3.600 ;
+      RECT 82.840 3.200 83.240 3.600 ;
+      RECT 91.480 3.200 91.880 3.600 ;
+      RECT 100.120 3.200 100.520 3.600 ;
+      RECT 11.790 3.970 17.190 4.370 ;
+      RECT 65.070 3.970 70.470 4.370 ;
+      RECT 10.090 4.770 18.890 5.170 ;
+      RECT 63.370 4.770 72.170 5.170 ;
+      RECT 2.665 8.215 4.515 9.770 ;
+      RECT 9.365 8.215 11.215 9.770 ;
+      RECT 16.065 8.215 17.915 9.770 ;
+      RECT 22.765 8.215 24.615 9.770 ;
+      RECT 29.465 8.215 33.165 9.770 ;
+      RECT 38.015 8.215 41.715 9.770 ;
+      RECT 46.565 8.215 50.265 9.770 ;
+      RECT 55.945 8.215 57.795 9.770 ;
+      RECT 62.645 8.215 64.495 9.770 ;
+      RECT 69.345 8.215 71.195 9.770 ;
+      RECT 76.045 8.215 77.895 9.770 ;
+      RECT 82.745 8.215 86.445 9.770 ;
+      RECT 91.295 8.215 94.995 9.770 ;
+      RECT 99.845 8.215 103.545 9.770 ;
+      RECT 11.790 13.200 12.190 13.600 ;
+      RECT 18.490 13.200 18.890 13.600 ;
+      RECT 65.070 13.200 65.470 13.600 ;
+      RECT 71.770 13.200 72.170 13.600 ;
+      RECT 3.190 14.100 30.465 14.900 ;
+      RECT 32.165 14.100 50.065 14.900 ;
+      RECT 56.470 14.100 83.745 14.900 ;
+      RECT 85.445 14.100 103.345 14.900 ;
+      RECT 9.890 15.200 47.565 16.000 ;
+      RECT 63.170 15.200 100.845 16.000 ;
+    LAYER Metal3 ;
+      RECT 11.790 3.970 12.190 13.600 ;
+      RECT 65.070 3.970 65.470 13.600 ;
+      RECT 18.490 4.770 18.890 13.600 ;
+      RECT 71.770 4.770 72.170 13.600 ;
+      RECT 3.240 8.445 3.940 9.000 ;
+      RECT 9.940 8.445 10.640 9.000 ;
+      RECT 16.640 8.445 17.340 9.000 ;
+      RECT 23.340 8.445 24.040 9.000 ;
+      RECT 32.215 8.445 32.915 9.000 ;
+      RECT 49.315 8.445 50.015 9.000 ;
+      RECT 56.520 8.445 57.220 9.000 ;
+      RECT 63.220 8.445 63.920 9.000 ;
+      RECT 69.920 8.445 70.620 9.000 ;
+      RECT 76.620 8.445 77.320 9.000 ;
+      RECT 85.495 8.445 86.195 9.000 ;
+      RECT 102.595 8.445 103.295 9.000 ;
+      RECT 3.190 9.000 3.990 14.500 ;
+      RECT 9.890 9.000 10.690 15.600 ;
+      RECT 16.590 9.000 17.390 15.600 ;
+      RECT 23.290 9.000 24.090 14.500 ;
+      RECT 32.165 9.000 32.965 14.500 ;
+      RECT 49.265 9.000 50.065 14.500 ;
+      RECT 56.470 9.000 57.270 14.500 ;
+      RECT 63.170 9.000 63.970 15.600 ;
+      RECT 69.870 9.000 70.670 15.600 ;
+      RECT 76.570 9.000 77.370 14.500 ;
+      RECT 85.445 9.000 86.245 14.500 ;
+      RECT 102.545 9.000 103.345 14.500 ;
+      RECT 3.240 14.500 3.940 14.850 ;
+      RECT 23.340 14.500 24.040 14.850 ;
+      RECT 32.215 14.500 32.915 14.850 ;
+      RECT 49.315 14.500 50.015 14.850 ;
+      RECT 56.520 14.500 57.220 14.850 ;
+      RECT 76.620 14.500 77.320 14.850 ;
+      RECT 85.495 14.500 86.195 14.850 ;
+      RECT 102.595 14.500 103.295 14.850 ;
+      RECT 9.940 15.600 10.640 15.950 ;
+      RECT 16.640 15.600 17.340 15.950 ;
+      RECT 63.220 15.600 63.920 15.950 ;
+      RECT 69.920 15.600 70.620 15.950 ;
+  END
+END ph_ecl_latch_static_pair
+
+END LIBRARY

@@ -1,0 +1,254 @@
+# Bench measurement and parsing
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bias  # noqa: E402
+import drive  # noqa: E402
+import elements  # noqa: E402
+import headroom  # noqa: E402
+import spice  # noqa: E402
+import swing  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+
+# ngspice output
+
+def test_values_read_measure_lines():
+    found = spice.values((CASES / "ngspice_good.out").read_text(), ["vce0_read_1", "ic0_read_1", "r0"])
+    assert found == {"vce0_read_1": 0.6615, "ic0_read_1": 2.8946e-3, "r0": 10.5}
+
+
+def test_values_missing_measurement_fails():
+    with pytest.raises(BenchError, match="no measurement vce9"):
+        spice.values((CASES / "ngspice_good.out").read_text(), ["vce9"])
+
+
+def test_values_garbled_line_fails():
+    with pytest.raises(BenchError, match="unparsable"):
+        spice.values((CASES / "ngspice_garbled.out").read_text(), ["vce0_read_1"])
+
+
+def test_values_failed_measure_fails():
+    with pytest.raises(BenchError, match="failed"):
+        spice.values((CASES / "ngspice_failed.out").read_text(), ["vce0_read_1"])
+
+
+def test_values_vector_is_not_a_number():
+    with pytest.raises(BenchError, match="unparsable"):
+        spice.values((CASES / "ngspice_vector.out").read_text(), ["vbr"])
+
+
+def test_values_printed_twice_fails():
+    with pytest.raises(BenchError, match="2 times"):
+        spice.values("r0 = 1\nr0 = 2\n", ["r0"])
+
+
+def test_run_stops_on_ngspice_error(tmp_path):
+    with pytest.raises(BenchError, match="ngspice"):
+        spice.run((CASES / "broken.sp").read_text(), tmp_path, "broken")
+
+
+# extracted netlists
+
+def test_netlist_devices_and_continuation():
+    latch = spice.subcircuit(spice.read_netlist(CASES / "latch_extracted.spice"), "ph_ecl_latch_static")
+    assert latch.ports == ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBR", "VCC", "VEE"]
+    assert [device.name for device in latch.npn()] == ["XQR2", "XQT", "XQC1"]
+    assert latch.find("xqc1").params == {"nx": "2"}
+    assert latch.find("XQT").nodes == ["tail", "VBR", "emit", "VEE"]
+
+
+def test_netlist_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no netlist"):
+        spice.read_netlist(tmp_path / "none.spice")
+
+
+def test_netlist_missing_cell_fails():
+    with pytest.raises(BenchError, match="no subcircuit ph_ecl_latch_hlo"):
+        spice.subcircuit(spice.read_netlist(CASES / "latch_extracted.spice"), "ph_ecl_latch_hlo")
+
+
+def test_netlist_device_without_nodes_fails(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt a x y\nX1 npn13g2\n.ends\n")
+    with pytest.raises(BenchError, match="without nodes"):
+        spice.read_netlist(path)
+
+
+def test_resistor_found_in_either_order():
+    latch = spice.subcircuit(spice.read_netlist(CASES / "latch_extracted.spice"), "ph_ecl_latch_static")
+    assert elements.resistor(latch, "VCC", "Q").name == "X0"
+    assert elements.resistor(latch, "Q", "VCC").name == "X0"
+    assert elements.resistor(latch, "VEE", "emit").name == "X1"
+
+
+def test_resistor_missing_fails():
+    latch = spice.subcircuit(spice.read_netlist(CASES / "latch_extracted.spice"), "ph_ecl_latch_static")
+    with pytest.raises(BenchError, match="0 rppd"):
+        elements.resistor(latch, "VCC", "D")
+
+
+def test_resistor_value_from_model(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    models = Path(spice.os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+    header.write_text(f".lib {models}/cornerRES.lib res_typ\n.temp 27\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text(
+        f"osdi {Path(spice.os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi')}\n")
+    latch = spice.subcircuit(spice.read_netlist(CASES / "latch_extracted.spice"), "ph_ecl_latch_static")
+    load = elements.resistor(latch, "VCC", "Q")
+    # hand value: 260 ohm/sq x 0.89 / 3.006 plus two heads of (35 - 4.5) um.ohm / 3 um
+    hand = 260 * 0.89 / 3.006 + 2 * 30.5 / 3
+    (ohms,) = elements.resistances({"temp": 27, "header": header}, [load], tmp_path)
+    assert ohms == pytest.approx(hand, rel=0.02)
+
+
+# conditions
+
+def test_environment_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_NETLIST"):
+        spice.environment()
+
+
+def test_environment_garbled_vdd_fails(monkeypatch):
+    for name in ("HEADER", "NETLIST", "DIR", "TEMP", "CORNER"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "27" if name == "TEMP" else "x")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3V")
+    with pytest.raises(BenchError, match="garbled"):
+        spice.environment()
+
+
+def test_supply_just_above_floor_is_drawn():
+    lines = drive.circuit({"vdd": 1.01, "header": "h", "netlist": "n"})
+    assert "vcc vcc 0 1.0100" in lines
+
+
+def test_supply_at_floor_fails():
+    with pytest.raises(BenchError, match="too low"):
+        drive.circuit({"vdd": 1.0, "header": "h", "netlist": "n"})
+
+
+def test_hold_turns_data_against_stored_value():
+    sources = "\n".join(drive.hold_sources(3.3, 1))
+    assert "bd d 0 v = 3.3000 - 0.3*max(v(sweep)-1, 0)" in sources
+    assert "bdn d_n 0 v = 3.0000 + 0.3*max(v(sweep)-1, 0)" in sources
+
+
+def test_hold_of_other_value_fails():
+    with pytest.raises(BenchError, match="holds 0 or 1"):
+        drive.circuit({"vdd": 3.3, "header": "h", "netlist": "n"}, hold=2)
+
+
+# headroom
+
+POINTS = [("a/XQ1", "read_1", 0.60, 3e-3), ("a/XQ2", "read_1", 1.30, 1e-8), ("a/XQ3", "hold_0", 0.95, 2e-3)]
+
+
+@pytest.mark.parametrize("points", [POINTS, POINTS[::-1]])
+def test_headroom_worst_in_either_order(points):
+    highest, lowest = headroom.evaluate(points)
+    assert highest[0] == "a/XQ2" and lowest[0] == "a/XQ1"
+
+
+def test_headroom_off_device_never_sets_the_floor():
+    points = [("a/XQ1", "read_1", 0.30, headroom.CONDUCTING_A * 0.99), ("a/XQ2", "read_1", 0.70, 1e-3)]
+    assert headroom.evaluate(points)[1][2] == 0.70
+
+
+def test_headroom_device_just_conducting_sets_the_floor():
+    points = [("a/XQ1", "read_1", 0.30, headroom.CONDUCTING_A * 1.01), ("a/XQ2", "read_1", 0.70, 1e-3)]
+    assert headroom.evaluate(points)[1][2] == 0.30
+
+
+def test_headroom_nothing_measured_fails():
+    with pytest.raises(BenchError, match="no device"):
+        headroom.evaluate([])
+
+
+def test_headroom_nothing_conducting_fails():
+    with pytest.raises(BenchError, match="no device conducts"):
+        headroom.evaluate([("a/XQ1", "read_1", 0.6, 0.0)])
+
+
+def test_headroom_clock_device_missing_fails():
+    with pytest.raises(BenchError, match="XQC1"):
+        headroom.clock_on(POINTS)
+
+
+def test_vbe_table_points_and_between():
+    assert elements.vbe_hand(27) == pytest.approx(0.90)
+    assert elements.vbe_hand(125) == pytest.approx(0.82)
+    assert elements.vbe_hand(-40) == pytest.approx(0.95)
+    assert elements.vbe_hand(76) == pytest.approx(0.86)
+
+
+def test_vbe_table_just_outside_fails():
+    with pytest.raises(BenchError, match="outside"):
+        elements.vbe_hand(125.1)
+    with pytest.raises(BenchError, match="outside"):
+        elements.vbe_hand(-40.1)
+
+
+# bias and swing
+
+SWEEP = [(1.0, 200e9), (3.0, 330e9), (5.0, 341e9), (7.0, 320e9)]
+
+
+@pytest.mark.parametrize("sweep", [SWEEP, SWEEP[::-1]])
+def test_ft_peak_in_either_order(sweep):
+    assert bias.peak(sweep) == (5.0, 341e9)
+
+
+def test_ft_peak_at_sweep_edge_fails():
+    with pytest.raises(BenchError, match="edge"):
+        bias.peak([(1.0, 200e9), (2.0, 250e9), (3.0, 300e9)])
+
+
+def test_ft_sweep_too_short_fails():
+    with pytest.raises(BenchError, match="three points"):
+        bias.peak([(1.0, 200e9), (2.0, 250e9)])
+
+
+def test_ft_sweep_scales_with_emitters():
+    assert bias.sweep_currents(2)[-1] == pytest.approx(2 * bias.sweep_currents(1)[-1])
+
+
+def test_swing_of_each_output():
+    found = {"q_high": 3.29, "q_low": 2.99, "qn_high": 3.30, "qn_low": 3.01}
+    assert swing.swings(found) == pytest.approx({"Q": 0.30, "Q_N": 0.29})
+
+
+def test_swing_the_wrong_way_fails():
+    found = {"q_high": 2.99, "q_low": 3.29, "qn_high": 3.30, "qn_low": 3.01}
+    with pytest.raises(BenchError, match="wrong way"):
+        swing.swings(found)
+
+
+def test_swing_that_does_not_move_fails():
+    found = {"q_high": 3.29, "q_low": 3.29, "qn_high": 3.30, "qn_low": 3.01}
+    with pytest.raises(BenchError, match="wrong way"):
+        swing.swings(found)
+
+
+def test_follower_current_hand_value():
+    # 1.5 V on the base, 1.2 kohm: about 0.6 V less the lower VBE of about half a milliamp
+    current = elements.follower_current(1.5, 1200.0, 27.0)
+    assert 0.50e-3 < current < 0.54e-3
+
+
+def test_follower_current_at_table_current_keeps_table_vbe():
+    current = elements.follower_current(0.90 + 0.3, 200.0, 27.0)
+    assert current == pytest.approx(1.5e-3, rel=1e-6)
+
+
+def test_follower_with_no_headroom_fails():
+    with pytest.raises(BenchError, match="no current"):
+        elements.follower_current(0.80, 1200.0, 27.0)

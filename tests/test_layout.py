@@ -1,0 +1,111 @@
+# Layout generator
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import draw  # noqa: E402
+import ecl  # noqa: E402
+
+CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair"]
+
+
+def build(tmp_path, *cells, environment=None):
+    print("building", " ".join(cells))
+    return subprocess.run([sys.executable, str(ROOT / "layout/build.py"), *cells, "--gds", str(tmp_path / "gds"),
+                           "--lef", str(tmp_path / "lef")], capture_output=True, text=True,
+                          env=environment or os.environ.copy())
+
+
+def written(tmp_path):
+    return sorted(path.name for path in tmp_path.rglob("*") if path.is_file())
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    done = build(folder, *CELLS)
+    assert done.returncode == 0, done.stderr
+    return folder
+
+
+# bad input
+
+def test_unknown_cell_fails_and_writes_nothing(tmp_path):
+    done = build(tmp_path, "ph_ecl_latch_static", "ph_nokit_latch")
+    assert done.returncode == 1
+    assert done.stderr.strip().splitlines() == [done.stderr.strip()]
+    assert "unknown cell ph_nokit_latch" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_garbled_current_fails_and_writes_nothing(tmp_path):
+    done = build(tmp_path, "ph_ecl_latch_static_i0pX")
+    assert done.returncode == 1
+    assert "_i0pX" in done.stderr and len(done.stderr.strip().splitlines()) == 1
+    assert written(tmp_path) == []
+
+
+def test_current_just_past_range_fails(tmp_path):
+    done = build(tmp_path, "ph_ecl_latch_static_i3p01")
+    assert done.returncode == 1
+    assert "outside 0.3 to 3.0 mA" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_missing_kit_fails_and_writes_nothing(tmp_path):
+    environment = os.environ | {"PDK_ROOT": str(tmp_path / "nokit")}
+    done = build(tmp_path, "ph_ecl_latch_static", environment=environment)
+    assert done.returncode == 1
+    assert "no IHP SG13G2 kit" in done.stderr
+    assert written(tmp_path) == []
+
+
+# sizes
+
+def test_load_and_tail_resistor_lengths():
+    # 100 ohm at 3 um and 200 ohm at 2 um, from 260 ohm/sq and 35 ohm.um heads
+    assert ecl.rppd_length(100, 3.0) == 0.89
+    assert ecl.rppd_length(200, 2.0) == 1.27
+
+
+def test_resistor_below_its_heads_fails():
+    with pytest.raises(draw.LayoutError, match="head resistance"):
+        ecl.rppd_length(30, 2.0)
+
+
+# views
+
+def lef_rects(path, pin):
+    text = path.read_text()
+    block = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", text, re.S)
+    assert block, f"no pin {pin} in {path.name}"
+    return [tuple(map(float, rect)) for rect in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", block[1])]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_height_width_and_rails(built, cell):
+    text = (built / "lef" / f"{cell}.lef").read_text()
+    width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
+    assert height == 18.9
+    assert round(width / 0.48, 6) == round(width / 0.48)
+    assert lef_rects(built / "lef" / f"{cell}.lef", "VCC") == [(0.0, 17.7, width, 18.9)]
+    assert lef_rects(built / "lef" / f"{cell}.lef", "VEE") == [(0.0, 0.0, width, 1.2)]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_signal_pins_on_grid(built, cell):
+    text = (built / "lef" / f"{cell}.lef").read_text()
+    pins = [pin for pin in re.findall(r"PIN (\S+)", text) if pin not in ("VCC", "VEE")]
+    assert pins
+    for pin in pins:
+        for x1, _, x2, _ in lef_rects(built / "lef" / f"{cell}.lef", pin):
+            centre = (x1 + x2) / 2 / 0.48
+            assert abs(centre - round(centre)) < 1e-6, f"{cell} {pin} at x {(x1 + x2) / 2}"

@@ -1,0 +1,70 @@
+# pulse-harbor
+
+pulse-harbor is a cell library for IHP SG13G2. It lets a radar front-end team decide, on one shuttle slot,
+whether a high-speed latching (HLO) ECL flip-flop is worth its weaker storage. The current-mode cells are
+drawn on npn13G2 from the kit's SG13_dev PCells by KLayout Python generators and run from 3.3 V. Every
+current-mode cell is 18.90 um high, with VCC on Metal2 along the top edge and VEE along the bottom, so
+latches and buffers abut into dividers with their rails joined. Pins sit on a 0.48 um grid in x.
+
+## Set-up
+
+On a fresh machine with the tools below, from the root of a clone:
+
+    make          # draws every cell, extracts it and runs the benches at the typical corner
+    make test     # pytest, then signoff run on every signoff/*.toml
+
+`make test` is what CI runs (`.ci/run` installs the Python environment first).
+
+## Tools
+
+The project needs the `signoff` command, which is its sign-off. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its
+reason, and no release is cut while that list holds a row.
+
+It also needs ngspice, KLayout with its Python module, Magic and Netgen (which `signoff` runs), the
+IHP SG13G2 kit under `PDK_ROOT`, and Python 3.12 for the pinned packages in `requirements.txt`
+(klayout-pex, lclayout, pytest, matplotlib). Every package that the design names is served from PyPI,
+so none is replaced.
+
+## Cells
+
+| cell | ports | what it is |
+|---|---|---|
+| ph_ecl_latch_static | D D_N CLK CLK_N Q Q_N VBR VCC VEE | series-gated D latch, transparent while CLK is high, 3.0 mA tail, 100 ohm loads |
+| ph_ecl_tail_bias | VBR VCAS VCC VEE | bandgap shunt reference for the tail bases (VBR, 1.5 V) and the cascode bases (VCAS, VCC - 0.15 V) |
+| ph_ecl_latch_static_pair | the latch's ports with 0 and 1 appended, VCC VEE | two latches abutted, to prove the abutment in DRC and LVS |
+
+Data inputs and outputs are at level 1 (VCC to VCC - 0.3 V). Clock inputs are at level 2, one emitter
+follower lower (VCC - 0.9 to VCC - 1.2 V at 27 C). VBR must come from ph_ecl_tail_bias, because the
+latch's tail current follows from VBR less one VBE across its 200 ohm emitter resistor.
+
+## Layout
+
+    make layout   # build/gds and build/lef
+    make lef      # copies the built LEF over the committed files in lef/
+
+The LEF files in `lef/` are written by the generator in `layout/` and committed. signoff checks that
+they equal a fresh build.
+
+## Benches
+
+The benches in `benches/` run ngspice on the netlist that `signoff extract` writes, one thread per run.
+signoff runs them at each corner of `signoff/ecl.limits.toml`, and the headroom bench also at every
+combination of -40, 27 and 125 C with 3.135, 3.3 and 3.465 V.
+
+| bench | prints |
+|---|---|
+| headroom | largest VCE of every npn13G2 of both cells, and smallest VCE of a conducting one, in four latch states |
+| bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
+| swing | the latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist |
+
+Each bench also prints one figure against a hand value or a second measurement, held by a row of
+`signoff/ecl.toml`. `make benches` prints them at the typical corner.
+
+## Budgets
+
+| budget | limit |
+|---|---|
+| whole CI run, 2 cores | 50 min |
+| signoff run, ecl.toml | 12 min |
+| pytest | 5 min |
