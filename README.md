@@ -63,8 +63,11 @@ Each bench also prints one figure against a hand value or a second measurement, 
 
 ## Budgets
 
-| budget | limit |
-|---|---|
-| whole CI run, 2 cores | 50 min |
-| signoff run, ecl.toml | 12 min |
-| pytest | 5 min |
+| budget | limit | last run |
+|---|---|---|
+| whole CI run, 2 cores | 50 min | 44 s |
+| signoff run, ecl.toml | 12 min | 26 s |
+| pytest | 5 min | 4 s |
+
+The last-run column is one `.ci/run` of commit 332af6b on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. Of its 44 s, the virtual environment took 7 s and the pinned packages 6 s.
