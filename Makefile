@@ -48,7 +48,7 @@ study:
 	@echo "study: rate, hold and upset drivers are not built yet (signoff/pending, design:study:*)" >&2
 	@exit 1
 
-test: layout
+test: extract
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; echo "step pytest: $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory run-signoff
 

@@ -16,13 +16,9 @@ PEAK_PER_EMITTER_MA = [0.25 * step for step in range(1, 21)]
 SPEC_FT_GHZ = 350.0
 
 
-def tail_resistor(latch):
-    return elements.resistor(latch, spice.net(latch.find("XQT").nodes[2]), "VEE")
-
-
 def operating_deck(conditions, latch, bias):
     """The latch transparent with D high: its clock transistor XQC1 conducts."""
-    clock, tail, sink = latch.find("XQC1"), tail_resistor(latch), bias.find("XQS")
+    clock, tail, sink = latch.find("XQC1"), elements.tail_resistor(latch), bias.find("XQS")
     instance = drive.INSTANCES[LATCH]
 
     def probe(circuit, cell, name):
@@ -104,7 +100,7 @@ def main():
         peak_ma, peak_ft = peak(sweep)
 
         # resistors of the tail and of the cascode reference
-        tail_re = tail_resistor(latch)
+        tail_re = elements.tail_resistor(latch)
         load = elements.resistor(bias, "VCC", "VCAS")
         sink_re = elements.resistor(bias, spice.net(bias.find("XQS").nodes[2]), "VEE")
         tail_ohm, load_ohm, sink_ohm = elements.resistances(conditions, [tail_re, load, sink_re], folder)

@@ -50,9 +50,19 @@ def instance_line(cell):
     return f"{INSTANCES[cell]} {' '.join(ports.values())} {cell}"
 
 
-def circuit(conditions, clock=1, data=1, hold=None):
+def nodeset(voltages, per_line=8):
+    """A .nodeset of node voltages, over continuation lines."""
+    if not voltages:
+        raise BenchError("a start needs node voltages")
+    items = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items())]
+    lines = [" ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
+    return [".nodeset " + lines[0], *("+ " + line for line in lines[1:])]
+
+
+def circuit(conditions, clock=1, data=1, hold=None, start=None):
     """Supplies, the tail bias, a latch, its data at level 1 and its clock at level 2 through emitter followers.
-    With hold set, clock and data follow vsweep into the latch phase holding that value."""
+    With hold set, clock and data follow vsweep into the latch phase holding that value. With start set,
+    every node starts from those voltages."""
     vdd = conditions["vdd"]
     if vdd <= 1.0:
         raise BenchError(f"supply {vdd} V is too low for a current-mode cell")
@@ -69,7 +79,8 @@ def circuit(conditions, clock=1, data=1, hold=None):
         "vlatch vee_latch 0 0",
         *sources,
         # The operating point failed to converge on the followers at some corners without a start.
-        f".nodeset v(clk)={level(clock, vdd) - VBE:.4f} v(clk_n)={level(1 - clock, vdd) - VBE:.4f} v(vbr)={VBR:.2f}",
+        *(nodeset(start) if start else
+          [f".nodeset v(clk)={level(clock, vdd) - VBE:.4f} v(clk_n)={level(1 - clock, vdd) - VBE:.4f} v(vbr)={VBR:.2f}"]),
         "* level 2 through followers, as a clock buffer gives it",
         "xfollow vcc clk_l1 clk 0 npn13G2 Nx=2",
         "xfollown vcc clk_n_l1 clk_n 0 npn13G2 Nx=2",

@@ -35,6 +35,11 @@ def follower_current(base, resistor, temp, emitters=1):
     return current
 
 
+def tail_resistor(latch):
+    """Emitter resistor of a latch's tail transistor XQT."""
+    return resistor(latch, spice.net(latch.find("XQT").nodes[2]), "VEE")
+
+
 def resistor(circuit, first, second, model="rppd"):
     """The one resistor of a model between two nets of a subcircuit, in either order."""
     found = [device for device in circuit.devices if device.model.lower() == model

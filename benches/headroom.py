@@ -1,4 +1,4 @@
-# Stack headroom bench
+# Stack headroom and collector current bench
 
 import sys
 from pathlib import Path
@@ -17,7 +17,7 @@ STATES = {"read_1": (1, 1, None), "read_0": (1, 0, None), "hold_0": (0, 1, 0), "
 
 
 def probes(netlist):
-    """(label, collector node, emitter node, current vector) for every npn13G2 of the bench's cells."""
+    """(label, collector node, emitter node, current vector, Nx) for every npn13G2 of the bench's cells."""
     found = []
     for cell in CELLS:
         circuit = spice.subcircuit(netlist, cell)
@@ -25,37 +25,59 @@ def probes(netlist):
         if not circuit.npn():
             raise BenchError(f"{cell} has no npn13G2")
         for device in circuit.npn():
+            try:
+                emitters = device.emitters()
+            except BenchError as error:
+                raise BenchError(f"{cell}/{error}") from None
             collector, _, emitter = (drive.node(instance, circuit, name) for name in device.nodes[:3])
             current = f"@q.{instance}.{device.name.lower()}.qnpn13g2[ic]"
-            found.append((f"{cell}/{device.name}", collector, emitter, current))
+            found.append((f"{cell}/{device.name}", collector, emitter, current, emitters))
     return found
 
 
+def tail_nodes(netlist):
+    """Both ends of the latch's tail resistor, as the bench names them."""
+    latch = spice.subcircuit(netlist, CELLS[0])
+    resistor = elements.tail_resistor(latch)
+    return [drive.node(drive.INSTANCES[CELLS[0]], latch, name) for name in resistor.nodes[:2]]
+
+
 def nodes(netlist):
-    return sorted({node for _, collector, emitter, _ in probes(netlist) for node in (collector, emitter) if node != "0"} | {"q", "q_n"})
+    wanted = {node for _, collector, emitter, _, _ in probes(netlist) for node in (collector, emitter)}
+    return sorted((wanted | set(tail_nodes(netlist)) | {"q", "q_n"}) - {"0"})
 
 
-def deck(conditions, netlist, state):
-    """One operating point. A held state is reached by a DC sweep from reading its value, because a
-    bistable operating point found from scratch lands on either side."""
+def reading(state):
+    """The read state whose solution a held state starts from."""
+    stored = STATES[state][2]
+    return None if stored is None else f"read_{stored}"
+
+
+def deck(conditions, netlist, state, start=None):
+    """One operating point. A held state is reached by a DC sweep from reading its value, starting from
+    that read state's solved nodes, because a bistable point solved from scratch lands on either side
+    and, at some corners, does not converge at all."""
     clock, data, stored = STATES[state]
+    if stored is not None and not start:
+        raise BenchError(f"state {state} needs the solution of {reading(state)} to start from")
     vdd = conditions["vdd"]
     lines = [f"* headroom of {' and '.join(CELLS)}, {state}, at {vdd} V and {conditions['temp']} C"]
-    lines += drive.circuit(conditions, clock=clock, data=data, hold=stored)
+    lines += drive.circuit(conditions, clock=clock, data=data, hold=stored, start=start)
+    probed = [current for _, _, _, current, _ in probes(netlist)]
     if stored is None:
-        analysis, measure = ["op"], 'echo "{name} = $&{vector}"'
+        analysis = ["op", "set filetype=ascii", f"write headroom_{state}.raw"]
+        measure = 'echo "{name} = $&{vector}"'
     else:
-        analysis = [f"save {' '.join([*nodes(netlist), *(current for _, _, _, current in probes(netlist))])}",
-                    f"dc vsweep 0 2 {drive.SWEEP_STEP}"]
+        analysis = [f"save {' '.join([*nodes(netlist), *probed])}", f"dc vsweep 0 2 {drive.SWEEP_STEP}"]
         measure = "meas dc {name} find {vector} at=2"
     reads = [measure.format(name=f"v{index}", vector=f"v({name})") for index, name in enumerate(nodes(netlist))]
-    reads += [measure.format(name=f"ic{index}", vector=current) for index, (_, _, _, current) in enumerate(probes(netlist))]
+    reads += [measure.format(name=f"ic{index}", vector=current) for index, current in enumerate(probed)]
     lines += [".control", *analysis, *reads, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def samples(output, netlist, state):
-    """(label, state, vce, ic) read from the ngspice output of one state."""
+    """(label, state, vce, ic, Nx) of every device, and the drop across the tail resistor, from one state."""
     names = nodes(netlist)
     found = spice.values(output, [f"v{index}" for index in range(len(names))] + [f"ic{index}" for index in range(len(probes(netlist)))])
 
@@ -65,8 +87,10 @@ def samples(output, netlist, state):
     stored = STATES[state][1] if STATES[state][0] else STATES[state][2]
     if (volts("q") > volts("q_n")) != bool(stored):
         raise BenchError(f"the latch shows {int(not stored)} in state {state}, not {stored}")
-    return [(label, state, volts(collector) - volts(emitter), found[f"ic{index}"])
-            for index, (label, collector, emitter, _) in enumerate(probes(netlist))]
+    top, bottom = tail_nodes(netlist)
+    points = [(label, state, volts(collector) - volts(emitter), found[f"ic{index}"], emitters)
+              for index, (label, collector, emitter, _, emitters) in enumerate(probes(netlist))]
+    return points, volts(top) - volts(bottom)
 
 
 def evaluate(points, conducting=CONDUCTING_A):
@@ -81,9 +105,17 @@ def evaluate(points, conducting=CONDUCTING_A):
     return highest, lowest
 
 
+def densest(points):
+    """The device with the largest collector current per emitter, and that current."""
+    if not points:
+        raise BenchError("no device was measured")
+    point = max(points, key=lambda point: point[3] / point[4])
+    return point, point[3] / point[4]
+
+
 def clock_on(points):
     """VCE of the latch's conducting clock transistor while it reads a 1."""
-    for label, state, vce, _ in points:
+    for label, state, vce, _, _ in points:
         if label == f"{CELLS[0]}/XQC1" and state == "read_1":
             return vce
     raise BenchError(f"{CELLS[0]}/XQC1 was not measured")
@@ -93,20 +125,33 @@ def main():
     try:
         conditions = spice.environment()
         netlist = spice.read_netlist(conditions["netlist"])
-        points = []
+        folder = Path(conditions["dir"])
+        points, drops, solved = [], {}, {}
         for state in STATES:
-            output = spice.run(deck(conditions, netlist, state), conditions["dir"], f"headroom_{state}")
-            points += samples(output, netlist, state)
+            start = solved[reading(state)] if reading(state) else None
+            output = spice.run(deck(conditions, netlist, state, start), folder, f"headroom_{state}")
+            if not reading(state):
+                solved[state] = spice.operating_point(folder / f"headroom_{state}.raw")
+            found, drops[state] = samples(output, netlist, state)
+            points += found
         highest, lowest = evaluate(points)
+        dense, per_emitter = densest(points)
+        (tail_ohm,) = elements.resistances(conditions, [elements.tail_resistor(spice.subcircuit(netlist, CELLS[0]))], folder)
         clock_on_error = clock_on(points) - elements.vbe_hand(conditions["temp"])
     except BenchError as error:
         return spice.fail(error)
-    for label, state, vce, current in points:
-        print(f"  {label} {state}: vce {vce:.4f} V, ic {current * 1e3:.4f} mA")
+
+    hand = drops[dense[1]] / tail_ohm
+    for label, state, vce, current, emitters in points:
+        print(f"  {label} {state}: vce {vce:.4f} V, ic {current * 1e3:.4f} mA, Nx {emitters}")
     print(f"  highest: {highest[0]} {highest[1]}; lowest conducting: {lowest[0]} {lowest[1]}")
+    print(f"  densest: {dense[0]} {dense[1]}, {per_emitter * 1e3:.4f} mA per emitter; "
+          f"tail drop {drops[dense[1]]:.4f} V over RE {tail_ohm:.1f} ohm = {hand * 1e3:.4f} mA")
     spice.figure("clock_on_error_v", clock_on_error)
     spice.figure("vce_max", highest[2])
     spice.figure("vce_min_on", lowest[2])
+    spice.figure("ic_per_nx_max_ma", per_emitter * 1e3)
+    spice.figure("ic_per_nx_hand_ratio", per_emitter / hand)
     return 0
 
 

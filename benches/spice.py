@@ -23,6 +23,15 @@ class Device:
     model: str
     params: dict
 
+    def emitters(self):
+        """Nx of an npn13G2, which must be a positive integer."""
+        value = self.params.get("nx")
+        if value is None:
+            raise BenchError(f"{self.name}: npn13G2 without Nx")
+        if not re.fullmatch(r"[1-9]\d*", value):
+            raise BenchError(f"{self.name}: Nx={value} is not a positive integer")
+        return int(value)
+
 
 @dataclass
 class Subcircuit:
@@ -116,8 +125,46 @@ def run(deck, folder, name):
 
 
 def first_error(output):
+    """The whole line of the first error that ngspice printed."""
     match = ERROR.search(output)
-    return match[0].strip() if match else ""
+    if not match:
+        return ""
+    start = output.rfind("\n", 0, match.start()) + 1
+    end = output.find("\n", match.start())
+    return output[start:None if end < 0 else end].strip()
+
+
+def operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, device-internal nodes left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no operating point at {path}")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split() for index in range(count)]
+        start = lines.index("Values:") + 1
+        numbers = " ".join(lines[start:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ASCII raw file") from None
+    if points != 1:
+        raise BenchError(f"{path}: {points} points, not one operating point")
+    if len(numbers) != count + 1 or any(len(fields) != 3 for fields in names):
+        raise BenchError(f"{path}: {count} variables but {len(numbers) - 1} values")
+    found = {}
+    for (_, name, kind), number in zip(names, numbers[1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind != "voltage" or not match or "#" in name:
+            continue
+        try:
+            found[match[1]] = float(number)
+        except ValueError:
+            raise BenchError(f"{path}: {name} has the value {number!r}") from None
+    if not found:
+        raise BenchError(f"{path}: no node voltage")
+    return found
 
 
 def values(output, names):

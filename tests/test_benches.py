@@ -55,6 +55,64 @@ def test_run_stops_on_ngspice_error(tmp_path):
         spice.run((CASES / "broken.sp").read_text(), tmp_path, "broken")
 
 
+def test_first_error_is_the_whole_line():
+    output = (CASES / "headroom_hold_1_no_data.out").read_text()
+    assert spice.first_error(output) == "Error: Transient op failed, timestep too small"
+
+
+def test_run_without_data_names_deck_and_first_error(tmp_path, monkeypatch):
+    # stand-in ngspice that replays the output of a sweep that ended without data
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat {CASES / 'headroom_hold_1_no_data.out'}\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{spice.os.environ['PATH']}")
+    with pytest.raises(BenchError, match=r"headroom_hold_1\.sp: Error: Transient op failed, timestep too small"):
+        spice.run("* deck\n.end\n", tmp_path / "run", "headroom_hold_1")
+
+
+# operating points
+
+def test_operating_point_keeps_node_voltages():
+    found = spice.operating_point(CASES / "operating_point.raw")
+    assert found == {"vcc": 3.135, "q": 3.13262, "q_n": 2.79656, "xbias.sense": 0.832}
+
+
+def test_operating_point_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no operating point"):
+        spice.operating_point(tmp_path / "none.raw")
+
+
+def test_operating_point_garbled_value_fails():
+    with pytest.raises(BenchError, match="v\\(q_n\\) has the value"):
+        spice.operating_point(CASES / "operating_point_garbled.raw")
+
+
+def test_operating_point_value_missing_fails():
+    with pytest.raises(BenchError, match="6 variables but 5 values"):
+        spice.operating_point(CASES / "operating_point_short.raw")
+
+
+def test_operating_point_not_a_raw_file_fails():
+    with pytest.raises(BenchError, match="not an ASCII raw file"):
+        spice.operating_point(CASES / "ngspice_good.out")
+
+
+def test_operating_point_of_a_sweep_fails(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text((CASES / "operating_point.raw").read_text().replace("No. Points: 1", "No. Points: 2"))
+    with pytest.raises(BenchError, match="2 points"):
+        spice.operating_point(path)
+
+
+def test_operating_point_without_node_voltage_fails(tmp_path):
+    path = tmp_path / "currents.raw"
+    path.write_text("No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ti(vcc)\tcurrent\nValues:\n 0\t-1e-3\n")
+    with pytest.raises(BenchError, match="no node voltage"):
+        spice.operating_point(path)
+
+
 # extracted netlists
 
 def test_netlist_devices_and_continuation():
@@ -142,6 +200,26 @@ def test_hold_turns_data_against_stored_value():
     assert "bdn d_n 0 v = 3.0000 + 0.3*max(v(sweep)-1, 0)" in sources
 
 
+def test_start_is_a_nodeset_over_continuation_lines():
+    voltages = {f"n{index}": 0.1 * index for index in range(10)}
+    lines = drive.nodeset(voltages, per_line=4)
+    assert len(lines) == 3
+    assert lines[0].startswith(".nodeset v(n0)=0 ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert sum(line.count("=") for line in lines) == 10
+
+
+def test_circuit_with_start_uses_every_node():
+    lines = drive.circuit({"vdd": 3.3, "header": "h", "netlist": "n"}, start={"q": 3.29, "q_n": 2.99})
+    assert ".nodeset v(q)=3.29 v(q_n)=2.99" in lines
+    assert not any("v(vbr)=1.50" in line for line in lines)
+
+
+def test_start_without_voltages_fails():
+    with pytest.raises(BenchError, match="node voltages"):
+        drive.nodeset({})
+
+
 def test_hold_of_other_value_fails():
     with pytest.raises(BenchError, match="holds 0 or 1"):
         drive.circuit({"vdd": 3.3, "header": "h", "netlist": "n"}, hold=2)
@@ -149,7 +227,8 @@ def test_hold_of_other_value_fails():
 
 # headroom
 
-POINTS = [("a/XQ1", "read_1", 0.60, 3e-3), ("a/XQ2", "read_1", 1.30, 1e-8), ("a/XQ3", "hold_0", 0.95, 2e-3)]
+POINTS = [("a/XQ1", "read_1", 0.60, 3e-3, 1), ("a/XQ2", "read_1", 1.30, 1e-8, 1), ("a/XQ3", "hold_0", 0.95, 2e-3, 1)]
+BIAS_CELL = ".subckt ph_ecl_tail_bias VBR VCAS VCC VEE\nXQ3 SHUNT SENSE VEE VEE npn13G2 {nx}\n.ends\n"
 
 
 @pytest.mark.parametrize("points", [POINTS, POINTS[::-1]])
@@ -159,12 +238,12 @@ def test_headroom_worst_in_either_order(points):
 
 
 def test_headroom_off_device_never_sets_the_floor():
-    points = [("a/XQ1", "read_1", 0.30, headroom.CONDUCTING_A * 0.99), ("a/XQ2", "read_1", 0.70, 1e-3)]
+    points = [("a/XQ1", "read_1", 0.30, headroom.CONDUCTING_A * 0.99, 1), ("a/XQ2", "read_1", 0.70, 1e-3, 1)]
     assert headroom.evaluate(points)[1][2] == 0.70
 
 
 def test_headroom_device_just_conducting_sets_the_floor():
-    points = [("a/XQ1", "read_1", 0.30, headroom.CONDUCTING_A * 1.01), ("a/XQ2", "read_1", 0.70, 1e-3)]
+    points = [("a/XQ1", "read_1", 0.30, headroom.CONDUCTING_A * 1.01, 1), ("a/XQ2", "read_1", 0.70, 1e-3, 1)]
     assert headroom.evaluate(points)[1][2] == 0.30
 
 
@@ -175,12 +254,83 @@ def test_headroom_nothing_measured_fails():
 
 def test_headroom_nothing_conducting_fails():
     with pytest.raises(BenchError, match="no device conducts"):
-        headroom.evaluate([("a/XQ1", "read_1", 0.6, 0.0)])
+        headroom.evaluate([("a/XQ1", "read_1", 0.6, 0.0, 1)])
 
 
 def test_headroom_clock_device_missing_fails():
     with pytest.raises(BenchError, match="XQC1"):
         headroom.clock_on(POINTS)
+
+
+DENSE = [("a/XQR1", "read_1", 0.60, 3.0e-3, 1), ("a/XQC1", "read_1", 0.90, 3.2e-3, 2)]
+
+
+@pytest.mark.parametrize("points", [DENSE, DENSE[::-1]])
+def test_densest_is_per_emitter_in_either_order(points):
+    point, per_emitter = headroom.densest(points)
+    assert point[0] == "a/XQR1" and per_emitter == pytest.approx(3.0e-3)
+
+
+def test_densest_of_nothing_fails():
+    with pytest.raises(BenchError, match="no device"):
+        headroom.densest([])
+
+
+@pytest.mark.parametrize("params, message", [({}, "XQ1: npn13G2 without Nx"), ({"nx": "0"}, "XQ1: Nx=0 is not"),
+                                             ({"nx": "1.5"}, "XQ1: Nx=1.5 is not"), ({"nx": "-2"}, "XQ1: Nx=-2 is not")])
+def test_emitters_not_a_positive_integer_fails(params, message):
+    with pytest.raises(BenchError, match=message):
+        spice.Device("XQ1", ["c", "b", "e", "s"], "npn13G2", params).emitters()
+
+
+def test_emitters_read():
+    assert spice.Device("XQ1", ["c", "b", "e", "s"], "npn13G2", {"nx": "8"}).emitters() == 8
+
+
+@pytest.mark.parametrize("nx", ["", "Nx=0.5"])
+def test_headroom_names_the_instance_with_bad_nx(tmp_path, nx):
+    path = tmp_path / "cells.spice"
+    path.write_text((CASES / "latch_extracted.spice").read_text() + BIAS_CELL.format(nx=nx))
+    with pytest.raises(BenchError, match="ph_ecl_tail_bias/XQ3: "):
+        headroom.probes(spice.read_netlist(path))
+
+
+def test_headroom_probes_carry_nx(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((CASES / "latch_extracted.spice").read_text() + BIAS_CELL.format(nx="Nx=8"))
+    found = {label: emitters for label, _, _, _, emitters in headroom.probes(spice.read_netlist(path))}
+    assert found == {"ph_ecl_latch_static/XQR2": 1, "ph_ecl_latch_static/XQT": 2, "ph_ecl_latch_static/XQC1": 2,
+                     "ph_ecl_tail_bias/XQ3": 8}
+
+
+def test_held_state_without_its_start_fails():
+    with pytest.raises(BenchError, match="hold_1 needs the solution of read_1"):
+        headroom.deck({"vdd": 3.3, "temp": 27}, {}, "hold_1")
+
+
+def test_headroom_at_the_fast_point_that_once_failed(tmp_path, monkeypatch, capsys):
+    # fast corner, 125 C, 3.135 V: the hold_1 sweep used to end without data here
+    extracted = [ROOT / f"build/extracted/{cell}.spice" for cell in headroom.CELLS]
+    missing = [str(path) for path in extracted if not path.is_file()]
+    assert not missing, f"run make extract first: {', '.join(missing)} missing"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in extracted))
+    root = spice.os.environ["PDK_ROOT"]
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "header_fast_125C_3p135V.spice").read_text().replace("$PDK_ROOT", root))
+    osdi = sorted(Path(root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    conditions = {"HEADER": header, "NETLIST": netlist, "DIR": tmp_path / "run", "VDD": "3.135", "TEMP": "125",
+                  "CORNER": "fast_3p465V_m40C"}
+    for name, value in conditions.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert headroom.main() == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if line.count(" = ") == 1 and not line.startswith(" "))
+    assert set(figures) >= {"vce_max", "vce_min_on", "ic_per_nx_max_ma", "ic_per_nx_hand_ratio"}
+    assert 0.9 < float(figures["ic_per_nx_hand_ratio"]) < 1.1
 
 
 def test_vbe_table_points_and_between():
