@@ -185,7 +185,7 @@ def latch_static(current_ma=3.0):
 
 def tail_bias():
     """Bandgap shunt regulator for VBR, and the cascode reference VCAS below VCC."""
-    row = [("Q1", 1), ("Q2", 8), ("Q3", 1), ("QD", 1), ("QS", 1), ("QK2", 1), ("QK1", 1)]
+    row = [("Q1", 1), ("Q2", 8), ("Q3", 2), ("QD", 2), ("QS", 1), ("QK2", 1), ("QK1", 1)]
     width = sum(npn_width(emitters) for _, emitters in row) + 2 * MARGIN
     cell = Cell("ph_ecl_tail_bias", on_pin_grid(width + 0.24))
     yc = 11.0
@@ -240,14 +240,14 @@ def tail_bias():
         base = pins[first]["b"]
         cell.hwire("Metal1", base.right - 0.1, pins[second]["b"].left + 0.1, middle(base)[1], base.height())
 
-    # stack the matched pair, core ends on the right
+    # stack the core resistors, core ends on the right
     row_low, row_high = 1.58, 3.44
     x_core = 23.92
-    r1 = resistor("R1", 11.34, x_core, row_high, 1)
-    r2 = resistor("R2", 11.34, x_core, row_low, 1)
+    r1 = resistor("R1", 7.31, x_core, row_high, 1)
+    r2 = resistor("R2", 4.1, x_core, row_low, 1)
     x_next = x_core + 0.61 + 0.31 + 0.61
-    ra = resistor("RA", 0.89, x_next + 0.89, row_high, 1)
-    rb = resistor("RB", 5.53, x_next + 5.53, row_low, 1)
+    ra = resistor("RA", 4.78, x_next + 4.78, row_high, 1)
+    rb = resistor("RB", 16.19, x_next + 16.19, row_low, 1)
     cell.box("Metal1", r2[1].left, r2[1].bottom, rb[0].right, r1[1].top)
 
     # run base and sense from the left ends
@@ -266,7 +266,7 @@ def tail_bias():
     cell.hwire("Metal1", x_turn - 0.2, base.left + 0.1, middle(base)[1], base.height())
 
     # stand the emitter resistors on VEE
-    r3 = resistor("R3", 1.82, 10.2, 1.0)
+    r3 = resistor("R3", 2.75, 10.2, 1.0)
     emitter_down("Q2", middle(r3[1])[0], r3[1])
     x_qs = middle(pins["QS"]["e"])[0]
     re = resistor("RE", 4.37, x_qs - 0.5, 1.0)
@@ -283,7 +283,7 @@ def tail_bias():
     # Magic lumps the npn terminals at the label, so VBR sits where RS, RA and the shunt diode meet.
     x_vbr = on_pin_grid(middle(pins["QD"]["c"])[0])
     y_join = 13.2
-    rs = resistor("RS", 4.37, snap(x_vbr - WIDE / 2), 17.2, 1)
+    rs = resistor("RS", 3.24, snap(x_vbr - WIDE / 2), 17.2, 1)
     cell.via(1, snap(rs[0].right - 0.555), 18.0, rows=2, columns=3)
     cell.vwire("Metal1", x_vbr, pins["QD"]["c"].bottom, rs[1].top, WIDE)
     x_rise = snap(pins["QD"]["c"].left - 1.4)
