@@ -6,8 +6,9 @@ the review found, its severity, the fix that the design took, and the test or ru
 A row whose test is not built yet names its row in ``signoff/pending``, which CI prints on every run.
 
 Rows whose cover exists are judged by ``signoff run signoff/ecl.toml`` on the netlists that
-``signoff extract`` writes. The figures quoted below come from that run on this commit (typical corner
-typ_3p30V_27C and slow corner slow_3p135V_125C, with the headroom points added by ``at``).
+``signoff extract`` writes. The figures quoted below come from that run on this commit, at the typical
+corner typ_3p30V_27C, the slow corner slow_3p135V_125C and the fast corner fast_3p465V_m40C, with the
+headroom points added by ``at``.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,10 @@ typ_3p30V_27C and slow corner slow_3p135V_125C, with the headroom points added b
        table lists off devices, the dummy, the cascode and the cascoded pair.
      - Bench ``headroom`` measures every npn13G2 of ph_ecl_latch_static and ph_ecl_tail_bias in four
        states (reading 1 and 0, holding 0 and 1 against the data) at every combination of -40, 27 and
-       125 C with 3.135, 3.3 and 3.465 V, at both corners. Rows vce_max (largest 1.22 V, the off clock
-       transistor at -40 C and 3.465 V) and vce_min_on (smallest 0.56 V) hold. Row vcas_drop holds
-       (0.15 to 0.16 V). The cascoded cells themselves (clock buffer, ring stage) are not drawn yet:
+       125 C with 3.135, 3.3 and 3.465 V, at all three corners. Rows vce_max (largest 1.22 V, the off
+       clock transistor at the slow corner, -40 C and 3.465 V) and vce_min_on (smallest 0.54 V, the
+       shunt transistor of the tail bias at the fast corner, -40 C and 3.135 V) hold. Row vcas_drop
+       holds (0.14 to 0.16 V). The cascoded cells themselves (clock buffer, ring stage) are not drawn yet:
        ``design:cell:ph_ecl_clock_buffer`` and ``design:block:ph_ring_oscillator``.
    * - R2
      - The CML-to-CMOS input left the PMOS pair's common-mode range hot with VCC high and VDD low, and
@@ -79,9 +81,10 @@ typ_3p30V_27C and slow corner slow_3p135V_125C, with the headroom points added b
        planted 0.95 VT / RL fault.
      - medium
      - The measured edge must also lie within 35 % of 2 VT / RL, and a second fault sets the sink to
-       0.9 times the measured edge. Binary sink with 0.25 mA units, codes 12, 6, 4 and 3.
+       0.9 times the measured edge. The sink has 0.25 mA units, and the study codes are 12, 6, 4 and 3.
      - Not built yet: ``ecl:spec:hold_nominal``, ``ecl:spec:hold_bound``, ``ecl:spec:hold_edge``,
-       ``design:fault:sink_below_bound``, ``design:fault:sink_below_edge``.
+       ``design:fault:sink_below_bound``, ``design:fault:sink_below_edge``. The sink's weights changed
+       later (R19).
    * - R9
      - One sink shared by two HLO latches splits its current by mismatch and wiring.
      - medium
@@ -101,7 +104,119 @@ typ_3p30V_27C and slow corner slow_3p135V_125C, with the headroom points added b
      - The headroom table uses VBE of 0.90, 0.82 and 0.95 V, and fT is quoted as the specification's
        350 GHz.
      - Bench ``bias`` prints the clock pair's fT at its operating point beside the model's peak, with
-       self-heating on: 323 GHz against a 341 GHz peak at the typical corner (row clock_ft_ratio,
-       0.95), and the peak against the 350 GHz of the specification (row ft_peak_hand). Bench
-       ``headroom`` holds the conducting clock transistor's VCE to the table's VBE within 0.15 V at
-       every point (row clock_on_vs_table, 0.07 to 0.10 V below it).
+       self-heating on: 321 GHz against a 341 GHz peak at the typical corner (row clock_ft_ratio,
+       0.94 to 0.98 over the three corners), and the peak against the 350 GHz of the specification
+       (row ft_peak_hand). Bench ``headroom`` holds the conducting clock transistor's VCE to the
+       table's VBE within 0.15 V at every point (row clock_on_vs_table, 0.07 to 0.10 V below it).
+
+Second round
+------------
+
+A second review read the plan and the specification once the first cells were signed off. It added the
+fast corner and five locked rows, and a reviewer of the changed plan added R17 to R20. Two of that
+reviewer's findings did not hold and are listed after the table, so that they are not raised again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The divider clock inputs came through ESD-protected sg13g2_io pads of about 1 pF. Against the
+       25 ohm of a 50 ohm source and the termination, that passes about 6 GHz, so both dividers would
+       stop at the pad and the chip could not tell them apart, while every row passed because the rate
+       benches drive the clock buffer directly.
+     - high
+     - The divider clock inputs use the project's own ground-signal-ground TopMetal2 probe pads without
+       ESD, under 60 fF. sg13g2_io pads serve every other signal.
+     - Not built yet: ``design:cell:ph_probe_pad``, ``design:block:ph_slice_static`` and
+       ``design:block:ph_slice_hlo``, whose rows hold the slice bench from the probe pad at each
+       divider's highest rate.
+   * - R13
+     - One reset cleared both the ripple counter and the select register, so SEL became 0000 and the
+       HLO latch had no latch current. A rate measured after a counter reset belonged to code 0.
+     - high
+     - The counter has its own CNT_RST_N. The select register has SEL_RST_N and resets to code 6
+       (SEL 1000), with bit 3 stored inverted.
+     - Not built yet: ``design:block:ph_counter_block``, whose row holds the rule and the Icarus test.
+   * - R14
+     - The tail current is largest with the resistors at bcs and VCC high, and no corner had them. A
+       3.25 mA typical tail reaches about 3.6 mA there, above the 3.5 mA of an Nx = 1 read transistor
+       that carries it fully.
+     - high
+     - The fast corner (ff, HBT, resistor and capacitor bcs, 3.465 V, -40 C) and row
+       collector_current_max, which holds every npn13G2 at 3.5 mA per emitter at -40 and 125 C with
+       VCC at 3.465 V, at every corner.
+     - Bench ``headroom`` prints the largest collector current per emitter over its four states, and row
+       collector_current_hand compares it with the drop across RE over RE in the same state (0.977 to 0.998).
+       The first run with the fast corner gave 3.76 mA on a read transistor at the fast corner, 125 C and
+       3.465 V, so ph_ecl_tail_bias was resized: shorter R1 and R2 flatten the tail's rise with temperature,
+       and a larger RA and RB divider, a shorter RS and the shunt pair at Nx = 2 cut its rise with VCC. The
+       row now holds, with 3.37 mA on a latch transistor holding a 1 at that point and 2.46 to 3.37 mA over
+       its six points. The typical tail is 2.80 mA as a result (see the README, section Cells).
+   * - R15
+     - No row ran the prescaler at the rates that the dividers feed it. A stage that stops at 15 GHz,
+       or a divider output too small to clock it, passed every row.
+     - high
+     - Four chain rows drive each divider's clock buffer at its highest rate with ph_prescaler on its
+       outputs.
+     - Not built yet: ``ecl:spec:static_chain_typ``, ``ecl:spec:static_chain_slow``,
+       ``ecl:spec:hlo_chain_typ``, ``ecl:spec:hlo_chain_slow``, ``design:block:ph_prescaler``,
+       ``design:bench:chain``.
+   * - R16
+     - A divider whose clock crosses slowly oscillates while both latches are partly transparent. One
+       cascoded stage gives a gain of about 6 at most, so a 400 mV sine at 1 GHz leaves it with
+       transitions near 100 ps.
+     - high
+     - The clock buffer is a limiting amplifier of two cascoded stages, with its output transition
+       held at 30 ps or less at 1 GHz.
+     - Not built yet: ``design:cell:ph_ecl_clock_buffer``, ``ecl:spec:static_low_rate``,
+       ``ecl:spec:hlo_low_rate``.
+   * - R17
+     - Counting only the prescaler output passes a stage that free-runs within 25 % of its rate for
+       most start phases, and a chain that starts balanced needs up to 63 input cycles to reach its
+       last stage.
+     - high
+     - The chain rows count the rising edges of all seven outputs (64, 32, 16, 8, 4, 2 and 1 over 128
+       input cycles after 80 of settling) and print the summed distance, which must be 0. The slice
+       bench stops at the first prescaler stage. The ecl run has a 20 minute budget.
+     - Not built yet: the chain rows of R15 and ``design:bench:chain``, whose tests put one output
+       short and another over.
+   * - R18
+     - With the two-stage clock buffer in every divider, the prescaler and ring stages pushed the ring
+       slice's tails to about 55 mA against the 50 mA slice budget.
+     - medium
+     - Only a divider under test has ph_ecl_clock_buffer. Prescaler and ring stages use the one-stage
+       ph_ecl_clock_stage.
+     - Not built yet: ``design:cell:ph_ecl_clock_stage``, ``design:block:ph_prescaler`` (slice current
+       from measured stage currents) and ``design:config:slice``.
+   * - R19
+     - A binary sink at SEL 1111 gives 3.75 mA through the Nx = 1 latch pair, above 3.5 mA, and the
+       collector-current row saw only the code that its bench set.
+     - medium
+     - The sink's bits are weighted 1, 2, 3 and 6 units, so the largest setting is 3.0 mA, and the
+       collector-current row is measured at SEL 1111. Code 6 is SEL 1000.
+     - Not built yet: ``design:cell:ph_ecl_latch_sink`` and ``design:cell:ph_ecl_latch_hlo``, whose
+       rows hold the weights and SEL 1111 in the headroom bench.
+   * - R20
+     - No test checked that the select register resets to code 6, so a block that stored the wrong
+       bit inverted would still pass the shift test.
+     - medium
+     - The gate-level test checks SEL 1000 on every segment after SEL_RST_N, and SEL unchanged after
+       CNT_RST_N.
+     - Not built yet: ``design:block:ph_counter_block``.
+
+Two findings of the second round did not hold:
+
+- The plus and minus 10 % current rows were said to be unable to hold at both the slow and the fast
+  corner, because rppd spreads by 1.22. The tail's VBE moves against the resistor spread at these
+  corners. In this run the extracted tail gives 2.80 mA at typical, 2.79 mA at slow and 2.85 mA at fast (row
+  tail_current). The sink rows wait for ph_ecl_latch_sink.
+- A corner without a Liberty file was said to fail the Liberty and arcs checks for every cell. signoff
+  judges Liberty and arcs only at the corners that name a lib, and in this run it ran the logic check
+  at the fast corner on the Verilog models, where it passed. The fast Liberty stands pending as
+  ``design:view:fast_liberty``.

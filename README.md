@@ -30,13 +30,20 @@ so none is replaced.
 
 | cell | ports | what it is |
 |---|---|---|
-| ph_ecl_latch_static | D D_N CLK CLK_N Q Q_N VBR VCC VEE | series-gated D latch, transparent while CLK is high, 3.0 mA tail, 100 ohm loads |
-| ph_ecl_tail_bias | VBR VCAS VCC VEE | bandgap shunt reference for the tail bases (VBR, 1.5 V) and the cascode bases (VCAS, VCC - 0.15 V) |
+| ph_ecl_latch_static | D D_N CLK CLK_N Q Q_N VBR VCC VEE | series-gated D latch, transparent while CLK is high, 2.80 mA tail at the typical corner, 100 ohm loads |
+| ph_ecl_tail_bias | VBR VCAS VCC VEE | bandgap shunt reference for the tail bases (VBR, 1.47 V) and the cascode bases (VCAS, VCC - 0.15 V) |
 | ph_ecl_latch_static_pair | the latch's ports with 0 and 1 appended, VCC VEE | two latches abutted, to prove the abutment in DRC and LVS |
 
 Data inputs and outputs are at level 1 (VCC to VCC - 0.3 V). Clock inputs are at level 2, one emitter
 follower lower (VCC - 0.9 to VCC - 1.2 V at 27 C). VBR must come from ph_ecl_tail_bias, because the
 latch's tail current follows from VBR less one VBE across its 200 ohm emitter resistor.
+
+The tail runs at 2.80 mA at the typical corner rather than the nominal 3.0 mA. It is largest with
+the resistors at bcs, VCC at 3.465 V and 125 C, where no npn13G2 may carry more than 3.5 mA per
+emitter, and smallest at the slow corner, where it must stay at 2.7 mA or more. rppd's spread between
+bcs and wcs takes about 1.2 of that 1.3 ratio, so the tail bias is sized to sit between the two
+limits. In the signoff run of this commit the tail gives 2.79 mA at the slow corner and the largest
+collector current is 3.37 mA.
 
 ## Layout
 
@@ -46,20 +53,38 @@ latch's tail current follows from VBR less one VBE across its 200 ohm emitter re
 The LEF files in `lef/` are written by the generator in `layout/` and committed. signoff checks that
 they equal a fresh build.
 
+## Corners
+
+The current-mode cells are judged at three corners, named as in `signoff/ecl.limits.toml`. Every row
+holds at all three unless it names its own.
+
+| corner | devices | HBT, resistors, capacitors | VCC | temperature | VDD | Liberty |
+|---|---|---|---|---|---|---|
+| typ_3p30V_27C | tt | typical | 3.3 V | 27 C | 1.2 V | lib/ph_ecl_typ_3p30V_27C.lib |
+| slow_3p135V_125C | ss | wcs | 3.135 V | 125 C | 1.08 V | lib/ph_ecl_slow_3p135V_125C.lib |
+| fast_3p465V_m40C | ff | bcs | 3.465 V | -40 C | 1.32 V | none yet |
+
+The Liberty files are not written yet, and the fast corner's is a later view (see `signoff/pending`).
+
 ## Benches
 
 The benches in `benches/` run ngspice on the netlist that `signoff extract` writes, one thread per run.
-signoff runs them at each corner of `signoff/ecl.limits.toml`, and the headroom bench also at every
-combination of -40, 27 and 125 C with 3.135, 3.3 and 3.465 V.
+signoff runs them at each corner, and the headroom bench also at every combination of -40, 27 and
+125 C with 3.135, 3.3 and 3.465 V, 27 points a row.
 
 | bench | prints |
 |---|---|
-| headroom | largest VCE of every npn13G2 of both cells, and smallest VCE of a conducting one, in four latch states |
+| headroom | largest VCE of every npn13G2 of both cells, smallest VCE of a conducting one, and largest collector current per emitter, in four latch states |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist |
 
 Each bench also prints one figure against a hand value or a second measurement, held by a row of
 `signoff/ecl.toml`. `make benches` prints them at the typical corner.
+
+The headroom bench solves the two read states as operating points and reaches each held state by a
+DC sweep that starts from the read state's solved nodes. A held state solved from scratch lands on
+either side of the latch, or on its metastable point, and at the fast corner at 125 C and 3.135 V a
+sweep started from a few node guesses ended without data.
 
 ## Budgets
 
