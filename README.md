@@ -90,9 +90,12 @@ sweep started from a few node guesses ended without data.
 
 | budget | limit | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 44 s |
-| signoff run, ecl.toml | 12 min | 26 s |
-| pytest | 5 min | 4 s |
+| whole CI run, 2 cores | 50 min | 55 s |
+| signoff run, ecl.toml, three corners | 20 min | 36 s |
+| pytest | 4 min | 5 s |
 
-The last-run column is one `.ci/run` of commit 332af6b on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1`. Of its 44 s, the virtual environment took 7 s and the pinned packages 6 s.
+The last-run column is one `.ci/run` of commit 92cf7e3 on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. Of its 55 s, the virtual environment took 6 s, the pinned packages 4 s,
+and drawing and extracting the cells 4 s. Within the signoff run the spec group took 35 s, and it holds
+the headroom bench's 81 points (27 at each corner, five ngspice runs a point). The chain rows
+are not built yet and will take most of the 20 minutes.
