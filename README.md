@@ -98,4 +98,4 @@ The last-run column is one `.ci/run` of commit 92cf7e3 on a clean clone with an 
 cores with `taskset -c 0,1`. Of its 55 s, the virtual environment took 6 s, the pinned packages 4 s,
 and drawing and extracting the cells 4 s. Within the signoff run the spec group took 35 s, and it holds
 the headroom bench's 81 points (27 at each corner, five ngspice runs a point). The chain rows
-are not built yet and will take most of the 20 minutes.
+are not built yet, and the 20 minute budget is set for them.
