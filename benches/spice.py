@@ -151,7 +151,9 @@ def operating_point(path):
         raise BenchError(f"{path}: not an ASCII raw file") from None
     if points != 1:
         raise BenchError(f"{path}: {points} points, not one operating point")
-    if len(numbers) != count + 1 or any(len(fields) != 3 for fields in names):
+    if bad := next((fields for fields in names if len(fields) != 3), None):
+        raise BenchError(f"{path}: unparsable variable line {' '.join(bad)!r}")
+    if len(numbers) != count + 1:
         raise BenchError(f"{path}: {count} variables but {len(numbers) - 1} values")
     found = {}
     for (_, name, kind), number in zip(names, numbers[1:]):

@@ -94,6 +94,13 @@ def test_operating_point_value_missing_fails():
         spice.operating_point(CASES / "operating_point_short.raw")
 
 
+def test_operating_point_garbled_variable_line_fails(tmp_path):
+    path = tmp_path / "names.raw"
+    path.write_text((CASES / "operating_point.raw").read_text().replace("\t2\tv(q_n)\tvoltage", "\t2\tv(q_n)"))
+    with pytest.raises(BenchError, match="unparsable variable line '2 v\\(q_n\\)'"):
+        spice.operating_point(path)
+
+
 def test_operating_point_not_a_raw_file_fails():
     with pytest.raises(BenchError, match="not an ASCII raw file"):
         spice.operating_point(CASES / "ngspice_good.out")
