@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_3p30V_27C
 BENCHES := headroom bias swing
 
-.PHONY: all layout lef extract characterise benches signoff run-signoff study test clean
+.PHONY: all layout lef extract characterise liberty benches signoff run-signoff study test clean
 
 all: layout extract benches
 
@@ -22,9 +22,15 @@ lef: layout
 extract: layout
 	signoff extract signoff/ecl.toml $(ECL_CELLS)
 
-characterise:
-	@echo "characterise: the characteriser is not built yet (signoff/pending, design:view:ecl_liberty)" >&2
-	@exit 1
+# Liberty of the latches at typical and slow, from the extracted netlists, into build/lib
+characterise: extract
+	@start=$$(date +%s); $(PYTHON) characterize/characterize.py --out build/lib --jobs 2; \
+		status=$$?; echo "step characterise: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# refresh the committed Liberty from the build, and the Verilog models from the typical Liberty
+liberty: characterise
+	cp build/lib/ph_ecl_*.lib lib/
+	$(PYTHON) characterize/verilog.py lib/ph_ecl_typ_3p30V_27C.lib
 
 # Print the own benches at the typical corner. This is a report, not a gate: signoff sim
 # exits non-zero for rows whose cells are still pending, and make test is the gate.
@@ -48,9 +54,9 @@ study:
 	@echo "study: rate, hold and upset drivers are not built yet (signoff/pending, design:study:*)" >&2
 	@exit 1
 
-test: extract
+test: extract characterise
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; echo "step pytest: $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory run-signoff
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff
+	rm -rf build/gds build/lef build/extracted build/signoff build/lib build/characterize

@@ -55,8 +55,9 @@ headroom points added by ``at``.
      - The HLO latch states its 150 mV latch-phase swing, its D inputs are driven at that swing, and IL
        is held by a fixture sink.
      - Not built yet: ``design:cell:ph_ecl_latch_hlo``, ``ecl:spec:swing_hlo_latched``. The static
-       latch already states its levels, legal pairs and a fixture (the tail bias cell); its logic
-       check waits for the Liberty files (``ecl:logic:*/run``).
+       latch states its levels, legal pairs and a fixture (the tail bias cell), and the logic check
+       passes for both latch cells on their Liberty files at typical and slow and on the Verilog models
+       at fast.
    * - R5
      - slice.toml of kind analog is refused with only two corners.
      - high
@@ -75,7 +76,10 @@ headroom points added by ``at``.
      - high
      - CI is held to 50 minutes on 2 cores and prints each step's time; sweeps belong to ``make study``.
      - ``.ci/run`` prints the time of each step. The step times of the last run are in the README.
-       The edge-count runs are not built yet (``ecl:spec:static_low_rate`` and the other rate rows).
+       The characteriser batches the runs of one latch at one corner into 12 ngspice processes and
+       runs two at a time, one thread each; both latch cells at both Liberty corners took 160 s on two
+       cores. The edge-count runs are not built yet (``ecl:spec:static_low_rate`` and the other rate
+       rows).
    * - R8
      - The hold bound VT / RL is loose by a factor of 2, so a broken hold bench still catches the
        planted 0.95 VT / RL fault.

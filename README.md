@@ -11,7 +11,7 @@ latches and buffers abut into dividers with their rails joined. Pins sit on a 0.
 On a fresh machine with the tools below, from the root of a clone:
 
     make          # draws every cell, extracts it and runs the benches at the typical corner
-    make test     # pytest, then signoff run on every signoff/*.toml
+    make test     # characterises the latches, runs pytest, then signoff run on every signoff/*.toml
 
 `make test` is what CI runs (`.ci/run` installs the Python environment first).
 
@@ -64,7 +64,43 @@ holds at all three unless it names its own.
 | slow_3p135V_125C | ss | wcs | 3.135 V | 125 C | 1.08 V | lib/ph_ecl_slow_3p135V_125C.lib |
 | fast_3p465V_m40C | ff | bcs | 3.465 V | -40 C | 1.32 V | none yet |
 
-The Liberty files are not written yet, and the fast corner's is a later view (see `signoff/pending`).
+The fast corner's Liberty is a later view (see `signoff/pending`), so signoff judges Liberty and arcs
+at the typical and slow corners only.
+
+## Liberty and Verilog models
+
+    make characterise   # build/lib/ph_ecl_*.lib from the extracted netlists
+    make liberty        # copies them over lib/ and writes the Verilog models from the typical file
+
+The characteriser in `characterize/` runs ngspice on the netlists that `signoff extract` writes, with
+the tail bias cell as the fixture that signoff also uses. Its settings (table points, bisection range
+and step count, simulator options) are in `characterize/ecl.toml`, and the cells, levels and corners
+come from `signoff/ecl.toml`. The runs of one latch at one corner are batched into a few ngspice
+processes, and at most `--jobs` of them run at a time, each on one thread. signoff's rebuilt check
+compares the committed files in `lib/` with a fresh build to 1%.
+
+| figure | how it is measured |
+|---|---|
+| CLK to Q and Q_N, D to Q and Q_N | straight ramps of 5, 15 and 30 ps (20 to 80%) into loads of 2, 8 and 20 fF; 50% and 20 to 80% of the output's own settled levels; each entry is the slowest over the other output's load (none or any table load) |
+| setup and hold of D | against the falling CLK, by bisection between -20 and 20 ps in 6 steps (0.625 ps); the entry is the offset at which the latch stored the right value |
+| input capacitance | charge of the input's source over each edge less its base current before and after the edge, over the swing; a mean over both clock states and both edges |
+| static power | VCC times the cell's own VCC pin current at an operating point, for each state of D and CLK |
+| internal power | the cell's VCC pin energy over a clock or data edge less its static current and the charge of the loads; on Q only |
+| VBR capacitance | small-signal, from an AC run at 1 GHz |
+
+D/D_N and CLK/CLK_N are differential pairs that switch together. Liberty has no way to say so for a
+logic pin, so `complementary_pin` names the partner and the arcs sit on D and CLK. The outputs swing
+about 0.28 V below VCC, which `output_voltage` states, and the tail current flows at all times, so
+what the files call leakage is the cell's static power. Each file says this in a comment, and the row
+`design:view:ecl_liberty_pins` carries it.
+
+The Verilog models in `cells/ecl/` are written by `characterize/verilog.py`. Their specify delays are
+the typical table entries at 15 ps and 8 fF, and `$setuphold` takes the larger of the rising and
+falling constraints there. Setup is negative and hold positive at every point, because a
+current-mode latch decides at one instant close to the middle of the falling clock.
+
+Characterising both latch cells at both corners took 160 s with `taskset -c 0,1` (72 ngspice
+processes) on this commit.
 
 ## Benches
 
@@ -77,6 +113,7 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 | headroom | largest VCE of every npn13G2 of both cells, smallest VCE of a conducting one, and largest collector current per emitter, in four latch states |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist |
+| liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, and the delay's slope over load against RL |
 
 Each bench also prints one figure against a hand value or a second measurement, held by a row of
 `signoff/ecl.toml`. `make benches` prints them at the typical corner.
