@@ -99,8 +99,8 @@ the typical table entries at 15 ps and 8 fF, and `$setuphold` takes the larger o
 falling constraints there. Setup is negative and hold positive at every point, because a
 current-mode latch decides at one instant close to the middle of the falling clock.
 
-Characterising both latch cells at both corners took 160 s with `taskset -c 0,1` (72 ngspice
-processes) on this commit.
+Characterising both latch cells at both corners takes 72 ngspice processes, 171 s on two cores in
+the run that the budget table names.
 
 ## Benches
 
@@ -127,12 +127,12 @@ sweep started from a few node guesses ended without data.
 
 | budget | limit | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 55 s |
-| signoff run, ecl.toml, three corners | 20 min | 36 s |
-| pytest | 4 min | 5 s |
+| whole CI run, 2 cores | 50 min | 6 min 30 s |
+| characterisation, both latch cells at typical and slow | 4 min | 171 s |
+| signoff run, ecl.toml, three corners | 20 min | 194 s |
+| pytest | 4 min | 6 s |
 
-The last-run column is one `.ci/run` of commit 92cf7e3 on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1`. Of its 55 s, the virtual environment took 6 s, the pinned packages 4 s,
-and drawing and extracting the cells 4 s. Within the signoff run the spec group took 35 s, and it holds
-the headroom bench's 81 points (27 at each corner, five ngspice runs a point). The chain rows
-are not built yet, and the 20 minute budget is set for them.
+The last-run column is one `.ci/run` of commit 8de338e on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. Of its 390 s, the virtual environment took 8 s and the pinned packages 6 s.
+Within the signoff run the arcs check, which simulates the Liberty files again, took 187 s and the spec
+group 193 s, side by side. The chain rows are not built yet, and the 20 minute budget is set for them.
