@@ -77,7 +77,7 @@ headroom points added by ``at``.
      - CI is held to 50 minutes on 2 cores and prints each step's time; sweeps belong to ``make study``.
      - ``.ci/run`` prints the time of each step. The step times of the last run are in the README.
        The characteriser batches the runs of one latch at one corner into 12 ngspice processes and
-       runs two at a time, one thread each; both latch cells at both Liberty corners took 160 s on two
+       runs two at a time, one thread each; both latch cells at both Liberty corners took 171 s on two
        cores. The edge-count runs are not built yet (``ecl:spec:static_low_rate`` and the other rate
        rows).
    * - R8
