@@ -1,5 +1,6 @@
 # Liberty bench: the latch's tables against a second simulation and a hand value
 
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -37,7 +38,7 @@ def entry(group, row, column):
 
 
 def read_lib(path):
-    """The latch's CLK to Q rise delays at the middle slew, and its capacitances and static power."""
+    """The latch's CLK to Q rise delays and slews at the middle slew, and its capacitances and static power."""
     library = libread.parse(path.read_text())
     cell = library.one("cell", LATCH)
     template = library.one("lu_table_template", "delay_3x3")
@@ -59,6 +60,8 @@ def read_lib(path):
         "vbr": float(cell.one("pin", "VBR").attribute("capacitance")) * 1e-15,
         "delay": entry(rise, row, column) * 1e-12,
         "delay_low": entry(rise, row, 0) * 1e-12, "delay_high": entry(rise, row, len(loads) - 1) * 1e-12,
+        "slew_low": entry(arc.one("rise_transition"), row, 0) * 1e-12,
+        "slew_high": entry(arc.one("rise_transition"), row, len(loads) - 1) * 1e-12,
         "load_low": loads[0], "load_high": loads[-1],
         "clk": float(cell.one("pin", "CLK").attribute("capacitance")) * 1e-15,
         "d": float(cell.one("pin", "D").attribute("capacitance")) * 1e-15,
@@ -177,6 +180,7 @@ def main():
     data = simpson([found[f"c_d{index}"] for index in range(len(SIMPSON))])
     static = conditions["vdd"] * found["i_cell"]
     slope = (table["delay_high"] - table["delay_low"]) / (table["load_high"] - table["load_low"])
+    slew_slope = (table["slew_high"] - table["slew_low"]) / (table["load_high"] - table["load_low"])
     print(f"  CLK to Q rise at {SLEW * 1e12:g} ps, {LOAD * 1e15:g} fF: Liberty {table['delay'] * 1e12:.3f} ps, "
           f"ngspice measure {delay['delay'] * 1e12:.3f} ps")
     print(f"  CLK: Liberty {table['clk'] * 1e15:.2f} fF, AC over the swing {clock * 1e15:.2f} fF")
@@ -185,6 +189,7 @@ def main():
     print(f"  CLK to Q rise energy: Liberty {table['energy'] * 1e15:.3f} fJ, ngspice measure {delay['energy'] * 1e15:.3f} fJ")
     print(f"  static: Liberty {table['static'] * 1e3:.3f} mW, VCC pin at the operating point {static * 1e3:.3f} mW")
     print(f"  Q rise delay over load {slope * 1e12 / 1e15:.4f} ps/fF, RL {rl:.1f} ohm = {rl * 1e-3:.4f} ps/fF")
+    print(f"  Q rise transition over load {slew_slope * 1e12 / 1e15:.4f} ps/fF, RL x ln 4 = {rl * math.log(4) * 1e-3:.4f} ps/fF")
     spice.figure("delay_second_ratio", table["delay"] / delay["delay"])
     spice.figure("clk_capacitance_ac_ratio", table["clk"] / clock)
     spice.figure("d_capacitance_ac_ratio", table["d"] / data)
@@ -192,6 +197,7 @@ def main():
     spice.figure("energy_second_ratio", table["energy"] / delay["energy"])
     spice.figure("static_second_ratio", table["static"] / static)
     spice.figure("delay_slope_hand_ratio", slope / rl)
+    spice.figure("slew_slope_hand_ratio", slew_slope / (rl * math.log(4)))
     return 0
 
 
