@@ -96,8 +96,9 @@ what the files call leakage is the cell's static power. Each file says this in a
 
 The Verilog models in `cells/ecl/` are written by `characterize/verilog.py`. Their specify delays are
 the typical table entries at 15 ps and 8 fF, and `$setuphold` takes the larger of the rising and
-falling constraints there. Setup is negative and hold positive at every point, because a
-current-mode latch decides at one instant close to the middle of the falling clock.
+falling constraints there. Setup is at most 0 ps and hold at least 0 ps at every point, and the two
+add up to within one bisection step of zero, so the latch decides at one instant close to the middle of
+the falling clock.
 
 Characterising both latch cells at both corners takes 72 ngspice processes, 171 s on two cores in
 the run that the budget table names.
