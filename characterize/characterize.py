@@ -102,10 +102,9 @@ def constraints(runner, settings, bench, idle, folder, result):
 
     ends = round_of(lambda point: [("lo", {kind: low[(point, kind)] for kind in latch.KINDS}),
                                    ("hi", {kind: high[(point, kind)] for kind in latch.KINDS})], "bracket")
-    for point in points:
+    for index, point in enumerate(points):
         for kind in latch.KINDS:
-            at_low = next(works[kind] for name, (where, works) in ends.items() if where == point and name.endswith("lo"))
-            at_high = next(works[kind] for name, (where, works) in ends.items() if where == point and name.endswith("hi"))
+            at_low, at_high = ends[f"k{index}lo"][1][kind], ends[f"k{index}hi"][1][kind]
             name = (f"{kind[0]} of {bench.half.d} {'rising' if kind[1] else 'falling'} at slews "
                     f"{point[0] * 1e12:g}/{point[1] * 1e12:g} ps")
             latch.check_bracket(name, at_low, at_high, low[(point, kind)], high[(point, kind)])

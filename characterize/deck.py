@@ -105,16 +105,18 @@ class Bench:
         points.append((1e-6, self.input_level(pin, value)))
         return points
 
-    def vectors(self):
+    def pins(self):
         half = self.half
-        pins = [half.d, half.d_n, half.clk, half.clk_n, half.q, half.q_n]
+        return [half.d, half.d_n, half.clk, half.clk_n, half.q, half.q_n]
+
+    def vectors(self):
+        pins = self.pins()
         return ([f"v({node(pin)})" for pin in pins]
                 + [f"i({source(pin)})" for pin in pins[:4]] + ["i(v_cell_vcc)", "i(v_cell_vee)"])
 
     def names(self):
         """Column names of the waveform files, in the order of vectors()."""
-        half = self.half
-        pins = [half.d, half.d_n, half.clk, half.clk_n, half.q, half.q_n]
+        pins = self.pins()
         return pins + [f"i:{pin}" for pin in pins[:4]] + ["i:VCC", "i:VEE"]
 
     def circuit(self, start, title):

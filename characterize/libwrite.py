@@ -94,13 +94,13 @@ def input_pin(result, pin, complement, voltage, clock, timing):
 
 def constraint_groups(settings, result):
     half, lines = result.half, []
-    points = [(clock, data) for clock in settings.slews for data in settings.slews]
     for test, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
         lines += ["      timing () {", f'        related_pin : "{half.clk}";', f"        timing_type : {timing_type};"]
         for value, group in ((1, "rise_constraint"), (0, "fall_constraint")):
-            values = [[result.constraints[((clock, data), (test, value))] for data in settings.slews] for clock in settings.slews]
-            if len(values) * len(values[0]) != len(points):
-                raise CharacterisationError(f"{test} of {half.d} is not a full table")
+            try:
+                values = [[result.constraints[((clock, data), (test, value))] for data in settings.slews] for clock in settings.slews]
+            except KeyError:
+                raise CharacterisationError(f"{test} of {half.d} is not a full table") from None
             lines += table(group, "constraint_3x3", values, 1e12, 8)
         lines.append("      }")
     return lines

@@ -340,3 +340,13 @@ def test_simpson_mean_needs_five_samples():
     assert library.simpson([0, 1, 2, 3, 4]) == pytest.approx(2.0)
     with pytest.raises(library.BenchError, match="4 samples"):
         library.simpson([1, 2, 3, 4])
+
+
+def test_constraint_table_missing_a_point_fails():
+    settings = type("Settings", (), {"slews": [5e-12, 15e-12]})
+    half = config.Half("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")
+    constraints = {((clock, data), kind): 1e-12 for clock in settings.slews for data in settings.slews for kind in latch.KINDS}
+    del constraints[((15e-12, 15e-12), ("hold", 0))]
+    result = characterize.HalfResult(half, constraints=constraints)
+    with pytest.raises(CharacterisationError, match="hold of D is not a full table"):
+        libwrite.constraint_groups(settings, result)
