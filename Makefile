@@ -1,10 +1,10 @@
 # pulse-harbor
 
 PYTHON ?= python3
-ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair
+ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair ph_ecl_latch_hlo ph_ecl_latch_sink
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_3p30V_27C
-BENCHES := headroom bias swing
+BENCHES := headroom bias swing sink hold
 
 .PHONY: all layout lef extract characterise liberty benches signoff run-signoff study test clean
 

@@ -2,12 +2,20 @@
 
 from spice import BenchError
 
-INSTANCES = {"ph_ecl_latch_static": "xlatch", "ph_ecl_tail_bias": "xbias"}
+INSTANCES = {"ph_ecl_latch_static": "xlatch", "ph_ecl_tail_bias": "xbias", "ph_ecl_latch_hlo": "xhlo",
+             "ph_ecl_latch_sink": "xsink"}
 PORTS = {
     "ph_ecl_latch_static": {"D": "d", "D_N": "d_n", "CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "q_n",
                             "VBR": "vbr", "VCC": "vcc", "VEE": "vee_latch"},
     "ph_ecl_tail_bias": {"VBR": "vbr", "VCAS": "vcas", "VCC": "vcc", "VEE": "0"},
+    "ph_ecl_latch_hlo": {"D": "d", "D_N": "d_n", "CLK": "clk", "CLK_N": "clk_n", "Q": "hq", "Q_N": "hq_n",
+                         "VBR": "vbr", "IL": "il", "VCC": "vcc", "VEE": "vee_hlo"},
+    "ph_ecl_latch_sink": {"IL": "il_sink", "SEL[3]": "sel3", "SEL[2]": "sel2", "SEL[1]": "sel1", "SEL[0]": "sel0",
+                          "VBR": "vbr", "VEE": "0"},
 }
+# units of 0.25 mA on SEL[0] to SEL[3]
+WEIGHTS = [1, 2, 3, 6]
+UNIT_MA = 0.25
 SWING = 0.3
 VBE = 0.9
 VBR = 1.5
@@ -20,6 +28,23 @@ def node(instance, circuit, name):
     if name in circuit.ports:
         return PORTS[cell][name]
     return f"{instance}.{name.lower()}"
+
+
+def sel_bits(sel):
+    """SEL[3:0] as written, most significant first ("1000"), to its bits from SEL[0] up."""
+    if not isinstance(sel, str) or len(sel) != 4 or set(sel) - {"0", "1"}:
+        raise BenchError(f"SEL {sel!r} is not four bits from 0000 to 1111")
+    return [int(bit) for bit in reversed(sel)]
+
+
+def code(sel):
+    """Units of 0.25 mA that a SEL setting switches on."""
+    return sum(weight * bit for weight, bit in zip(WEIGHTS, sel_bits(sel)))
+
+
+def sink_sources(sel, vdd_cmos):
+    """SEL lines at the CMOS supply or 0 V."""
+    return [f"vsel{index} sel{index} 0 {vdd_cmos * bit:.4f}" for index, bit in enumerate(sel_bits(sel))]
 
 
 def level(high, vdd):
@@ -59,10 +84,11 @@ def nodeset(voltages, per_line=8):
     return [".nodeset " + lines[0], *("+ " + line for line in lines[1:])]
 
 
-def circuit(conditions, clock=1, data=1, hold=None, start=None):
+def circuit(conditions, clock=1, data=1, hold=None, start=None, sel=None):
     """Supplies, the tail bias, a latch, its data at level 1 and its clock at level 2 through emitter followers.
     With hold set, clock and data follow vsweep into the latch phase holding that value. With start set,
-    every node starts from those voltages."""
+    every node starts from those voltages. With sel set, an HLO latch shares the inputs, and its latch
+    current comes from a sink at that SEL through the ammeter vil."""
     vdd = conditions["vdd"]
     if vdd <= 1.0:
         raise BenchError(f"supply {vdd} V is too low for a current-mode cell")
@@ -88,4 +114,12 @@ def circuit(conditions, clock=1, data=1, hold=None, start=None):
         "xloadn clk_n 0 0 rppd w=1u l=4.37u b=0",
         instance_line("ph_ecl_tail_bias"),
         instance_line("ph_ecl_latch_static"),
+        *([] if sel is None else hlo_lines(conditions, sel)),
     ]
+
+
+def hlo_lines(conditions, sel):
+    if "vdd_cmos" not in conditions:
+        raise BenchError("an HLO latch needs the CMOS supply for its SEL lines")
+    return [*sink_sources(sel, conditions["vdd_cmos"]), "vhlo vee_hlo 0 0", "vil il il_sink 0",
+            instance_line("ph_ecl_latch_hlo"), instance_line("ph_ecl_latch_sink")]

@@ -10,8 +10,10 @@ import elements  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
-CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias"]
+CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_hlo", "ph_ecl_latch_sink"]
 CONDUCTING_A = 10e-6
+# every sink unit on, the largest latch current (R19)
+SEL = "1111"
 # clock, data and the stored value that a held state starts from
 STATES = {"read_1": (1, 1, None), "read_0": (1, 0, None), "hold_0": (0, 1, 0), "hold_1": (0, 0, 1)}
 
@@ -44,7 +46,7 @@ def tail_nodes(netlist):
 
 def nodes(netlist):
     wanted = {node for _, collector, emitter, _, _ in probes(netlist) for node in (collector, emitter)}
-    return sorted((wanted | set(tail_nodes(netlist)) | {"q", "q_n"}) - {"0"})
+    return sorted((wanted | set(tail_nodes(netlist)) | {"q", "q_n", "hq", "hq_n"}) - {"0"})
 
 
 def reading(state):
@@ -62,7 +64,7 @@ def deck(conditions, netlist, state, start=None):
         raise BenchError(f"state {state} needs the solution of {reading(state)} to start from")
     vdd = conditions["vdd"]
     lines = [f"* headroom of {' and '.join(CELLS)}, {state}, at {vdd} V and {conditions['temp']} C"]
-    lines += drive.circuit(conditions, clock=clock, data=data, hold=stored, start=start)
+    lines += drive.circuit(conditions, clock=clock, data=data, hold=stored, start=start, sel=SEL)
     probed = [current for _, _, _, current, _ in probes(netlist)]
     if stored is None:
         analysis = ["op", "set filetype=ascii", f"write headroom_{state}.raw"]
@@ -85,8 +87,9 @@ def samples(output, netlist, state):
         return 0.0 if node == "0" else found[f"v{names.index(node)}"]
 
     stored = STATES[state][1] if STATES[state][0] else STATES[state][2]
-    if (volts("q") > volts("q_n")) != bool(stored):
-        raise BenchError(f"the latch shows {int(not stored)} in state {state}, not {stored}")
+    for cell, (q, q_n) in ((CELLS[0], ("q", "q_n")), ("ph_ecl_latch_hlo", ("hq", "hq_n"))):
+        if (volts(q) > volts(q_n)) != bool(stored):
+            raise BenchError(f"{cell} shows {int(not stored)} in state {state}, not {stored}")
     top, bottom = tail_nodes(netlist)
     points = [(label, state, volts(collector) - volts(emitter), found[f"ic{index}"], emitters)
               for index, (label, collector, emitter, _, emitters) in enumerate(probes(netlist))]
@@ -105,10 +108,12 @@ def evaluate(points, conducting=CONDUCTING_A):
     return highest, lowest
 
 
-def densest(points):
-    """The device with the largest collector current per emitter, and that current."""
+def densest(points, cell=None):
+    """The device with the largest collector current per emitter, of one cell if named, and that current."""
+    if cell is not None:
+        points = [point for point in points if point[0].startswith(f"{cell}/")]
     if not points:
-        raise BenchError("no device was measured")
+        raise BenchError(f"no device {'of ' + cell + ' ' if cell else ''}was measured")
     point = max(points, key=lambda point: point[3] / point[4])
     return point, point[3] / point[4]
 
@@ -136,22 +141,24 @@ def main():
             points += found
         highest, lowest = evaluate(points)
         dense, per_emitter = densest(points)
+        static, static_per_emitter = densest(points, CELLS[0])
         (tail_ohm,) = elements.resistances(conditions, [elements.tail_resistor(spice.subcircuit(netlist, CELLS[0]))], folder)
         clock_on_error = clock_on(points) - elements.vbe_hand(conditions["temp"])
     except BenchError as error:
         return spice.fail(error)
 
-    hand = drops[dense[1]] / tail_ohm
+    hand = drops[static[1]] / tail_ohm
     for label, state, vce, current, emitters in points:
         print(f"  {label} {state}: vce {vce:.4f} V, ic {current * 1e3:.4f} mA, Nx {emitters}")
     print(f"  highest: {highest[0]} {highest[1]}; lowest conducting: {lowest[0]} {lowest[1]}")
-    print(f"  densest: {dense[0]} {dense[1]}, {per_emitter * 1e3:.4f} mA per emitter; "
-          f"tail drop {drops[dense[1]]:.4f} V over RE {tail_ohm:.1f} ohm = {hand * 1e3:.4f} mA")
+    print(f"  densest: {dense[0]} {dense[1]}, {per_emitter * 1e3:.4f} mA per emitter, SEL {SEL}")
+    print(f"  densest of {CELLS[0]}: {static[0]} {static[1]}, {static_per_emitter * 1e3:.4f} mA per emitter; "
+          f"tail drop {drops[static[1]]:.4f} V over RE {tail_ohm:.1f} ohm = {hand * 1e3:.4f} mA")
     spice.figure("clock_on_error_v", clock_on_error)
     spice.figure("vce_max", highest[2])
     spice.figure("vce_min_on", lowest[2])
     spice.figure("ic_per_nx_max_ma", per_emitter * 1e3)
-    spice.figure("ic_per_nx_hand_ratio", per_emitter / hand)
+    spice.figure("ic_per_nx_hand_ratio", static_per_emitter / hand)
     return 0
 
 

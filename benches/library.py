@@ -15,7 +15,9 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 from waves import CharacterisationError  # noqa: E402
 
-LATCH = "ph_ecl_latch_static"
+LATCH, HLO = "ph_ecl_latch_static", "ph_ecl_latch_hlo"
+# the HLO latch's fixture: code 6 from an ideal source, with a shunt for a DC path
+HLO_CURRENT, HLO_SHUNT = 1.5e-3, 1e6
 LIMITS = ROOT / "signoff/ecl.limits.toml"
 SLEW, LOAD = 15e-12, 8e-15
 FIXED_RAMP = 10e-12
@@ -67,6 +69,31 @@ def read_lib(path):
         "d": float(cell.one("pin", "D").attribute("capacitance")) * 1e-15,
         "static": float(cell.attribute("cell_leakage_power")) * 1e-9,
     }
+
+
+def read_il(path):
+    """Capacitance of the HLO latch's IL pin."""
+    cell = libread.parse(path.read_text()).one("cell", HLO)
+    return float(cell.one("pin", "IL").attribute("capacitance")) * 1e-15
+
+
+def il_deck(conditions, il=None):
+    """The HLO latch holding 0, its IL on the fixture's current for an operating point, or else on an ideal
+    source at that voltage for AC at 1 GHz."""
+    vdd = conditions["vdd"]
+    held = f"iil il vee {HLO_CURRENT:g}\nril il vee {HLO_SHUNT:g}" if il is None else f"vil il vee dc {il:.6f} ac 1"
+    lines = [f"* IL capacitance check at {vdd} V and {conditions['temp']} C",
+             f".include {conditions['header']}", f".include {conditions['netlist']}",
+             f"vvcc vcc 0 {vdd:.4f}", "vvee vee 0 0", "xbias vbr vcas vcc vee ph_ecl_tail_bias", held,
+             f"vclk clk 0 {vdd - 1.2:.4f}", f"vclkn clk_n 0 {vdd - 0.9:.4f}", f"vd d 0 {vdd - 0.15:.4f}", f"vdn d_n 0 {vdd:.4f}",
+             f"xhlo d d_n clk clk_n q q_n vbr il vcc vee {HLO}", f"cq q 0 {LOAD:g}", f"cqn q_n 0 {LOAD:g}", ".control"]
+    if il is None:
+        lines += ["op", 'echo "v_il = $&v(il)"']
+    else:
+        lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                  f"let c_il = -imag(i(vil)) / (2 * pi * {AC_FREQUENCY:g})", 'echo "c_il = $&c_il"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def circuit(conditions):
@@ -169,6 +196,9 @@ def main():
         names = [f"c_{pin}{index}" for pin in ("clk", "d") for index in range(len(SIMPSON))] + ["i_cell", "v_vbr"]
         found = spice.values(spice.run(ac_deck(conditions), conditions["dir"], "liberty_ac"), names)
         vbr = spice.values(spice.run(vbr_deck(conditions, found["v_vbr"]), conditions["dir"], "liberty_vbr"), ["c_vbr"])["c_vbr"]
+        il_table = read_il(path)
+        il_voltage = spice.values(spice.run(il_deck(conditions), conditions["dir"], "liberty_il_op"), ["v_il"])["v_il"]
+        il = spice.values(spice.run(il_deck(conditions, il_voltage), conditions["dir"], "liberty_il"), ["c_il"])["c_il"]
         load_resistor = elements.resistor(latch, "VCC", "Q")
         rl = elements.resistances(conditions, [load_resistor], conditions["dir"])[0]
     except (BenchError, CharacterisationError) as error:
@@ -186,6 +216,7 @@ def main():
     print(f"  CLK: Liberty {table['clk'] * 1e15:.2f} fF, AC over the swing {clock * 1e15:.2f} fF")
     print(f"  D: Liberty {table['d'] * 1e15:.2f} fF, AC over the swing while transparent {data * 1e15:.2f} fF")
     print(f"  VBR: Liberty {table['vbr'] * 1e15:.2f} fF, AC from an ideal source {vbr * 1e15:.2f} fF")
+    print(f"  {HLO} IL at {il_voltage:.4f} V: Liberty {il_table * 1e15:.2f} fF, AC from an ideal source {il * 1e15:.2f} fF")
     print(f"  CLK to Q rise energy: Liberty {table['energy'] * 1e15:.3f} fJ, ngspice measure {delay['energy'] * 1e15:.3f} fJ")
     print(f"  static: Liberty {table['static'] * 1e3:.3f} mW, VCC pin at the operating point {static * 1e3:.3f} mW")
     print(f"  Q rise delay over load {slope * 1e12 / 1e15:.4f} ps/fF, RL {rl:.1f} ohm = {rl * 1e-3:.4f} ps/fF")
@@ -194,6 +225,7 @@ def main():
     spice.figure("clk_capacitance_ac_ratio", table["clk"] / clock)
     spice.figure("d_capacitance_ac_ratio", table["d"] / data)
     spice.figure("vbr_capacitance_second_ratio", table["vbr"] / vbr)
+    spice.figure("il_capacitance_second_ratio", il_table / il)
     spice.figure("energy_second_ratio", table["energy"] / delay["energy"])
     spice.figure("static_second_ratio", table["static"] / static)
     spice.figure("delay_slope_hand_ratio", slope / rl)

@@ -91,16 +91,17 @@ def net(node):
 
 def environment():
     """Header, netlist and conditions that signoff passes to a command bench."""
-    names = ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER")
+    names = ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER", "VDD_CMOS")
     missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(f"SIGNOFF_{name}" for name in missing) + " unset")
     values = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
     try:
-        values["vdd"] = float(values["vdd"])
-        values["temp"] = float(values["temp"])
+        for name in ("vdd", "temp", "vdd_cmos"):
+            values[name] = float(values[name])
     except ValueError:
-        raise BenchError(f"garbled conditions: vdd {values['vdd']!r}, temp {values['temp']!r}") from None
+        raise BenchError(f"garbled conditions: vdd {values['vdd']!r}, temp {values['temp']!r}, "
+                         f"vdd_cmos {values['vdd_cmos']!r}") from None
     return values
 
 

@@ -68,6 +68,14 @@ class Bench:
         """Bias ports left open to the fixture, which reach the cell through a 0 V probe."""
         return [port for port, value in self.cell.bias.items() if str(value) == "open"]
 
+    def current_held(self, port):
+        """Whether a fixture current source holds a probed port, so a voltage probe would see no AC current."""
+        for line in self.cell.fixture:
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0].lower().startswith("i") and port in words[1:3]:
+                return True
+        return False
+
     def own_probed(self):
         """The probed ports of this latch, by the suffix of its pin names."""
         suffix = self.half.d[1:]
@@ -134,6 +142,8 @@ class Bench:
         for port, value in self.cell.bias.items():
             if port in probed:
                 lines.append(f"v_probe_{node(port)} {node(port)} {node(port)}_cell dc 0 ac 0")
+                if self.current_held(port):
+                    lines.append(f"i_inject_{node(port)} 0 {node(port)}_cell dc 0 ac 0")
             else:
                 lines.append(f"v_{node(port)} {node(port)} 0 {config.level(value, self.vdd):g}")
         for pin in self.inputs:
@@ -195,9 +205,13 @@ def static_deck(bench, states, idle, title, frequency):
                 lines.append(f"alter @{source(each)}[pwl] = [ 0 {level:.6g} 1e-6 {level:.6g} ]")
         lines += ["op", f'echo "i{name} = $&i(v_cell_vcc)"', "destroy all"]
     for port in bench.own_probed():
-        probe = f"v_probe_{node(port)}"
-        lines += [f"alter @{probe}[acmag] = 1", f"ac lin 1 {frequency:g} {frequency:g}",
-                  f'let c_{node(port)} = imag(i({probe}) / v({node(port)}_cell)) / (2 * pi * {frequency:g})',
-                  f'echo "c{port} = $&c_{node(port)}"', "destroy all", f"alter @{probe}[acmag] = 0"]
+        # A port on an ideal current source takes an injected current, and its admittance is 1 / v.
+        if bench.current_held(port):
+            source_name, admittance = f"i_inject_{node(port)}", f"1 / v({node(port)}_cell)"
+        else:
+            source_name, admittance = f"v_probe_{node(port)}", f"i(v_probe_{node(port)}) / v({node(port)}_cell)"
+        lines += [f"alter @{source_name}[acmag] = 1", f"ac lin 1 {frequency:g} {frequency:g}",
+                  f'let c_{node(port)} = imag({admittance}) / (2 * pi * {frequency:g})',
+                  f'echo "c{port} = $&c_{node(port)}"', "destroy all", f"alter @{source_name}[acmag] = 0"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

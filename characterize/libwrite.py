@@ -17,7 +17,9 @@ CURRENT_MODE_NOTE = """\
      - The tail current flows at all times. cell_leakage_power and leakage_power carry the
        cell's supply current times VCC, which is static power, not leakage.
      - VBR is the tail's bias from ph_ecl_tail_bias, not a logic input; its capacitance is the
-       small-signal value at 1 GHz.
+       small-signal value at 1 GHz. IL, where a cell has it, takes the latch current from
+       ph_ecl_latch_sink. The tables hold for 1.5 mA there (code 6, SEL 1000) from an ideal
+       source, and IL's capacitance is the small-signal value at 1 GHz.
      - internal_power of a clock or data edge is written on Q only, because Q and Q_N switch
        together; Q_N carries none. */
 """

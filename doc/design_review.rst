@@ -25,11 +25,12 @@ headroom points added by ``at``.
      - high
      - Such pairs are cascoded from VCAS (VCC - 0.15 V), which ph_ecl_tail_bias provides. The headroom
        table lists off devices, the dummy, the cascode and the cascoded pair.
-     - Bench ``headroom`` measures every npn13G2 of ph_ecl_latch_static and ph_ecl_tail_bias in four
-       states (reading 1 and 0, holding 0 and 1 against the data) at every combination of -40, 27 and
-       125 C with 3.135, 3.3 and 3.465 V, at all three corners. Rows vce_max (largest 1.22 V, the off
-       clock transistor at the slow corner, -40 C and 3.465 V) and vce_min_on (smallest 0.54 V, the
-       shunt transistor of the tail bias at the fast corner, -40 C and 3.135 V) hold. Row vcas_drop
+     - Bench ``headroom`` measures every npn13G2 of ph_ecl_latch_static, ph_ecl_tail_bias,
+       ph_ecl_latch_hlo and ph_ecl_latch_sink (at SEL 1111), the HLO dummies and off devices included,
+       in four states (reading 1 and 0, holding 0 and 1 against the data) at every combination of -40,
+       27 and 125 C with 3.135, 3.3 and 3.465 V, at all three corners. Row vce_max holds (largest
+       1.23 V, the HLO latch's off latch clock transistor at the slow corner, -40 C and 3.465 V). Row
+       vce_min_on misses at 125 C at the typical and slow corners (R21) and holds elsewhere. Row vcas_drop
        holds (0.14 to 0.16 V). The cascoded cells themselves (clock buffer, ring stage) are not drawn yet:
        ``design:cell:ph_ecl_clock_buffer`` and ``design:block:ph_ring_oscillator``.
    * - R2
@@ -54,10 +55,11 @@ headroom points added by ``at``.
      - high
      - The HLO latch states its 150 mV latch-phase swing, its D inputs are driven at that swing, and IL
        is held by a fixture sink.
-     - Not built yet: ``design:cell:ph_ecl_latch_hlo``, ``ecl:spec:swing_hlo_latched``. The static
-       latch states its levels, legal pairs and a fixture (the tail bias cell), and the logic check
-       passes for both latch cells on their Liberty files at typical and slow and on the Verilog models
-       at fast.
+     - The logic check of ``signoff run signoff/ecl.toml`` passes for ph_ecl_latch_hlo on its Liberty
+       files at typical and slow and on its Verilog model at fast, with D at VCC - 0.15 V and VCC, Q
+       read as 0 at VCC - 0.1 V or below and as 1 at VCC - 0.05 V or above, and a 1.5 mA source on IL
+       beside the tail bias cell. Row swing_hlo_latched holds (131.9 mV at slow, 147.5 mV at most),
+       and its hand row swing_hlo_hand gives 0.87 to 1.06 of Ilatch x RL.
    * - R5
      - slice.toml of kind analog is refused with only two corners.
      - high
@@ -86,14 +88,18 @@ headroom points added by ``at``.
      - medium
      - The measured edge must also lie within 35 % of 2 VT / RL, and a second fault sets the sink to
        0.9 times the measured edge. The sink has 0.25 mA units, and the study codes are 12, 6, 4 and 3.
-     - Not built yet: ``ecl:spec:hold_nominal``, ``ecl:spec:hold_bound``, ``ecl:spec:hold_edge``,
-       ``design:fault:sink_below_bound``, ``design:fault:sink_below_edge``. The sink's weights changed
-       later (R19).
+     - Bench ``hold`` prints the estimate 2 VT / RL from the extracted RL at each corner (0.53 mA at
+       typical, 0.66 mA at slow), held within 0.8 to 1.25 of the hand value by row hold_estimate_hand.
+       The hold test itself is not built yet: ``ecl:spec:hold_nominal``, ``ecl:spec:hold_bound``,
+       ``ecl:spec:hold_edge``, ``design:fault:sink_below_bound``, ``design:fault:sink_below_edge``.
+       The sink's weights changed later (R19).
    * - R9
      - One sink shared by two HLO latches splits its current by mismatch and wiring.
      - medium
      - One ph_ecl_latch_sink per HLO latch, both on the same SEL bits.
-     - Not built yet: ``design:cell:ph_ecl_latch_sink``, ``ecl:spec:sink_mismatch``.
+     - Bench ``sink`` runs two HLO latches, each on its own sink, with the SEL lines shared, and
+       prints both latch currents at every code, each held by rows sink_code3 to sink_code12. Row
+       sink_mismatch waits for ph_divider_hlo (``ecl:spec:sink_mismatch``).
    * - R10
      - Low-current prescaler stages have a smaller VBE, which pushes their tails above BVCEO when hot.
      - medium
@@ -204,8 +210,10 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - medium
      - The sink's bits are weighted 1, 2, 3 and 6 units, so the largest setting is 3.0 mA, and the
        collector-current row is measured at SEL 1111. Code 6 is SEL 1000.
-     - Not built yet: ``design:cell:ph_ecl_latch_sink`` and ``design:cell:ph_ecl_latch_hlo``, whose
-       rows hold the weights and SEL 1111 in the headroom bench.
+     - The sink's schematic and layout have 1, 2, 3 and 6 units on SEL[0] to SEL[3], and bench
+       ``sink`` gives 2.81 to 2.98 mA at SEL 1111 at the three corners. The headroom bench runs at SEL
+       1111, where row collector_current_max holds at 3.47 mA (the HLO latch clock pair at the fast
+       corner, 125 C and 3.465 V). To get there the sink's unit was set about 4 % under 0.25 mA.
    * - R20
      - No test checked that the select register resets to code 6, so a block that stored the wrong
        bit inverted would still pass the shift test.
@@ -213,13 +221,34 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - The gate-level test checks SEL 1000 on every segment after SEL_RST_N, and SEL unchanged after
        CNT_RST_N.
      - Not built yet: ``design:block:ph_counter_block``.
+   * - R21
+     - At code 12 and 125 C the Nx = 1 latch clock pair of the HLO latch leaves 12 to 19 uA on its off
+       side, because its 300 mV clock less the ohmic drop of the on device at 2.9 mA does not switch it
+       fully. The off latch transistor carries that current at VCE 0.29 to 0.32 V, with its
+       base-collector junction forward by the output swing. Found by the headroom bench.
+     - medium
+     - None yet. The latch clock pair is specified at Nx = 1; Nx = 2 would halve the ohmic drop.
+       Codes 6 and below keep the off current under 10 uA.
+     - Row vce_min_on, 6 of 27 points at 125 C at typical and slow (``ecl:spec:vce_min_on``).
+   * - R22
+     - Self-heating of the Nx = 1 latch pair (11 K/mW, about 5 ns) unbalances the HLO latch for
+       several ns after a state is written against one held for long. In a probe of the extracted latch
+       on a schematic sink at code 6 at the slow corner, the held difference dipped to 107 mV before it
+       settled at 124 mV. In an earlier schematic probe with D at the 150 mV swing, the written state
+       was lost.
+     - medium
+     - None in the cell. The hold test must write each state after the opposite one was held for
+       20 ns or more.
+     - Not built yet: ``design:study:hold_test``. The logic check passes at slow with signoff's own
+       vectors.
 
 Two findings of the second round did not hold:
 
 - The plus and minus 10 % current rows were said to be unable to hold at both the slow and the fast
   corner, because rppd spreads by 1.22. The tail's VBE moves against the resistor spread at these
   corners. In this run the extracted tail gives 2.80 mA at typical, 2.79 mA at slow and 2.85 mA at fast (row
-  tail_current). The sink rows wait for ph_ecl_latch_sink.
+  tail_current). The sink gives 1.45 mA at code 6 at typical, 1.40 mA at slow and 1.49 mA at fast
+  (row sink_code6).
 - A corner without a Liberty file was said to fail the Liberty and arcs checks for every cell. signoff
   judges Liberty and arcs only at the corners that name a lib, and in this run it ran the logic check
   at the fast corner on the Verilog models, where it passed. The fast Liberty stands pending as

@@ -10,6 +10,8 @@ RPPD_SHEET = 260.0
 RPPD_END = 35e-6
 VT_27C = 0.02585
 WIDE = 0.8
+# units of 0.25 mA on SEL[0] to SEL[3]
+SINK_WEIGHTS = [1, 2, 3, 6]
 
 # npn13G2 outline (pSD) around the emitter origin, and its growth per extra emitter
 NPN_LEFT, NPN_RIGHT, NPN_BOTTOM, NPN_TOP = -3.35, 3.35, -3.33, 3.78
@@ -66,120 +68,313 @@ def rails(cell):
     cell.pin("VCC", "Metal2", 0, HEIGHT - RAIL, cell.width, HEIGHT, use="POWER", direction="INOUT")
 
 
+class Latch:
+    """Routing of a latch drawn as one row of npn13G2 with tracks above and input pins below."""
+
+    def __init__(self, name, row, yc=9.0, extra=0.0):
+        width = sum(npn_width(emitters) for _, emitters in row) + 2 * MARGIN + extra
+        self.cell = Cell(name, on_pin_grid(width + 0.24))
+        self.yc = yc
+        place_row(self.cell, row, yc)
+        self.pins = {device: terminals(self.cell, device) for device, _ in row}
+        self.y_bus, self.t_low, self.t_high = yc + 4.4, yc + 5.5, yc + 6.6
+        self.y_jog = (yc + NPN_BOTTOM - 0.7, yc + NPN_BOTTOM - 1.5)
+        self.y_stack = 3.4
+
+    def left(self, device, offset=0.6):
+        return snap(self.pins[device]["c"].left + offset)
+
+    def right(self, device, offset=0.6):
+        return snap(self.pins[device]["c"].right - offset)
+
+    @staticmethod
+    def centre(box):
+        return snap((box.left + box.right) / 2)
+
+    def collector_up(self, device, top, x):
+        bar = self.pins[device]["c"]
+        self.cell.vwire("Metal1", x, bar.bottom, top, WIDE)
+        return x
+
+    def collector_to_track(self, device, track, x):
+        self.collector_up(device, track, x)
+        self.cell.via(1, x, track, rows=2, columns=2)
+        return x
+
+    def emitter_to_track(self, device, track, x=None):
+        plate = self.pins[device]["e"]
+        x = self.centre(plate) if x is None else x
+        self.cell.via(2, x, self.yc, rows=3, columns=2)
+        self.cell.vwire("Metal3", x, self.yc, track, WIDE)
+        self.cell.via(2, x, track, rows=2, columns=2)
+        return x
+
+    def base_down(self, device, y, x):
+        bar = self.pins[device]["b"]
+        self.cell.vwire("Metal1", x, y, bar.top, 0.4)
+
+    def base_x(self, device):
+        """First pin-grid x over a base bar, where its input comes down."""
+        bar = self.pins[device]["b"]
+        return round(math.ceil((bar.left + 0.3) / PIN_PITCH) * PIN_PITCH, 6)
+
+    def track(self, xs, track):
+        self.cell.hwire("Metal2", min(xs) - 0.4, max(xs) + 0.4, track, WIDE)
+
+    def core(self, load):
+        """Loads, output buses and the cross-coupled latch pair over QR1 QL1 QL2 QR2."""
+        cell, pins, centre = self.cell, self.pins, self.centre
+
+        # loads on the Metal1 output buses
+        for device, first, second in (("RL1", "QR1", "QL1"), ("RL2", "QL2", "QR2")):
+            x = snap((centre(pins[first]["c"]) + centre(pins[second]["c"])) / 2)
+            cell.device(device, "rppd", {"w": "3u", "l": f"{load}u", "b": "0"}, x - 1.5, 16.88)
+        ends = {device: sorted(_pin_boxes(cell, device, "Metal1.pin"), key=lambda box: box.bottom) for device in ("RL1", "RL2")}
+        buses = {}
+        for output, device, first, second in (("Q_N", "RL1", "QR1", "QL1"), ("Q", "RL2", "QL2", "QR2")):
+            xs = [self.collector_up(first, self.y_bus + 0.4, centre(pins[first]["c"])),
+                  self.collector_up(second, self.y_bus + 0.4, centre(pins[second]["c"]))]
+            bottom, top = ends[device]
+            x = centre(bottom)
+            cell.vwire("Metal1", x, self.y_bus, bottom.top, WIDE)
+            cell.via(1, x, snap((top.bottom + top.top) / 2), columns=6)
+            buses[output] = xs
+
+        # cross-coupled bases and outputs
+        cross = {"Q_N": snap(centre(pins["QL1"]["e"]) + 1.7), "Q": snap(centre(pins["QL2"]["e"]) + 1.7)}
+        for (output, device), y in zip((("Q", "QL1"), ("Q_N", "QL2")), self.y_jog):
+            x = cross[output]
+            cell.stack(x, self.y_bus, 1, 3)
+            cell.vwire("Metal3", x, y, self.y_bus, 0.4)
+            cell.via(2, x, y)
+            base = centre(pins[device]["b"])
+            self.base_down(device, y, base)
+            cell.via(1, base, y)
+            cell.hwire("Metal2", base, x, y, 0.4)
+            buses[output].append(x)
+        for output, xs in buses.items():
+            cell.hwire("Metal1", min(xs) - 0.4, max(xs) + 0.4, self.y_bus, WIDE)
+        # Magic lumps the npn terminals at the port, so the output label sits where the load meets the bus.
+        for output, device in (("Q_N", "RL1"), ("Q", "RL2")):
+            x = on_pin_grid(centre(ends[device][0]))
+            cell.pin(output, "Metal1", x - 0.24, self.y_bus - WIDE / 2, x + 0.24, self.y_bus + WIDE / 2, direction="OUTPUT")
+
+    def tail(self, device, length):
+        """The tail's emitter straight down to its resistor on VEE."""
+        cell = self.cell
+        x_emit = self.right(device, 0.9)
+        cell.device("RE", "rppd", {"w": "2u", "l": f"{length}u", "b": "0"}, x_emit - 1.0, 1.0)
+        bottom, top = sorted(_pin_boxes(cell, "RE", "Metal1.pin"), key=lambda box: box.bottom)
+        y_top = snap((top.bottom + top.top) / 2)
+        cell.box("Metal1", top.left, top.bottom, top.right, top.top + 0.45)
+        cell.vwire("Metal2", x_emit, y_top - 0.2, self.pins[device]["e"].top, 1.4)
+        cell.via(1, x_emit, y_top + 0.2, rows=2, columns=4)
+        cell.via(1, x_emit, snap((bottom.bottom + bottom.top) / 2), columns=4)
+
+    def inputs(self, pins):
+        """Metal3 input pins under the bases, from pin name to device; returns their x."""
+        found = {}
+        for pin, device in pins:
+            x = self.base_x(device)
+            self.base_down(device, self.y_stack, x)
+            self.cell.stack(x, self.y_stack, 1, 3)
+            self.cell.pin(pin, "Metal3", x - 0.24, 2.0, x + 0.24, self.y_stack + 0.3)
+            found[pin] = x
+        return found
+
+
+def tail_resistor(current_ma):
+    """Emitter resistor length of a tail, with 0.6 V plus the VBE deficit against 1.5 mA a side."""
+    deficit = VT_27C * math.log(1.5 / (current_ma / 2))
+    return rppd_length((0.6 + deficit) / (current_ma * 1e-3), 2.0)
+
+
 def latch_static(current_ma=3.0):
     """Series-gated D latch: read and latch pairs on a clock pair, one tail."""
     if not 0.3 <= current_ma <= 3.0:
         raise LayoutError(f"tail current {current_ma} mA is outside 0.3 to 3.0 mA")
     name = "ph_ecl_latch_static" + ("" if current_ma == 3.0 else "_i" + f"{current_ma:g}".replace(".", "p"))
-    load = rppd_length(0.3 / (current_ma * 1e-3), 3.0)
-    deficit = VT_27C * math.log(1.5 / (current_ma / 2))
-    emitter = rppd_length((0.6 + deficit) / (current_ma * 1e-3), 2.0)
 
     # Collectors that share a load sit side by side, so each output is one Metal1 bus with no via.
     row = [("QR1", 1), ("QL1", 1), ("QL2", 1), ("QR2", 1), ("QC1", 2), ("QT", 2), ("QC2", 2)]
-    width = sum(npn_width(emitters) for _, emitters in row) + 2 * MARGIN
-    cell = Cell(name, on_pin_grid(width + 0.24))
-    yc = 9.0
-    place_row(cell, row, yc)
-    pins = {device: terminals(cell, device) for device, _ in row}
-
-    # tracks
-    y_bus, t_low, t_high = yc + 4.4, yc + 5.5, yc + 6.6
-    y_jog = (yc + NPN_BOTTOM - 0.7, yc + NPN_BOTTOM - 1.5)
-    y_stack = 3.4
-
-    def left(device, offset=0.6):
-        return snap(pins[device]["c"].left + offset)
-
-    def right(device, offset=0.6):
-        return snap(pins[device]["c"].right - offset)
-
-    def centre(box):
-        return snap((box.left + box.right) / 2)
-
-    def collector_up(device, top, x):
-        bar = pins[device]["c"]
-        cell.vwire("Metal1", x, bar.bottom, top, WIDE)
-        return x
-
-    def collector_to_track(device, track, x):
-        collector_up(device, track, x)
-        cell.via(1, x, track, rows=2, columns=2)
-        return x
-
-    def emitter_to_track(device, track, x=None):
-        plate = pins[device]["e"]
-        x = centre(plate) if x is None else x
-        cell.via(2, x, yc, rows=3, columns=2)
-        cell.vwire("Metal3", x, yc, track, WIDE)
-        cell.via(2, x, track, rows=2, columns=2)
-        return x
-
-    def base_down(device, y, x):
-        bar = pins[device]["b"]
-        cell.vwire("Metal1", x, y, bar.top, 0.4)
-
-    # loads on the Metal1 output buses
-    for device, first, second in (("RL1", "QR1", "QL1"), ("RL2", "QL2", "QR2")):
-        x = snap((centre(pins[first]["c"]) + centre(pins[second]["c"])) / 2)
-        cell.device(device, "rppd", {"w": "3u", "l": f"{load}u", "b": "0"}, x - 1.5, 16.88)
-    ends = {device: sorted(_pin_boxes(cell, device, "Metal1.pin"), key=lambda box: box.bottom) for device in ("RL1", "RL2")}
-    buses = {}
-    for output, device, first, second in (("Q_N", "RL1", "QR1", "QL1"), ("Q", "RL2", "QL2", "QR2")):
-        xs = [collector_up(first, y_bus + 0.4, centre(pins[first]["c"])), collector_up(second, y_bus + 0.4, centre(pins[second]["c"]))]
-        bottom, top = ends[device]
-        x = centre(bottom)
-        cell.vwire("Metal1", x, y_bus, bottom.top, WIDE)
-        cell.via(1, x, snap((top.bottom + top.top) / 2), columns=6)
-        buses[output] = xs
-
-    # cross-coupled bases and outputs
-    cross = {"Q_N": snap(centre(pins["QL1"]["e"]) + 1.7), "Q": snap(centre(pins["QL2"]["e"]) + 1.7)}
-    for (output, device), y in zip((("Q", "QL1"), ("Q_N", "QL2")), y_jog):
-        x = cross[output]
-        cell.stack(x, y_bus, 1, 3)
-        cell.vwire("Metal3", x, y, y_bus, 0.4)
-        cell.via(2, x, y)
-        base = centre(pins[device]["b"])
-        base_down(device, y, base)
-        cell.via(1, base, y)
-        cell.hwire("Metal2", base, x, y, 0.4)
-        buses[output].append(x)
-    for output, xs in buses.items():
-        cell.hwire("Metal1", min(xs) - 0.4, max(xs) + 0.4, y_bus, WIDE)
-    # Magic lumps the npn terminals at the port, so the output label sits where the load meets the bus.
-    for output, device in (("Q_N", "RL1"), ("Q", "RL2")):
-        x = on_pin_grid(centre(ends[device][0]))
-        cell.pin(output, "Metal1", x - 0.24, y_bus - WIDE / 2, x + 0.24, y_bus + WIDE / 2, direction="OUTPUT")
+    latch = Latch(name, row)
+    cell, left, right = latch.cell, latch.left, latch.right
+    latch.core(rppd_length(0.3 / (current_ma * 1e-3), 3.0))
 
     # read, tail and hold nodes
-    read = [emitter_to_track("QR1", t_low), emitter_to_track("QR2", t_low), collector_to_track("QC1", t_low, left("QC1"))]
-    tail = [emitter_to_track("QC1", t_low, right("QC1")), collector_to_track("QT", t_low, centre(pins["QT"]["c"])),
-            emitter_to_track("QC2", t_low, right("QC2"))]
-    hold = [emitter_to_track("QL1", t_high), emitter_to_track("QL2", t_high), collector_to_track("QC2", t_high, left("QC2"))]
-    for xs, track in ((read, t_low), (tail, t_low), (hold, t_high)):
-        cell.hwire("Metal2", min(xs) - 0.4, max(xs) + 0.4, track, WIDE)
+    read = [latch.emitter_to_track("QR1", latch.t_low), latch.emitter_to_track("QR2", latch.t_low),
+            latch.collector_to_track("QC1", latch.t_low, left("QC1"))]
+    tail = [latch.emitter_to_track("QC1", latch.t_low, right("QC1")),
+            latch.collector_to_track("QT", latch.t_low, latch.centre(latch.pins["QT"]["c"])),
+            latch.emitter_to_track("QC2", latch.t_low, right("QC2"))]
+    hold = [latch.emitter_to_track("QL1", latch.t_high), latch.emitter_to_track("QL2", latch.t_high),
+            latch.collector_to_track("QC2", latch.t_high, left("QC2"))]
+    for xs, track in ((read, latch.t_low), (tail, latch.t_low), (hold, latch.t_high)):
+        latch.track(xs, track)
 
-    # tail emitter straight down to its resistor
-    x_emit = right("QT", 0.9)
-    cell.device("RE", "rppd", {"w": "2u", "l": f"{emitter}u", "b": "0"}, x_emit - 1.0, 1.0)
-    bottom, top = sorted(_pin_boxes(cell, "RE", "Metal1.pin"), key=lambda box: box.bottom)
-    y_top = snap((top.bottom + top.top) / 2)
-    cell.box("Metal1", top.left, top.bottom, top.right, top.top + 0.45)
-    cell.vwire("Metal2", x_emit, y_top - 0.2, pins["QT"]["e"].top, 1.4)
-    cell.via(1, x_emit, y_top + 0.2, rows=2, columns=4)
-    cell.via(1, x_emit, snap((bottom.bottom + bottom.top) / 2), columns=4)
-
-    # inputs
-    for pin, device in (("D", "QR1"), ("D_N", "QR2"), ("CLK", "QC1"), ("CLK_N", "QC2"), ("VBR", "QT")):
-        bar = pins[device]["b"]
-        x = round(math.ceil((bar.left + 0.3) / PIN_PITCH) * PIN_PITCH, 6)
-        base_down(device, y_stack, x)
-        cell.stack(x, y_stack, 1, 3)
-        cell.pin(pin, "Metal3", x - 0.24, 2.0, x + 0.24, y_stack + 0.3)
-
+    latch.tail("QT", tail_resistor(current_ma))
+    latch.inputs([("D", "QR1"), ("D_N", "QR2"), ("CLK", "QC1"), ("CLK_N", "QC2"), ("VBR", "QT")])
     substrate_ties(cell, [1.0, cell.width - 1.8])
     rails(cell)
+    return cell
+
+
+def latch_hlo():
+    """HLO D latch: read and latch pairs with their own clock pairs, idle currents into dummies."""
+    row = [("QD1", 2), ("QC2", 2), ("QT", 2), ("QC1", 2), ("QR1", 1), ("QL1", 1), ("QL2", 1), ("QR2", 1),
+           ("QC3", 1), ("QC4", 1), ("QD2", 1)]
+    latch = Latch("ph_ecl_latch_hlo", row, extra=2.6)
+    cell, pins, left, right, centre = latch.cell, latch.pins, latch.left, latch.right, latch.centre
+    t_low, t_high = latch.t_low, latch.t_high
+    # Size the loads to 100 ohm as extracted, because the head estimate gives 97 ohm at 0.89 um.
+    latch.core(0.92)
+
+    # tail, read and latch-current nodes on the lower track
+    tail = [latch.emitter_to_track("QC2", t_low, right("QC2")),
+            latch.collector_to_track("QT", t_low, centre(pins["QT"]["c"])),
+            latch.emitter_to_track("QC1", t_low, left("QC1"))]
+    read = [latch.collector_to_track("QC1", t_low, right("QC1")),
+            latch.emitter_to_track("QR1", t_low), latch.emitter_to_track("QR2", t_low)]
+    current = [latch.emitter_to_track("QC3", t_low), latch.emitter_to_track("QC4", t_low)]
+
+    # dummy, hold and idle nodes on the upper track
+    spill = [latch.emitter_to_track("QD1", t_high), latch.collector_to_track("QC2", t_high, left("QC2"))]
+    hold = [latch.emitter_to_track("QL1", t_high), latch.emitter_to_track("QL2", t_high),
+            latch.collector_to_track("QC3", t_high, left("QC3"))]
+    idle = [latch.collector_to_track("QC4", t_high, right("QC4")), latch.emitter_to_track("QD2", t_high)]
+    for xs, track in ((tail, t_low), (read, t_low), (current, t_low), (spill, t_high), (hold, t_high), (idle, t_high)):
+        latch.track(xs, track)
+
+    # dummy collectors up to VCC
+    for device in ("QD1", "QD2"):
+        x = latch.collector_up(device, 18.3, right(device))
+        cell.via(1, x, 18.3, rows=2, columns=2)
+
+    latch.tail("QT", tail_resistor(3.0))
+    inputs = latch.inputs([("D", "QR1"), ("D_N", "QR2"), ("CLK", "QC1"), ("CLK_N", "QC2"), ("VBR", "QT")])
+
+    # second clock bases over Metal4
+    for pin, device, y in (("CLK", "QC4", 2.25), ("CLK_N", "QC3", 3.0)):
+        cell.via(3, inputs[pin], y)
+        x = latch.base_x(device)
+        latch.base_down(device, y, x)
+        cell.stack(x, y, 1, 4)
+        cell.hwire("Metal4", inputs[pin], x, y, 0.4)
+
+    # latch current pin, jogged clear of the clock stack
+    x_emitter = centre(pins["QC4"]["e"])
+    x_pin = on_pin_grid(x_emitter + 1.2)
+    y_jog = 4.9
+    cell.vwire("Metal3", x_emitter, y_jog - 0.2, latch.yc, 0.4)
+    cell.hwire("Metal3", x_emitter - 0.2, x_pin + 0.24, y_jog, 0.4)
+    cell.vwire("Metal3", x_pin, latch.y_stack, y_jog + 0.2, 0.48)
+    cell.pin("IL", "Metal3", x_pin - 0.24, 2.0, x_pin + 0.24, latch.y_stack + 0.3)
+
+    # dummy base divider beside QD2, about 0.15 V below VCC
+    edge = cell.device_box("QD2", "pSD").right
+    x_run, x_body = snap(edge + 0.3), snap(edge + 1.0)
+    x_mid = snap(x_body + 0.5)
+    cell.device("RM1", "rppd", {"w": "1u", "l": "4.3u", "b": "0"}, x_body, 13.37)
+    cell.device("RM2", "rhigh", {"w": "0.5u", "l": "8u", "b": "0"}, x_body + 0.25, 1.75)
+    upper = sorted(_pin_boxes(cell, "RM1", "Metal1.pin"), key=lambda box: box.bottom)
+    lower = sorted(_pin_boxes(cell, "RM2", "Metal1.pin"), key=lambda box: box.bottom)
+    middle = [snap((box.bottom + box.top) / 2) for box in (lower[0], lower[1], upper[0], upper[1])]
+    cell.via(1, x_mid, middle[0])
+    cell.vwire("Metal2", x_mid, 0.6, middle[0], 0.4)
+    cell.vwire("Metal1", x_mid, middle[1], middle[2], 0.4)
+    cell.via(1, x_mid, middle[3])
+    y_join = snap((lower[1].top + upper[0].bottom) / 2)
+    cell.hwire("Metal1", x_run - 0.2, x_mid, y_join, 0.4)
+    y_mid = 4.2
+    cell.vwire("Metal1", x_run, y_mid, y_join + 0.2, 0.4)
+    base = pins["QD2"]["b"]
+    cell.hwire("Metal1", base.right - 0.1, x_run, snap((base.bottom + base.top) / 2), base.height())
+    cell.stack(x_run, y_mid, 1, 4)
+    x = latch.base_x("QD1")
+    latch.base_down("QD1", y_mid, x)
+    cell.stack(x, y_mid, 1, 4)
+    cell.hwire("Metal4", x, x_run, y_mid, 0.4)
+
+    substrate_ties(cell, [1.0, 19.0, 44.0, 64.0, edge - 2.0])
+    rails(cell)
+    return cell
+
+
+def latch_sink():
+    """Latch current in twelve units of npn13G2, rppd and nmos switch, with 1, 2, 3 and 6 units on SEL[0] to SEL[3]."""
+    units = sum(SINK_WEIGHTS)
+    pitch = npn_width(1)
+    cell = Cell("ph_ecl_latch_sink", on_pin_grid(units * pitch + 2 * MARGIN + 0.24))
+    yc = 14.9
+    place_row(cell, [(f"Q{unit}", 1) for unit in range(units)], yc)
+    bit_of = [bit for bit, count in enumerate(SINK_WEIGHTS) for _ in range(count)]
+
+    # set the tracks
+    y_collector, y_base = yc + 2.3, yc - 2.2
+    y_resistor = 10.5
+    y_switch = 7.6
+    y_select = [1.9 + 0.8 * bit for bit in range(len(SINK_WEIGHTS))]
+
+    def centre(box):
+        return snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
+
+    gates = {bit: [] for bit in range(len(SINK_WEIGHTS))}
+    for unit in range(units):
+        left = MARGIN + unit * pitch
+        x_unit = snap(left - NPN_LEFT)
+        pins = terminals(cell, f"Q{unit}")
+
+        # join collector and base to their buses
+        cell.vwire("Metal1", x_unit, pins["c"].bottom, y_collector + 0.4, 1.0)
+        cell.vwire("Metal1", x_unit, y_base, pins["b"].top, 0.6)
+
+        # lay the emitter resistor across the column
+        cell.device(f"R{unit}", "rppd", {"w": "0.5u", "l": "4.62u", "b": "0"}, snap(left + 5.55), y_resistor, 1)
+        head_emitter, head_switch = sorted(_pin_boxes(cell, f"R{unit}", "Metal1.pin"), key=lambda box: box.left)
+        x_head, y_head = centre(head_emitter)
+        cell.vwire("Metal2", x_unit, y_head, pins["e"].bottom + 0.1, 0.8)
+        cell.hwire("Metal2", x_head - 0.2, x_unit + 0.4, y_head, 0.6)
+        cell.via(1, x_head, y_head)
+
+        # hang the switch under the far head
+        x_drain, y_far = centre(head_switch)
+        x_switch = snap(x_drain - 0.66)
+        cell.device(f"M{unit}", "nmos", {"w": "4u", "l": "0.13u", "ng": "2"}, x_switch, y_switch)
+        cell.vwire("Metal1", x_drain, y_switch + 1.7, y_far, 0.3)
+
+        # The nmos PCell has no gate contact, so both fingers are joined below the channel and contacted there.
+        cell.box("GatPoly", x_switch + 0.34, y_switch - 0.6, x_switch + 0.98, y_switch - 0.18)
+        cell.box("Cont", x_switch + 0.58, y_switch - 0.52, x_switch + 0.74, y_switch - 0.36)
+        y_bit = y_select[bit_of[unit]]
+        cell.vwire("Metal1", x_drain, y_bit, y_switch - 0.31, 0.3)
+        cell.via(1, x_drain, y_bit)
+        gates[bit_of[unit]].append(x_drain)
+
+        # drop the sources to VEE
+        for x_source in (x_switch + 0.03, x_switch + 1.29):
+            cell.vwire("Metal1", x_source, RAIL / 2 - 0.2, y_switch + 2.0, 0.4)
+            cell.via(1, x_source, RAIL / 2)
+
+        # tie the substrate under the rail
+        cell.device(f"tie{unit}", "ptap1", {}, snap(left + 2.5), 0.09)
+        cell.via(1, snap(left + 2.89), 0.48)
+
+    # run the buses and label the ports
+    x_middle = on_pin_grid(cell.width / 2)
+    x_first, x_last = MARGIN - NPN_LEFT, MARGIN - NPN_LEFT + (units - 1) * pitch
+    cell.hwire("Metal1", x_first - 0.5, x_last + 0.5, y_collector, 0.8)
+    cell.pin("IL", "Metal1", x_middle - 0.24, y_collector - 0.4, x_middle + 0.24, y_collector + 0.4, direction="INOUT")
+    cell.hwire("Metal1", x_first - 0.3, x_last + 0.3, y_base, 0.6)
+    cell.pin("VBR", "Metal1", x_middle - 0.24, y_base - 0.3, x_middle + 0.24, y_base + 0.3)
+    for bit, xs in gates.items():
+        y = y_select[bit]
+        cell.hwire("Metal2", MARGIN, max(xs) + 0.2, y, 0.4)
+        cell.pin(f"SEL[{bit}]", "Metal2", MARGIN, y - 0.2, MARGIN + 0.48, y + 0.2)
+
+    cell.pin("VEE", "Metal2", 0, 0, cell.width, RAIL, use="GROUND", direction="INOUT")
+
+    # The top strip is left unconnected and unlabelled, so the VCC rail of the cells abutted on either side runs through.
+    cell.box("Metal2", 0, cell.height - RAIL, cell.width, cell.height)
     return cell
 
 
@@ -324,4 +519,6 @@ CELLS = {
     "ph_ecl_latch_static": latch_static,
     "ph_ecl_tail_bias": tail_bias,
     "ph_ecl_latch_static_pair": latch_static_pair,
+    "ph_ecl_latch_hlo": latch_hlo,
+    "ph_ecl_latch_sink": latch_sink,
 }

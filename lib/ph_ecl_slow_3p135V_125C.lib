@@ -9,7 +9,9 @@ library (ph_ecl_slow_3p135V_125C) {
      - The tail current flows at all times. cell_leakage_power and leakage_power carry the
        cell's supply current times VCC, which is static power, not leakage.
      - VBR is the tail's bias from ph_ecl_tail_bias, not a logic input; its capacitance is the
-       small-signal value at 1 GHz.
+       small-signal value at 1 GHz. IL, where a cell has it, takes the latch current from
+       ph_ecl_latch_sink. The tables hold for 1.5 mA there (code 6, SEL 1000) from an ideal
+       source, and IL's capacitance is the small-signal value at 1 GHz.
      - internal_power of a clock or data edge is written on Q only, because Q and Q_N switch
        together; Q_N carries none. */
   delay_model : table_lookup;
@@ -51,9 +53,21 @@ library (ph_ecl_slow_3p135V_125C) {
     vimin : 0;
     vimax : 3.135;
   }
+  input_voltage (ecl_in_2p985_3p135) {
+    vil : 2.9850;
+    vih : 3.1350;
+    vimin : 0;
+    vimax : 3.135;
+  }
   output_voltage (ecl_out_2p935_3p035) {
     vol : 2.9350;
     voh : 3.0350;
+    vomin : 0;
+    vomax : 3.135;
+  }
+  output_voltage (ecl_out_3p035_3p085) {
+    vol : 3.0350;
+    voh : 3.0850;
     vomin : 0;
     vomax : 3.135;
   }
@@ -594,6 +608,193 @@ library (ph_ecl_slow_3p135V_125C) {
     pin (VBR1) {
       direction : input;
       capacitance : 8.249;
+    }
+  }
+  cell (ph_ecl_latch_hlo) {
+    area : 1596.6720;
+    cell_leakage_power : 13649155.2;
+    leakage_power () {
+      when : "D & !D_N & CLK & !CLK_N";
+      value : 13621731.7;
+    }
+    leakage_power () {
+      when : "D & !D_N & !CLK & CLK_N";
+      value : 13676751.0;
+    }
+    leakage_power () {
+      when : "!D & D_N & CLK & !CLK_N";
+      value : 13621512.3;
+    }
+    leakage_power () {
+      when : "!D & D_N & !CLK & CLK_N";
+      value : 13676625.6;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      complementary_pin : "D_N";
+      input_voltage : ecl_in_2p985_3p135;
+      capacitance : 11.88;
+      rise_capacitance : 15.28;
+      fall_capacitance : 8.473;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ("-1.8750, -1.2500, -0.6250", "-3.7500, -3.1250, -1.8750", "-6.8750, -5.0000, -3.7500");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("-2.5000, -3.7500, -5.6250", "-4.3750, -5.0000, -6.2500", "-8.7500, -8.1250, -8.1250");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ("1.8750, 1.8750, 1.2500", "3.7500, 3.1250, 2.5000", "7.5000, 5.6250, 4.3750");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("3.1250, 4.3750, 5.6250", "5.0000, 5.6250, 6.8750", "9.3750, 8.7500, 8.7500");
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      input_voltage : ecl_in_2p985_3p135;
+      capacitance : 11.83;
+      rise_capacitance : 15.29;
+      fall_capacitance : 8.368;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      complementary_pin : "CLK_N";
+      input_voltage : ecl_in_1p935_2p235;
+      capacitance : 40.42;
+      rise_capacitance : 40.71;
+      fall_capacitance : 40.13;
+    }
+    pin (CLK_N) {
+      direction : input;
+      input_voltage : ecl_in_1p935_2p235;
+      capacitance : 43.26;
+      rise_capacitance : 43.72;
+      fall_capacitance : 42.79;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      output_voltage : ecl_out_3p035_3p085;
+      max_capacitance : 20;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          values ("4.0038, 4.5409, 5.5436", "4.5297, 5.1941, 6.4619", "4.8100, 5.4926, 6.8459");
+        }
+        rise_transition (delay_3x3) {
+          values ("6.3075, 6.8636, 8.2361", "14.6024, 14.7393, 15.1707", "28.2096, 28.2718, 28.4720");
+        }
+        cell_fall (delay_3x3) {
+          values ("3.7861, 4.3191, 5.2848", "3.9975, 4.6584, 5.9299", "3.7833, 4.4644, 5.8175");
+        }
+        fall_transition (delay_3x3) {
+          values ("5.9576, 6.5704, 8.0175", "14.4132, 14.5483, 14.9613", "28.0529, 28.1027, 28.3060");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("8.1948, 8.5241, 9.2117", "4.1587, 4.8212, 6.0474", "0.7878, 1.4566, 2.6668");
+        }
+        rise_transition (delay_3x3) {
+          values ("10.0730, 10.4272, 11.4991", "11.5370, 12.3457, 13.7578", "9.9788, 10.2906, 11.0160");
+        }
+        cell_fall (delay_3x3) {
+          values ("5.6705, 6.0967, 6.9253", "5.3470, 5.9309, 6.9864", "2.8966, 3.6679, 5.0620");
+        }
+        fall_transition (delay_3x3) {
+          values ("2.7579, 3.4195, 5.2307", "4.8010, 5.3138, 6.4269", "7.8933, 8.5101, 9.7102");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_3x3) {
+          values ("0.2044, 0.2022, 0.2016", "0.2751, 0.2720, 0.2696", "0.3734, 0.3735, 0.3738");
+        }
+        fall_power (power_3x3) {
+          values ("-0.1624, -0.1644, -0.1676", "-0.0943, -0.0969, -0.1004", "0.0058, 0.0053, 0.0044");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x3) {
+          values ("-10.5993, -10.5913, -10.5571", "-10.5819, -10.6143, -10.6521", "-10.6394, -10.6267, -10.6392");
+        }
+        fall_power (power_3x3) {
+          values ("-10.8964, -10.8792, -10.8427", "-10.9579, -10.9795, -11.0165", "-11.1029, -11.1018, -11.1183");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      output_voltage : ecl_out_3p035_3p085;
+      max_capacitance : 20;
+      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;
+        cell_rise (delay_3x3) {
+          values ("3.8350, 4.3808, 5.3831", "4.0330, 4.6951, 5.9682", "3.8231, 4.5033, 5.8547");
+        }
+        rise_transition (delay_3x3) {
+          values ("6.3230, 6.8887, 8.2128", "14.6795, 14.8216, 15.2530", "28.2488, 28.3067, 28.5241");
+        }
+        cell_fall (delay_3x3) {
+          values ("3.9289, 4.4483, 5.4197", "4.4656, 5.1202, 6.3717", "4.7414, 5.4149, 6.7509");
+        }
+        fall_transition (delay_3x3) {
+          values ("5.9774, 6.5876, 8.0393", "14.3397, 14.4737, 14.8785", "28.0133, 28.0712, 28.2517");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("7.9280, 8.2841, 9.0177", "4.4006, 5.0346, 6.2077", "1.1311, 1.8037, 3.0027");
+        }
+        rise_transition (delay_3x3) {
+          values ("9.4429, 9.8039, 10.8494", "10.2202, 10.9985, 12.5188", "9.5728, 9.8756, 10.6533");
+        }
+        cell_fall (delay_3x3) {
+          values ("5.6137, 6.0326, 6.8447", "5.2639, 5.8403, 6.8932", "2.7871, 3.5496, 4.9408");
+        }
+        fall_transition (delay_3x3) {
+          values ("2.6793, 3.3444, 5.2098", "4.7819, 5.3078, 6.4415", "7.9250, 8.5290, 9.7502");
+        }
+      }
+    }
+    pin (VBR) {
+      direction : input;
+      capacitance : 8.38;
+    }
+    pin (IL) {
+      direction : input;
+      capacitance : 2.09;
     }
   }
 }

@@ -9,7 +9,9 @@ library (ph_ecl_typ_3p30V_27C) {
      - The tail current flows at all times. cell_leakage_power and leakage_power carry the
        cell's supply current times VCC, which is static power, not leakage.
      - VBR is the tail's bias from ph_ecl_tail_bias, not a logic input; its capacitance is the
-       small-signal value at 1 GHz.
+       small-signal value at 1 GHz. IL, where a cell has it, takes the latch current from
+       ph_ecl_latch_sink. The tables hold for 1.5 mA there (code 6, SEL 1000) from an ideal
+       source, and IL's capacitance is the small-signal value at 1 GHz.
      - internal_power of a clock or data edge is written on Q only, because Q and Q_N switch
        together; Q_N carries none. */
   delay_model : table_lookup;
@@ -51,9 +53,21 @@ library (ph_ecl_typ_3p30V_27C) {
     vimin : 0;
     vimax : 3.3;
   }
+  input_voltage (ecl_in_3p150_3p300) {
+    vil : 3.1500;
+    vih : 3.3000;
+    vimin : 0;
+    vimax : 3.3;
+  }
   output_voltage (ecl_out_3p100_3p200) {
     vol : 3.1000;
     voh : 3.2000;
+    vomin : 0;
+    vomax : 3.3;
+  }
+  output_voltage (ecl_out_3p200_3p250) {
+    vol : 3.2000;
+    voh : 3.2500;
     vomin : 0;
     vomax : 3.3;
   }
@@ -594,6 +608,193 @@ library (ph_ecl_typ_3p30V_27C) {
     pin (VBR1) {
       direction : input;
       capacitance : 6.752;
+    }
+  }
+  cell (ph_ecl_latch_hlo) {
+    area : 1596.6720;
+    cell_leakage_power : 14505257.2;
+    leakage_power () {
+      when : "D & !D_N & CLK & !CLK_N";
+      value : 14495118.0;
+    }
+    leakage_power () {
+      when : "D & !D_N & !CLK & CLK_N";
+      value : 14515611.0;
+    }
+    leakage_power () {
+      when : "!D & D_N & CLK & !CLK_N";
+      value : 14494854.0;
+    }
+    leakage_power () {
+      when : "!D & D_N & !CLK & CLK_N";
+      value : 14515446.0;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      complementary_pin : "D_N";
+      input_voltage : ecl_in_3p150_3p300;
+      capacitance : 11.01;
+      rise_capacitance : 14.21;
+      fall_capacitance : 7.809;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ("-1.2500, -0.6250, 0.6250", "-2.5000, -1.8750, 0.0000", "-5.0000, -3.1250, -1.2500");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("-1.8750, -2.5000, -4.3750", "-3.1250, -3.7500, -5.0000", "-6.2500, -5.0000, -5.6250");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ("1.2500, 0.6250, -0.6250", "2.5000, 1.2500, 0.0000", "5.0000, 3.1250, 1.2500");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("2.5000, 3.1250, 5.0000", "3.7500, 4.3750, 5.6250", "6.8750, 5.6250, 6.2500");
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      input_voltage : ecl_in_3p150_3p300;
+      capacitance : 10.69;
+      rise_capacitance : 14.03;
+      fall_capacitance : 7.344;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      complementary_pin : "CLK_N";
+      input_voltage : ecl_in_2p100_2p400;
+      capacitance : 35.91;
+      rise_capacitance : 36.21;
+      fall_capacitance : 35.61;
+    }
+    pin (CLK_N) {
+      direction : input;
+      input_voltage : ecl_in_2p100_2p400;
+      capacitance : 38.62;
+      rise_capacitance : 39.32;
+      fall_capacitance : 37.91;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      output_voltage : ecl_out_3p200_3p250;
+      max_capacitance : 20;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          values ("3.3002, 3.8180, 4.7482", "3.8896, 4.5081, 5.6914", "4.4203, 5.0537, 6.3079");
+        }
+        rise_transition (delay_3x3) {
+          values ("5.8011, 6.2635, 7.4307", "13.9988, 14.1192, 14.5217", "26.9761, 27.0361, 27.2415");
+        }
+        cell_fall (delay_3x3) {
+          values ("2.9196, 3.4359, 4.3538", "2.8674, 3.4897, 4.6882", "2.3981, 3.0334, 4.2962");
+        }
+        fall_transition (delay_3x3) {
+          values ("5.1385, 5.6414, 6.9643", "13.5523, 13.6807, 14.0824", "26.5433, 26.5945, 26.7985");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("6.2591, 6.5677, 7.2130", "3.5812, 4.1093, 5.1121", "1.2041, 1.7822, 2.8347");
+        }
+        rise_transition (delay_3x3) {
+          values ("7.7939, 8.1002, 9.1052", "7.7206, 8.4620, 9.8757", "7.4957, 7.8896, 8.7589");
+        }
+        cell_fall (delay_3x3) {
+          values ("4.3566, 4.7326, 5.4497", "4.1122, 4.6416, 5.6064", "2.2771, 2.9882, 4.2613");
+        }
+        fall_transition (delay_3x3) {
+          values ("2.1178, 2.6534, 4.3258", "3.8396, 4.3639, 5.4342", "6.2644, 6.8607, 8.0158");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_3x3) {
+          values ("-0.0613, -0.0628, -0.0601", "-0.0273, -0.0304, -0.0339", "0.0205, 0.0215, 0.0241");
+        }
+        fall_power (power_3x3) {
+          values ("0.0325, 0.0333, 0.0379", "0.0629, 0.0627, 0.0630", "0.1187, 0.1200, 0.1236");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x3) {
+          values ("-9.0256, -9.0121, -8.9547", "-8.9845, -8.9990, -9.0337", "-9.1352, -9.1253, -9.1176");
+        }
+        fall_power (power_3x3) {
+          values ("-8.9712, -8.9610, -8.9009", "-9.0259, -9.0287, -9.0707", "-9.2772, -9.2695, -9.2649");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      output_voltage : ecl_out_3p200_3p250;
+      max_capacitance : 20;
+      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;
+        cell_rise (delay_3x3) {
+          values ("3.0000, 3.5240, 4.4674", "2.9067, 3.5261, 4.7184", "2.4299, 3.0613, 4.3156");
+        }
+        rise_transition (delay_3x3) {
+          values ("5.7633, 6.2238, 7.3880", "14.0201, 14.1686, 14.5628", "26.9363, 27.0079, 27.2086");
+        }
+        cell_fall (delay_3x3) {
+          values ("3.2290, 3.7381, 4.6418", "3.8563, 4.4703, 5.6459", "4.3936, 5.0216, 6.2652");
+        }
+        fall_transition (delay_3x3) {
+          values ("5.1915, 5.7384, 7.0528", "13.5410, 13.6862, 14.0409", "26.5772, 26.6335, 26.8219");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("5.8966, 6.2614, 6.9753", "3.7315, 4.2484, 5.2350", "1.5378, 2.1175, 3.1763");
+        }
+        rise_transition (delay_3x3) {
+          values ("7.0868, 7.4092, 8.3944", "7.0205, 7.6737, 9.0176", "7.4450, 7.8562, 8.7811");
+        }
+        cell_fall (delay_3x3) {
+          values ("4.3373, 4.7061, 5.4157", "4.0557, 4.5795, 5.5380", "2.1504, 2.8513, 4.1113");
+        }
+        fall_transition (delay_3x3) {
+          values ("2.0762, 2.6313, 4.4045", "3.7996, 4.3238, 5.4194", "6.1402, 6.7322, 7.9186");
+        }
+      }
+    }
+    pin (VBR) {
+      direction : input;
+      capacitance : 6.862;
+    }
+    pin (IL) {
+      direction : input;
+      capacitance : 4.938;
     }
   }
 }

@@ -1,5 +1,6 @@
 # Bench measurement and parsing
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +14,8 @@ import bias  # noqa: E402
 import drive  # noqa: E402
 import elements  # noqa: E402
 import headroom  # noqa: E402
+import hold  # noqa: E402
+import sink  # noqa: E402
 import spice  # noqa: E402
 import swing  # noqa: E402
 from spice import BenchError  # noqa: E402
@@ -184,10 +187,26 @@ def test_environment_outside_signoff_fails(monkeypatch):
 
 
 def test_environment_garbled_vdd_fails(monkeypatch):
-    for name in ("HEADER", "NETLIST", "DIR", "TEMP", "CORNER"):
-        monkeypatch.setenv(f"SIGNOFF_{name}", "27" if name == "TEMP" else "x")
+    for name in ("HEADER", "NETLIST", "DIR", "TEMP", "CORNER", "VDD_CMOS"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "27" if name == "TEMP" else "1.2" if name == "VDD_CMOS" else "x")
     monkeypatch.setenv("SIGNOFF_VDD", "3.3V")
     with pytest.raises(BenchError, match="garbled"):
+        spice.environment()
+
+
+def test_environment_without_cmos_supply_fails(monkeypatch):
+    for name in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "3.3" if name in ("VDD", "TEMP") else "x")
+    monkeypatch.delenv("SIGNOFF_VDD_CMOS", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_VDD_CMOS"):
+        spice.environment()
+
+
+def test_environment_garbled_cmos_supply_fails(monkeypatch):
+    for name in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "3.3" if name in ("VDD", "TEMP") else "x")
+    monkeypatch.setenv("SIGNOFF_VDD_CMOS", "1.2V")
+    with pytest.raises(BenchError, match="vdd_cmos '1.2V'"):
         spice.environment()
 
 
@@ -297,17 +316,30 @@ def test_emitters_read():
 @pytest.mark.parametrize("nx", ["", "Nx=0.5"])
 def test_headroom_names_the_instance_with_bad_nx(tmp_path, nx):
     path = tmp_path / "cells.spice"
-    path.write_text((CASES / "latch_extracted.spice").read_text() + BIAS_CELL.format(nx=nx))
+    path.write_text((CASES / "latch_extracted.spice").read_text() + BIAS_CELL.format(nx=nx) + HLO_CELLS)
     with pytest.raises(BenchError, match="ph_ecl_tail_bias/XQ3: "):
         headroom.probes(spice.read_netlist(path))
 
 
+HLO_CELLS = """.subckt ph_ecl_latch_hlo D D_N CLK CLK_N Q Q_N VBR IL VCC VEE
+XQD1 VCC mid spill VEE npn13g2 nx=2
+.ends
+.subckt ph_ecl_latch_sink IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE
+XQ0 IL VBR e0 VEE npn13g2 nx=1
+.ends
+"""
+
+
 def test_headroom_probes_carry_nx(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text((CASES / "latch_extracted.spice").read_text() + BIAS_CELL.format(nx="Nx=8"))
-    found = {label: emitters for label, _, _, _, emitters in headroom.probes(spice.read_netlist(path))}
+    path.write_text((CASES / "latch_extracted.spice").read_text() + BIAS_CELL.format(nx="Nx=8") + HLO_CELLS)
+    probes = headroom.probes(spice.read_netlist(path))
+    found = {label: emitters for label, _, _, _, emitters in probes}
     assert found == {"ph_ecl_latch_static/XQR2": 1, "ph_ecl_latch_static/XQT": 2, "ph_ecl_latch_static/XQC1": 2,
-                     "ph_ecl_tail_bias/XQ3": 8}
+                     "ph_ecl_tail_bias/XQ3": 8, "ph_ecl_latch_hlo/XQD1": 2, "ph_ecl_latch_sink/XQ0": 1}
+    nodes = {label: (collector, emitter) for label, collector, emitter, _, _ in probes}
+    assert nodes["ph_ecl_latch_hlo/XQD1"] == ("vcc", "xhlo.spill")
+    assert nodes["ph_ecl_latch_sink/XQ0"] == ("il_sink", "xsink.e0")
 
 
 def test_held_state_without_its_start_fails():
@@ -330,7 +362,7 @@ def test_headroom_at_the_fast_point_that_once_failed(tmp_path, monkeypatch, caps
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     conditions = {"HEADER": header, "NETLIST": netlist, "DIR": tmp_path / "run", "VDD": "3.135", "TEMP": "125",
-                  "CORNER": "fast_3p465V_m40C"}
+                  "CORNER": "fast_3p465V_m40C", "VDD_CMOS": "1.32"}
     for name, value in conditions.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
     assert headroom.main() == 0
@@ -409,3 +441,126 @@ def test_follower_current_at_table_current_keeps_table_vbe():
 def test_follower_with_no_headroom_fails():
     with pytest.raises(BenchError, match="no current"):
         elements.follower_current(0.80, 1200.0, 27.0)
+
+
+# HLO latch and its sink
+
+@pytest.mark.parametrize("sel, code", [("0000", 0), ("0100", 3), ("0101", 4), ("1000", 6), ("1111", 12), ("0001", 1)])
+def test_sel_codes_are_weighted_1_2_3_6(sel, code):
+    assert drive.code(sel) == code
+
+
+@pytest.mark.parametrize("sel", ["10000", "100", "1002", "", "1 00", 1000, None])
+def test_sel_outside_four_bits_fails(sel):
+    with pytest.raises(BenchError, match="not four bits from 0000 to 1111"):
+        drive.code(sel)
+
+
+def test_sel_lines_at_cmos_supply():
+    assert drive.sink_sources("1000", 1.08) == ["vsel0 sel0 0 0.0000", "vsel1 sel1 0 0.0000", "vsel2 sel2 0 0.0000",
+                                                "vsel3 sel3 0 1.0800"]
+
+
+def test_hlo_circuit_needs_the_cmos_supply():
+    with pytest.raises(BenchError, match="CMOS supply"):
+        drive.circuit({"vdd": 3.3, "header": "h", "netlist": "n"}, sel="1000")
+
+
+def test_sink_bench_refuses_bad_sel_in_one_line():
+    done = subprocess.run([sys.executable, str(ROOT / "benches/sink.py"), "--sel", "1000", "10000"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.strip().splitlines() == ["bench failed: SEL '10000' is not four bits from 0000 to 1111"]
+
+
+def test_sink_currents_of_both_latches():
+    found = {"first0": 0.0, "second0": 1e-12, "first1": 1.51e-3, "second1": 1.49e-3}
+    assert sink.currents(found, ["0000", "1000"]) == {"0000": pytest.approx([0.0, 1e-9]),
+                                                       "1000": pytest.approx([1.51, 1.49])}
+
+
+def test_sink_current_out_of_the_sink_fails():
+    with pytest.raises(BenchError, match="SEL 1000: a latch current of -0.0020 mA"):
+        sink.currents({"first0": 1.5e-3, "second0": -2e-6}, ["1000"])
+
+
+@pytest.mark.parametrize("current, word", [(0.5331, "above"), (0.5329, "below"), (0.0, "below")])
+def test_code_holds_only_above_the_edge(current, word):
+    assert sink.holds(current, 0.533).startswith(word)
+
+
+SINK_CELL = """.subckt ph_ecl_latch_sink IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE
+{units}
+X1 e0__emitter0xt0 s0__a_1 VEE__label6xt32 rppd l=4.4u w=0.5u b=0 postsim=1
+X9 s0 SEL[0]__label2xt0 VEE__label6xt40 VEE__label6xt39 sg13_lv_nmos w=2u l=0.13u
+X16 VEE__label6xt42 SEL[0]__label2xt0 s0 VEE__label6xt41 sg13_lv_nmos w=2u l=0.13u
+.ends
+"""
+
+
+def sink_netlist(tmp_path, units=12, extra=""):
+    path = tmp_path / "sink.spice"
+    lines = "\n".join(f"XQ{unit} IL VBR e{unit} VEE npn13g2 nx=1" for unit in range(units))
+    path.write_text(SINK_CELL.format(units=lines + extra))
+    return spice.subcircuit(spice.read_netlist(path), "ph_ecl_latch_sink")
+
+
+def test_sink_unit_finds_resistor_and_both_fingers(tmp_path):
+    resistor, fingers = sink.unit_parts(sink_netlist(tmp_path))
+    assert resistor.name == "X1"
+    assert [(finger.name, drain_first) for finger, drain_first in fingers] == [("X9", True), ("X16", False)]
+    deck = sink.switch_deck({"temp": 27, "header": "h", "vdd_cmos": 1.2}, fingers)
+    assert "xm0 d g 0 0 sg13_lv_nmos" in deck and "xm1 0 g d 0 sg13_lv_nmos" in deck
+
+
+def test_sink_with_a_unit_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match="11 units on VBR, not 12"):
+        sink.unit_parts(sink_netlist(tmp_path, units=11))
+
+
+def test_sink_with_two_resistors_on_the_switch_fails(tmp_path):
+    extra = "\nX2 e1 s0 VEE rppd l=4.4u w=0.5u b=0"
+    with pytest.raises(BenchError, match="2 emitter resistors"):
+        sink.unit_parts(sink_netlist(tmp_path, extra=extra))
+
+
+def test_hold_edge_estimate_by_hand():
+    # 2 x 25.86 mV / 100 ohm at 27 C
+    assert hold.edge_ma(27.0, 100.0) == pytest.approx(0.5172, rel=1e-3)
+    assert hold.edge_ma(27.0, 100.0) / hold.hand_ma(27.0) == pytest.approx(1.0, abs=0.01)
+
+
+def test_hold_edge_scales_with_kelvin_not_celsius():
+    assert hold.edge_ma(125.0, 100.0) / hold.edge_ma(27.0, 100.0) == pytest.approx(398.15 / 300.15)
+    assert hold.edge_ma(125.0, 100.0) / hold.hand_ma(125.0) == pytest.approx(1.0, abs=0.01)
+
+
+def test_hold_edge_without_load_fails():
+    with pytest.raises(BenchError, match="load resistance"):
+        hold.edge_ma(27.0, 0.0)
+
+
+def test_hlo_held_swing_of_each_output():
+    found = {"hq1": 3.29, "hq0": 3.15, "hqn0": 3.30, "hqn1": 3.14}
+    assert swing.held_swings(found) == pytest.approx({"Q": 0.14, "Q_N": 0.16})
+
+
+def test_hlo_held_swing_the_wrong_way_fails():
+    found = {"hq1": 3.15, "hq0": 3.29, "hqn0": 3.30, "hqn1": 3.14}
+    with pytest.raises(BenchError, match="Q held -140.0 mV the wrong way"):
+        swing.held_swings(found)
+
+
+HLO_POINTS = [("ph_ecl_latch_hlo/XQL1", "hold_1", 0.6, 3.1e-3, 1), ("ph_ecl_latch_static/XQR1", "read_1", 0.6, 2.8e-3, 1),
+              ("ph_ecl_latch_static/XQC1", "read_1", 0.9, 2.9e-3, 2)]
+
+
+@pytest.mark.parametrize("points", [HLO_POINTS, HLO_POINTS[::-1]])
+def test_densest_of_one_cell_in_either_order(points):
+    assert headroom.densest(points)[0][0] == "ph_ecl_latch_hlo/XQL1"
+    assert headroom.densest(points, "ph_ecl_latch_static")[0][0] == "ph_ecl_latch_static/XQR1"
+
+
+def test_densest_of_a_cell_not_measured_fails():
+    with pytest.raises(BenchError, match="no device of ph_ecl_latch_sink"):
+        headroom.densest(HLO_POINTS, "ph_ecl_latch_sink")

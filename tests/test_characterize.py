@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import characterize  # noqa: E402
 import config  # noqa: E402
+import deck  # noqa: E402
 import latch  # noqa: E402
 import libread  # noqa: E402
 import library  # noqa: E402
@@ -204,7 +205,7 @@ def bad_project(tmp_path, netlist=None, process="tt"):
     (tmp_path / "characterize/ecl.toml").write_text(settings)
     shutil.copytree(ROOT / "lef", tmp_path / "lef")
     (tmp_path / "netlists").mkdir()
-    for cell in ("ph_ecl_latch_static", "ph_ecl_latch_static_pair", "ph_ecl_tail_bias"):
+    for cell in ("ph_ecl_latch_static", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_tail_bias"):
         shutil.copy(netlist or CASES / "latch_extracted.spice", tmp_path / f"netlists/{cell}.spice")
     return tmp_path
 
@@ -223,7 +224,7 @@ def test_netlist_without_the_cell_fails_with_one_line_and_no_liberty(tmp_path, c
     print(error)
     assert code == 1
     assert error.count("\n") == 1
-    assert "no Liberty written" in error and "has no subcircuit ph_ecl_latch_static" in error
+    assert "no Liberty written" in error and "has no subcircuit ph_ecl_latch_" in error
     assert not list((project / "out").glob("*.lib"))
 
 
@@ -262,6 +263,27 @@ def test_ngspice_stopping_early_fails_with_the_missing_run(tmp_path):
         characterize.batch(Stopping(), Bench(), runs, {}, tmp_path / "batch", "batch")
 
 
+def hlo_bench():
+    settings = config.settings(ROOT, "characterize/ecl.toml")
+    cell = next(cell for cell in settings.cells if cell.name == "ph_ecl_latch_hlo")
+    corner = settings.corners["typ_3p30V_27C"]
+    return deck.Bench(settings, cell, corner, cell.halves[0])
+
+
+def test_current_source_on_a_bias_port_is_found():
+    bench = hlo_bench()
+    assert bench.probed() == ["VBR", "IL"]
+    assert bench.current_held("IL") and not bench.current_held("VBR")
+
+
+def test_port_on_a_current_source_takes_an_injected_current():
+    text = deck.static_deck(hlo_bench(), [], {}, "static", 1e9)
+    assert "i_inject_il 0 il_cell dc 0 ac 0" in text
+    assert "let c_il = imag(1 / v(il_cell)) / (2 * pi * 1e+09)" in text
+    assert "let c_vbr = imag(i(v_probe_vbr) / v(vbr_cell)) / (2 * pi * 1e+09)" in text
+    assert "i_inject_vbr" not in text
+
+
 def test_leakage_without_a_state_fails():
     result = characterize.HalfResult(config.Half("D", "D_N", "CLK", "CLK_N", "Q", "Q_N"), static={(1, 1): 1e-3})
     with pytest.raises(CharacterisationError, match="no static power with D 1 and CLK 0"):
@@ -278,7 +300,7 @@ def test_opensta_reads_the_liberty_without_a_warning(path, tmp_path):
     output = done.stdout + done.stderr
     print(output)
     assert done.returncode == 0
-    assert "CELLS 2" in output
+    assert "CELLS 3" in output
     assert "Warning" not in output and "Error" not in output
 
 
@@ -350,3 +372,22 @@ def test_constraint_table_missing_a_point_fails():
     result = characterize.HalfResult(half, constraints=constraints)
     with pytest.raises(CharacterisationError, match="hold of D is not a full table"):
         libwrite.constraint_groups(settings, result)
+
+
+def test_bench_reads_the_hlo_latch_il_capacitance():
+    assert 1 < library.read_il(LIBS[0]) * 1e15 < 10
+
+
+def test_bench_refuses_a_file_without_the_hlo_latch(tmp_path):
+    path = tmp_path / "static_only.lib"
+    text = LIBS[0].read_text()
+    path.write_text(text.replace("cell (ph_ecl_latch_hlo)", "cell (ph_ecl_latch_other)"))
+    with pytest.raises(CharacterisationError, match="ph_ecl_latch_hlo"):
+        library.read_il(path)
+
+
+def test_il_decks_hold_the_fixture_current_then_the_voltage_it_gave():
+    conditions = {"vdd": 3.3, "temp": 27, "header": "h", "netlist": "n"}
+    assert "iil il vee 0.0015\nril il vee 1e+06\n" in library.il_deck(conditions)
+    deck = library.il_deck(conditions, 1.3877)
+    assert "vil il vee dc 1.387700 ac 1" in deck and "iil" not in deck

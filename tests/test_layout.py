@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import draw  # noqa: E402
 import ecl  # noqa: E402
 
-CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair"]
+CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_latch_sink"]
 
 
 def build(tmp_path, *cells, environment=None):
@@ -85,7 +85,7 @@ def test_resistor_below_its_heads_fails():
 
 def lef_rects(path, pin):
     text = path.read_text()
-    block = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", text, re.S)
+    block = re.search(rf"PIN {re.escape(pin)}\n(.*?)END {re.escape(pin)}\n", text, re.S)
     assert block, f"no pin {pin} in {path.name}"
     return [tuple(map(float, rect)) for rect in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", block[1])]
 
@@ -96,7 +96,12 @@ def test_height_width_and_rails(built, cell):
     width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
     assert height == 18.9
     assert round(width / 0.48, 6) == round(width / 0.48)
-    assert lef_rects(built / "lef" / f"{cell}.lef", "VCC") == [(0.0, 17.7, width, 18.9)]
+    if cell == "ph_ecl_latch_sink":
+        # no VCC port: the top strip is an obstruction that joins its neighbours' rails
+        assert "PIN VCC" not in text
+        assert "RECT 0.000 17.700 %.3f 18.900 ;" % width in text.split("  OBS")[1]
+    else:
+        assert lef_rects(built / "lef" / f"{cell}.lef", "VCC") == [(0.0, 17.7, width, 18.9)]
     assert lef_rects(built / "lef" / f"{cell}.lef", "VEE") == [(0.0, 0.0, width, 1.2)]
 
 

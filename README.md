@@ -33,6 +33,8 @@ so none is replaced.
 | ph_ecl_latch_static | D D_N CLK CLK_N Q Q_N VBR VCC VEE | series-gated D latch, transparent while CLK is high, 2.80 mA tail at the typical corner, 100 ohm loads |
 | ph_ecl_tail_bias | VBR VCAS VCC VEE | bandgap shunt reference for the tail bases (VBR, 1.47 V) and the cascode bases (VCAS, VCC - 0.15 V) |
 | ph_ecl_latch_static_pair | the latch's ports with 0 and 1 appended, VCC VEE | two latches abutted, to prove the abutment in DRC and LVS |
+| ph_ecl_latch_hlo | D D_N CLK CLK_N Q Q_N VBR IL VCC VEE | HLO D latch, transparent while CLK is high; 3.0 mA read tail, latch current taken from IL |
+| ph_ecl_latch_sink | IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE | latch-current sink of twelve 0.25 mA units, 1, 2, 3 and 6 of them on SEL[0] to SEL[3] |
 
 Data inputs and outputs are at level 1 (VCC to VCC - 0.3 V). Clock inputs are at level 2, one emitter
 follower lower (VCC - 0.9 to VCC - 1.2 V at 27 C). VBR must come from ph_ecl_tail_bias, because the
@@ -44,6 +46,35 @@ emitter, and smallest at the slow corner, where it must stay at 2.7 mA or more. 
 bcs and wcs takes about 1.2 of that 1.3 ratio, so the tail bias is sized to sit between the two
 limits. In the signoff run of this commit the tail gives 2.79 mA at the slow corner and the largest
 collector current is 3.37 mA.
+
+## HLO latch and its sink
+
+In ph_ecl_latch_hlo the read pair and the latch pair each have their own clock pair and current. The read
+clock pair (Nx = 2) steers the 3.0 mA read tail into the read pair while CLK is high and into a dummy
+transistor while it is low. The latch clock pair (Nx = 1) does the opposite with the latch current from
+IL. Both dummies have their bases at VCC - 0.15 V, the level-1 common mode, from a divider inside the
+cell, so each tail conducts at all times and never saturates. In the latch phase the low output sits at
+VCC - Ilatch x RL, the smaller swing that moves the next crossing forward. The loads are sized to
+100 ohm as extracted.
+
+The latch current comes from ph_ecl_latch_sink outside the latch, so one latch layout serves every ratio.
+Each unit is an npn13G2 on VBR whose emitter resistor is switched to VEE by an sg13_lv_nmos, so the
+select lines stay at 1.2 V CMOS levels (VDD, 1.08 V at slow). The code is the number of units on.
+
+| code | SEL[3:0] | Ilatch | Ilatch / Iread | use |
+|---|---|---|---|---|
+| 12 | 1111 | 3.0 mA | 1.0 | the static ratio; the collector-current row is measured here |
+| 6 | 1000 | 1.5 mA | 0.5 | default |
+| 4 | 0101 | 1.0 mA | 0.33 | study |
+| 3 | 0100 | 0.75 mA | 0.25 | reported only |
+
+The unit is about 3 % under 0.25 mA at the typical corner, because the sink's current grows by about
+20 % from typical to the fast corner at 125 C and 3.465 V, where code 12 must stay under the 3.5 mA
+limit of the Nx = 1 latch pair. Code 6 then gives 1.40 mA at the slow corner, and the latch-phase swing
+there is 132 mV against the 127 mV limit.
+
+The sink has no VCC port. A Metal2 strip along its top edge carries no net inside the cell and joins
+the VCC rails of the cells on either side when it is abutted in a divider.
 
 ## Layout
 
@@ -79,6 +110,11 @@ come from `signoff/ecl.toml`. The runs of one latch at one corner are batched in
 processes, and at most `--jobs` of them run at a time, each on one thread. signoff's rebuilt check
 compares the committed files in `lib/` with a fresh build to 1%.
 
+The HLO latch is characterised with its D inputs at the 150 mV latch-phase swing and an ideal 1.5 mA
+source on IL (code 6), with 1 Mohm beside it so that the latched operating points converge. The real
+sink is left out of the fixture, because its RC-extracted netlist made every transient about 35 times
+slower. Its tables therefore hold for code 6 only (`design:view:hlo_liberty_codes`).
+
 | figure | how it is measured |
 |---|---|
 | CLK to Q and Q_N, D to Q and Q_N | straight ramps of 5, 15 and 30 ps (20 to 80%) into loads of 2, 8 and 20 fF; 50% and 20 to 80% of the output's own settled levels; each entry is the slowest over the other output's load (none or any table load) |
@@ -111,10 +147,12 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 
 | bench | prints |
 |---|---|
-| headroom | largest VCE of every npn13G2 of both cells, smallest VCE of a conducting one, and largest collector current per emitter, in four latch states |
+| headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter, in four latch states |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
-| swing | the latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist |
-| liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, and the delay's slope over load against RL |
+| swing | the static latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist; the swing that the HLO latch holds at code 6, and its ratio to Ilatch x RL |
+| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000 and 1111, and the code-6 current over six units of (VBR - VBE) / (RE + switch) |
+| hold | the hold-edge estimate 2 VT / RL of the HLO latch at the run's temperature, RL from the extracted netlist, against 0.52 mA at 27 C for 100 ohm |
+| liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, the HLO latch's IL capacitance from an ideal voltage source, and the delay's slope over load against RL |
 
 Each bench also prints one figure against a hand value or a second measurement, held by a row of
 `signoff/ecl.toml`. `make benches` prints them at the typical corner.
