@@ -15,7 +15,6 @@ PORTS = {
 }
 # units of 0.25 mA on SEL[0] to SEL[3]
 WEIGHTS = [1, 2, 3, 6]
-UNIT_MA = 0.25
 SWING = 0.3
 VBE = 0.9
 VBR = 1.5

@@ -10,7 +10,7 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 LATCH = "ph_ecl_latch_hlo"
-# 2 VT / RL at 27 C for 100 ohm, worked by hand
+# hand value of 2 VT / RL at 27 C for 100 ohm
 HAND_EDGE_MA = 0.52
 HAND_KELVIN = 300.15
 

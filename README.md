@@ -132,11 +132,12 @@ what the files call leakage is the cell's static power. Each file says this in a
 
 The Verilog models in `cells/ecl/` are written by `characterize/verilog.py`. Their specify delays are
 the typical table entries at 15 ps and 8 fF, and `$setuphold` takes the larger of the rising and
-falling constraints there. Setup is at most 0 ps and hold at least 0 ps at every point, and the two
-add up to within one bisection step of zero, so the latch decides at one instant close to the middle of
-the falling clock.
+falling constraints there. For the static latch, setup is at most 0 ps and hold at least 0 ps at every point.
+The HLO latch has a few entries of 0.6 ps setup and -0.6 ps hold. In both, setup and hold add up to
+within one bisection step of zero at every point, so the latch decides at one instant close to the
+middle of the falling clock.
 
-Characterising both latch cells at both corners takes 72 ngspice processes, 171 s on two cores in
+Characterising the three latch cells at both corners takes 96 ngspice processes, 222 s on two cores in
 the run that the budget table names.
 
 ## Benches
@@ -166,12 +167,13 @@ sweep started from a few node guesses ended without data.
 
 | budget | limit | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 6 min 30 s |
-| characterisation, both latch cells at typical and slow | 4 min | 171 s |
-| signoff run, ecl.toml, three corners | 20 min | 194 s |
-| pytest | 4 min | 6 s |
+| whole CI run, 2 cores | 50 min | 9 min 9 s |
+| characterisation, three latch cells at typical and slow | 4 min | 222 s |
+| signoff run, ecl.toml, three corners | 20 min | 300 s |
+| pytest | 4 min | 13 s |
 
-The last-run column is one `.ci/run` of commit 8de338e on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1`. Of its 390 s, the virtual environment took 8 s and the pinned packages 6 s.
-Within the signoff run the arcs check, which simulates the Liberty files again, took 187 s and the spec
-group 193 s, side by side. The chain rows are not built yet, and the 20 minute budget is set for them.
+The last-run column is one `.ci/run` of commit 28f3f07 on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. Of its 549 s, the virtual environment took 5 s and the pinned packages 4 s.
+Within the signoff run the arcs check, which simulates the Liberty files again, took 242 s and the spec
+group 300 s, side by side. The HLO latch and its sink added 91 s to the signoff run against the run
+before them (209 s). The chain rows are not built yet, and the 20 minute budget is set for them.
