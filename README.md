@@ -33,7 +33,7 @@ so none is replaced.
 | ph_ecl_latch_static | D D_N CLK CLK_N Q Q_N VBR VCC VEE | series-gated D latch, transparent while CLK is high, 2.80 mA tail at the typical corner, 100 ohm loads |
 | ph_ecl_tail_bias | VBR VCAS VCC VEE | bandgap shunt reference for the tail bases (VBR, 1.47 V) and the cascode bases (VCAS, VCC - 0.15 V) |
 | ph_ecl_latch_static_pair | the latch's ports with 0 and 1 appended, VCC VEE | two latches abutted, to prove the abutment in DRC and LVS |
-| ph_ecl_latch_hlo | D D_N CLK CLK_N Q Q_N VBR IL VCC VEE | HLO D latch, transparent while CLK is high; 3.0 mA read tail, latch current taken from IL |
+| ph_ecl_latch_hlo | D D_N CLK CLK_N Q Q_N VBR IL VCC VEE | HLO D latch, transparent while CLK is high; read tail as in the static latch, latch current taken from IL |
 | ph_ecl_latch_sink | IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE | latch-current sink of twelve 0.25 mA units, 1, 2, 3 and 6 of them on SEL[0] to SEL[3] |
 
 Data inputs and outputs are at level 1 (VCC to VCC - 0.3 V). Clock inputs are at level 2, one emitter
@@ -50,8 +50,8 @@ collector current is 3.37 mA.
 ## HLO latch and its sink
 
 In ph_ecl_latch_hlo the read pair and the latch pair each have their own clock pair and current. The read
-clock pair (Nx = 2) steers the 3.0 mA read tail into the read pair while CLK is high and into a dummy
-transistor while it is low. The latch clock pair (Nx = 1) does the opposite with the latch current from
+clock pair (Nx = 2) steers the read tail, sized as in the static latch, into the read pair while CLK is
+high and into a dummy transistor while it is low. The latch clock pair (Nx = 1) does the opposite with the latch current from
 IL. Both dummies have their bases at VCC - 0.15 V, the level-1 common mode, from a divider inside the
 cell, so each tail conducts at all times and never saturates. In the latch phase the low output sits at
 VCC - Ilatch x RL, the smaller swing that moves the next crossing forward. The loads are sized to
