@@ -112,8 +112,10 @@ compares the committed files in `lib/` with a fresh build to 1%.
 
 The HLO latch is characterised with its D inputs at the 150 mV latch-phase swing and an ideal 1.5 mA
 source on IL (code 6), with 1 Mohm beside it so that the latched operating points converge. The real
-sink is left out of the fixture, because its RC-extracted netlist made every transient about 35 times
-slower. Its tables therefore hold for code 6 only (`design:view:hlo_liberty_codes`).
+sink is left out of the fixture. With the RC extraction of an earlier sink layout one CLK to Q run took
+35 times as long as with the ideal source, and with the committed layout 1.7 times as long, so the run
+time would hang on how the extraction breaks up the sink's VEE net. The tables therefore hold for
+code 6 only (`design:view:hlo_liberty_codes`).
 
 | figure | how it is measured |
 |---|---|
