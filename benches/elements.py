@@ -24,6 +24,13 @@ def thermal_voltage(temp):
     return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
+def hold_edge(temp, load_ohm):
+    """Latch current in A at which an ideal cross-coupled pair with loads RL stops being bistable, 2 VT / RL."""
+    if load_ohm <= 0:
+        raise BenchError(f"load resistance {load_ohm} ohm")
+    return 2 * thermal_voltage(temp) / load_ohm
+
+
 def follower_current(base, resistor, temp, emitters=1):
     """Hand value of the current of an npn whose emitter resistor sees base - VBE, with VBE moved from the table's 1.5 mA."""
     current = (base - vbe_hand(temp)) / resistor

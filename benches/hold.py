@@ -15,13 +15,6 @@ HAND_EDGE_MA = 0.52
 HAND_KELVIN = 300.15
 
 
-def edge_ma(temp, load_ohm):
-    """Latch current at which an ideal cross-coupled pair stops being bistable."""
-    if load_ohm <= 0:
-        raise BenchError(f"load resistance {load_ohm} ohm")
-    return 2 * elements.thermal_voltage(temp) / load_ohm * 1e3
-
-
 def hand_ma(temp):
     """The hand value, scaled from 27 C to the run's temperature, for the nominal 100 ohm."""
     return HAND_EDGE_MA * (temp + 273.15) / HAND_KELVIN
@@ -37,7 +30,7 @@ def main():
         return spice.fail(error)
 
     load_ohm = sum(ohms) / len(ohms)
-    estimate = edge_ma(conditions["temp"], load_ohm)
+    estimate = elements.hold_edge(conditions["temp"], load_ohm) * 1e3
     print(f"  RL {ohms[0]:.2f} and {ohms[1]:.2f} ohm at {conditions['temp']:g} C; "
           f"2 VT / RL = {estimate:.4f} mA against {hand_ma(conditions['temp']):.4f} mA for 100 ohm")
     spice.figure("edge_estimate_ma", estimate)

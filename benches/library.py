@@ -16,9 +16,8 @@ from spice import BenchError  # noqa: E402
 from waves import CharacterisationError  # noqa: E402
 
 LATCH, HLO = "ph_ecl_latch_static", "ph_ecl_latch_hlo"
-# the HLO latch's fixture: code 6 from an ideal source, with a shunt for a DC path
-HLO_CURRENT, HLO_SHUNT = 1.5e-3, 1e6
 LIMITS = ROOT / "signoff/ecl.limits.toml"
+CONFIGURATION = ROOT / "signoff/ecl.toml"
 SLEW, LOAD = 15e-12, 8e-15
 FIXED_RAMP = 10e-12
 AC_FREQUENCY = 1e9
@@ -77,14 +76,24 @@ def read_il(path):
     return float(cell.one("pin", "IL").attribute("capacitance")) * 1e-15
 
 
+def fixture(cell):
+    """The SPICE lines of a cell's fixture in the signoff configuration, whose nodes are named as its ports."""
+    entry = next((entry for entry in tomllib.loads(CONFIGURATION.read_text()).get("cell", []) if entry.get("name") == cell), None)
+    if entry is None or not entry.get("fixture"):
+        raise BenchError(f"{CONFIGURATION.name} gives {cell} no fixture")
+    return [line for line in entry["fixture"].split("\n") if line.strip()]
+
+
 def il_deck(conditions, il=None):
-    """The HLO latch holding 0, its IL on the fixture's current for an operating point, or else on an ideal
-    source at that voltage for AC at 1 GHz."""
+    """The HLO latch holding 0 on its configured fixture for an operating point, or else with the fixture's
+    lines on IL replaced by an ideal source at the voltage it gave, for AC at 1 GHz."""
     vdd = conditions["vdd"]
-    held = f"iil il vee {HLO_CURRENT:g}\nril il vee {HLO_SHUNT:g}" if il is None else f"vil il vee dc {il:.6f} ac 1"
+    lines = fixture(HLO)
+    if il is not None:
+        lines = [line for line in lines if "IL" not in line.split()[1:]] + [f"vil IL VEE dc {il:.6f} ac 1"]
     lines = [f"* IL capacitance check at {vdd} V and {conditions['temp']} C",
              f".include {conditions['header']}", f".include {conditions['netlist']}",
-             f"vvcc vcc 0 {vdd:.4f}", "vvee vee 0 0", "xbias vbr vcas vcc vee ph_ecl_tail_bias", held,
+             f"vvcc vcc 0 {vdd:.4f}", "vvee vee 0 0", *lines,
              f"vclk clk 0 {vdd - 1.2:.4f}", f"vclkn clk_n 0 {vdd - 0.9:.4f}", f"vd d 0 {vdd - 0.15:.4f}", f"vdn d_n 0 {vdd:.4f}",
              f"xhlo d d_n clk clk_n q q_n vbr il vcc vee {HLO}", f"cq q 0 {LOAD:g}", f"cqn q_n 0 {LOAD:g}", ".control"]
     if il is None:

@@ -106,7 +106,7 @@ def main(argv=None):
         return spice.fail(error)
 
     switch_ohm = SWITCH_VDS / switch_current
-    edge_ma = 2 * elements.thermal_voltage(conditions["temp"]) / load_ohm * 1e3
+    edge_ma = elements.hold_edge(conditions["temp"], load_ohm) * 1e3
     vbr = found[f"vbr{settings.index(HAND_SEL)}"]
     hand_ma = drive.code(HAND_SEL) * elements.follower_current(vbr, unit_ohm + switch_ohm, conditions["temp"]) * 1e3
     print(f"  unit: RE {unit_ohm:.1f} ohm, switch {switch_ohm:.1f} ohm; hold edge 2 VT / RL = {edge_ma:.3f} mA")

@@ -526,18 +526,18 @@ def test_sink_with_two_resistors_on_the_switch_fails(tmp_path):
 
 def test_hold_edge_estimate_by_hand():
     # 2 x 25.86 mV / 100 ohm at 27 C
-    assert hold.edge_ma(27.0, 100.0) == pytest.approx(0.5172, rel=1e-3)
-    assert hold.edge_ma(27.0, 100.0) / hold.hand_ma(27.0) == pytest.approx(1.0, abs=0.01)
+    assert elements.hold_edge(27.0, 100.0) * 1e3 == pytest.approx(0.5172, rel=1e-3)
+    assert elements.hold_edge(27.0, 100.0) * 1e3 / hold.hand_ma(27.0) == pytest.approx(1.0, abs=0.01)
 
 
 def test_hold_edge_scales_with_kelvin_not_celsius():
-    assert hold.edge_ma(125.0, 100.0) / hold.edge_ma(27.0, 100.0) == pytest.approx(398.15 / 300.15)
-    assert hold.edge_ma(125.0, 100.0) / hold.hand_ma(125.0) == pytest.approx(1.0, abs=0.01)
+    assert elements.hold_edge(125.0, 100.0) / elements.hold_edge(27.0, 100.0) == pytest.approx(398.15 / 300.15)
+    assert elements.hold_edge(125.0, 100.0) * 1e3 / hold.hand_ma(125.0) == pytest.approx(1.0, abs=0.01)
 
 
 def test_hold_edge_without_load_fails():
     with pytest.raises(BenchError, match="load resistance"):
-        hold.edge_ma(27.0, 0.0)
+        elements.hold_edge(27.0, 0.0)
 
 
 def test_hlo_held_swing_of_each_output():

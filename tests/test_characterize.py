@@ -388,6 +388,17 @@ def test_bench_refuses_a_file_without_the_hlo_latch(tmp_path):
 
 def test_il_decks_hold_the_fixture_current_then_the_voltage_it_gave():
     conditions = {"vdd": 3.3, "temp": 27, "header": "h", "netlist": "n"}
-    assert "iil il vee 0.0015\nril il vee 1e+06\n" in library.il_deck(conditions)
-    deck = library.il_deck(conditions, 1.3877)
-    assert "vil il vee dc 1.387700 ac 1" in deck and "iil" not in deck
+    fixture = library.fixture("ph_ecl_latch_hlo")
+    on_il = [line for line in fixture if "IL" in line.split()[1:]]
+    assert on_il and len(on_il) < len(fixture)
+    first = library.il_deck(conditions)
+    assert all(line in first for line in fixture) and "vil " not in first
+    second = library.il_deck(conditions, 1.3877)
+    assert "vil IL VEE dc 1.387700 ac 1" in second
+    assert not any(line in second for line in on_il)
+    assert all(line in second for line in fixture if line not in on_il)
+
+
+def test_il_deck_of_a_cell_without_fixture_fails():
+    with pytest.raises(library.BenchError, match="ph_ecl_latch_sink no fixture"):
+        library.fixture("ph_ecl_latch_sink")

@@ -114,3 +114,9 @@ def test_signal_pins_on_grid(built, cell):
         for x1, _, x2, _ in lef_rects(built / "lef" / f"{cell}.lef", pin):
             centre = (x1 + x2) / 2 / 0.48
             assert abs(centre - round(centre)) < 1e-6, f"{cell} {pin} at x {(x1 + x2) / 2}"
+
+
+def test_sink_weights_agree_with_the_benches():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import drive
+    assert ecl.SINK_WEIGHTS == drive.WEIGHTS == [1, 2, 3, 6]
