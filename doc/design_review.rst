@@ -79,8 +79,8 @@ headroom points added by ``at``.
      - CI is held to 50 minutes on 2 cores and prints each step's time; sweeps belong to ``make study``.
      - ``.ci/run`` prints the time of each step. The step times of the last run are in the README.
        The characteriser batches the runs of one latch at one corner into 12 ngspice processes and
-       runs two at a time, one thread each; the three latch cells at both Liberty corners took 222 s
-       on two cores. The edge-count runs are not built yet (``ecl:spec:static_low_rate`` and the other rate
+       runs two at a time, one thread each; the three latch cells at both Liberty corners took 208 to 259 s
+       on two cores, over the project's 4 min line once (``design:budget:characterise``). The edge-count runs are not built yet (``ecl:spec:static_low_rate`` and the other rate
        rows).
    * - R8
      - The hold bound VT / RL is loose by a factor of 2, so a broken hold bench still catches the

@@ -139,7 +139,7 @@ The HLO latch has a few entries of 0.6 ps setup and -0.6 ps hold. In both, setup
 within one bisection step of zero at every point, so the latch decides at one instant close to the
 middle of the falling clock.
 
-Characterising the three latch cells at both corners takes 96 ngspice processes, 222 s on two cores in
+Characterising the three latch cells at both corners takes 96 ngspice processes, 259 s on two cores in
 the run that the budget table names.
 
 ## Benches
@@ -169,13 +169,14 @@ sweep started from a few node guesses ended without data.
 
 | budget | limit | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 9 min 9 s |
-| characterisation, three latch cells at typical and slow | 4 min | 222 s |
-| signoff run, ecl.toml, three corners | 20 min | 300 s |
-| pytest | 4 min | 13 s |
+| whole CI run, 2 cores | 50 min | 9 min 57 s |
+| characterisation, three latch cells at typical and slow | 4 min | 259 s, over |
+| signoff run, ecl.toml, three corners | 20 min | 306 s |
+| pytest | 4 min | 15 s |
 
-The last-run column is one `.ci/run` of commit 28f3f07 on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1`. Of its 549 s, the virtual environment took 5 s and the pinned packages 4 s.
-Within the signoff run the arcs check, which simulates the Liberty files again, took 242 s and the spec
-group 300 s, side by side. The HLO latch and its sink added 91 s to the signoff run against the run
-before them (209 s). The chain rows are not built yet, and the 20 minute budget is set for them.
+The last-run column is one `.ci/run` of commit 11bb3aa on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. Of its 597 s, the virtual environment took 7 s and the pinned packages 5 s.
+Within the signoff run the arcs check, which simulates the Liberty files again, took 254 s and the spec
+group 306 s, side by side. The HLO latch and its sink added about 95 s to the signoff run against the run
+before them (209 s). Characterisation took 208 to 259 s in the five CI runs with the HLO latch, and went
+over its 4 min line in this one (`design:budget:characterise`). The chain rows are not built yet, and the 20 minute budget is set for them.
