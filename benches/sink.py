@@ -13,7 +13,7 @@ from spice import BenchError  # noqa: E402
 
 SINK, LATCH = "ph_ecl_latch_sink", "ph_ecl_latch_hlo"
 # SEL settings of the study, code 0 as the point that leaves a latch with no current
-SETTINGS = ["0000", "0100", "0101", "1000", "1111"]
+SETTINGS = ["0000", "0100", "0101", "1000", "1010", "1111"]
 HAND_SEL = "1000"
 SWITCH_VDS = 0.05
 
@@ -113,7 +113,7 @@ def main(argv=None):
     for sel, pair in measured.items():
         print(f"  SEL {sel}, code {drive.code(sel)}: latch currents {pair[0]:.4f} and {pair[1]:.4f} mA, "
               f"{holds(min(pair), edge_ma)}")
-        if sel in args.sel and drive.code(sel) in (3, 4, 6, 12):
+        if sel in args.sel and drive.code(sel) in (3, 4, 6, 8, 12):
             for value in pair:
                 spice.figure(f"code{drive.code(sel)}_ma", value)
     print(f"  hand at SEL {HAND_SEL}: {drive.code(HAND_SEL)} units x (VBR {vbr:.4f} V - VBE) / {unit_ohm + switch_ohm:.1f} ohm = {hand_ma:.4f} mA")

@@ -445,7 +445,7 @@ def test_follower_with_no_headroom_fails():
 
 # HLO latch and its sink
 
-@pytest.mark.parametrize("sel, code", [("0000", 0), ("0100", 3), ("0101", 4), ("1000", 6), ("1111", 12), ("0001", 1)])
+@pytest.mark.parametrize("sel, code", [("0000", 0), ("0100", 3), ("0101", 4), ("1000", 6), ("1010", 8), ("1111", 12), ("0001", 1)])
 def test_sel_codes_are_weighted_1_2_3_6(sel, code):
     assert drive.code(sel) == code
 

@@ -64,6 +64,7 @@ select lines stay at 1.2 V CMOS levels (VDD, 1.08 V at slow). The code is the nu
 | code | SEL[3:0] | Ilatch | Ilatch / Iread | use |
 |---|---|---|---|---|
 | 12 | 1111 | 3.0 mA | 1.0 | the static ratio; the collector-current row is measured here |
+| 8 | 1010 | 2.0 mA | 0.67 | study at the slow corner, in place of code 4 |
 | 6 | 1000 | 1.5 mA | 0.5 | default |
 | 4 | 0101 | 1.0 mA | 0.33 | study |
 | 3 | 0100 | 0.75 mA | 0.25 | reported only |
@@ -153,7 +154,7 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 | headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter, in four latch states |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the static latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist; the swing that the HLO latch holds at code 6, and its ratio to Ilatch x RL |
-| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000 and 1111, and the code-6 current over six units of (VBR - VBE) / (RE + switch) |
+| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111, and the code-6 current over six units of (VBR - VBE) / (RE + switch) |
 | hold | the hold-edge estimate 2 VT / RL of the HLO latch at the run's temperature, RL from the extracted netlist, against 0.52 mA at 27 C for 100 ohm |
 | liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, the HLO latch's IL capacitance from an ideal voltage source, and the delay's slope over load against RL |
 
