@@ -1,7 +1,8 @@
 # pulse-harbor
 
 PYTHON ?= python3
-ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair ph_ecl_latch_hlo ph_ecl_latch_sink
+ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair ph_ecl_latch_hlo ph_ecl_latch_sink \
+	ph_ecl_clock_buffer ph_ecl_output_buffer ph_divider_static
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_3p30V_27C
 BENCHES := headroom bias swing sink hold
