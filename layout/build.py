@@ -8,9 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from draw import LayoutError, load_pdk  # noqa: E402
+import blocks  # noqa: E402
 import ecl  # noqa: E402
 
-FAMILIES = [ecl.CELLS]
+FAMILIES = [ecl.CELLS, blocks.CELLS]
 
 
 def generator(name):

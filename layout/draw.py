@@ -21,10 +21,12 @@ LAYERS = {
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
     "Via3": (49, 0),
     "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIA_SIZE = 0.19
-# smallest square pad that meets the Metal2 to Metal4 area rule
+# smallest square pad that meets the Metal2 to Metal5 area rule
 MIN_PAD = 0.40
 
 

@@ -515,10 +515,256 @@ def latch_static_pair():
     return cell
 
 
+# Clock buffer rows, the gap between them and the tracks that run through it
+ROW_LOW, ROW_HIGH = 4.6, 14.9
+GAP_RESISTORS = 9.93
+TRACK_F, TRACK_F_N, TRACK_VCAS = 11.45, 12.15, 12.85
+STACK_INPUT, STACK_VBR = 2.35, 1.7
+STAGE = 2 * npn_width(6) + npn_width(2)
+FOLLOWER_LOAD = 4.08
+
+
+def _mirror_box(centre, box):
+    x1, y1, x2, y2 = box
+    return (snap(2 * centre - x2), y1, snap(2 * centre - x1), y2)
+
+
+def _gain_stage(cell, x0, names, load, emitter):
+    """One cascoded pair with its followers: inputs and tail below, cascodes, loads and followers above.
+
+    names holds the devices of the left and right sides (input, cascode, load, follower, sink)
+    and the shared tail and emitter resistor; the right side mirrors the left about the stage centre.
+    """
+    centre = snap(x0 + STAGE / 2)
+
+    def mirror(x):
+        return snap(2 * centre - x)
+
+    # place the bottom row
+    cell.device(names["left"]["input"], "npn13G2", {"Nx": 6}, snap(x0 - NPN_LEFT), ROW_LOW)
+    cell.device(names["tail"], "npn13G2", {"Nx": 2}, snap(x0 + npn_width(6) - NPN_LEFT), ROW_LOW)
+    cell.device(names["right"]["input"], "npn13G2", {"Nx": 6}, snap(x0 + npn_width(6) + npn_width(2) - NPN_LEFT), ROW_LOW)
+
+    # The rppd EXTBlock reaches 0.02 um past its pSD, so the load columns stand 0.33 um clear of the npn rings (EXTB.c).
+    load_left = snap(x0 + npn_width(2) + 0.33)
+    follower_left = snap(load_left + 3.36 + 0.33)
+    follower_origin = snap(follower_left - NPN_LEFT)
+    placed = {"left": (snap(x0 - NPN_LEFT), snap(load_left + 0.18), follower_origin),
+              "right": (snap(mirror(x0 + npn_width(2)) - NPN_LEFT), snap(mirror(load_left + 3.36) + 0.18),
+                        mirror(follower_origin))}
+    y_load = 15.58 if load > 1.5 else 16.73
+    for side, (cascode, resistor, follower) in placed.items():
+        cell.device(names[side]["cascode"], "npn13G2", {"Nx": 2}, cascode, ROW_HIGH)
+        cell.device(names[side]["load"], "rppd", {"w": "3u", "l": f"{load}u", "b": "0"}, resistor, y_load)
+        cell.device(names[side]["follower"], "npn13G2", {"Nx": 1}, follower, ROW_HIGH)
+
+    pins = {device: terminals(cell, device) for side in ("left", "right")
+            for device in (names[side]["input"], names[side]["cascode"], names[side]["follower"])}
+    pins[names["tail"]] = terminals(cell, names["tail"])
+    result = {"centre": centre, "follower": {}}
+
+    for side in ("left", "right"):
+        devices = names[side]
+
+        def box(layer, x1, y1, x2, y2):
+            if side == "right":
+                x1, y1, x2, y2 = _mirror_box(centre, (x1, y1, x2, y2))
+            cell.box(layer, x1, y1, x2, y2)
+
+        def at(x):
+            return x if side == "left" else mirror(x)
+
+        cascode = pins[devices["cascode"]]
+        follower = pins[devices["follower"]]
+        follower_x = Latch.centre(follower["e"])
+
+        # strap the input collector straight up to the cascode emitter
+        x_strap = Latch.centre(cascode["e"])
+        cell.via(1, x_strap, ROW_LOW + 1.24, columns=3)
+        cell.vwire("Metal2", x_strap, ROW_LOW + 1.04, ROW_HIGH, 1.6)
+
+        # join cascode collector, load and follower base beside the cascode
+        left = pins[names["left"]["cascode"]]
+        bar_end = left["c"].right
+        x_turn = snap(bar_end + 0.95)
+        bottom, top = sorted(_pin_boxes(cell, devices["load"], "Metal1.pin"), key=lambda b: b.bottom)
+        y_head = snap((bottom.bottom + bottom.top) / 2)
+        base = pins[names["left"]["follower"]]["b"]
+        box("Metal1", bar_end - 0.1, left["c"].bottom, x_turn + 0.3, left["c"].top)
+        box("Metal1", x_turn - 0.3, 13.56, x_turn + 0.3, left["c"].top)
+        box("Metal1", x_turn, y_head - 0.15, snap(x_turn + 2.3), y_head + 0.15)
+        box("Metal1", x_turn, 13.56, base.left + 0.1, 13.96)
+
+        # tie the load and the follower collector to VCC
+        cell.via(1, Latch.centre(top), snap((top.bottom + top.top) / 2), columns=6)
+        x_collector = Latch.centre(follower["c"])
+        cell.vwire("Metal1", x_collector, follower["c"].bottom, 18.3, WIDE)
+        cell.via(1, x_collector, 18.3, rows=2, columns=2)
+
+        # drop the cascode base to the VCAS track, on the side away from the load
+        bar = left["b"]
+        box("Metal1", x0 + 1.3, bar.bottom, bar.left + 0.1, bar.top)
+        box("Metal1", x0 + 1.3, TRACK_VCAS - 0.2, x0 + 1.7, bar.top)
+        cell.stack(at(snap(x0 + 1.5)), TRACK_VCAS, 1, 3)
+        result.setdefault("vcas", []).append(at(snap(x0 + 1.5)))
+
+        # hang the follower sink in the gap under its emitter
+        x_follower = on_pin_grid(follower_x)
+        rotation = 1 if side == "left" else 3
+        offset = -0.28 if side == "left" else 0.28
+        cell.device(devices["sink"], "rppd", {"w": "1u", "l": f"{FOLLOWER_LOAD}u", "b": "0"},
+                    snap(x_follower + offset), snap(GAP_RESISTORS + (-0.5 if side == "left" else 0.5)), rotation)
+        near, far = sorted(_pin_boxes(cell, devices["sink"], "Metal1.pin"), key=lambda b: abs(Latch.centre(b) - x_follower))
+        _head(cell, devices["sink"], near, 2, 2)
+        cell.vwire("Metal2", x_follower, GAP_RESISTORS - 0.4, follower["e"].top - 0.1, 0.6)
+        _to_vee(cell, devices["sink"], far, 2)
+        result["follower"][side] = x_follower
+
+    # join both emitters over the tail collector
+    left, tail, right = pins[names["left"]["input"]], pins[names["tail"]], pins[names["right"]["input"]]
+    # The band is kept 0.21 um clear of the tail emitter plate and made wide, because its resistance degenerates the pair.
+    y_band = snap(ROW_LOW + 1.24)
+    band_bottom, band_top = snap(tail["e"].top + 0.23), snap(y_band + 0.46)
+    cell.via(1, Latch.centre(tail["c"]), y_band, columns=4)
+    cell.box("Metal2", snap(left["e"].right - 0.8), band_bottom, snap(right["e"].left + 0.8), band_top)
+    cell.box("Metal2", snap(left["e"].right - 0.8), left["e"].top - 0.2, left["e"].right, band_top)
+    cell.box("Metal2", right["e"].left, right["e"].top - 0.2, snap(right["e"].left + 0.8), band_top)
+
+    # stand the tail resistor in the gap above the tail, its tail end over the right of the tail emitter
+    x_emitter = snap(Latch.centre(tail["e"]) + 1.1)
+    cell.device(names["emitter"], "rppd", {"w": "2u", "l": f"{emitter}u", "b": "0"},
+                snap(x_emitter - 0.28), snap(GAP_RESISTORS - 1.0), 1)
+    ground, tail_end = sorted(_pin_boxes(cell, names["emitter"], "Metal1.pin"), key=lambda b: b.left)
+    cell.via(2, x_emitter, ROW_LOW, rows=3, columns=3)
+    x_head, _ = _head(cell, names["emitter"], tail_end, 4, 3)
+    cell.box("Metal3", x_emitter - 0.4, ROW_LOW, x_head + 0.35, GAP_RESISTORS)
+    _to_vee(cell, names["emitter"], ground, 4)
+
+    # bring the tail base down to the VBR bus
+    x_vbr = on_pin_grid(tail["b"].right - 0.6)
+    cell.vwire("Metal1", x_vbr, STACK_VBR - 0.2, tail["b"].top, 0.4)
+    cell.stack(x_vbr, STACK_VBR, 1, 3)
+    result["vbr"] = x_vbr
+    result["bases"] = {"left": left["b"], "right": right["b"]}
+    return result
+
+
+# Magic gives each via about 9 ohm, so a resistor end in the gap is grown outwards to take two columns of them.
+def _head(cell, device, end, rows, highest):
+    """Vias from a resistor end in the gap up to Metal(highest); returns their centre."""
+    body = cell.device_box(device, "GatPoly")
+    if Latch.centre(end) > Latch.centre(body):
+        x1, x2 = end.left, snap(end.right + 0.45)
+    else:
+        x1, x2 = snap(end.left - 0.45), end.right
+    cell.box("Metal1", x1, end.bottom, x2, end.top)
+    x, y = snap((x1 + x2) / 2), snap((end.bottom + end.top) / 2)
+    cell.stack(x, y, 1, highest, rows=rows, columns=2)
+    return x, y
+
+
+def _to_vee(cell, device, end, rows):
+    """A resistor end in the gap down to the VEE rail on Metal3."""
+    x, y = _head(cell, device, end, rows, 3)
+    cell.vwire("Metal3", x, 0.6, y, 1.2)
+    cell.via(2, x, 0.6, rows=2, columns=3)
+
+
+def _base_input(cell, bar, x):
+    """An input pair base down to a Metal3 stack under the bottom row."""
+    cell.vwire("Metal1", x, STACK_INPUT - 0.2, bar.top, 0.4)
+    cell.stack(x, STACK_INPUT, 1, 3)
+
+
+def clock_buffer(layout=None):
+    """Two cascoded gain stages with emitter followers, 1.5 mA into 200 ohm and then 3 mA into 100 ohm."""
+    cell = Cell("ph_ecl_clock_buffer", on_pin_grid(2 * STAGE + 2 * MARGIN + 0.24), layout=layout)
+    first = _gain_stage(cell, MARGIN, {
+        "left": {"input": "Q2", "cascode": "Q4", "load": "RL2", "follower": "QF1", "sink": "RF1"},
+        "right": {"input": "Q1", "cascode": "Q3", "load": "RL1", "follower": "QF2", "sink": "RF2"},
+        "tail": "QT1", "emitter": "RE1"}, rppd_length(0.3 / 1.5e-3, 3.0), tail_resistor(1.5))
+    second = _gain_stage(cell, snap(MARGIN + STAGE), {
+        "left": {"input": "Q5", "cascode": "Q7", "load": "RL3", "follower": "QF4", "sink": "RF4"},
+        "right": {"input": "Q6", "cascode": "Q8", "load": "RL4", "follower": "QF3", "sink": "RF3"},
+        "tail": "QT2", "emitter": "RE2"}, rppd_length(0.3 / 3e-3, 3.0), tail_resistor(3.0))
+
+    # input pins under the first pair
+    for pin, side, x in (("VREF", "left", first["bases"]["left"].left + 0.5),
+                         ("A", "right", first["bases"]["right"].right - 0.5)):
+        x = on_pin_grid(x)
+        _base_input(cell, first["bases"][side], x)
+        cell.pin(pin, "Metal3", x - 0.24, 1.45, x + 0.24, 2.65)
+
+    # The F1 and F1_N routes are the same shape moved along, and F1 runs on past its own follower to match F1_N's length.
+    taps = {"left": snap(second["bases"]["left"].right - 0.45), "right": snap(second["bases"]["right"].left + 0.45)}
+    runs = {side: taps[side] - first["follower"][side] for side in taps}
+    start = snap(first["follower"]["left"] - (runs["right"] - runs["left"]) - (TRACK_F_N - TRACK_F))
+    for side, track, x_start in (("left", TRACK_F, start), ("right", TRACK_F_N, first["follower"]["right"])):
+        x_follower, x_tap = first["follower"][side], taps[side]
+        cell.via(2, x_follower, track)
+        cell.hwire("Metal3", x_start - 0.2, x_tap + 0.2, track, 0.4)
+        cell.vwire("Metal3", x_tap, STACK_INPUT, track, 0.4)
+        _base_input(cell, second["bases"][side], x_tap)
+
+    # clock outputs on the follower emitters
+    for pin, side in (("CLK_N", "left"), ("CLK", "right")):
+        x = second["follower"][side]
+        cell.via(2, x, 10.7, rows=2)
+        cell.pin(pin, "Metal3", x - 0.24, 10.3, x + 0.24, 11.1, direction="OUTPUT")
+
+    # VCAS and VBR buses
+    xs = first["vcas"] + second["vcas"]
+    cell.hwire("Metal3", min(xs) - 0.2, max(xs) + 0.2, TRACK_VCAS, 0.4)
+    x_vcas = on_pin_grid(second["centre"])
+    cell.label("VCAS", "Metal3", x_vcas - 0.24, TRACK_VCAS - 0.2, x_vcas + 0.24, TRACK_VCAS + 0.2)
+    cell.hwire("Metal2", first["vbr"] - 0.2, second["vbr"] + 0.2, STACK_VBR, 0.4)
+    cell.pin("VBR", "Metal3", second["vbr"] - 0.24, 1.45, second["vbr"] + 0.24, 2.1)
+
+    substrate_ties(cell, [1.0, 20.0, 40.0, 60.0, cell.width - 1.8])
+    rails(cell)
+    return cell
+
+
+def output_buffer(layout=None):
+    """Emitter followers from level 1 to level 2, each with an rppd load to VEE."""
+    cell = Cell("ph_ecl_output_buffer", on_pin_grid(2 * npn_width(1) + 2 * MARGIN + 0.24), layout=layout)
+    yc = 9.6
+    place_row(cell, [("QF2", 1), ("QF1", 1)], yc)
+
+    for device, sink, pin, output, step in (("QF2", "RF2", "A_N", "Y_N", 1), ("QF1", "RF1", "A", "Y", -1)):
+        pins = terminals(cell, device)
+        origin = Latch.centre(pins["e"])
+
+        # collector up to VCC
+        cell.vwire("Metal1", origin, pins["c"].bottom, 18.3, WIDE)
+        cell.via(1, origin, 18.3, rows=2, columns=2)
+
+        # sink under the emitter, its far end on VEE
+        x_output = on_pin_grid(origin - step * 0.2)
+        cell.device(sink, "rppd", {"w": "1u", "l": f"{FOLLOWER_LOAD}u", "b": "0"}, snap(x_output - 0.5), 1.0)
+        bottom, top = sorted(_pin_boxes(cell, sink, "Metal1.pin"), key=lambda b: b.bottom)
+        cell.via(1, x_output, snap((bottom.bottom + bottom.top) / 2))
+        cell.via(1, x_output, snap((top.bottom + top.top) / 2))
+        cell.vwire("Metal2", x_output, top.bottom, pins["e"].top - 0.1, 0.4)
+        cell.label(output, "Metal2", x_output - 0.2, 6.2, x_output + 0.2, 7.6, direction="OUTPUT")
+
+        # input beside the output, on the pin grid
+        x_input = snap(x_output + step * 0.96)
+        cell.vwire("Metal1", x_input, 7.2, pins["b"].top, 0.4)
+        cell.stack(x_input, 7.4, 1, 3)
+        cell.pin(pin, "Metal3", x_input - 0.24, 6.2, x_input + 0.24, 7.6)
+
+    substrate_ties(cell, [0.6, 6.5, cell.width - 1.4])
+    rails(cell)
+    return cell
+
+
 CELLS = {
     "ph_ecl_latch_static": latch_static,
     "ph_ecl_tail_bias": tail_bias,
     "ph_ecl_latch_static_pair": latch_static_pair,
     "ph_ecl_latch_hlo": latch_hlo,
     "ph_ecl_latch_sink": latch_sink,
+    "ph_ecl_clock_buffer": clock_buffer,
+    "ph_ecl_output_buffer": output_buffer,
 }

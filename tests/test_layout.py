@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 import draw  # noqa: E402
 import ecl  # noqa: E402
 
-CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_latch_sink"]
+CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_latch_sink",
+         "ph_ecl_clock_buffer", "ph_ecl_output_buffer", "ph_divider_static"]
 
 
 def build(tmp_path, *cells, environment=None):
