@@ -6,8 +6,8 @@ from draw import Cell, LayoutError
 WIRE = 0.4
 
 
-def pin_centre(cell, name, x0):
-    """Centre and layer of a cell's pin, placed at x0."""
+def pin_point(cell, name, x0):
+    """Centre and metal number of a cell's pin, with the cell placed at x0."""
     for pin, layer, (x1, y1, x2, y2), _, _ in cell.pins:
         if pin == name:
             return round(x0 + (x1 + x2) / 2, 6), round((y1 + y2) / 2, 6), int(layer[-1])
@@ -15,6 +15,7 @@ def pin_centre(cell, name, x0):
 
 
 def length(ends, y_trunk):
+    """Wire length of a net routed by route, before any extension."""
     xs = [x for x, _, _ in ends]
     return max(xs) - min(xs) + sum(abs(y - y_trunk) for _, y, _ in ends)
 
@@ -44,21 +45,19 @@ def divider_static():
     for cell, x in ((buffer, 0), (latch, x_master), (latch, x_slave), (output, x_output)):
         block.place(cell, x, 0)
 
-    def at(cell, name, x0):
-        return pin_centre(cell, name, x0)
-
+    # list the pins of each net, the slave clocked in antiphase and feeding the master back crossed
     nets = {
-        "CLK": [at(buffer, "CLK", 0), at(latch, "CLK", x_master), at(latch, "CLK_N", x_slave)],
-        "CLK_N": [at(buffer, "CLK_N", 0), at(latch, "CLK_N", x_master), at(latch, "CLK", x_slave)],
-        "MQ": [at(latch, "Q", x_master), at(latch, "D", x_slave)],
-        "MQ_N": [at(latch, "Q_N", x_master), at(latch, "D_N", x_slave)],
-        "SQ": [at(latch, "Q", x_slave), at(latch, "D_N", x_master), at(output, "A", x_output)],
-        "SQ_N": [at(latch, "Q_N", x_slave), at(latch, "D", x_master), at(output, "A_N", x_output)],
-        "VBR": [at(buffer, "VBR", 0), at(latch, "VBR", x_master), at(latch, "VBR", x_slave)],
+        "CLK": [pin_point(buffer, "CLK", 0), pin_point(latch, "CLK", x_master), pin_point(latch, "CLK_N", x_slave)],
+        "CLK_N": [pin_point(buffer, "CLK_N", 0), pin_point(latch, "CLK_N", x_master), pin_point(latch, "CLK", x_slave)],
+        "MQ": [pin_point(latch, "Q", x_master), pin_point(latch, "D", x_slave)],
+        "MQ_N": [pin_point(latch, "Q_N", x_master), pin_point(latch, "D_N", x_slave)],
+        "SQ": [pin_point(latch, "Q", x_slave), pin_point(latch, "D_N", x_master), pin_point(output, "A", x_output)],
+        "SQ_N": [pin_point(latch, "Q_N", x_slave), pin_point(latch, "D", x_master), pin_point(output, "A_N", x_output)],
+        "VBR": [pin_point(buffer, "VBR", 0), pin_point(latch, "VBR", x_master), pin_point(latch, "VBR", x_slave)],
     }
 
-    # Trunks are stacked so that each pair sees mirrored neighbours about VBR.
-    trunks = dict(zip(["MQ", "SQ", "CLK", "VBR", "CLK_N", "SQ_N", "MQ_N"], [3.9, 5.1, 6.3, 7.5, 8.7, 9.9, 11.1]))
+    # Trunks are spread over the cell height, clocks low beside VBR and the widest gap between clocks and data.
+    trunks = {"VBR": 1.9, "CLK": 4.4, "CLK_N": 6.6, "SQ": 9.8, "SQ_N": 12.0, "MQ": 14.4, "MQ_N": 16.6}
 
     # The clock pair is matched by running CLK_N on past its last pin, and the feedback pair by starting SQ early.
     extra = {}
@@ -66,6 +65,8 @@ def divider_static():
         extra[second] = {end: length(nets[first], trunks[first]) - length(nets[second], trunks[second])}
         if extra[second][end] < 0:
             raise LayoutError(f"{block.name}: {second} is already longer than {first}")
+
+    # route each net
     for net, ends in nets.items():
         route(block, ends, trunks[net], **extra.get(net, {}))
 

@@ -518,7 +518,7 @@ def latch_static_pair():
 # Clock buffer rows, the gap between them and the tracks that run through it
 ROW_LOW, ROW_HIGH = 4.6, 14.9
 GAP_RESISTORS = 9.93
-TRACK_F, TRACK_F_N, TRACK_VCAS = 11.45, 12.15, 12.85
+TRACK_F, TRACK_F_N, TRACK_VCAS = 11.5, 12.9, 17.2
 STACK_INPUT, STACK_VBR = 2.35, 1.7
 STAGE = 2 * npn_width(6) + npn_width(2)
 FOLLOWER_LOAD = 4.08
@@ -530,11 +530,7 @@ def _mirror_box(centre, box):
 
 
 def _gain_stage(cell, x0, names, load, emitter):
-    """One cascoded pair with its followers: inputs and tail below, cascodes, loads and followers above.
-
-    names holds the devices of the left and right sides (input, cascode, load, follower, sink)
-    and the shared tail and emitter resistor; the right side mirrors the left about the stage centre.
-    """
+    """One cascoded pair with its followers, inputs and tail below, the right side drawn as the left mirrored."""
     centre = snap(x0 + STAGE / 2)
 
     def mirror(x):
@@ -552,7 +548,8 @@ def _gain_stage(cell, x0, names, load, emitter):
     placed = {"left": (snap(x0 - NPN_LEFT), snap(load_left + 0.18), follower_origin),
               "right": (snap(mirror(x0 + npn_width(2)) - NPN_LEFT), snap(mirror(load_left + 3.36) + 0.18),
                         mirror(follower_origin))}
-    y_load = 15.58 if load > 1.5 else 16.73
+    # set the loads so that their far ends sit under the VCC rail
+    y_load = snap(17.62 - load)
     for side, (cascode, resistor, follower) in placed.items():
         cell.device(names[side]["cascode"], "npn13G2", {"Nx": 2}, cascode, ROW_HIGH)
         cell.device(names[side]["load"], "rppd", {"w": "3u", "l": f"{load}u", "b": "0"}, resistor, y_load)
@@ -561,7 +558,7 @@ def _gain_stage(cell, x0, names, load, emitter):
     pins = {device: terminals(cell, device) for side in ("left", "right")
             for device in (names[side]["input"], names[side]["cascode"], names[side]["follower"])}
     pins[names["tail"]] = terminals(cell, names["tail"])
-    result = {"centre": centre, "follower": {}}
+    result = {"centre": centre, "follower": {}, "vcas": []}
 
     for side in ("left", "right"):
         devices = names[side]
@@ -584,16 +581,17 @@ def _gain_stage(cell, x0, names, load, emitter):
         cell.vwire("Metal2", x_strap, ROW_LOW + 1.04, ROW_HIGH, 1.6)
 
         # join cascode collector, load and follower base beside the cascode
-        left = pins[names["left"]["cascode"]]
-        bar_end = left["c"].right
+        reference = pins[names["left"]["cascode"]]
+        bar_end = reference["c"].right
         x_turn = snap(bar_end + 0.95)
         bottom, top = sorted(_pin_boxes(cell, devices["load"], "Metal1.pin"), key=lambda b: b.bottom)
         y_head = snap((bottom.bottom + bottom.top) / 2)
         base = pins[names["left"]["follower"]]["b"]
-        box("Metal1", bar_end - 0.1, left["c"].bottom, x_turn + 0.3, left["c"].top)
-        box("Metal1", x_turn - 0.3, 13.56, x_turn + 0.3, left["c"].top)
+        y_low, y_high = snap(base.bottom - 0.08), snap(base.top + 0.08)
+        box("Metal1", bar_end - 0.1, reference["c"].bottom, x_turn + 0.3, reference["c"].top)
+        box("Metal1", x_turn - 0.3, y_low, x_turn + 0.3, reference["c"].top)
         box("Metal1", x_turn, y_head - 0.15, snap(x_turn + 2.3), y_head + 0.15)
-        box("Metal1", x_turn, 13.56, base.left + 0.1, 13.96)
+        box("Metal1", x_turn, y_low, base.left + 0.1, y_high)
 
         # tie the load and the follower collector to VCC
         cell.via(1, Latch.centre(top), snap((top.bottom + top.top) / 2), columns=6)
@@ -601,12 +599,12 @@ def _gain_stage(cell, x0, names, load, emitter):
         cell.vwire("Metal1", x_collector, follower["c"].bottom, 18.3, WIDE)
         cell.via(1, x_collector, 18.3, rows=2, columns=2)
 
-        # drop the cascode base to the VCAS track, on the side away from the load
-        bar = left["b"]
+        # take the cascode base up to the VCAS track under VCC, on the side away from the load
+        bar = reference["b"]
         box("Metal1", x0 + 1.3, bar.bottom, bar.left + 0.1, bar.top)
-        box("Metal1", x0 + 1.3, TRACK_VCAS - 0.2, x0 + 1.7, bar.top)
+        box("Metal1", x0 + 1.3, bar.bottom, x0 + 1.7, TRACK_VCAS + 0.2)
         cell.stack(at(snap(x0 + 1.5)), TRACK_VCAS, 1, 3)
-        result.setdefault("vcas", []).append(at(snap(x0 + 1.5)))
+        result["vcas"].append(at(snap(x0 + 1.5)))
 
         # hang the follower sink in the gap under its emitter
         x_follower = on_pin_grid(follower_x)
@@ -688,7 +686,7 @@ def clock_buffer(layout=None):
         "right": {"input": "Q6", "cascode": "Q8", "load": "RL4", "follower": "QF3", "sink": "RF3"},
         "tail": "QT2", "emitter": "RE2"}, rppd_length(0.3 / 3e-3, 3.0), tail_resistor(3.0))
 
-    # input pins under the first pair
+    # bring the inputs down to pins under the first pair
     for pin, side, x in (("VREF", "left", first["bases"]["left"].left + 0.5),
                          ("A", "right", first["bases"]["right"].right - 0.5)):
         x = on_pin_grid(x)
@@ -706,13 +704,13 @@ def clock_buffer(layout=None):
         cell.vwire("Metal3", x_tap, STACK_INPUT, track, 0.4)
         _base_input(cell, second["bases"][side], x_tap)
 
-    # clock outputs on the follower emitters
+    # pin the clock outputs on the follower emitters
     for pin, side in (("CLK_N", "left"), ("CLK", "right")):
         x = second["follower"][side]
         cell.via(2, x, 10.7, rows=2)
         cell.pin(pin, "Metal3", x - 0.24, 10.3, x + 0.24, 11.1, direction="OUTPUT")
 
-    # VCAS and VBR buses
+    # run the VCAS and VBR buses
     xs = first["vcas"] + second["vcas"]
     cell.hwire("Metal3", min(xs) - 0.2, max(xs) + 0.2, TRACK_VCAS, 0.4)
     x_vcas = on_pin_grid(second["centre"])
@@ -735,20 +733,20 @@ def output_buffer(layout=None):
         pins = terminals(cell, device)
         origin = Latch.centre(pins["e"])
 
-        # collector up to VCC
+        # tie the collector to VCC
         cell.vwire("Metal1", origin, pins["c"].bottom, 18.3, WIDE)
         cell.via(1, origin, 18.3, rows=2, columns=2)
 
-        # sink under the emitter, its far end on VEE
+        # hang the sink under the emitter, its far end on VEE
         x_output = on_pin_grid(origin - step * 0.2)
         cell.device(sink, "rppd", {"w": "1u", "l": f"{FOLLOWER_LOAD}u", "b": "0"}, snap(x_output - 0.5), 1.0)
         bottom, top = sorted(_pin_boxes(cell, sink, "Metal1.pin"), key=lambda b: b.bottom)
-        cell.via(1, x_output, snap((bottom.bottom + bottom.top) / 2))
-        cell.via(1, x_output, snap((top.bottom + top.top) / 2))
-        cell.vwire("Metal2", x_output, top.bottom, pins["e"].top - 0.1, 0.4)
+        cell.via(1, x_output, snap((bottom.bottom + bottom.top) / 2), columns=2)
+        cell.via(1, x_output, snap((top.bottom + top.top) / 2), columns=2)
+        cell.vwire("Metal2", x_output, top.bottom, pins["e"].top - 0.1, 0.6)
         cell.label(output, "Metal2", x_output - 0.2, 6.2, x_output + 0.2, 7.6, direction="OUTPUT")
 
-        # input beside the output, on the pin grid
+        # bring the input down beside the output, on the pin grid
         x_input = snap(x_output + step * 0.96)
         cell.vwire("Metal1", x_input, 7.2, pins["b"].top, 0.4)
         cell.stack(x_input, 7.4, 1, 3)

@@ -29,7 +29,7 @@ MACRO ph_divider_static
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 60.720 12.650 61.200 13.050 ;
+        RECT 60.720 17.000 61.200 17.400 ;
     END
   END VCAS
   PIN VCC
@@ -90,14 +90,14 @@ MACRO ph_divider_static
       RECT 200.820 0.180 201.320 0.780 ;
       RECT 121.655 0.520 123.175 0.570 ;
       RECT 174.935 0.520 176.455 0.570 ;
-      RECT 191.320 0.520 191.720 0.920 ;
-      RECT 198.520 0.520 198.920 0.920 ;
+      RECT 191.170 0.520 191.870 0.920 ;
+      RECT 198.370 0.520 199.070 0.920 ;
       RECT 121.435 0.570 123.395 0.870 ;
       RECT 174.715 0.570 176.675 0.870 ;
-      RECT 191.040 0.570 191.320 0.870 ;
-      RECT 191.720 0.570 192.000 0.870 ;
-      RECT 198.240 0.570 198.520 0.870 ;
-      RECT 198.920 0.570 199.200 0.870 ;
+      RECT 191.040 0.570 191.170 0.870 ;
+      RECT 191.870 0.570 192.000 0.870 ;
+      RECT 198.240 0.570 198.370 0.870 ;
+      RECT 199.070 0.570 199.200 0.870 ;
       RECT 121.655 0.870 123.175 0.920 ;
       RECT 174.935 0.870 176.455 0.920 ;
       RECT 21.400 1.500 21.800 3.340 ;
@@ -156,12 +156,12 @@ MACRO ph_divider_static
       RECT 151.670 3.970 152.070 7.740 ;
       RECT 91.690 4.770 92.090 7.740 ;
       RECT 144.970 4.770 145.370 7.740 ;
-      RECT 191.320 5.160 191.720 5.560 ;
-      RECT 198.520 5.160 198.920 5.560 ;
-      RECT 191.040 5.210 191.320 5.510 ;
-      RECT 191.720 5.210 192.000 5.510 ;
-      RECT 198.240 5.210 198.520 5.510 ;
-      RECT 198.920 5.210 199.200 5.510 ;
+      RECT 191.170 5.160 191.870 5.560 ;
+      RECT 198.370 5.160 199.070 5.560 ;
+      RECT 191.040 5.210 191.170 5.510 ;
+      RECT 191.870 5.210 192.000 5.510 ;
+      RECT 198.240 5.210 198.370 5.510 ;
+      RECT 199.070 5.210 199.200 5.510 ;
       RECT 2.665 5.620 13.765 6.060 ;
       RECT 18.615 5.620 22.315 6.060 ;
       RECT 27.165 5.620 38.265 6.060 ;
@@ -252,10 +252,6 @@ MACRO ph_divider_static
       RECT 197.525 10.610 199.375 10.850 ;
       RECT 191.350 10.850 192.150 18.300 ;
       RECT 198.050 10.850 198.850 18.300 ;
-      RECT 1.540 12.650 1.940 13.880 ;
-      RECT 38.990 12.650 39.390 13.880 ;
-      RECT 41.990 12.650 42.390 13.880 ;
-      RECT 79.440 12.650 79.840 13.880 ;
       RECT 84.790 13.000 93.990 13.800 ;
       RECT 98.190 13.000 104.890 13.800 ;
       RECT 138.070 13.000 147.270 13.800 ;
@@ -268,18 +264,22 @@ MACRO ph_divider_static
       RECT 48.065 13.560 55.735 13.960 ;
       RECT 66.095 13.560 73.765 13.960 ;
       RECT 73.765 13.560 74.365 15.920 ;
-      RECT 1.940 13.640 6.415 13.880 ;
+      RECT 1.540 13.640 6.415 13.880 ;
       RECT 15.285 13.640 17.135 13.880 ;
       RECT 23.795 13.640 25.645 13.880 ;
-      RECT 34.515 13.640 38.990 13.880 ;
-      RECT 42.390 13.640 46.865 13.880 ;
+      RECT 34.515 13.640 39.390 13.880 ;
+      RECT 41.990 13.640 46.865 13.880 ;
       RECT 55.735 13.640 57.585 13.880 ;
       RECT 64.245 13.640 66.095 13.880 ;
-      RECT 74.965 13.640 79.440 13.880 ;
+      RECT 74.965 13.640 79.840 13.880 ;
       RECT 88.140 13.800 88.940 16.450 ;
       RECT 101.540 13.800 102.340 16.450 ;
       RECT 141.420 13.800 142.220 16.450 ;
       RECT 154.820 13.800 155.620 16.450 ;
+      RECT 1.540 13.880 1.940 17.400 ;
+      RECT 38.990 13.880 39.390 17.400 ;
+      RECT 41.990 13.880 42.390 17.400 ;
+      RECT 79.440 13.880 79.840 17.400 ;
       RECT 3.240 14.115 3.940 15.670 ;
       RECT 5.090 14.115 5.790 15.670 ;
       RECT 15.810 14.115 16.510 15.670 ;
@@ -382,22 +382,28 @@ MACRO ph_divider_static
       RECT 146.670 3.970 152.070 4.370 ;
       RECT 91.690 4.770 100.490 5.170 ;
       RECT 144.970 4.770 153.770 5.170 ;
-      RECT 191.320 5.160 191.720 6.200 ;
-      RECT 198.520 5.160 198.920 6.200 ;
+      RECT 191.170 5.160 191.870 5.560 ;
+      RECT 198.370 5.160 199.070 5.560 ;
       RECT 12.785 5.370 13.585 5.600 ;
       RECT 27.345 5.370 28.145 6.300 ;
       RECT 53.235 5.370 54.035 5.600 ;
       RECT 67.795 5.370 68.595 6.300 ;
+      RECT 191.220 5.560 191.820 6.200 ;
+      RECT 198.420 5.560 199.020 6.200 ;
       RECT 12.785 5.600 27.345 6.300 ;
       RECT 53.235 5.600 67.795 6.300 ;
       RECT 3.715 5.640 5.315 14.115 ;
       RECT 35.615 5.640 37.215 14.115 ;
       RECT 44.165 5.640 45.765 14.115 ;
       RECT 76.065 5.640 77.665 14.115 ;
+      RECT 191.220 6.200 191.320 7.600 ;
+      RECT 191.720 6.200 191.820 10.370 ;
+      RECT 198.420 6.200 198.520 7.600 ;
+      RECT 198.920 6.200 199.020 8.815 ;
       RECT 192.280 7.200 192.680 7.600 ;
       RECT 197.560 7.200 197.960 7.600 ;
-      RECT 191.320 7.600 191.720 8.815 ;
-      RECT 198.520 7.600 198.920 8.815 ;
+      RECT 191.220 7.600 191.720 10.370 ;
+      RECT 198.420 7.600 198.920 8.815 ;
       RECT 84.265 8.215 86.115 9.770 ;
       RECT 90.965 8.215 92.815 9.770 ;
       RECT 97.665 8.215 99.515 9.770 ;
@@ -412,7 +418,8 @@ MACRO ph_divider_static
       RECT 164.345 8.215 168.045 9.770 ;
       RECT 172.895 8.215 176.595 9.770 ;
       RECT 181.445 8.215 185.145 9.770 ;
-      RECT 190.825 8.815 192.675 10.370 ;
+      RECT 190.825 8.815 191.220 10.370 ;
+      RECT 191.820 8.815 192.675 10.370 ;
       RECT 197.525 8.815 199.375 10.370 ;
       RECT 17.520 9.170 18.220 10.690 ;
       RECT 21.440 9.170 22.140 10.690 ;
@@ -430,10 +437,6 @@ MACRO ph_divider_static
       RECT 56.940 9.580 57.215 10.280 ;
       RECT 64.705 9.580 64.980 10.280 ;
       RECT 69.795 9.580 70.495 10.280 ;
-      RECT 1.540 12.650 1.940 13.050 ;
-      RECT 38.990 12.650 39.390 13.050 ;
-      RECT 41.990 12.650 42.390 13.050 ;
-      RECT 79.440 12.650 79.840 13.050 ;
       RECT 88.120 13.200 88.520 13.600 ;
       RECT 93.390 13.200 93.790 13.600 ;
       RECT 100.090 13.200 100.490 13.600 ;
@@ -456,6 +459,10 @@ MACRO ph_divider_static
       RECT 75.015 14.115 78.715 15.670 ;
       RECT 91.490 15.200 129.165 16.000 ;
       RECT 144.770 15.200 182.445 16.000 ;
+      RECT 1.540 17.000 1.940 17.400 ;
+      RECT 38.990 17.000 39.390 17.400 ;
+      RECT 41.990 17.000 42.390 17.400 ;
+      RECT 79.440 17.000 79.840 17.400 ;
     LAYER Metal3 ;
       RECT 10.900 0.250 12.010 0.600 ;
       RECT 17.315 0.250 18.425 0.600 ;
@@ -480,8 +487,8 @@ MACRO ph_divider_static
       RECT 164.400 2.000 164.880 3.700 ;
       RECT 173.040 2.000 173.520 3.700 ;
       RECT 181.680 2.000 182.160 3.700 ;
-      RECT 53.615 2.150 54.015 11.650 ;
-      RECT 67.815 2.150 68.215 12.350 ;
+      RECT 53.615 2.150 54.015 11.700 ;
+      RECT 67.815 2.150 68.215 13.100 ;
       RECT 93.390 3.970 93.790 13.600 ;
       RECT 146.670 3.970 147.070 13.600 ;
       RECT 21.010 4.045 21.440 5.155 ;
@@ -528,10 +535,8 @@ MACRO ph_divider_static
       RECT 69.795 9.930 70.495 10.280 ;
       RECT 56.400 10.300 56.880 11.100 ;
       RECT 65.040 10.300 65.520 11.100 ;
-      RECT 9.860 11.250 53.615 11.650 ;
-      RECT 24.760 11.950 67.815 12.350 ;
-      RECT 1.540 12.650 60.720 13.050 ;
-      RECT 61.200 12.650 79.840 13.050 ;
+      RECT 9.160 11.300 53.615 11.700 ;
+      RECT 24.760 12.700 67.815 13.100 ;
       RECT 88.120 13.200 88.520 13.600 ;
       RECT 101.560 13.200 101.960 13.600 ;
       RECT 141.400 13.200 141.800 13.600 ;
@@ -548,34 +553,36 @@ MACRO ph_divider_static
       RECT 98.240 15.600 98.940 15.950 ;
       RECT 144.820 15.600 145.520 15.950 ;
       RECT 151.520 15.600 152.220 15.950 ;
+      RECT 1.540 17.000 60.720 17.400 ;
+      RECT 61.200 17.000 79.840 17.400 ;
     LAYER Metal4 ;
-      RECT 62.200 1.575 62.600 7.700 ;
-      RECT 84.760 2.650 85.160 10.100 ;
-      RECT 104.440 2.650 104.840 5.300 ;
-      RECT 111.160 2.650 111.560 6.500 ;
-      RECT 119.800 2.650 120.200 7.700 ;
-      RECT 128.440 2.650 128.840 8.900 ;
-      RECT 138.040 2.650 138.440 4.100 ;
-      RECT 157.720 2.650 158.120 11.300 ;
-      RECT 164.440 2.650 164.840 8.900 ;
-      RECT 173.080 2.650 173.480 7.700 ;
-      RECT 181.720 2.650 182.120 6.500 ;
-      RECT 101.560 3.700 101.960 13.600 ;
-      RECT 154.840 4.900 155.240 13.600 ;
-      RECT 197.560 4.900 197.960 7.100 ;
-      RECT 65.080 6.100 65.480 10.900 ;
-      RECT 192.280 6.700 192.680 10.100 ;
-      RECT 56.440 8.500 56.840 10.900 ;
-      RECT 141.400 9.700 141.800 13.600 ;
-      RECT 88.120 10.900 88.520 13.600 ;
+      RECT 62.200 1.575 62.600 2.100 ;
+      RECT 119.800 1.700 120.200 3.050 ;
+      RECT 173.080 1.700 173.480 3.050 ;
+      RECT 84.760 2.650 85.160 12.200 ;
+      RECT 104.440 2.650 104.840 10.000 ;
+      RECT 111.160 2.650 111.560 4.600 ;
+      RECT 128.440 2.650 128.840 6.800 ;
+      RECT 138.040 2.650 138.440 14.600 ;
+      RECT 157.720 2.650 158.120 16.800 ;
+      RECT 164.440 2.650 164.840 6.800 ;
+      RECT 181.720 2.650 182.120 4.600 ;
+      RECT 65.080 4.200 65.480 10.900 ;
+      RECT 56.440 6.400 56.840 10.900 ;
+      RECT 192.280 6.700 192.680 12.200 ;
+      RECT 197.560 6.700 197.960 10.000 ;
+      RECT 154.840 9.600 155.240 13.600 ;
+      RECT 141.400 11.800 141.800 13.600 ;
+      RECT 88.120 13.200 88.520 16.800 ;
+      RECT 101.560 13.200 101.960 14.600 ;
     LAYER Metal5 ;
-      RECT 101.560 3.700 138.440 4.100 ;
-      RECT 88.840 4.900 197.960 5.300 ;
-      RECT 65.080 6.100 182.120 6.500 ;
-      RECT 62.200 7.300 173.480 7.700 ;
-      RECT 56.440 8.500 171.080 8.900 ;
-      RECT 84.760 9.700 192.680 10.100 ;
-      RECT 88.120 10.900 158.120 11.300 ;
+      RECT 62.200 1.700 173.480 2.100 ;
+      RECT 65.080 4.200 182.120 4.600 ;
+      RECT 56.440 6.400 171.280 6.800 ;
+      RECT 87.840 9.600 197.960 10.000 ;
+      RECT 84.760 11.800 192.680 12.200 ;
+      RECT 101.560 14.200 138.440 14.600 ;
+      RECT 88.120 16.400 158.120 16.800 ;
   END
 END ph_divider_static
 

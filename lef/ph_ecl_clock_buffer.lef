@@ -45,7 +45,7 @@ MACRO ph_ecl_clock_buffer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 60.720 12.650 61.200 13.050 ;
+        RECT 60.720 17.000 61.200 17.400 ;
     END
   END VCAS
   PIN VCC
@@ -139,10 +139,6 @@ MACRO ph_ecl_clock_buffer
       RECT 56.490 9.450 57.240 10.410 ;
       RECT 64.680 9.450 65.430 10.410 ;
       RECT 69.770 9.450 70.520 10.410 ;
-      RECT 1.540 12.650 1.940 13.880 ;
-      RECT 38.990 12.650 39.390 13.880 ;
-      RECT 41.990 12.650 42.390 13.880 ;
-      RECT 79.440 12.650 79.840 13.880 ;
       RECT 7.015 13.560 7.615 15.920 ;
       RECT 7.615 13.560 15.285 13.960 ;
       RECT 25.645 13.560 33.315 13.960 ;
@@ -151,14 +147,18 @@ MACRO ph_ecl_clock_buffer
       RECT 48.065 13.560 55.735 13.960 ;
       RECT 66.095 13.560 73.765 13.960 ;
       RECT 73.765 13.560 74.365 15.920 ;
-      RECT 1.940 13.640 6.415 13.880 ;
+      RECT 1.540 13.640 6.415 13.880 ;
       RECT 15.285 13.640 17.135 13.880 ;
       RECT 23.795 13.640 25.645 13.880 ;
-      RECT 34.515 13.640 38.990 13.880 ;
-      RECT 42.390 13.640 46.865 13.880 ;
+      RECT 34.515 13.640 39.390 13.880 ;
+      RECT 41.990 13.640 46.865 13.880 ;
       RECT 55.735 13.640 57.585 13.880 ;
       RECT 64.245 13.640 66.095 13.880 ;
-      RECT 74.965 13.640 79.440 13.880 ;
+      RECT 74.965 13.640 79.840 13.880 ;
+      RECT 1.540 13.880 1.940 17.400 ;
+      RECT 38.990 13.880 39.390 17.400 ;
+      RECT 41.990 13.880 42.390 17.400 ;
+      RECT 79.440 13.880 79.840 17.400 ;
       RECT 3.240 14.115 3.940 15.670 ;
       RECT 5.090 14.115 5.790 15.670 ;
       RECT 15.810 14.115 16.510 15.670 ;
@@ -243,10 +243,6 @@ MACRO ph_ecl_clock_buffer
       RECT 56.940 9.580 57.215 10.280 ;
       RECT 64.705 9.580 64.980 10.280 ;
       RECT 69.795 9.580 70.495 10.280 ;
-      RECT 1.540 12.650 1.940 13.050 ;
-      RECT 38.990 12.650 39.390 13.050 ;
-      RECT 41.990 12.650 42.390 13.050 ;
-      RECT 79.440 12.650 79.840 13.050 ;
       RECT 2.665 14.115 6.365 15.670 ;
       RECT 15.235 14.115 17.085 15.670 ;
       RECT 23.845 14.115 25.695 15.670 ;
@@ -255,6 +251,10 @@ MACRO ph_ecl_clock_buffer
       RECT 55.685 14.115 57.535 15.670 ;
       RECT 64.295 14.115 66.145 15.670 ;
       RECT 75.015 14.115 78.715 15.670 ;
+      RECT 1.540 17.000 1.940 17.400 ;
+      RECT 38.990 17.000 39.390 17.400 ;
+      RECT 41.990 17.000 42.390 17.400 ;
+      RECT 79.440 17.000 79.840 17.400 ;
     LAYER Metal3 ;
       RECT 10.900 0.250 12.010 0.600 ;
       RECT 17.315 0.250 18.425 0.600 ;
@@ -269,8 +269,8 @@ MACRO ph_ecl_clock_buffer
       RECT 59.360 0.600 60.560 9.930 ;
       RECT 69.545 0.600 70.745 9.930 ;
       RECT 21.400 1.500 21.800 1.900 ;
-      RECT 53.615 2.150 54.015 11.650 ;
-      RECT 67.815 2.150 68.215 12.350 ;
+      RECT 53.615 2.150 54.015 11.700 ;
+      RECT 67.815 2.150 68.215 13.100 ;
       RECT 21.010 4.045 21.440 5.155 ;
       RECT 21.440 4.045 22.120 4.600 ;
       RECT 61.460 4.045 61.890 5.155 ;
@@ -285,10 +285,10 @@ MACRO ph_ecl_clock_buffer
       RECT 51.425 9.930 52.125 10.280 ;
       RECT 59.610 9.930 60.310 10.690 ;
       RECT 69.795 9.930 70.495 10.280 ;
-      RECT 9.860 11.250 53.615 11.650 ;
-      RECT 24.760 11.950 67.815 12.350 ;
-      RECT 1.540 12.650 60.720 13.050 ;
-      RECT 61.200 12.650 79.840 13.050 ;
+      RECT 9.160 11.300 53.615 11.700 ;
+      RECT 24.760 12.700 67.815 13.100 ;
+      RECT 1.540 17.000 60.720 17.400 ;
+      RECT 61.200 17.000 79.840 17.400 ;
   END
 END ph_ecl_clock_buffer
 

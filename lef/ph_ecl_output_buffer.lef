@@ -63,18 +63,18 @@ MACRO ph_ecl_output_buffer
       RECT 0.740 0.180 1.240 0.780 ;
       RECT 6.640 0.180 7.140 0.780 ;
       RECT 12.660 0.180 13.160 0.780 ;
-      RECT 3.160 0.520 3.560 0.920 ;
-      RECT 10.360 0.520 10.760 0.920 ;
-      RECT 2.880 0.570 3.160 0.870 ;
-      RECT 3.560 0.570 3.840 0.870 ;
-      RECT 10.080 0.570 10.360 0.870 ;
-      RECT 10.760 0.570 11.040 0.870 ;
-      RECT 3.160 5.160 3.560 5.560 ;
-      RECT 10.360 5.160 10.760 5.560 ;
-      RECT 2.880 5.210 3.160 5.510 ;
-      RECT 3.560 5.210 3.840 5.510 ;
-      RECT 10.080 5.210 10.360 5.510 ;
-      RECT 10.760 5.210 11.040 5.510 ;
+      RECT 3.010 0.520 3.710 0.920 ;
+      RECT 10.210 0.520 10.910 0.920 ;
+      RECT 2.880 0.570 3.010 0.870 ;
+      RECT 3.710 0.570 3.840 0.870 ;
+      RECT 10.080 0.570 10.210 0.870 ;
+      RECT 10.910 0.570 11.040 0.870 ;
+      RECT 3.010 5.160 3.710 5.560 ;
+      RECT 10.210 5.160 10.910 5.560 ;
+      RECT 2.880 5.210 3.010 5.510 ;
+      RECT 3.710 5.210 3.840 5.510 ;
+      RECT 10.080 5.210 10.210 5.510 ;
+      RECT 10.910 5.210 11.040 5.510 ;
       RECT 4.120 7.200 4.520 8.340 ;
       RECT 9.400 7.200 9.800 8.340 ;
       RECT 2.615 8.340 4.565 8.580 ;
@@ -88,13 +88,20 @@ MACRO ph_ecl_output_buffer
       RECT 3.240 18.300 3.940 18.650 ;
       RECT 9.940 18.300 10.640 18.650 ;
     LAYER Metal2 ;
-      RECT 3.160 5.160 3.560 6.200 ;
-      RECT 10.360 5.160 10.760 6.200 ;
+      RECT 3.010 5.160 3.710 5.560 ;
+      RECT 10.210 5.160 10.910 5.560 ;
+      RECT 3.060 5.560 3.660 6.200 ;
+      RECT 10.260 5.560 10.860 6.200 ;
+      RECT 3.060 6.200 3.160 7.600 ;
+      RECT 3.560 6.200 3.660 10.370 ;
+      RECT 10.260 6.200 10.360 7.600 ;
+      RECT 10.760 6.200 10.860 8.815 ;
       RECT 4.120 7.200 4.520 7.600 ;
       RECT 9.400 7.200 9.800 7.600 ;
-      RECT 3.160 7.600 3.560 8.815 ;
-      RECT 10.360 7.600 10.760 8.815 ;
-      RECT 2.665 8.815 4.515 10.370 ;
+      RECT 3.060 7.600 3.560 10.370 ;
+      RECT 10.260 7.600 10.760 8.815 ;
+      RECT 2.665 8.815 3.060 10.370 ;
+      RECT 3.660 8.815 4.515 10.370 ;
       RECT 9.365 8.815 11.215 10.370 ;
   END
 END ph_ecl_output_buffer

@@ -35,6 +35,9 @@ so none is replaced.
 | ph_ecl_latch_static_pair | the latch's ports with 0 and 1 appended, VCC VEE | two latches abutted, to prove the abutment in DRC and LVS |
 | ph_ecl_latch_hlo | D D_N CLK CLK_N Q Q_N VBR IL VCC VEE | HLO D latch, transparent while CLK is high; read tail as in the static latch, latch current taken from IL |
 | ph_ecl_latch_sink | IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE | latch-current sink of twelve 0.25 mA units, 1, 2, 3 and 6 of them on SEL[0] to SEL[3] |
+| ph_ecl_clock_buffer | A VREF CLK CLK_N VBR VCAS VCC VEE | limiting clock buffer, two cascoded gain stages with emitter followers (1.5 mA into 200 ohm, then 3 mA into 100 ohm), level 2 in and out |
+| ph_ecl_output_buffer | A A_N Y Y_N VCC VEE | emitter followers that shift a level-1 pair to level 2 |
+| ph_divider_static | A VREF Y Y_N VBR VCAS VCC VEE | divide-by-two block of the clock buffer, a master and a slave static latch and the output buffer |
 
 Data inputs and outputs are at level 1 (VCC to VCC - 0.3 V). Clock inputs are at level 2, one emitter
 follower lower (VCC - 0.9 to VCC - 1.2 V at 27 C). VBR must come from ph_ecl_tail_bias, because the
@@ -76,6 +79,35 @@ there is 132 mV against the 127 mV limit.
 
 The sink has no VCC port. A Metal2 strip along its top edge carries no net inside the cell and joins
 the VCC rails of the cells on either side when it is abutted in a divider.
+
+## Clock buffer and static divider
+
+The clock buffer (81.60 x 18.90 um) is drawn in two rows of npn13G2. The input pairs and their tails
+sit in the lower row, and each cascode sits straight above its input transistor with its load and its
+follower beside it, so the collector nodes C1 to C4 are short Metal2 straps and each emitter node is
+one Metal2 band over its tail. The right half of each stage is the left half mirrored, and the load
+nodes and the follower outputs of the two sides therefore carry the same wiring. The tail and follower resistors
+lie in the gap between the rows, and F1 runs on past its own follower so that F1 and F1_N have the same
+length. A, VREF and VBR are Metal3 pins under the lower row, CLK and CLK_N are Metal3 pins on the
+second followers' emitters, and VCAS is a Metal3 bus under the VCC rail. Note that Magic puts about
+16 ohm of wiring in series with each tail resistor of the buffer, against 11 ohm in the static latch,
+mostly in the vias that the resistor ends need in the gap.
+
+ph_divider_static (202.08 x 18.90 um) places the clock buffer, the master latch, the slave latch and
+the output buffer (13.92 x 18.90 um) from left to right with their rails joined. The cells keep to
+Metal1 to Metal3, and every block net runs on Metal4 drops from its pins to one Metal5 trunk. The
+trunks are spread over the cell height, with the clocks low beside VBR and the widest gap between the
+clocks and the data. CLK_N runs on past its last pin to the length of CLK, and SQ starts early to the
+length of SQ_N. MQ and MQ_N are left unmatched (36 and 70 um between their pins), because matching
+them would double the wiring on MQ. The extracted wiring capacitance of the block nets, coupling
+included, is:
+
+| net | wiring |
+|---|---|
+| CLK, CLK_N | 13.2, 12.9 fF |
+| SQ, SQ_N | 16.7, 17.1 fF |
+| MQ, MQ_N | 11.3, 13.5 fF |
+| Y, Y_N | 1.3, 1.3 fF |
 
 ## Layout
 
