@@ -11,17 +11,22 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_hlo", "ph_ecl_latch_sink"]
+BLOCKS = ["ph_divider_static", "ph_ecl_clock_buffer", "ph_ecl_output_buffer"]
 CONDUCTING_A = 10e-6
 # every sink unit on, the largest latch current (R19)
 SEL = "1111"
 # clock, data and the stored value that a held state starts from
 STATES = {"read_1": (1, 1, None), "read_0": (1, 0, None), "hold_0": (0, 1, 0), "hold_1": (0, 0, 1)}
+# A above or below VREF, and the value that the divider's slave starts from
+BLOCK_STATES = {"clock_high_0": (1, 0), "clock_high_1": (1, 1), "clock_low_0": (0, 0), "clock_low_1": (0, 1)}
+SWING_A = 0.2
+VREF_DROP = 1.05
 
 
-def probes(netlist):
-    """(label, collector node, emitter node, current vector, Nx) for every npn13G2 of the bench's cells."""
+def probes(netlist, cells=CELLS):
+    """(label, collector node, emitter node, current vector, Nx) for every npn13G2 of the cells."""
     found = []
-    for cell in CELLS:
+    for cell in cells:
         circuit = spice.subcircuit(netlist, cell)
         instance = drive.INSTANCES[cell]
         if not circuit.npn():
@@ -47,6 +52,11 @@ def tail_nodes(netlist):
 def nodes(netlist):
     wanted = {node for _, collector, emitter, _, _ in probes(netlist) for node in (collector, emitter)}
     return sorted((wanted | set(tail_nodes(netlist)) | {"q", "q_n", "hq", "hq_n"}) - {"0"})
+
+
+def block_nodes(netlist):
+    wanted = {node for _, collector, emitter, _, _ in probes(netlist, BLOCKS) for node in (collector, emitter)}
+    return sorted(wanted - {"0"})
 
 
 def reading(state):
@@ -76,6 +86,43 @@ def deck(conditions, netlist, state, start=None):
     reads += [measure.format(name=f"ic{index}", vector=current) for index, current in enumerate(probed)]
     lines += [".control", *analysis, *reads, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def block_deck(conditions, netlist, state):
+    """One operating point of the divider, a lone clock buffer and a lone output buffer, with A above or
+    below VREF and the divider's latches started from a stored value."""
+    clock, stored = BLOCK_STATES[state]
+    vdd = conditions["vdd"]
+    vref = vdd - VREF_DROP
+    high, low = vdd, vdd - drive.SWING
+    # the master reads the slave's inverse while A is high, and the slave follows the master while it is low
+    master = 1 - stored if clock else stored
+    levels = {"sq": stored, "sq_n": 1 - stored, "mq": master, "mq_n": 1 - master}
+    instance = drive.INSTANCES[BLOCKS[0]]
+    lines = [f"* headroom of {' and '.join(BLOCKS)}, {state}, at {vdd} V and {conditions['temp']} C",
+             f".include {conditions['header']}", f".include {conditions['netlist']}",
+             f"vcc vcc 0 {vdd:.4f}", f"vref vref 0 {vref:.4f}",
+             f"va a 0 {vref + (SWING_A if clock else -SWING_A):.4f}",
+             f"voa ob_a 0 {high if stored else low:.4f}", f"voan ob_a_n 0 {low if stored else high:.4f}",
+             drive.instance_line("ph_ecl_tail_bias"), *(drive.instance_line(cell) for cell in BLOCKS),
+             *drive.nodeset({f"{instance}.{net}": high if value else low for net, value in levels.items()})]
+    probed = [current for _, _, _, current, _ in probes(netlist, BLOCKS)]
+    reads = [f'echo "v{index} = $&v({name})"' for index, name in enumerate(block_nodes(netlist))]
+    reads += [f'echo "ic{index} = $&{current}"' for index, current in enumerate(probed)]
+    lines += [".control", "op", *reads, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_samples(output, netlist, state):
+    """(label, state, vce, ic, Nx) of every device of the blocks in one state."""
+    names = block_nodes(netlist)
+    found = spice.values(output, [f"v{index}" for index in range(len(names))] + [f"ic{index}" for index in range(len(probes(netlist, BLOCKS)))])
+
+    def volts(node):
+        return 0.0 if node == "0" else found[f"v{names.index(node)}"]
+
+    return [(label, state, volts(collector) - volts(emitter), found[f"ic{index}"], emitters)
+            for index, (label, collector, emitter, _, emitters) in enumerate(probes(netlist, BLOCKS))]
 
 
 def samples(output, netlist, state):
@@ -139,6 +186,9 @@ def main():
                 solved[state] = spice.operating_point(folder / f"headroom_{state}.raw")
             found, drops[state] = samples(output, netlist, state)
             points += found
+        for state in BLOCK_STATES:
+            output = spice.run(block_deck(conditions, netlist, state), folder, f"headroom_{state}")
+            points += block_samples(output, netlist, state)
         highest, lowest = evaluate(points)
         dense, per_emitter = densest(points)
         static, static_per_emitter = densest(points, CELLS[0])

@@ -349,7 +349,7 @@ def test_held_state_without_its_start_fails():
 
 def test_headroom_at_the_fast_point_that_once_failed(tmp_path, monkeypatch, capsys):
     # fast corner, 125 C, 3.135 V: the hold_1 sweep used to end without data here
-    extracted = [ROOT / f"build/extracted/{cell}.spice" for cell in headroom.CELLS]
+    extracted = [ROOT / f"build/extracted/{cell}.spice" for cell in headroom.CELLS + headroom.BLOCKS]
     missing = [str(path) for path in extracted if not path.is_file()]
     assert not missing, f"run make extract first: {', '.join(missing)} missing"
     netlist = tmp_path / "cells.spice"

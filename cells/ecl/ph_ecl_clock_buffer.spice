@@ -1,14 +1,14 @@
 * ph_ecl_clock_buffer
 .subckt ph_ecl_clock_buffer A VREF CLK CLK_N VBR VCAS VCC VEE
-* first stage, 1.5 mA into 200 ohm
-XQ1 C1 A E1 VEE npn13G2 Nx=6
-XQ2 C2 VREF E1 VEE npn13G2 Nx=6
+* first stage, 3 mA into 133 ohm
+XQ1 C1 A E1 VEE npn13G2 Nx=4
+XQ2 C2 VREF E1 VEE npn13G2 Nx=4
 XQ3 P1_N VCAS C1 VEE npn13G2 Nx=2
 XQ4 P1 VCAS C2 VEE npn13G2 Nx=2
-XRL1 VCC P1_N VEE rppd w=3u l=2.04u b=0
-XRL2 VCC P1 VEE rppd w=3u l=2.04u b=0
+XRL1 VCC P1_N VEE rppd w=3u l=1.27u b=0
+XRL2 VCC P1 VEE rppd w=3u l=1.27u b=0
 XQT1 E1 VBR T1 VEE npn13G2 Nx=2
-XRE1 T1 VEE VEE rppd w=2u l=2.91u b=0
+XRE1 T1 VEE VEE rppd w=2u l=1.27u b=0
 * first followers, level 1 to level 2
 XQF1 VCC P1 F1 VEE npn13G2 Nx=1
 XQF2 VCC P1_N F1_N VEE npn13G2 Nx=1

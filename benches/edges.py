@@ -1,0 +1,73 @@
+# Edge-count bench of the static divider
+
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+LIMITS = ROOT / "signoff/ecl.limits.toml"
+PREFIX = "edges.static_"
+# output periods that ngspice times at the lowest rate, between these rising zero crossings
+FIRST_RISE, LAST_RISE = 10, 30
+
+
+def rates(limits_text, corner, prefix=PREFIX):
+    """Figure name and input rate of every row on this bench's figures that holds at the corner."""
+    try:
+        limits = tomllib.loads(limits_text)
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"the limits do not parse: {error}") from None
+    names = [corner_entry.get("name") for corner_entry in limits.get("corner", [])]
+    if corner not in names:
+        raise BenchError(f"corner {corner} is not in the limits (they name {', '.join(map(str, names))})")
+    found = {}
+    for row in limits.get("spec", []):
+        figure = row.get("figure", "")
+        if figure.startswith(prefix) and corner in row.get("corners", names):
+            name = figure.split(".", 1)[1]
+            found[name] = divider.rate_name(name)
+    if not found:
+        raise BenchError(f"no row on {prefix}* holds at {corner}")
+    return dict(sorted(found.items(), key=lambda item: item[1]))
+
+
+def period_measure():
+    """ngspice's own time of the output periods between two rising zero crossings."""
+    return [f"meas tran output_periods trig out val=0 rise={FIRST_RISE} targ out val=0 rise={LAST_RISE}"]
+
+
+def main():
+    try:
+        conditions = spice.environment()
+        wanted = rates(LIMITS.read_text(), conditions["corner"])
+        results, lowest = {}, min(wanted.values())
+        for name, rate in wanted.items():
+            print(f"  {name}: {rate / 1e9:g} GHz over {divider.SETTLE_CYCLES + divider.COUNT_CYCLES} cycles")
+            measures = period_measure() if rate == lowest else []
+            edges, wave, output = divider.count(conditions, rate, name, measures)
+            if measures:
+                timed = spice.values(output, ["output_periods"])["output_periods"]
+                period_ratio = timed / ((LAST_RISE - FIRST_RISE) * 2 / rate)
+                print(f"  {name}: ngspice times {LAST_RISE - FIRST_RISE} output periods in {timed * 1e9:.4f} ns, "
+                      f"{period_ratio:.5f} of twice the input period")
+            period = 1 / rate
+            high, low = divider.peaks(wave, divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period)
+            results[name] = edges
+            print(f"  {name}: {edges} rising edges (expected {divider.EXPECTED}), output {low * 1e3:.1f} to {high * 1e3:.1f} mV")
+    except BenchError as error:
+        return spice.fail(error)
+
+    for name, edges in results.items():
+        spice.figure(name, edges)
+    spice.figure("period_ratio", period_ratio)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

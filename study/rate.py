@@ -1,0 +1,326 @@
+# Rate sweep of the static divider
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+GRID_GHZ = (0.125, 128.0)
+GRID_POINTS = 11
+TOLERANCE = 0.01
+# swing, supply current and delay are read at this rate, where every corner divides with clean edges
+REFERENCE_RATE = 10e9
+COLUMNS = ("out", "y", "clock_in", "supply")
+
+
+@dataclass
+class Point:
+    rate: float
+    edges: int = None
+    reason: str = ""
+    smallest_peak: float = None
+
+    @property
+    def passes(self):
+        return self.edges == divider.EXPECTED
+
+
+@dataclass
+class Boundary:
+    rate: float
+    beyond_grid: bool = False
+    passing: float = None
+    failing: float = None
+
+
+@dataclass
+class Sweep:
+    grid: list
+    points: list = field(default_factory=list)
+    lowest: Boundary = None
+    highest: Boundary = None
+    holes: list = field(default_factory=list)
+
+
+def bisection_steps(first, second, tolerance=TOLERANCE):
+    """Steps that bring a bracket of these two rates to within tolerance of each other, on a log scale."""
+    low, high = sorted((first, second))
+    if low <= 0 or high == low:
+        raise BenchError(f"no bracket between {first:g} and {second:g} Hz")
+    return max(0, math.ceil(math.log2(math.log(high / low) / math.log(1 + tolerance))))
+
+
+def bisect(evaluate, passing, failing, steps):
+    """Narrow a bracket of a passing and a failing rate, in either order, by a fixed count of
+    geometric halvings; returns the last passing and first failing rate and every point run."""
+    if passing <= 0 or failing <= 0 or passing == failing:
+        raise BenchError(f"no bracket between {passing:g} and {failing:g} Hz")
+    run = []
+    for _ in range(steps):
+        middle = math.sqrt(passing * failing)
+        point = evaluate(middle)
+        run.append(point)
+        if point.passes:
+            passing = middle
+        else:
+            failing = middle
+    return passing, failing, run
+
+
+def boundaries(points):
+    """Indices of the lowest and highest passing grid points, and the failing grid points between them."""
+    passing = [index for index, point in enumerate(points) if point.passes]
+    if not passing:
+        return None, None, []
+    low, high = passing[0], passing[-1]
+    holes = [points[index].rate for index in range(low, high + 1) if not points[index].passes]
+    return low, high, holes
+
+
+def sweep(evaluate, grid, tolerance=TOLERANCE, jobs=1):
+    """The grid, then each boundary bisected to tolerance. A boundary at the grid's end is reported
+    as beyond it, at that end."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        points = list(pool.map(evaluate, grid))
+    result = Sweep(grid, points)
+    low, high, result.holes = boundaries(points)
+    if low is None:
+        return result
+
+    def edge(index, neighbour):
+        if neighbour < 0 or neighbour >= len(grid):
+            return lambda: (Boundary(grid[index], beyond_grid=True), [])
+
+        def run():
+            steps = bisection_steps(grid[index], grid[neighbour], tolerance)
+            passing, failing, run_points = bisect(evaluate, grid[index], grid[neighbour], steps)
+            return Boundary(passing, passing=passing, failing=failing), run_points
+        return run
+
+    with ThreadPoolExecutor(max_workers=min(jobs, 2)) as pool:
+        lowest = pool.submit(edge(low, low - 1))
+        highest = pool.submit(edge(high, high + 1))
+        (result.lowest, extra_low), (result.highest, extra_high) = lowest.result(), highest.result()
+    result.points += extra_low + extra_high
+    result.points.sort(key=lambda point: point.rate)
+    return result
+
+
+def smallest_peak(wave, start, stop):
+    """Smallest absolute peak of the output between its zero crossings inside the window."""
+    peaks, current = [], None
+    for time, value in zip(wave.times, wave.values):
+        if time < start or time > stop:
+            continue
+        if current is not None and (value > 0) != (current > 0):
+            peaks.append(abs(current))
+            current = value
+        elif current is None or abs(value) > abs(current):
+            current = value
+    if len(peaks) < 2:
+        raise BenchError("the output crosses zero fewer than twice in the window")
+    # the first and last half-cycles are cut by the window
+    return min(peaks[1:])
+
+
+def delays(wave, start, stop):
+    """Times from each falling crossing of A through VREF to the next zero crossing of the output."""
+    clock = wave.others[1]
+    found = []
+    times, out = wave.times, wave.values
+    for index in range(1, len(times)):
+        if not start <= times[index] <= stop or not clock[index - 1] > 0 >= clock[index]:
+            continue
+        edge = divider.crossing(times, clock, index, 0.0)
+        for later in range(index, len(times)):
+            if (out[later - 1] > 0) != (out[later] > 0):
+                found.append(divider.crossing(times, out, later, 0.0) - edge)
+                break
+    if not found:
+        raise BenchError("no falling clock edge is followed by an output crossing")
+    return found
+
+
+def conditions_from(sim, corner):
+    """Header, netlist, supply and temperature of a signoff sim run of the edges bench at a corner."""
+    folder = Path(sim) / "spec/edges" / corner
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    for path in (header, netlist, Path(sim) / "spice/.spiceinit"):
+        if not path.is_file():
+            raise BenchError(f"no {path.name} at {path.parent}: run signoff sim with --out {sim} first")
+    text = header.read_text()
+    vdd = re.search(r"(?m)^\.param vdd=(\S+)", text)
+    temp = re.search(r"(?m)^\.temp (\S+)", text)
+    if not vdd or not temp:
+        raise BenchError(f"{header} names no supply or temperature")
+    return {"header": str(header.resolve()), "netlist": str(netlist.resolve()), "vdd": float(vdd[1]),
+            "temp": float(temp[1]), "corner": corner}
+
+
+def evaluator(conditions, folder, cell=divider.DIVIDER):
+    """A function that runs the edge count at one rate in a folder of its own."""
+    def evaluate(rate):
+        name = f"rate_{rate / 1e9:.6g}g".replace(".", "p")
+        point_conditions = conditions | {"dir": str(Path(folder) / name)}
+        period = 1 / rate
+        start, stop = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period
+        try:
+            edges, wave, _ = divider.count(point_conditions, rate, name, cell=cell)
+        except BenchError as error:
+            print(f"  {conditions['corner']} {rate / 1e9:.4g} GHz: failed, {error}", flush=True)
+            return Point(rate, reason=str(error))
+        try:
+            peak = smallest_peak(wave, start, stop)
+        except BenchError:
+            peak = 0.0
+        print(f"  {conditions['corner']} {rate / 1e9:.4g} GHz: {edges} edges, smallest peak {peak * 1e3:.1f} mV", flush=True)
+        return Point(rate, edges, smallest_peak=peak)
+    return evaluate
+
+
+def reference(conditions, folder, cell=divider.DIVIDER):
+    """Swing of Y, mean supply current of the divider and clock-to-output delay at the reference rate."""
+    rate = REFERENCE_RATE
+    period = 1 / rate
+    start, stop = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period
+    run_folder = Path(folder) / "reference"
+    deck = divider.deck(conditions, rate, "reference", cell=cell, columns=COLUMNS)
+    divider.spice.run(deck, run_folder, "reference")
+    wave = divider.read_waveform(run_folder / "reference.txt", stop, count=len(COLUMNS))
+    y, supply = wave.others[0], wave.others[2]
+    inside = [index for index, time in enumerate(wave.times) if start <= time <= stop]
+    # trapezoidal mean of the supply current over the window
+    charge = sum((wave.times[b] - wave.times[a]) * (supply[a] + supply[b]) / 2 for a, b in zip(inside, inside[1:]))
+    found = delays(wave, start, stop)
+    return {"swing_mv": (max(y[index] for index in inside) - min(y[index] for index in inside)) * 1e3,
+            "supply_ma": charge / (wave.times[inside[-1]] - wave.times[inside[0]]) * 1e3,
+            "delay_ps": sum(found) / len(found) * 1e12}
+
+
+def commit():
+    """The commit that the study ran on, marked when the tree has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (git failed)"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def describe(boundary, side):
+    if boundary is None:
+        return "none"
+    if boundary.beyond_grid:
+        word = "below" if side == "lowest" else "above"
+        return f"{word} {boundary.rate / 1e9:.4g} GHz (the grid's end)"
+    return f"{boundary.rate / 1e9:.4g} GHz"
+
+
+def report(results, command, out, title, name):
+    """The table as Markdown and the plot of edge-count error against rate."""
+    lines = [f"# {title}", "",
+             f"Written by `{command}` at commit {commit()}. A rate passes when exactly {divider.EXPECTED} rising edges "
+             f"of Y - Y_N (+{divider.HYSTERESIS * 1e3:.0f} mV after -{divider.HYSTERESIS * 1e3:.0f} mV) fall in "
+             f"{divider.COUNT_CYCLES} input cycles after {divider.SETTLE_CYCLES} of settling, with a 400 mV peak-to-peak "
+             f"sine at A. The grid runs from {GRID_GHZ[0]:g} to {GRID_GHZ[1]:g} GHz in {GRID_POINTS} points, and each "
+             f"boundary is bisected to {TOLERANCE * 100:g} %. Swing, supply current and delay are read at "
+             f"{REFERENCE_RATE / 1e9:g} GHz.", "",
+             "| corner | swing of Y (mV) | supply (mA) | A falling to output (ps) | lowest rate | highest rate | smallest output peak at the highest rate (mV) |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        sweep_result, measured = result["sweep"], result["reference"]
+        top = next((point for point in sweep_result.points if sweep_result.highest and point.rate == sweep_result.highest.rate), None)
+        peak = f"{top.smallest_peak * 1e3:.1f}" if top and top.smallest_peak is not None else "none"
+        lines.append(f"| {corner} | {measured['swing_mv']:.1f} | {measured['supply_ma']:.2f} | {measured['delay_ps']:.1f} | "
+                     f"{describe(sweep_result.lowest, 'lowest')} | {describe(sweep_result.highest, 'highest')} | {peak} |")
+    notes = []
+    for corner, result in results.items():
+        sweep_result = result["sweep"]
+        if sweep_result.lowest is None:
+            notes.append(f"At {corner} no grid point passed.")
+        if sweep_result.holes:
+            notes.append(f"At {corner} grid points inside the passing range failed: "
+                         + ", ".join(f"{rate / 1e9:.4g} GHz" for rate in sweep_result.holes) + ".")
+        failed = [point for point in sweep_result.points if point.edges is None]
+        for point in failed:
+            notes.append(f"At {corner} the run at {point.rate / 1e9:.4g} GHz failed: {point.reason}")
+    if notes:
+        lines += ["", *notes]
+    lines += ["", f"![edge-count error against rate]({name}.png)", ""]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{name}.md").write_text("\n".join(lines))
+    plot(results, out / f"{name}.png", command)
+
+
+def plot(results, path, command):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner, result in results.items():
+        done = [point for point in result["sweep"].points if point.edges is not None]
+        axes.plot([point.rate / 1e9 for point in done], [point.edges - divider.EXPECTED for point in done], "o-", label=corner, markersize=3)
+        failed = [point for point in result["sweep"].points if point.edges is None]
+        if failed:
+            axes.plot([point.rate / 1e9 for point in failed], [0] * len(failed), "x", label=f"{corner}, run failed")
+    axes.set_xscale("log")
+    axes.set_xlabel("input rate (GHz)")
+    axes.set_ylabel(f"rising edges - {divider.EXPECTED}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Description": f"Generated by {command}; do not edit"})
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Rate sweep of a divider on signoff's extracted netlists.")
+    parser.add_argument("--sim", required=True, help="--out folder of a signoff sim run of the edges bench")
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--out", default="doc/results")
+    parser.add_argument("--name", default="static_rate")
+    parser.add_argument("--work", default="build/study/rate")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    command = "make study"
+    grid = divider.log_grid(GRID_GHZ[0] * 1e9, GRID_GHZ[1] * 1e9, GRID_POINTS)
+    # ngspice finds the kit's compiled models through the start-up file that signoff wrote
+    os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
+    os.environ["PDK"] = "ihp-sg13g2"
+    results = {}
+    try:
+        for corner in args.corners:
+            conditions = conditions_from(args.sim, corner)
+            folder = Path(args.work) / corner
+            print(f"sweeping {corner}", flush=True)
+            result = sweep(evaluator(conditions, folder), grid, jobs=args.jobs)
+            print(f"  {corner}: lowest {describe(result.lowest, 'lowest')}, highest {describe(result.highest, 'highest')}", flush=True)
+            results[corner] = {"sweep": result, "reference": reference(conditions, folder)}
+    except BenchError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{args.name}.json").write_text(json.dumps(
+        {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"]} for corner, result in results.items()}, indent=1))
+    report(results, command, args.out, "Static divider rates", args.name)
+    print(f"wrote {Path(args.out) / args.name}.md and .png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+# Rate sweep driver
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "study"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
+import rate  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+GRID = divider.log_grid(1e9, 64e9, 7)
+
+
+def window(low, high, failed=()):
+    """An evaluation that passes between low and high, and stops early at the rates in failed."""
+    calls = []
+
+    def evaluate(value):
+        calls.append(value)
+        if any(math.isclose(value, rate_failed) for rate_failed in failed):
+            return rate.Point(value, reason="ngspice stopped: timestep too small")
+        edges = divider.EXPECTED if low <= value <= high else divider.EXPECTED + 3
+        return rate.Point(value, edges)
+    evaluate.calls = calls
+    return evaluate
+
+
+def test_grid_is_logarithmic():
+    print("a grid of 1 to 64 GHz in 7 points")
+    assert GRID == pytest.approx([1e9 * 2 ** index for index in range(7)])
+
+
+def test_grid_with_ends_swapped_fails():
+    print("a grid from 64 down to 1 GHz")
+    with pytest.raises(BenchError, match="0 < low < high"):
+        divider.log_grid(64e9, 1e9, 7)
+
+
+def test_steps_reach_one_percent():
+    print("steps from a factor-2 bracket to 1 %")
+    steps = rate.bisection_steps(1e9, 2e9)
+    assert steps == 7
+    assert 2 ** (1 / 2 ** steps) <= 1.01 < 2 ** (1 / 2 ** (steps - 1))
+
+
+def test_steps_of_an_empty_bracket_fail():
+    print("steps between one rate and itself")
+    with pytest.raises(BenchError, match="no bracket"):
+        rate.bisection_steps(1e9, 1e9)
+
+
+@pytest.mark.parametrize("passing, failing", [(32e9, 64e9), (64e9, 32e9)])
+def test_bisection_in_either_order(passing, failing):
+    print(f"bisecting from {passing / 1e9:g} GHz passing to {failing / 1e9:g} GHz failing")
+    edge = 45e9
+    evaluate = window(0, edge) if passing < failing else window(edge, 1e12)
+    found_passing, found_failing, run = rate.bisect(evaluate, passing, failing, rate.bisection_steps(passing, failing))
+    assert found_passing == pytest.approx(edge, rel=0.01) and found_failing == pytest.approx(edge, rel=0.01)
+    assert abs(math.log(found_failing / found_passing)) <= math.log(1.01)
+    assert len(run) == 7
+
+
+def test_bisection_without_a_bracket_fails():
+    print("bisecting between a rate and itself")
+    with pytest.raises(BenchError, match="no bracket"):
+        rate.bisect(window(0, 1e12), 1e9, 1e9, 3)
+
+
+def test_sweep_finds_both_boundaries():
+    print("a window of 3 to 45 GHz on a 1 to 64 GHz grid")
+    result = rate.sweep(window(3e9, 45e9), GRID)
+    assert result.lowest.rate == pytest.approx(3e9, rel=0.01) and not result.lowest.beyond_grid
+    assert result.highest.rate == pytest.approx(45e9, rel=0.01) and not result.highest.beyond_grid
+    assert result.lowest.passing >= 3e9 and result.highest.passing <= 45e9
+
+
+def test_lowest_grid_point_passing_is_beyond_the_grid():
+    print("a divider that passes at the grid's lowest rate")
+    result = rate.sweep(window(0, 45e9), GRID)
+    assert result.lowest.beyond_grid and result.lowest.rate == GRID[0]
+    assert rate.describe(result.lowest, "lowest") == "below 1 GHz (the grid's end)"
+
+
+def test_highest_grid_point_passing_is_beyond_the_grid():
+    print("a divider that still passes at the grid's highest rate")
+    result = rate.sweep(window(3e9, 1e12), GRID)
+    assert result.highest.beyond_grid and result.highest.rate == GRID[-1]
+    assert rate.describe(result.highest, "highest") == "above 64 GHz (the grid's end)"
+
+
+def test_nothing_passing_reports_no_boundary():
+    print("a divider that fails at every grid point")
+    result = rate.sweep(window(1e15, 2e15), GRID)
+    assert result.lowest is None and result.highest is None
+    assert rate.describe(result.lowest, "lowest") == "none"
+
+
+def test_early_stop_is_a_failed_point_with_its_reason():
+    print("a grid point whose transient stops early")
+    result = rate.sweep(window(3e9, 45e9, failed=[GRID[6]]), GRID)
+    failed = [point for point in result.points if point.edges is None]
+    assert [point.rate for point in failed] == [GRID[6]]
+    assert "timestep too small" in failed[0].reason and not failed[0].passes
+
+
+def test_hole_inside_the_passing_range_is_listed():
+    print("a failing grid point between passing ones")
+    result = rate.sweep(window(3e9, 45e9, failed=[GRID[3]]), GRID)
+    assert result.holes == [GRID[3]]
+
+
+def test_count_just_past_the_expected_one_fails():
+    print("33 edges where 32 are expected")
+    assert not rate.Point(1e9, divider.EXPECTED + 1).passes
+    assert rate.Point(1e9, divider.EXPECTED).passes
+
+
+def test_smallest_peak_leaves_out_the_cut_half_cycles():
+    print("peaks of a waveform whose first and last half-cycles are cut")
+    wave = divider.Waveform([0, 1, 2, 3, 4, 5, 6, 7, 8], [0.5, 0.1, -0.3, -0.1, 0.2, 0.05, -0.25, -0.1, 0.4])
+    assert rate.smallest_peak(wave, 0, 8) == pytest.approx(0.2)
+
+
+def test_smallest_peak_without_crossings_fails():
+    print("a waveform that never crosses zero")
+    with pytest.raises(BenchError, match="fewer than twice"):
+        rate.smallest_peak(divider.Waveform([0, 1, 2], [0.1, 0.2, 0.1]), 0, 2)
+
+
+def test_delay_from_falling_clock_to_output():
+    print("a 5 ps delay from the falling clock")
+    times = [0, 10, 20, 25, 30, 40]
+    clock = [0.2, 0.2, 0.1, -0.1, -0.2, -0.2]
+    out = [-0.2, -0.2, -0.2, -0.2, 0.2, 0.2]
+    wave = divider.Waveform(times, out, (out, clock, out))
+    assert rate.delays(wave, 0, 40) == pytest.approx([27.5 - 22.5])
+
+
+def test_delay_without_a_falling_clock_fails():
+    print("a clock that never falls")
+    wave = divider.Waveform([0, 1], [0, 0], ([0, 0], [0.1, 0.2], [0, 0]))
+    with pytest.raises(BenchError, match="no falling clock edge"):
+        rate.delays(wave, 0, 1)
+
+
+def test_conditions_missing_run_fails(tmp_path):
+    print("reading a signoff sim run that was never made")
+    with pytest.raises(BenchError, match="run signoff sim"):
+        rate.conditions_from(tmp_path, "typ_3p30V_27C")
+
+
+def test_conditions_garbled_header_fails(tmp_path):
+    print("reading a header without supply or temperature")
+    folder = tmp_path / "spec/edges/typ"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* typ\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/.spiceinit").write_text("")
+    with pytest.raises(BenchError, match="no supply or temperature"):
+        rate.conditions_from(tmp_path, "typ")
+
+
+def test_conditions_read_from_header(tmp_path):
+    print("reading supply and temperature of a signoff header")
+    folder = tmp_path / "spec/edges/slow"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* slow\n.temp 125\n.param vdd=3.135\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/.spiceinit").write_text("")
+    found = rate.conditions_from(tmp_path, "slow")
+    assert (found["vdd"], found["temp"]) == (3.135, 125.0)
