@@ -1,9 +1,27 @@
 # Blocks from current-mode cells
 
+import klayout.db as db
+
 import ecl
-from draw import Cell, LayoutError
+from draw import DBU, HEIGHT, VIA_SIZE, Cell, LayoutError, snap, um
 
 WIRE = 0.4
+
+# TopVia1 cut and space, its enclosure by Metal5 and by TopMetal1, and the least TopMetal1 width
+TOP_VIA, TOP_VIA_SPACE, TOP_VIA_METAL5, TOP_VIA_TOP = 0.42, 0.42, 0.10, 0.42
+TOP_METAL = 1.64
+TOP_VIA_GROUP = 3
+# clearance of the supply strips from other metal, and their shortest piece
+CLEAR, SHORTEST = 0.3, 1.0
+# Three rows of cuts fit in a 1.2 um rail, and three rows never call for the wider space of a larger array.
+STACK_ROWS, STACK_COLUMNS, STACK_PITCH = 3, 8, 4.0
+# Beside a signal trunk closer than QUIET to a rail, the rail gets stacks at QUIET_PITCH and no strips.
+QUIET, QUIET_PITCH = 2.0, 8.0
+# The straps are held to the least TopMetal1 width, because each um more of the VEE strap adds about 0.6 fF to CLK.
+SUPPLIES = {
+    "VEE": {"rail": (0.0, ecl.RAIL), "strap": (0.0, TOP_METAL), "top_via": 0.65, "use": "GROUND"},
+    "VCC": {"rail": (HEIGHT - ecl.RAIL, HEIGHT), "strap": (HEIGHT - TOP_METAL, HEIGHT), "top_via": 18.25, "use": "POWER"},
+}
 
 
 def pin_point(cell, name, x0):
@@ -28,7 +46,102 @@ def route(block, ends, y_trunk, left=0.0, right=0.0):
         block.vwire("Metal4", x, y, y_trunk, WIRE)
         block.via(4, x, y_trunk)
     xs = [x for x, _, _ in ends]
-    block.hwire("Metal5", min(xs) - WIRE / 2 - left, max(xs) + WIRE / 2 + right, y_trunk, WIRE)
+    span = (min(xs) - WIRE / 2 - left, max(xs) + WIRE / 2 + right)
+    block.hwire("Metal5", *span, y_trunk, WIRE)
+    return span
+
+
+def free_spans(block, layer, y1, y2):
+    """Spans in x over the band y1 to y2 that keep CLEAR from every shape already on a layer."""
+    shapes = db.Region(block.top.begin_shapes_rec(block.layer(layer))).merged()
+    near = shapes & db.Region(db.Box(0, um(y1 - CLEAR), um(block.width), um(y2 + CLEAR)))
+    spans, x = [], 0.0
+    boxes = [polygon.bbox().to_dtype(DBU) for polygon in near.each()]
+    for left, right in sorted((box.left - CLEAR, box.right + CLEAR) for box in boxes):
+        if left > x:
+            spans.append((x, snap(left)))
+        x = max(x, snap(right))
+    if x < block.width:
+        spans.append((x, block.width))
+    return spans
+
+
+def overlap(first, second):
+    """Spans common to two sorted lists of spans."""
+    return [(max(a, c), min(b, d)) for a, b in first for c, d in second if min(b, d) > max(a, c)]
+
+
+def subtract(spans, holes):
+    """Spans less every hole, pieces shorter than SHORTEST dropped."""
+    spans = [(a, b) for a, b in spans if b - a >= SHORTEST]
+    for left, right in holes:
+        spans = [piece for a, b in spans for piece in ((a, min(b, left)), (max(a, right), b)) if piece[1] - piece[0] >= SHORTEST]
+    return spans
+
+
+def merge(spans):
+    """Overlapping spans joined, in order."""
+    joined = []
+    for a, b in sorted(spans):
+        if joined and a <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(b, joined[-1][1]))
+        else:
+            joined.append((a, b))
+    return joined
+
+
+def array(count):
+    """Length of a line of via cuts."""
+    return count * VIA_SIZE + (count - 1) * 0.22
+
+
+def stacks(block, spans, pitch, y_rail, top_via):
+    """Via2 to Via4 stacks down to the rail at a pitch along spans, each under a group of TopVia1."""
+    pad = array(STACK_COLUMNS) + 0.1
+    step = TOP_VIA + TOP_VIA_SPACE
+    for a, b in spans:
+        if b - a < pad:
+            continue
+        count = int((b - a - pad) // pitch) + 1
+        start = a + (b - a - (count - 1) * pitch) / 2
+        for index in range(count):
+            x = snap(start + index * pitch)
+            block.stack(x, y_rail, 2, 5, rows=STACK_ROWS, columns=STACK_COLUMNS)
+            for cut in range(TOP_VIA_GROUP):
+                x1 = snap(x - (TOP_VIA_GROUP * step - TOP_VIA_SPACE) / 2 + cut * step)
+                block.box("TopVia1", x1, snap(top_via - TOP_VIA / 2), snap(x1 + TOP_VIA), snap(top_via + TOP_VIA / 2))
+
+
+def supply(block, net, rail, strap, top_via, use, quiet=()):
+    """A supply fed from a TopMetal1 strap through via stacks on its Metal2 rail, with Metal3 to Metal5 strips along the rail."""
+    y1, y2 = rail
+    y_rail = snap((y1 + y2) / 2)
+    quiet = merge(quiet)
+
+    # check the TopVia1 groups inside the stack pads and the strap
+    low, high = top_via - TOP_VIA / 2, top_via + TOP_VIA / 2
+    half = (array(STACK_ROWS) + 0.1) / 2
+    fits = (y_rail - half + TOP_VIA_METAL5 <= low and high + TOP_VIA_METAL5 <= y_rail + half
+            and strap[0] + TOP_VIA_TOP <= low and high + TOP_VIA_TOP <= strap[1]
+            and TOP_VIA_GROUP * (TOP_VIA + TOP_VIA_SPACE) - TOP_VIA_SPACE + 2 * TOP_VIA_METAL5 <= array(STACK_COLUMNS) + 0.1)
+    if not fits:
+        raise LayoutError(f"{block.name}: the {net} TopVia1 row at y {top_via} is not enclosed by its pads and strap")
+
+    # lay the strips wherever the cells leave room, except beside a quiet trunk
+    free = {metal: free_spans(block, metal, y1, y2) for metal in ("Metal3", "Metal4", "Metal5")}
+    for metal, pieces in free.items():
+        for a, b in subtract(pieces, quiet):
+            block.box(metal, a, y1, b, y2)
+
+    # Stack down to the rail along the strips, and more sparsely beside a quiet trunk.
+    # Magic merges cuts closer than 0.42 um into one contact with one node, so each stack has its own
+    # TopVia1 group, and a row along the whole strap would reach the strap at a single point.
+    common = overlap(overlap(free["Metal3"], free["Metal4"]), free["Metal5"])
+    stacks(block, subtract(common, quiet), STACK_PITCH, y_rail, top_via)
+    stacks(block, overlap(common, quiet), QUIET_PITCH, y_rail, top_via)
+
+    # pin the supply on its strap
+    block.pin(net, "TopMetal1", 0, strap[0], block.width, strap[1], use=use, direction="INOUT")
 
 
 def divider_static():
@@ -67,15 +180,19 @@ def divider_static():
             raise LayoutError(f"{block.name}: {second} is already longer than {first}")
 
     # route each net
-    for net, ends in nets.items():
-        route(block, ends, trunks[net], **extra.get(net, {}))
+    spans = {net: route(block, ends, trunks[net], **extra.get(net, {})) for net, ends in nets.items()}
 
     # label the ports
     for cell, x0, names in ((buffer, 0, ("A", "VREF", "VBR", "VCAS")), (output, x_output, ("Y", "Y_N"))):
         for name, layer, (x1, y1, x2, y2), use, direction in cell.pins:
             if name in names:
                 block.label(name, layer, x0 + x1, y1, x0 + x2, y2, use, direction)
-    ecl.rails(block)
+
+    # Feed the supplies from TopMetal1. VBR is a bias, so it may run beside the VEE strips.
+    for net, settings in SUPPLIES.items():
+        y1, y2 = settings["rail"]
+        quiet = [spans[name] for name, y in trunks.items() if name != "VBR" and y1 - QUIET < y < y2 + QUIET]
+        supply(block, net, quiet=quiet, **settings)
     return block
 
 

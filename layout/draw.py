@@ -23,8 +23,11 @@ LAYERS = {
     "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+LEF_METALS = METALS + ["TopMetal1"]
 VIA_SIZE = 0.19
 # smallest square pad that meets the Metal2 to Metal5 area rule
 MIN_PAD = 0.40
@@ -183,7 +186,7 @@ class Cell:
             f"  SIZE {self.width:.3f} BY {self.height:.3f} ;",
             "  SYMMETRY X ;",
         ]
-        pin_regions = {metal: db.Region() for metal in METALS}
+        pin_regions = {metal: db.Region() for metal in LEF_METALS}
         for name in sorted({pin[0] for pin in self.pins}):
             shapes = [pin for pin in self.pins if pin[0] == name]
             use, direction = shapes[0][3], shapes[0][4]
@@ -196,7 +199,7 @@ class Cell:
                 pin_regions[layer].insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
             lines += ["    END", f"  END {name}"]
         lines.append("  OBS")
-        for metal in METALS:
+        for metal in LEF_METALS:
             region = db.Region(self.top.begin_shapes_rec(self.layer(metal))).merged() - pin_regions[metal]
             rectangles = sorted(region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
             if not rectangles:

@@ -37,8 +37,8 @@ MACRO ph_divider_static
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal2 ;
-        RECT 0.000 17.700 202.080 18.900 ;
+      LAYER TopMetal1 ;
+        RECT 0.000 17.260 202.080 18.900 ;
     END
   END VCC
   PIN VEE
@@ -46,8 +46,8 @@ MACRO ph_divider_static
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal2 ;
-        RECT 0.000 0.000 202.080 1.200 ;
+      LAYER TopMetal1 ;
+        RECT 0.000 0.000 202.080 1.640 ;
     END
   END VEE
   PIN VREF
@@ -351,6 +351,7 @@ MACRO ph_divider_static
       RECT 191.400 18.300 192.100 18.650 ;
       RECT 198.100 18.300 198.800 18.650 ;
     LAYER Metal2 ;
+      RECT 0.000 0.000 202.080 1.200 ;
       RECT 21.400 1.500 62.600 1.900 ;
       RECT 2.680 2.150 3.080 2.550 ;
       RECT 37.720 2.150 38.120 2.550 ;
@@ -463,7 +464,18 @@ MACRO ph_divider_static
       RECT 38.990 17.000 39.390 17.400 ;
       RECT 41.990 17.000 42.390 17.400 ;
       RECT 79.440 17.000 79.840 17.400 ;
+      RECT 0.000 17.700 202.080 18.900 ;
     LAYER Metal3 ;
+      RECT 0.000 0.000 2.340 1.200 ;
+      RECT 3.420 0.000 10.555 1.200 ;
+      RECT 12.355 0.000 16.970 1.200 ;
+      RECT 18.770 0.000 28.925 1.200 ;
+      RECT 30.725 0.000 37.380 1.200 ;
+      RECT 38.460 0.000 50.875 1.200 ;
+      RECT 52.675 0.000 59.060 1.200 ;
+      RECT 60.860 0.000 61.860 1.200 ;
+      RECT 62.940 0.000 69.245 1.200 ;
+      RECT 71.045 0.000 202.080 1.200 ;
       RECT 10.900 0.250 12.010 0.600 ;
       RECT 17.315 0.250 18.425 0.600 ;
       RECT 29.270 0.250 30.380 0.600 ;
@@ -555,7 +567,19 @@ MACRO ph_divider_static
       RECT 151.520 15.600 152.220 15.950 ;
       RECT 1.540 17.000 60.720 17.400 ;
       RECT 61.200 17.000 79.840 17.400 ;
+      RECT 0.000 17.700 88.120 18.900 ;
+      RECT 158.120 17.700 202.080 18.900 ;
+      RECT 89.540 17.745 92.700 18.855 ;
+      RECT 97.540 17.745 100.700 18.855 ;
+      RECT 105.540 17.745 108.700 18.855 ;
+      RECT 113.540 17.745 116.700 18.855 ;
+      RECT 121.540 17.745 124.700 18.855 ;
+      RECT 129.540 17.745 132.700 18.855 ;
+      RECT 137.540 17.745 140.700 18.855 ;
+      RECT 145.540 17.745 148.700 18.855 ;
+      RECT 153.540 17.745 156.700 18.855 ;
     LAYER Metal4 ;
+      RECT 0.000 0.000 202.080 1.200 ;
       RECT 62.200 1.575 62.600 2.100 ;
       RECT 119.800 1.700 120.200 3.050 ;
       RECT 173.080 1.700 173.480 3.050 ;
@@ -575,7 +599,19 @@ MACRO ph_divider_static
       RECT 141.400 11.800 141.800 13.600 ;
       RECT 88.120 13.200 88.520 16.800 ;
       RECT 101.560 13.200 101.960 14.600 ;
+      RECT 0.000 17.700 88.120 18.900 ;
+      RECT 158.120 17.700 202.080 18.900 ;
+      RECT 89.540 17.745 92.700 18.855 ;
+      RECT 97.540 17.745 100.700 18.855 ;
+      RECT 105.540 17.745 108.700 18.855 ;
+      RECT 113.540 17.745 116.700 18.855 ;
+      RECT 121.540 17.745 124.700 18.855 ;
+      RECT 129.540 17.745 132.700 18.855 ;
+      RECT 137.540 17.745 140.700 18.855 ;
+      RECT 145.540 17.745 148.700 18.855 ;
+      RECT 153.540 17.745 156.700 18.855 ;
     LAYER Metal5 ;
+      RECT 0.000 0.000 202.080 1.200 ;
       RECT 62.200 1.700 173.480 2.100 ;
       RECT 65.080 4.200 182.120 4.600 ;
       RECT 56.440 6.400 171.280 6.800 ;
@@ -583,6 +619,17 @@ MACRO ph_divider_static
       RECT 84.760 11.800 192.680 12.200 ;
       RECT 101.560 14.200 138.440 14.600 ;
       RECT 88.120 16.400 158.120 16.800 ;
+      RECT 0.000 17.700 88.120 18.900 ;
+      RECT 158.120 17.700 202.080 18.900 ;
+      RECT 89.540 17.745 92.700 18.855 ;
+      RECT 97.540 17.745 100.700 18.855 ;
+      RECT 105.540 17.745 108.700 18.855 ;
+      RECT 113.540 17.745 116.700 18.855 ;
+      RECT 121.540 17.745 124.700 18.855 ;
+      RECT 129.540 17.745 132.700 18.855 ;
+      RECT 137.540 17.745 140.700 18.855 ;
+      RECT 145.540 17.745 148.700 18.855 ;
+      RECT 153.540 17.745 156.700 18.855 ;
   END
 END ph_divider_static
 

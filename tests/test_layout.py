@@ -6,16 +6,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
+import blocks  # noqa: E402
 import draw  # noqa: E402
 import ecl  # noqa: E402
 
 CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_latch_sink",
          "ph_ecl_clock_buffer", "ph_ecl_output_buffer", "ph_divider_static"]
+# blocks fed from TopMetal1 straps of this width along their edges
+STRAPPED = {"ph_divider_static": 1.64}
 
 
 def build(tmp_path, *cells, environment=None):
@@ -91,12 +95,24 @@ def lef_rects(path, pin):
     return [tuple(map(float, rect)) for rect in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", block[1])]
 
 
+def pin_layers(path, pin):
+    block = re.search(rf"PIN {re.escape(pin)}\n(.*?)END {re.escape(pin)}\n", path.read_text(), re.S)
+    return set(re.findall(r"LAYER (\S+) ;", block[1]))
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_height_width_and_rails(built, cell):
     text = (built / "lef" / f"{cell}.lef").read_text()
     width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
     assert height == 18.9
     assert round(width / 0.48, 6) == round(width / 0.48)
+    if cell in STRAPPED:
+        # fed from TopMetal1 straps, with the Metal2 rails below them as obstructions
+        strap = STRAPPED[cell]
+        assert lef_rects(built / "lef" / f"{cell}.lef", "VCC") == [(0.0, round(18.9 - strap, 3), width, 18.9)]
+        assert lef_rects(built / "lef" / f"{cell}.lef", "VEE") == [(0.0, 0.0, width, strap)]
+        assert pin_layers(built / "lef" / f"{cell}.lef", "VCC") == pin_layers(built / "lef" / f"{cell}.lef", "VEE") == {"TopMetal1"}
+        return
     if cell == "ph_ecl_latch_sink":
         # no VCC port: the top strip is an obstruction that joins its neighbours' rails
         assert "PIN VCC" not in text
@@ -115,6 +131,19 @@ def test_signal_pins_on_grid(built, cell):
         for x1, _, x2, _ in lef_rects(built / "lef" / f"{cell}.lef", pin):
             centre = (x1 + x2) / 2 / 0.48
             assert abs(centre - round(centre)) < 1e-6, f"{cell} {pin} at x {(x1 + x2) / 2}"
+
+
+def test_divider_top_vias_stand_apart(built):
+    # Magic makes one contact, with one node, of TopVia1 cuts that are 0.42 um apart or closer.
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "ph_divider_static.gds"))
+    cuts = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(125, 0)))
+    groups = list(cuts.sized(210).merged().each())
+    for rail, (y1, y2) in (("VEE", (0, 1200)), ("VCC", (17700, 18900))):
+        found = [group for group in groups if y1 <= group.bbox().center().y <= y2]
+        print(f"{rail}: {len(found)} TopVia1 groups")
+        assert len(found) >= 20
+    assert all((cuts & db.Region(group)).count() == blocks.TOP_VIA_GROUP for group in groups)
 
 
 def test_sink_weights_agree_with_the_benches():

@@ -104,10 +104,42 @@ included, is:
 
 | net | wiring |
 |---|---|
-| CLK, CLK_N | 13.2, 12.9 fF |
-| SQ, SQ_N | 16.7, 17.1 fF |
-| MQ, MQ_N | 11.3, 13.5 fF |
-| Y, Y_N | 1.3, 1.3 fF |
+| CLK, CLK_N | 13.8, 13.1 fF |
+| SQ, SQ_N | 16.8, 17.1 fF |
+| MQ, MQ_N | 11.5, 16.3 fF |
+| Y, Y_N | 1.3, 1.4 fF |
+
+### Supplies of the divider
+
+The block draws about 22 mA, which the cells' 1.2 um Metal2 rails cannot carry along 202 um without
+starving the slave latch. The block is fed instead from two TopMetal1 straps along its edges, VEE from
+the bottom edge and VCC from the top, and these straps are the VCC and VEE pins of its LEF. In a slice
+you connect each strap from above anywhere along its length. The extracted netlist takes each pin at the
+middle of its strap, where the label sits. Each rail is stitched to its strap every 4 um by a stack of
+Via2 to Via4 (three rows of eight cuts) under three TopVia1 cuts, and Metal3 to Metal5 strips run along
+the rail wherever the cells leave 0.3 um of room. Beside MQ_N, whose trunk runs 0.9 um from the VCC
+rail, the strips are left out and the stacks stand 8 um apart.
+
+The straps are 1.64 um wide, the least width that TopMetal1 allows, because every um more of the VEE
+strap adds about 0.6 fF to CLK. Even so the VCC strap adds 2.7 fF to MQ_N, nearly all of it to VCC, and
+the VEE strap 0.5 fF to CLK. VBR and VCAS gain about 12 and 9 fF to VEE and VCC, which only steadies
+them.
+
+Note that Magic merges TopVia1 cuts that stand 0.42 um apart or closer into one contact with one node.
+Each stack therefore has its own group of cuts, because a row of TopVia1 along the whole strap would
+join the strap to the rail at a single point in the extracted netlist.
+
+With the block on the tail bias at the typical corner and A held at VREF + 0.2 V, an operating point of
+the extracted netlist gives:
+
+| latch | tail current | rise of the VEE rail at the tail resistor | fall of the VCC rail at the loads |
+|---|---|---|---|
+| master | 2.79 mA | 2.9 mV | 1.7, 1.9 mV |
+| slave | 2.78 mA | 5.3 mV | 2.2, 2.2 mV |
+
+The resistor ends themselves sit 13.2 mV further from VEE at each tail and 4.7 mV further from VCC at
+each load. That drop is in the latch's own Via1 from each resistor head into its rail (4.75 ohm at the
+tail and 3.4 ohm at a load in Magic's extraction), and the characterised latch has it too.
 
 ## Layout
 
