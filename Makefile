@@ -5,7 +5,8 @@ ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair ph_ec
 	ph_ecl_clock_buffer ph_ecl_output_buffer ph_divider_static
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_3p30V_27C
-BENCHES := headroom bias swing sink hold
+SLOW := slow_3p135V_125C
+BENCHES := headroom bias swing sink hold clock edges current
 
 .PHONY: all layout lef extract characterise liberty benches signoff run-signoff study test clean
 
@@ -51,9 +52,17 @@ run-signoff:
 		echo "step signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
-study:
-	@echo "study: rate, hold and upset drivers are not built yet (signoff/pending, design:study:*)" >&2
-	@exit 1
+# Rate sweep of the static divider at typical and slow, and its klayout-pex comparison at typical.
+# signoff sim exits non-zero while the HLO rows of the edges bench are pending; rate.py checks that
+# the runs it reads were written.
+study: layout extract
+	-signoff sim signoff/ecl.toml edges --corner $(TYPICAL),$(SLOW) --out build/study/sim
+	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
+	$(PYTHON) study/pex.py extract ph_divider_static
+	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) --jobs 2 --lowest-ghz 8 \
+		--netlist build/pex/ph_divider_static.spice --name static_rate_pex --out build/study/pex \
+		--title "Static divider rates, klayout-pex extraction"
+	$(PYTHON) study/extractions.py
 
 test: extract characterise
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; echo "step pytest: $$(( $$(date +%s) - start )) s"

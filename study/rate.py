@@ -153,8 +153,18 @@ def delays(wave, start, stop):
     return found
 
 
-def conditions_from(sim, corner):
-    """Header, netlist, supply and temperature of a signoff sim run of the edges bench at a corner."""
+def swap_subcircuit(cells_text, replacement_text, name):
+    """The netlist with the subcircuit name taken from replacement_text in place of its own."""
+    pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?")
+    found, new = pattern.findall(cells_text), pattern.findall(replacement_text)
+    if len(found) != 1 or len(new) != 1:
+        raise BenchError(f"{name} is defined {len(found)} times in the netlist and {len(new)} times in its replacement, not once each")
+    return pattern.sub(lambda _: new[0] if new[0].endswith("\n") else new[0] + "\n", cells_text)
+
+
+def conditions_from(sim, corner, replacement=None, cell=divider.DIVIDER):
+    """Header, netlist, supply and temperature of a signoff sim run of the edges bench at a corner. With a
+    replacement netlist, its subcircuit of the cell stands in for signoff's, in a copy beside the run."""
     folder = Path(sim) / "spec/edges" / corner
     header, netlist = folder / "header.spice", folder / "cells.spice"
     for path in (header, netlist, Path(sim) / "spice/.spiceinit"):
@@ -165,6 +175,13 @@ def conditions_from(sim, corner):
     temp = re.search(r"(?m)^\.temp (\S+)", text)
     if not vdd or not temp:
         raise BenchError(f"{header} names no supply or temperature")
+    if replacement is not None:
+        replacement = Path(replacement)
+        if not replacement.is_file():
+            raise BenchError(f"no netlist at {replacement}")
+        swapped = folder / f"cells_{replacement.stem}.spice"
+        swapped.write_text(swap_subcircuit(netlist.read_text(), replacement.read_text(), cell))
+        netlist = swapped
     return {"header": str(header.resolve()), "netlist": str(netlist.resolve()), "vdd": float(vdd[1]),
             "temp": float(temp[1]), "corner": corner}
 
@@ -228,13 +245,13 @@ def describe(boundary, side):
     return f"{boundary.rate / 1e9:.4g} GHz"
 
 
-def report(results, command, out, title, name):
+def report(results, command, out, title, name, grid):
     """The table as Markdown and the plot of edge-count error against rate."""
     lines = [f"# {title}", "",
              f"Written by `{command}` at commit {commit()}. A rate passes when exactly {divider.EXPECTED} rising edges "
              f"of Y - Y_N (+{divider.HYSTERESIS * 1e3:.0f} mV after -{divider.HYSTERESIS * 1e3:.0f} mV) fall in "
              f"{divider.COUNT_CYCLES} input cycles after {divider.SETTLE_CYCLES} of settling, with a 400 mV peak-to-peak "
-             f"sine at A. The grid runs from {GRID_GHZ[0]:g} to {GRID_GHZ[1]:g} GHz in {GRID_POINTS} points, and each "
+             f"sine at A. The grid runs from {grid[0] / 1e9:.4g} to {grid[-1] / 1e9:.4g} GHz in {len(grid)} points, and each "
              f"boundary is bisected to {TOLERANCE * 100:g} %. Swing, supply current and delay are read at "
              f"{REFERENCE_RATE / 1e9:g} GHz.", "",
              "| corner | swing of Y (mV) | supply (mA) | A falling to output (ps) | lowest rate | highest rate | smallest output peak at the highest rate (mV) |",
@@ -295,16 +312,23 @@ def main(argv=None):
     parser.add_argument("--name", default="static_rate")
     parser.add_argument("--work", default="build/study/rate")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--netlist", help="another extraction of the divider, swapped in for signoff's")
+    parser.add_argument("--lowest-ghz", type=float, default=GRID_GHZ[0], help="leave out grid points below this rate")
+    parser.add_argument("--title", default="Static divider rates")
     args = parser.parse_args(argv)
     command = "make study"
-    grid = divider.log_grid(GRID_GHZ[0] * 1e9, GRID_GHZ[1] * 1e9, GRID_POINTS)
+    grid = [point for point in divider.log_grid(GRID_GHZ[0] * 1e9, GRID_GHZ[1] * 1e9, GRID_POINTS)
+            if point >= args.lowest_ghz * 1e9 * (1 - 1e-9)]
+    if len(grid) < 2:
+        print(f"study: fewer than two grid points at or above {args.lowest_ghz:g} GHz", file=sys.stderr)
+        return 1
     # ngspice finds the kit's compiled models through the start-up file that signoff wrote
     os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
     os.environ["PDK"] = "ihp-sg13g2"
     results = {}
     try:
         for corner in args.corners:
-            conditions = conditions_from(args.sim, corner)
+            conditions = conditions_from(args.sim, corner, args.netlist)
             folder = Path(args.work) / corner
             print(f"sweeping {corner}", flush=True)
             result = sweep(evaluator(conditions, folder), grid, jobs=args.jobs)
@@ -317,7 +341,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{args.name}.json").write_text(json.dumps(
         {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"]} for corner, result in results.items()}, indent=1))
-    report(results, command, args.out, "Static divider rates", args.name)
+    report(results, command, args.out, args.title, args.name, grid)
     print(f"wrote {Path(args.out) / args.name}.md and .png")
     return 0
 

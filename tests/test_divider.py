@@ -140,12 +140,13 @@ def test_waveform_file_missing_fails(tmp_path):
         divider.read_waveform(tmp_path / "out.txt", 1e-9)
 
 
-def test_waveform_file_empty_fails(tmp_path):
-    print("reading an empty waveform")
+@pytest.mark.parametrize("text, message", [("", "empty"), ("0 0\n2e-12 0\n1e-12 0\n", "runs back")])
+def test_waveform_empty_or_running_back_fails(tmp_path, text, message):
+    print(f"reading a waveform that is {message}")
     path = tmp_path / "out.txt"
-    path.write_text("")
-    with pytest.raises(BenchError, match="empty"):
-        divider.read_waveform(path, 1e-9)
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        divider.read_waveform(path, 1e-12)
 
 
 def test_waveform_cut_short_fails():
@@ -160,16 +161,8 @@ def test_waveform_garbled_line_fails():
         divider.read_waveform(CASES / "divider_garbled.txt", 2e-12)
 
 
-def test_waveform_time_running_back_fails(tmp_path):
-    print("reading a waveform whose time runs back")
-    path = tmp_path / "out.txt"
-    path.write_text("0 0\n2e-12 0\n1e-12 0\n")
-    with pytest.raises(BenchError, match="runs back"):
-        divider.read_waveform(path, 1e-12)
-
-
-def test_recorded_divider_output_counts_its_edges():
-    print("counting a recorded 4-cycle divider output")
+def test_written_divider_output_counts_its_edges():
+    print("counting a written 4 ns divider output")
     wave = divider.read_waveform(CASES / "divider_good.txt", 4e-9)
     assert len(divider.rising_edges(wave, 0, 4e-9)) == 2
 

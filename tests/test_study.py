@@ -155,25 +155,86 @@ def test_conditions_missing_run_fails(tmp_path):
         rate.conditions_from(tmp_path, "typ_3p30V_27C")
 
 
+def sim_run(folder, corner, header):
+    """A stand-in for the folders that signoff sim writes, with the given header."""
+    run = folder / "spec/edges" / corner
+    run.mkdir(parents=True)
+    (run / "header.spice").write_text(header)
+    (run / "cells.spice").write_text("* cells\n")
+    (folder / "spice").mkdir()
+    (folder / "spice/.spiceinit").write_text("")
+
+
 def test_conditions_garbled_header_fails(tmp_path):
     print("reading a header without supply or temperature")
-    folder = tmp_path / "spec/edges/typ"
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text("* typ\n")
-    (folder / "cells.spice").write_text("* cells\n")
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice/.spiceinit").write_text("")
+    sim_run(tmp_path, "typ", "* typ\n")
     with pytest.raises(BenchError, match="no supply or temperature"):
         rate.conditions_from(tmp_path, "typ")
 
 
 def test_conditions_read_from_header(tmp_path):
     print("reading supply and temperature of a signoff header")
-    folder = tmp_path / "spec/edges/slow"
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text("* slow\n.temp 125\n.param vdd=3.135\n")
-    (folder / "cells.spice").write_text("* cells\n")
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice/.spiceinit").write_text("")
+    sim_run(tmp_path, "slow", "* slow\n.temp 125\n.param vdd=3.135\n")
     found = rate.conditions_from(tmp_path, "slow")
     assert (found["vdd"], found["temp"]) == (3.135, 125.0)
+
+
+def test_swap_keeps_the_other_subcircuits():
+    print("swapping the divider of a netlist for another extraction")
+    cells = ".subckt ph_ecl_tail_bias VBR VCAS VCC VEE\nR1 VBR VEE 1\n.ends\n.subckt ph_divider_static A Y\nR1 A Y 1\n.ends\n"
+    other = "* by another extractor\n.subckt ph_divider_static A Y\nR9 A Y 2\nC1 A 0 1f\n.ends\n"
+    swapped = rate.swap_subcircuit(cells, other, "ph_divider_static")
+    assert "R9 A Y 2" in swapped and "C1 A 0 1f" in swapped and "R1 A Y 1" not in swapped
+    assert swapped.startswith(".subckt ph_ecl_tail_bias")
+
+
+def test_swap_without_the_subcircuit_fails():
+    print("swapping in a netlist that lacks the divider")
+    with pytest.raises(BenchError, match="0 times in its replacement"):
+        rate.swap_subcircuit(".subckt ph_divider_static A\n.ends\n", ".subckt other A\n.ends\n", "ph_divider_static")
+
+
+def write_sweep(path, highest):
+    import json
+    path.write_text(json.dumps({"typ_3p30V_27C": {"sweep": {"highest": highest}}}))
+    return path
+
+
+def test_highest_rate_read_from_a_sweep(tmp_path):
+    print("reading the highest rate of a sweep")
+    import extractions
+    path = write_sweep(tmp_path / "sweep.json", {"rate": 8.5e10, "beyond_grid": False})
+    assert extractions.highest(path) == (8.5e10, False)
+
+
+def test_highest_rate_of_a_missing_sweep_fails(tmp_path):
+    print("reading a sweep that was never written")
+    import extractions
+    with pytest.raises(extractions.pex.PexError, match="no sweep"):
+        extractions.highest(tmp_path / "sweep.json")
+
+
+def test_highest_rate_of_a_garbled_sweep_fails(tmp_path):
+    print("reading a sweep that is not JSON")
+    import extractions
+    path = tmp_path / "sweep.json"
+    path.write_text("{typ")
+    with pytest.raises(extractions.pex.PexError, match="holds no highest rate"):
+        extractions.highest(path)
+
+
+def test_highest_rate_where_nothing_passed_fails(tmp_path):
+    print("reading a sweep in which no rate passed")
+    import extractions
+    with pytest.raises(extractions.pex.PexError, match="no rate passed"):
+        extractions.highest(write_sweep(tmp_path / "sweep.json", None))
+
+
+def test_ngspice_stopping_is_a_failed_point(tmp_path):
+    print("running a grid point whose deck names a missing netlist")
+    conditions = {"vdd": 3.3, "temp": 27.0, "header": str(tmp_path / "header.spice"),
+                  "netlist": str(tmp_path / "missing.spice"), "corner": "typ_3p30V_27C"}
+    (tmp_path / "header.spice").write_text("* empty header\n")
+    point = rate.evaluator(conditions, tmp_path / "runs")(40e9)
+    assert point.edges is None and not point.passes
+    assert "ngspice" in point.reason
