@@ -24,11 +24,12 @@ SUPPLIES = {
 }
 
 
-def pin_point(cell, name, x0):
-    """Centre and metal number of a cell's pin, with the cell placed at x0."""
+def pin_point(cell, name, x0, mirrored=False):
+    """Centre and metal number of a cell's pin, with the cell placed at x0 and flipped if mirrored."""
     for pin, layer, (x1, y1, x2, y2), _, _ in cell.pins:
         if pin == name:
-            return round(x0 + (x1 + x2) / 2, 6), round((y1 + y2) / 2, 6), int(layer[-1])
+            x = cell.width - (x1 + x2) / 2 if mirrored else (x1 + x2) / 2
+            return round(x0 + x, 6), round((y1 + y2) / 2, 6), int(layer[-1])
     raise LayoutError(f"{cell.name} has no pin {name}")
 
 
@@ -43,7 +44,8 @@ def route(block, ends, y_trunk, left=0.0, right=0.0):
     for x, y, metal in ends:
         if metal < 4:
             block.stack(x, y, metal, 4)
-        block.vwire("Metal4", x, y, y_trunk, WIRE)
+        if y != y_trunk:
+            block.vwire("Metal4", x, y, y_trunk, WIRE)
         block.via(4, x, y_trunk)
     xs = [x for x, _, _ in ends]
     span = (min(xs) - WIRE / 2 - left, max(xs) + WIRE / 2 + right)
@@ -145,36 +147,44 @@ def supply(block, net, rail, strap, top_via, use, quiet=()):
 
 
 def divider_static():
-    """Clock buffer, master and slave static latches and output buffer abutted, routed over them on Metal4 and Metal5."""
+    """Clock buffer, master latch, output buffer and slave latch abutted, routed over them on Metal4 and Metal5."""
     latch = ecl.latch_static()
     buffer = ecl.clock_buffer(layout=latch.layout)
     output = ecl.output_buffer(layout=latch.layout)
-    x_master = buffer.width
-    x_slave = x_master + latch.width
-    x_output = x_slave + latch.width
-    block = Cell.around(latch, "ph_divider_static", x_output + output.width)
+
+    # The master is mirrored, so its data pins face the slave's across the output buffer.
+    row = {"buffer": (buffer, False), "master": (latch, True), "output": (output, False), "slave": (latch, False)}
+    placed, x = {}, 0.0
+    for name, (cell, mirrored) in row.items():
+        placed[name] = (cell, x, mirrored)
+        x = snap(x + cell.width)
+    block = Cell.around(latch, "ph_divider_static", x)
 
     # place the cells
-    for cell, x in ((buffer, 0), (latch, x_master), (latch, x_slave), (output, x_output)):
-        block.place(cell, x, 0)
+    for cell, x0, mirrored in placed.values():
+        block.place(cell, x0, 0, mirrored)
+
+    def at(name, pin):
+        cell, x0, mirrored = placed[name]
+        return pin_point(cell, pin, x0, mirrored)
 
     # list the pins of each net, the slave clocked in antiphase and feeding the master back crossed
     nets = {
-        "CLK": [pin_point(buffer, "CLK", 0), pin_point(latch, "CLK", x_master), pin_point(latch, "CLK_N", x_slave)],
-        "CLK_N": [pin_point(buffer, "CLK_N", 0), pin_point(latch, "CLK_N", x_master), pin_point(latch, "CLK", x_slave)],
-        "MQ": [pin_point(latch, "Q", x_master), pin_point(latch, "D", x_slave)],
-        "MQ_N": [pin_point(latch, "Q_N", x_master), pin_point(latch, "D_N", x_slave)],
-        "SQ": [pin_point(latch, "Q", x_slave), pin_point(latch, "D_N", x_master), pin_point(output, "A", x_output)],
-        "SQ_N": [pin_point(latch, "Q_N", x_slave), pin_point(latch, "D", x_master), pin_point(output, "A_N", x_output)],
-        "VBR": [pin_point(buffer, "VBR", 0), pin_point(latch, "VBR", x_master), pin_point(latch, "VBR", x_slave)],
+        "CLK": [at("buffer", "CLK"), at("master", "CLK"), at("slave", "CLK_N")],
+        "CLK_N": [at("buffer", "CLK_N"), at("master", "CLK_N"), at("slave", "CLK")],
+        "MQ": [at("master", "Q"), at("slave", "D")],
+        "MQ_N": [at("master", "Q_N"), at("slave", "D_N")],
+        "SQ": [at("slave", "Q"), at("master", "D_N"), at("output", "A")],
+        "SQ_N": [at("slave", "Q_N"), at("master", "D"), at("output", "A_N")],
+        "VBR": [at("buffer", "VBR"), at("master", "VBR"), at("slave", "VBR")],
     }
 
-    # Trunks are spread over the cell height, clocks low beside VBR and the widest gap between clocks and data.
-    trunks = {"VBR": 1.9, "CLK": 4.4, "CLK_N": 6.6, "SQ": 9.8, "SQ_N": 12.0, "MQ": 14.4, "MQ_N": 16.6}
+    # Clocks run low beside VBR. The data trunks alternate between the pairs and keep 2 um from the VCC rail.
+    trunks = {"VBR": 1.9, "CLK": 4.4, "CLK_N": 6.8, "SQ": 9.0, "MQ": 11.0, "SQ_N": 13.0, "MQ_N": 15.0}
 
-    # The clock pair is matched by running CLK_N on past its last pin, and the feedback pair by starting SQ early.
+    # Match each pair by running its shorter net on past its last pin.
     extra = {}
-    for first, second, end in (("CLK", "CLK_N", "right"), ("SQ_N", "SQ", "left")):
+    for first, second, end in (("CLK", "CLK_N", "right"), ("MQ_N", "MQ", "left"), ("SQ", "SQ_N", "left")):
         extra[second] = {end: length(nets[first], trunks[first]) - length(nets[second], trunks[second])}
         if extra[second][end] < 0:
             raise LayoutError(f"{block.name}: {second} is already longer than {first}")
@@ -183,10 +193,11 @@ def divider_static():
     spans = {net: route(block, ends, trunks[net], **extra.get(net, {})) for net, ends in nets.items()}
 
     # label the ports
-    for cell, x0, names in ((buffer, 0, ("A", "VREF", "VBR", "VCAS")), (output, x_output, ("Y", "Y_N"))):
-        for name, layer, (x1, y1, x2, y2), use, direction in cell.pins:
-            if name in names:
-                block.label(name, layer, x0 + x1, y1, x0 + x2, y2, use, direction)
+    for name, ports in (("buffer", ("A", "VREF", "VBR", "VCAS")), ("output", ("Y", "Y_N"))):
+        cell, x0, _ = placed[name]
+        for pin, layer, (x1, y1, x2, y2), use, direction in cell.pins:
+            if pin in ports:
+                block.label(pin, layer, x0 + x1, y1, x0 + x2, y2, use, direction)
 
     # Feed the supplies from TopMetal1. VBR is a bias, so it may run beside the VEE strips.
     for net, settings in SUPPLIES.items():

@@ -91,8 +91,13 @@ class Cell:
         """A new top cell in the layout of a cell already drawn, to hold instances of it."""
         return cls(name, width, height, inner.layout)
 
-    def place(self, inner, x, y):
-        self.top.insert(db.CellInstArray(inner.top.cell_index(), db.Trans(um(x), um(y))))
+    def place(self, inner, x, y, mirrored=False):
+        """An instance of a cell of the same layout with its lower left corner at x, y, flipped in x if mirrored."""
+        if mirrored:
+            trans = db.Trans(db.Trans.M90, um(x + inner.width), um(y))
+        else:
+            trans = db.Trans(um(x), um(y))
+        self.top.insert(db.CellInstArray(inner.top.cell_index(), trans))
 
     def layer(self, name):
         number, datatype = LAYERS[name]

@@ -529,17 +529,19 @@ def _mirror_box(centre, box):
     return (snap(2 * centre - x2), y1, snap(2 * centre - x1), y2)
 
 
-def _gain_stage(cell, x0, names, load, emitter):
+def _gain_stage(cell, x0, names, load, emitter, emitters=6):
     """One cascoded pair with its followers, inputs and tail below, the right side drawn as the left mirrored."""
     centre = snap(x0 + STAGE / 2)
 
     def mirror(x):
         return snap(2 * centre - x)
 
-    # place the bottom row
-    cell.device(names["left"]["input"], "npn13G2", {"Nx": 6}, snap(x0 - NPN_LEFT), ROW_LOW)
-    cell.device(names["tail"], "npn13G2", {"Nx": 2}, snap(x0 + npn_width(6) - NPN_LEFT), ROW_LOW)
-    cell.device(names["right"]["input"], "npn13G2", {"Nx": 6}, snap(x0 + npn_width(6) + npn_width(2) - NPN_LEFT), ROW_LOW)
+    # place the bottom row, centred under the top row
+    x_row = snap(x0 + (STAGE - 2 * npn_width(emitters) - npn_width(2)) / 2)
+    cell.device(names["left"]["input"], "npn13G2", {"Nx": emitters}, snap(x_row - NPN_LEFT), ROW_LOW)
+    cell.device(names["tail"], "npn13G2", {"Nx": 2}, snap(x_row + npn_width(emitters) - NPN_LEFT), ROW_LOW)
+    cell.device(names["right"]["input"], "npn13G2", {"Nx": emitters},
+                snap(x_row + npn_width(emitters) + npn_width(2) - NPN_LEFT), ROW_LOW)
 
     # The rppd EXTBlock reaches 0.02 um past its pSD, so the load columns stand 0.33 um clear of the npn rings (EXTB.c).
     load_left = snap(x0 + npn_width(2) + 0.33)
@@ -575,10 +577,14 @@ def _gain_stage(cell, x0, names, load, emitter):
         follower = pins[devices["follower"]]
         follower_x = Latch.centre(follower["e"])
 
-        # strap the input collector straight up to the cascode emitter
+        # strap the input collector up to the cascode emitter, with a jog where the pair is narrower than its cascodes
         x_strap = Latch.centre(cascode["e"])
-        cell.via(1, x_strap, ROW_LOW + 1.24, columns=3)
+        collector = pins[devices["input"]]["c"]
+        x_via = min(max(x_strap, snap(collector.left + 0.6)), snap(collector.right - 0.6))
+        cell.via(1, x_via, ROW_LOW + 1.24, columns=3)
         cell.vwire("Metal2", x_strap, ROW_LOW + 1.04, ROW_HIGH, 1.6)
+        if x_via != x_strap:
+            cell.hwire("Metal2", x_strap, x_via, ROW_LOW + 1.84, 1.6)
 
         # join cascode collector, load and follower base beside the cascode
         reference = pins[names["left"]["cascode"]]
@@ -675,12 +681,12 @@ def _base_input(cell, bar, x):
 
 
 def clock_buffer(layout=None):
-    """Two cascoded gain stages with emitter followers, 1.5 mA into 200 ohm and then 3 mA into 100 ohm."""
+    """Two cascoded gain stages with emitter followers, 3 mA into 133 ohm and then 3 mA into 100 ohm."""
     cell = Cell("ph_ecl_clock_buffer", on_pin_grid(2 * STAGE + 2 * MARGIN + 0.24), layout=layout)
     first = _gain_stage(cell, MARGIN, {
         "left": {"input": "Q2", "cascode": "Q4", "load": "RL2", "follower": "QF1", "sink": "RF1"},
         "right": {"input": "Q1", "cascode": "Q3", "load": "RL1", "follower": "QF2", "sink": "RF2"},
-        "tail": "QT1", "emitter": "RE1"}, rppd_length(0.3 / 1.5e-3, 3.0), tail_resistor(1.5))
+        "tail": "QT1", "emitter": "RE1"}, rppd_length(0.4 / 3e-3, 3.0), tail_resistor(3.0), emitters=4)
     second = _gain_stage(cell, snap(MARGIN + STAGE), {
         "left": {"input": "Q5", "cascode": "Q7", "load": "RL3", "follower": "QF4", "sink": "RF4"},
         "right": {"input": "Q6", "cascode": "Q8", "load": "RL4", "follower": "QF3", "sink": "RF3"},

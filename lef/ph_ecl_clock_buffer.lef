@@ -13,7 +13,7 @@ MACRO ph_ecl_clock_buffer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.680 1.450 38.160 2.650 ;
+        RECT 33.840 1.450 34.320 2.650 ;
     END
   END A
   PIN CLK
@@ -71,7 +71,7 @@ MACRO ph_ecl_clock_buffer
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.640 1.450 3.120 2.650 ;
+        RECT 6.480 1.450 6.960 2.650 ;
     END
   END VREF
   OBS
@@ -83,18 +83,16 @@ MACRO ph_ecl_clock_buffer
       RECT 79.940 0.180 80.440 0.780 ;
       RECT 21.400 1.500 21.800 3.340 ;
       RECT 62.200 1.500 62.600 3.340 ;
-      RECT 2.680 2.150 3.080 3.340 ;
-      RECT 37.720 2.150 38.120 3.340 ;
+      RECT 6.520 2.150 6.920 3.340 ;
+      RECT 33.880 2.150 34.280 3.340 ;
       RECT 53.615 2.150 54.015 3.340 ;
       RECT 67.815 2.150 68.215 3.340 ;
-      RECT 2.615 3.340 13.815 3.580 ;
+      RECT 6.315 3.340 13.815 3.580 ;
       RECT 18.565 3.340 22.365 3.580 ;
-      RECT 27.115 3.340 38.315 3.580 ;
+      RECT 27.115 3.340 34.615 3.580 ;
       RECT 43.065 3.340 54.265 3.580 ;
       RECT 59.015 3.340 62.815 3.580 ;
       RECT 67.565 3.340 78.765 3.580 ;
-      RECT 3.240 3.815 3.940 5.370 ;
-      RECT 5.090 3.815 5.790 5.370 ;
       RECT 6.940 3.815 7.640 5.370 ;
       RECT 8.790 3.815 9.490 5.370 ;
       RECT 10.640 3.815 11.340 5.370 ;
@@ -105,8 +103,6 @@ MACRO ph_ecl_clock_buffer
       RECT 29.590 3.815 30.290 5.370 ;
       RECT 31.440 3.815 32.140 5.370 ;
       RECT 33.290 3.815 33.990 5.370 ;
-      RECT 35.140 3.815 35.840 5.370 ;
-      RECT 36.990 3.815 37.690 5.370 ;
       RECT 43.690 3.815 44.390 5.370 ;
       RECT 45.540 3.815 46.240 5.370 ;
       RECT 47.390 3.815 48.090 5.370 ;
@@ -121,13 +117,13 @@ MACRO ph_ecl_clock_buffer
       RECT 73.740 3.815 74.440 5.370 ;
       RECT 75.590 3.815 76.290 5.370 ;
       RECT 77.440 3.815 78.140 5.370 ;
-      RECT 2.665 5.620 13.765 6.060 ;
+      RECT 6.365 5.620 13.765 6.060 ;
       RECT 18.615 5.620 22.315 6.060 ;
-      RECT 27.165 5.620 38.265 6.060 ;
+      RECT 27.165 5.620 34.565 6.060 ;
       RECT 43.115 5.620 54.215 6.060 ;
       RECT 59.065 5.620 62.765 6.060 ;
       RECT 67.615 5.620 78.715 6.060 ;
-      RECT 17.495 8.950 18.245 10.910 ;
+      RECT 19.135 8.950 19.885 10.910 ;
       RECT 21.415 8.950 22.165 10.910 ;
       RECT 59.585 8.950 60.335 10.910 ;
       RECT 61.865 8.950 62.615 10.910 ;
@@ -171,13 +167,13 @@ MACRO ph_ecl_clock_buffer
       RECT 64.870 14.115 65.570 15.670 ;
       RECT 75.590 14.115 76.290 15.670 ;
       RECT 77.440 14.115 78.140 15.670 ;
-      RECT 7.615 15.150 12.280 15.450 ;
-      RECT 28.650 15.150 33.315 15.450 ;
       RECT 15.235 15.910 17.085 16.150 ;
       RECT 23.845 15.910 25.695 16.150 ;
       RECT 55.685 15.910 57.535 16.150 ;
       RECT 64.295 15.910 66.145 16.150 ;
       RECT 2.665 15.920 7.615 16.360 ;
+      RECT 7.615 15.920 12.280 16.220 ;
+      RECT 28.650 15.920 33.315 16.220 ;
       RECT 33.315 15.920 38.265 16.360 ;
       RECT 43.115 15.920 47.765 16.360 ;
       RECT 47.765 15.920 48.065 16.600 ;
@@ -207,13 +203,13 @@ MACRO ph_ecl_clock_buffer
       RECT 64.870 18.300 65.570 18.650 ;
     LAYER Metal2 ;
       RECT 21.400 1.500 62.600 1.900 ;
-      RECT 2.680 2.150 3.080 2.550 ;
-      RECT 37.720 2.150 38.120 2.550 ;
+      RECT 6.520 2.150 6.920 2.550 ;
+      RECT 33.880 2.150 34.280 2.550 ;
       RECT 53.615 2.150 54.015 2.550 ;
       RECT 67.815 2.150 68.215 2.550 ;
-      RECT 2.665 3.815 13.765 5.370 ;
+      RECT 6.365 3.815 13.765 5.370 ;
       RECT 18.615 3.815 22.315 5.370 ;
-      RECT 27.165 3.815 38.265 5.370 ;
+      RECT 27.165 3.815 34.565 5.370 ;
       RECT 43.115 3.815 54.215 5.370 ;
       RECT 59.065 3.815 62.765 5.370 ;
       RECT 67.615 3.815 78.715 5.370 ;
@@ -223,11 +219,15 @@ MACRO ph_ecl_clock_buffer
       RECT 67.795 5.370 68.595 6.300 ;
       RECT 12.785 5.600 27.345 6.300 ;
       RECT 53.235 5.600 67.795 6.300 ;
-      RECT 3.715 5.640 5.315 14.115 ;
-      RECT 35.615 5.640 37.215 14.115 ;
+      RECT 3.715 5.640 7.520 6.040 ;
+      RECT 33.410 5.640 37.215 6.040 ;
       RECT 44.165 5.640 45.765 14.115 ;
       RECT 76.065 5.640 77.665 14.115 ;
-      RECT 17.520 9.170 18.220 10.690 ;
+      RECT 3.715 6.040 6.965 7.240 ;
+      RECT 33.965 6.040 37.215 7.240 ;
+      RECT 3.715 7.240 5.315 14.115 ;
+      RECT 35.615 7.240 37.215 14.115 ;
+      RECT 19.160 9.170 19.860 10.690 ;
       RECT 21.440 9.170 22.140 10.690 ;
       RECT 59.610 9.170 60.310 10.690 ;
       RECT 61.890 9.170 62.590 10.690 ;
@@ -257,13 +257,13 @@ MACRO ph_ecl_clock_buffer
       RECT 79.440 17.000 79.840 17.400 ;
     LAYER Metal3 ;
       RECT 10.900 0.250 12.010 0.600 ;
-      RECT 17.315 0.250 18.425 0.600 ;
+      RECT 18.955 0.250 20.065 0.600 ;
       RECT 29.270 0.250 30.380 0.600 ;
       RECT 51.220 0.250 52.330 0.600 ;
       RECT 59.405 0.250 60.515 0.600 ;
       RECT 69.590 0.250 70.700 0.600 ;
       RECT 10.855 0.600 12.055 9.930 ;
-      RECT 17.270 0.600 18.470 9.930 ;
+      RECT 18.910 0.600 20.110 9.930 ;
       RECT 29.225 0.600 30.425 9.930 ;
       RECT 51.175 0.600 52.375 9.930 ;
       RECT 59.360 0.600 60.560 9.930 ;
@@ -280,7 +280,7 @@ MACRO ph_ecl_clock_buffer
       RECT 21.165 5.155 21.440 9.930 ;
       RECT 61.615 5.155 61.890 9.930 ;
       RECT 11.105 9.930 11.805 10.280 ;
-      RECT 17.520 9.930 18.220 10.690 ;
+      RECT 19.160 9.930 19.860 10.690 ;
       RECT 29.475 9.930 30.175 10.280 ;
       RECT 51.425 9.930 52.125 10.280 ;
       RECT 59.610 9.930 60.310 10.690 ;

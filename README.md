@@ -35,7 +35,7 @@ so none is replaced.
 | ph_ecl_latch_static_pair | the latch's ports with 0 and 1 appended, VCC VEE | two latches abutted, to prove the abutment in DRC and LVS |
 | ph_ecl_latch_hlo | D D_N CLK CLK_N Q Q_N VBR IL VCC VEE | HLO D latch, transparent while CLK is high; read tail as in the static latch, latch current taken from IL |
 | ph_ecl_latch_sink | IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE | latch-current sink of twelve 0.25 mA units, 1, 2, 3 and 6 of them on SEL[0] to SEL[3] |
-| ph_ecl_clock_buffer | A VREF CLK CLK_N VBR VCAS VCC VEE | limiting clock buffer, two cascoded gain stages with emitter followers (1.5 mA into 200 ohm, then 3 mA into 100 ohm), level 2 in and out |
+| ph_ecl_clock_buffer | A VREF CLK CLK_N VBR VCAS VCC VEE | limiting clock buffer, two cascoded gain stages with emitter followers (3 mA into 133 ohm, then 3 mA into 100 ohm), level 2 in and out |
 | ph_ecl_output_buffer | A A_N Y Y_N VCC VEE | emitter followers that shift a level-1 pair to level 2 |
 | ph_divider_static | A VREF Y Y_N VBR VCAS VCC VEE | divide-by-two block of the clock buffer, a master and a slave static latch and the output buffer |
 
@@ -83,9 +83,11 @@ the VCC rails of the cells on either side when it is abutted in a divider.
 ## Clock buffer and static divider
 
 The clock buffer (81.60 x 18.90 um) is drawn in two rows of npn13G2. The input pairs and their tails
-sit in the lower row, and each cascode sits straight above its input transistor with its load and its
-follower beside it, so the collector nodes C1 to C4 are short Metal2 straps and each emitter node is
-one Metal2 band over its tail. The right half of each stage is the left half mirrored, and the load
+sit in the lower row, and each cascode sits above its input transistor with its load and its follower
+beside it, so the collector nodes C1 to C4 are short Metal2 straps and each emitter node is one Metal2
+band over its tail. The first stage's input pair (Nx = 4) is narrower than the row above it, so it is
+centred under that row, and C1 and C2 each take a 2.45 um Metal2 jog from the input collector to the
+cascode emitter. The right half of each stage is the left half mirrored, and the load
 nodes and the follower outputs of the two sides therefore carry the same wiring. The tail and follower resistors
 lie in the gap between the rows, and F1 runs on past its own follower so that F1 and F1_N have the same
 length. A, VREF and VBR are Metal3 pins under the lower row, CLK and CLK_N are Metal3 pins on the
@@ -93,36 +95,50 @@ second followers' emitters, and VCAS is a Metal3 bus under the VCC rail. Note th
 16 ohm of wiring in series with each tail resistor of the buffer, against 11 ohm in the static latch,
 mostly in the vias that the resistor ends need in the gap.
 
-ph_divider_static (202.08 x 18.90 um) places the clock buffer, the master latch, the slave latch and
-the output buffer (13.92 x 18.90 um) from left to right with their rails joined. The cells keep to
-Metal1 to Metal3, and every block net runs on Metal4 drops from its pins to one Metal5 trunk. The
-trunks are spread over the cell height, with the clocks low beside VBR and the widest gap between the
-clocks and the data. CLK_N runs on past its last pin to the length of CLK, and SQ starts early to the
-length of SQ_N. MQ and MQ_N are left unmatched (36 and 70 um between their pins), because matching
-them would double the wiring on MQ. The extracted wiring capacitance of the block nets, coupling
-included, is:
+ph_divider_static (202.08 x 18.90 um) places the clock buffer, the master latch, the output buffer
+(13.92 x 18.90 um) and the slave latch from left to right with their rails joined. The master is
+mirrored, so its data pins come to its right edge and face the slave's across the output buffer. The
+pins of every data net then lie within 58 um of each other. The clocks pay for this, because the
+slave's clock pins are at the far end of the block.
+
+The cells keep to Metal1 to Metal3, and every block net runs on Metal4 drops from its pins to one Metal5
+trunk. The clocks run low beside VBR. The data trunks lie above them in the order SQ, MQ, SQ_N, MQ_N,
+so that the two nets of a pair are never neighbours, and no data trunk comes closer than 2 um to a rail.
+Each pair is matched in routed length by running its shorter net on past its last pin:
+
+| pair | routed length | run on |
+|---|---|---|
+| CLK, CLK_N | 140 um | CLK_N, 6.2 um |
+| SQ, SQ_N | 70 um | SQ_N, 29.1 um |
+| MQ, MQ_N | 57 um | MQ, 9.4 um |
+
+The extracted wiring capacitance of the block nets, coupling and the cells' own wiring included, is
+given below. Of each data net, 6.8 to 7.4 fF is inside the cells (5.9 fF of it on the Q or Q_N wiring
+of the latch that drives it), so the block wiring adds 5.2 to 6.5 fF.
 
 | net | wiring |
 |---|---|
-| CLK, CLK_N | 13.8, 13.1 fF |
-| SQ, SQ_N | 16.8, 17.1 fF |
-| MQ, MQ_N | 11.5, 16.3 fF |
-| Y, Y_N | 1.3, 1.4 fF |
+| CLK, CLK_N | 14.5, 14.3 fF |
+| SQ, SQ_N | 13.5, 13.8 fF |
+| MQ, MQ_N | 12.3, 12.0 fF |
+| Y, Y_N | 1.4, 1.4 fF |
 
 ### Supplies of the divider
 
-The block draws about 22 mA, which the cells' 1.2 um Metal2 rails cannot carry along 202 um without
+The block draws about 23 mA, which the cells' 1.2 um Metal2 rails cannot carry along 202 um without
 starving the slave latch. The block is fed instead from two TopMetal1 straps along its edges, VEE from
 the bottom edge and VCC from the top, and these straps are the VCC and VEE pins of its LEF. In a slice
 you connect each strap from above anywhere along its length. The extracted netlist takes each pin at the
 middle of its strap, where the label sits. Each rail is stitched to its strap every 4 um by a stack of
 Via2 to Via4 (three rows of eight cuts) under three TopVia1 cuts, and Metal3 to Metal5 strips run along
-the rail wherever the cells leave 0.3 um of room. Beside MQ_N, whose trunk runs 0.9 um from the VCC
-rail, the strips are left out and the stacks stand 8 um apart.
+the rail wherever the cells leave 0.3 um of room. The strips are left out beside any signal trunk
+closer than 2 um to a rail, where the stacks stand 8 um apart instead. VBR is the only trunk that close,
+and as a bias it may run beside the VEE strips, so both rails keep their strips and 4 um stacks wherever
+the cells leave room.
 
 The straps are 1.64 um wide, the least width that TopMetal1 allows, because every um more of the VEE
-strap adds about 0.6 fF to CLK. Even so the VCC strap adds 2.7 fF to MQ_N, nearly all of it to VCC, and
-the VEE strap 0.5 fF to CLK. VBR and VCAS gain about 12 and 9 fF to VEE and VCC, which only steadies
+strap adds about 0.6 fF to CLK. MQ_N, whose trunk is the nearest to VCC at 2.5 um from the rail, still
+couples 1.6 fF to VCC. VBR and VCAS gain about 12 and 9 fF to VEE and VCC, which only steadies
 them.
 
 Note that Magic merges TopVia1 cuts that stand 0.42 um apart or closer into one contact with one node.
@@ -134,8 +150,8 @@ the extracted netlist gives:
 
 | latch | tail current | rise of the VEE rail at the tail resistor | fall of the VCC rail at the loads |
 |---|---|---|---|
-| master | 2.79 mA | 2.9 mV | 1.7, 1.9 mV |
-| slave | 2.78 mA | 5.3 mV | 2.2, 2.2 mV |
+| master | 2.79 mA | 3.0 mV | 1.4, 1.7 mV |
+| slave | 2.78 mA | 4.3 mV | 2.3, 2.2 mV |
 
 The resistor ends themselves sit 13.2 mV further from VEE at each tail and 4.7 mV further from VCC at
 each load. That drop is in the latch's own Via1 from each resistor head into its rail (4.75 ohm at the
