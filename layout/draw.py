@@ -189,7 +189,7 @@ class Cell:
             "  ORIGIN 0 0 ;",
             f"  FOREIGN {self.name} 0 0 ;",
             f"  SIZE {self.width:.3f} BY {self.height:.3f} ;",
-            "  SYMMETRY X ;",
+            "  SYMMETRY X Y ;",
         ]
         pin_regions = {metal: db.Region() for metal in LEF_METALS}
         for name in sorted({pin[0] for pin in self.pins}):

@@ -7,7 +7,7 @@ MACRO ph_divider_static
   ORIGIN 0 0 ;
   FOREIGN ph_divider_static 0 0 ;
   SIZE 202.080 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

@@ -7,7 +7,7 @@ MACRO ph_ecl_clock_buffer
   ORIGIN 0 0 ;
   FOREIGN ph_ecl_clock_buffer 0 0 ;
   SIZE 81.600 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

@@ -7,7 +7,7 @@ MACRO ph_ecl_latch_hlo
   ORIGIN 0 0 ;
   FOREIGN ph_ecl_latch_hlo 0 0 ;
   SIZE 84.480 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;

@@ -7,7 +7,7 @@ MACRO ph_ecl_latch_sink
   ORIGIN 0 0 ;
   FOREIGN ph_ecl_latch_sink 0 0 ;
   SIZE 81.120 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN IL
     DIRECTION INOUT ;
     USE SIGNAL ;

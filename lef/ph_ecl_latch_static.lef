@@ -7,7 +7,7 @@ MACRO ph_ecl_latch_static
   ORIGIN 0 0 ;
   FOREIGN ph_ecl_latch_static 0 0 ;
   SIZE 53.280 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;

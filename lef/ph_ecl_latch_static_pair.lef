@@ -7,7 +7,7 @@ MACRO ph_ecl_latch_static_pair
   ORIGIN 0 0 ;
   FOREIGN ph_ecl_latch_static_pair 0 0 ;
   SIZE 106.560 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN CLK0
     DIRECTION INPUT ;
     USE SIGNAL ;

@@ -7,7 +7,7 @@ MACRO ph_ecl_output_buffer
   ORIGIN 0 0 ;
   FOREIGN ph_ecl_output_buffer 0 0 ;
   SIZE 13.920 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

@@ -7,7 +7,7 @@ MACRO ph_ecl_tail_bias
   ORIGIN 0 0 ;
   FOREIGN ph_ecl_tail_bias 0 0 ;
   SIZE 64.320 BY 18.900 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   PIN VBR
     DIRECTION OUTPUT ;
     USE SIGNAL ;
