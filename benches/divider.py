@@ -21,7 +21,9 @@ EXPECTED = COUNT_CYCLES // 2
 LOAD_FF = 10
 STEPS_PER_CYCLE = 100
 MAX_STEP_PS = 2.0
-OPTIONS = "klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
+# A 1 Tohm shunt on every node lets the operating point of the clock buffer converge at the slow corner,
+# where a cascode node is left floating with its stage switched.
+OPTIONS = "rshunt=1e12 klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
 COLUMNS = {"out": "v(y) - v(y_n)", "y": "v(y)", "clock_in": "v(a) - v(vref)", "supply": "vdiv#branch"}
 
 
