@@ -184,8 +184,13 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - high
      - The clock buffer is a limiting amplifier of two cascoded stages, with its output transition
        held at 30 ps or less at 1 GHz.
-     - Not built yet: ``design:cell:ph_ecl_clock_buffer``, ``ecl:spec:static_low_rate``,
-       ``ecl:spec:hlo_low_rate``.
+     - Bench ``clock`` drives ph_ecl_clock_buffer, loaded by a divider's two static latches, with a
+       400 mV peak-to-peak sine at 1 GHz. Row clock_transition holds its slowest 20 to 80 % transition
+       at 30 ps or less (15.2 ps at typical, 25.6 ps at slow, 9.4 ps at fast), and row
+       clock_transition_hand sets it against the small-signal gain and the sine's slope (1.14 to 1.15
+       of the hand value). Bench ``edges`` counts exactly 32 rising edges of ph_divider_static at 1 GHz
+       at all three corners (row static_low_rate). The HLO divider's row waits for that block
+       (``ecl:spec:hlo_low_rate``).
    * - R17
      - Counting only the prescaler output passes a stage that free-runs within 25 % of its rate for
        most start phases, and a chain that starts balanced needs up to 63 input cycles to reach its
@@ -253,3 +258,83 @@ Two findings of the second round did not hold:
   judges Liberty and arcs only at the corners that name a lib, and in this run it ran the logic check
   at the fast corner on the Verilog models, where it passed. The fast Liberty stands pending as
   ``design:view:fast_liberty``.
+
+Third round
+-----------
+
+After both latches and the sink were signed off as cells, a probe ran two extracted latches of each kind
+in a bare divide-by-two loop on an ideal clock, and bisected one HLO latch's hold edge. A reviewer then
+read the plan as changed and added R26 to R30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Twelve unit transistors on IL put twelve collectors and about 14 fF of wiring on the latch clock
+       pair's common emitter, which only the latch current discharges. The bare HLO loop at code 6 fell
+       from 80 to 69 GHz at the slow corner, under the 75 GHz row.
+     - high
+     - The sink becomes one npn13G2 (Nx = 2) with four switched rppd branches weighted 1, 2, 3 and 6
+       units.
+     - Not built yet: the sink is still the twelve-unit design. Its redraw is the next piece of work on
+       the HLO side, and rows hlo_high_rate_typ and hlo_high_rate_slow wait for ph_divider_hlo.
+   * - R24
+     - The hold row set the measured edge against 2 VT / RL, while the npn13G2 emitter resistance
+       degenerates the pair, so a correct latch held down to 1.6 to 1.8 times that value and failed.
+     - high
+     - The row sets the edge against 2 VT / (RL - RE), with RE from the corner's model, in the band 0.65
+       to 1.35.
+     - Not built yet: ``ecl:spec:hold_edge`` and the two hold faults wait for the hold test.
+   * - R25
+     - Near its highest rate a divider keeps the right count of zero crossings with an output of 10 to
+       20 mV, which no following stage can use.
+     - medium
+     - Output edges count only with 50 mV of hysteresis on the differential output, in the rate rows,
+       the chain rows and the sweep.
+     - Bench ``edges`` and the rate sweep of ``make study`` count a rising edge when Y - Y_N passes
+       +50 mV after it was last below -50 mV. The counter's tests put in a wiggle of 49 mV, a dip to
+       -49 mV, an edge that reaches +50 mV just after the window and a count of 33. The static divider
+       gives 32 edges at 80 GHz at typical with Y - Y_N from -199 to +196 mV, and 32 at 60 GHz at slow
+       with -173 to +173 mV. At 115 GHz it gives none, with an output that stays between +123 and
+       +170 mV. The chain rows wait for the prescaler.
+   * - R26
+     - A fixed 50 mV hold margin is 1.5 VT at 125 C but 2.5 VT at -40 C, which pushes a correct latch to
+       the edge of the hold band at the fast corner.
+     - high
+     - A state is held when the output keeps its sign and at least 2 VT at the run's temperature.
+     - Not built yet: ``ecl:spec:hold_nominal``, ``ecl:spec:hold_bound``, ``ecl:spec:hold_edge``.
+   * - R27
+     - Code 4 lies under the slow corner's hold edge, so the upset band cannot pass there.
+     - high
+     - The upset study runs codes 12, 8 and 6 at the slow corner and reports code 4 there as holding no
+       state. The lock gains row sink_code8.
+     - Bench ``sink`` prints the code-8 current (SEL 1010) for row sink_code8: 1.93 mA at typical,
+       1.87 mA at slow and 1.98 mA at fast. The upset study is not built yet (``ecl:spec:upset_band_low``
+       and the other upset rows).
+   * - R28
+     - The KLayout post-step of the CMOS cells had no answer to the flip-flop's M1.b and Metal2-at-the-rail
+       errors, and a blind mend shorted Q to VSS.
+     - high
+     - Metal2 stays off the rail tracks, Metal1 pads grow only along their own track, and every mend is
+       checked against the nets.
+     - Not built yet: ``design:cell:ph_dfrbp_1`` and ``design:tech:lclayout``.
+   * - R29
+     - The bare HLO loop made 80 GHz at the slow corner, and hysteresis, the clock buffer, the output
+       followers and the sink's collector all cost speed against a row at 75 GHz.
+     - medium
+     - None yet. The complete HLO divider is run at 75 GHz at the slow corner as soon as it exists.
+     - Not built yet: ``ecl:spec:hlo_high_rate_slow``. The static divider shows the cost: the bare static
+       loop reached 87 GHz at the slow corner, and the complete block passes 60 GHz there (see
+       doc/results/static_rate.md for its highest rate).
+   * - R30
+     - The budget lines summed to the whole 50 minutes, with no line for installs or OpenROAD.
+     - low
+     - New lines: installs 1, layout, lclayout and OpenROAD 4, characterisation 6, pytest 2, signoff ecl
+       28, cmos 5, slice 4 minutes.
+     - ``.ci/run`` prints each step's time; the README's budget table holds the last run.

@@ -82,6 +82,33 @@ the VCC rails of the cells on either side when it is abutted in a divider.
 
 ## Clock buffer and static divider
 
+ph_ecl_clock_buffer is a limiting amplifier, because a divider whose clock crosses slowly oscillates
+while both of its latches are partly transparent. Each of its two stages is a cascoded pair, with the
+cascode bases on VCAS, rppd loads and emitter followers that bring the level-1 loads down to level 2
+for the next stage. The first stage runs 3 mA into 133 ohm with an Nx = 4 input pair, and the second
+3 mA into 100 ohm with an Nx = 6 pair. The npn13G2 emitter resistance (about 29 ohm at Nx = 1 in the typical
+model) degenerates a small pair heavily, so the gain comes from large pairs and from the first stage's 370 mV
+swing. The second stage restores the 300 mV clock level. Every follower carries about 2 mA.
+
+| corner | small-signal gain | CLK - CLK_N, 20 to 80 % at 1 GHz |
+|---|---|---|
+| typ_3p30V_27C | 19.5 | 15.2 ps |
+| slow_3p135V_125C | 12.2 | 25.6 ps |
+| fast_3p465V_m40C | 30.8 | 9.4 ps |
+
+These figures are from bench `clock`, with the buffer driving the clock pairs of a divider's two
+static latches from a 400 mV peak-to-peak sine at A. Row clock_transition holds the transition at
+30 ps or less. Row clock_transition_hand compares it with 0.6 of the clock's swing over the gain times
+the sine's slope at VREF (1.26 mV/ps), and the measured edge is 1.14 to 1.15 times that hand value,
+because the limiting stages compress the ends of each edge.
+
+The single-ended input sets the first stage's size. The common emitter of the input pair follows the
+higher of A and VREF, and when A falls it is discharged only by the tail current. With a larger pair or
+a smaller tail the node cannot follow an 80 GHz sine, the pair rectifies the input, and the clock comes
+out with a DC offset that stops the divider. A first design with 1.5 mA into 200 ohm and Nx = 6 in the
+first stage divided at 80 GHz as a schematic, but its extracted layout of commit 1aeead4 gave 0 edges
+there, with the clock swinging from -11 to +204 mV.
+
 The clock buffer (81.60 x 18.90 um) is drawn in two rows of npn13G2. The input pairs and their tails
 sit in the lower row, and each cascode sits above its input transistor with its load and its follower
 beside it, so the collector nodes C1 to C4 are short Metal2 straps and each emitter node is one Metal2
@@ -231,20 +258,42 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 
 | bench | prints |
 |---|---|
-| headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter, in four latch states |
+| headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, and of ph_divider_static, a lone clock buffer and a lone output buffer, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter; four latch states, and the divider with A 0.2 V above and below VREF from either stored value |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the static latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist; the swing that the HLO latch holds at code 6, and its ratio to Ilatch x RL |
 | sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111, and the code-6 current over six units of (VBR - VBE) / (RE + switch) |
 | hold | the hold-edge estimate 2 VT / RL of the HLO latch at the run's temperature, RL from the extracted netlist, against 0.52 mA at 27 C for 100 ohm |
 | liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, the HLO latch's IL capacitance from an ideal voltage source, and the delay's slope over load against RL |
+| clock | the clock buffer's slowest 20 to 80 % transition at 1 GHz, its small-signal gain (the steepest slope of a DC sweep of A), and the transition over the hand value from the two |
+| edges | the rising edges of Y - Y_N of ph_divider_static over 64 input cycles after 16 of settling, at each rate that a locked row names for the corner, and at the lowest rate the output period by ngspice's own measure over twice the input period |
+| current | the two latch tails of ph_divider_static at an operating point, and that current over the drop across each extracted tail resistor divided by its value |
 
 Each bench also prints one figure against a hand value or a second measurement, held by a row of
 `signoff/ecl.toml`. `make benches` prints them at the typical corner.
+
+The divider benches drive A with a 400 mV peak-to-peak sine against VREF at VCC - 1.05 V, starting at
+its peak so that the master is transparent, and load Y and Y_N with 10 fF each as a stand-in for the
+next block's clock-buffer input. An edge counts when Y - Y_N rises above +50 mV after it was last below
+-50 mV, so a divider that keeps its zero crossings with too small an output fails. The transient's step
+is at most 1 % of the input period and 2 ps, and every node has a 1 Tohm shunt, without which the
+operating point of the clock buffer did not converge at the slow corner.
 
 The headroom bench solves the two read states as operating points and reaches each held state by a
 DC sweep that starts from the read state's solved nodes. A held state solved from scratch lands on
 either side of the latch, or on its metastable point, and at the fast corner at 125 C and 3.135 V a
 sweep started from a few node guesses ended without data.
+
+## Study
+
+    make study   # the static divider's rate sweep at typical and slow, and its klayout-pex comparison
+
+The rate sweep runs the edge count of bench `edges` on the netlists that `signoff sim` writes, on a
+grid from 0.125 to 128 GHz in 11 points, and bisects each boundary to 1 % in a fixed count of steps.
+A boundary at the grid's end is reported as lying beyond it. A run that ngspice stops early is a failed
+point, and its reason goes into the report. The results are in doc/results/static_rate.md with a plot of
+the edge-count error against rate, and doc/results/static_pex.md sets the signoff extraction against
+klayout-pex's 2.5D engine at the typical corner. klayout-pex runs in capacitance mode only, because its
+resistance pass has no model of the npn13G2 emitter window.
 
 ## Budgets
 
