@@ -129,7 +129,6 @@ def main():
     print(f"  small-signal gain {gain:.2f}; hand 0.6 x {(top - bottom) * 1e3:.0f} mV / ({gain:.2f} x "
           f"{2 * math.pi * RATE * divider.SWING_PP / 2 * 1e-9:.3f} mV/ps) = {hand * 1e12:.2f} ps")
     spice.figure("transition_ps", worst * 1e12)
-    spice.figure("gain", gain)
     spice.figure("transition_hand_ratio", worst / hand)
     return 0
 

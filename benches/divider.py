@@ -42,10 +42,11 @@ def rate_name(figure):
     return float(match[1].replace("p", ".")) * 1e9
 
 
-def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVIDER, extra=(), measures=(), columns=("out",)):
+def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVIDER, extra=(), measures=(), columns=("out",),
+         before=(), saves=()):
     """The divider on its tail bias, a sine of 400 mV peak to peak at A against VREF, both outputs
     loaded, and the columns (out = Y - Y_N, y, clock_in = A - VREF, supply = the divider's VCC current)
-    written to NAME.txt."""
+    written to NAME.txt. Lines in before run ahead of the transient, measures after it."""
     unknown = set(columns) - set(COLUMNS)
     if unknown:
         raise BenchError(f"no waveform column {', '.join(sorted(unknown))}")
@@ -71,7 +72,8 @@ def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVID
         *extra,
         f".option {OPTIONS}",
         ".control",
-        "save v(y) v(y_n) v(a) v(vref) vdiv#branch",
+        f"save v(y) v(y_n) v(a) v(vref) vdiv#branch{''.join(' ' + save for save in saves)}",
+        *before,
         f"tran {step:.4g} {cycles * period:.10g} 0 {step:.4g}",
         *(f"let {column} = {COLUMNS[column]}" for column in columns),
         *measures,

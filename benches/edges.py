@@ -1,6 +1,7 @@
 # Edge-count bench of the static divider
 
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -50,7 +51,9 @@ def main():
         for name, rate in wanted.items():
             print(f"  {name}: {rate / 1e9:g} GHz over {divider.SETTLE_CYCLES + divider.COUNT_CYCLES} cycles")
             measures = period_measure() if rate == lowest else []
+            start = time.monotonic()
             edges, wave, output = divider.count(conditions, rate, name, measures)
+            took = time.monotonic() - start
             if measures:
                 timed = spice.values(output, ["output_periods"])["output_periods"]
                 period_ratio = timed / ((LAST_RISE - FIRST_RISE) * 2 / rate)
@@ -59,7 +62,8 @@ def main():
             period = 1 / rate
             high, low = divider.peaks(wave, divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period)
             results[name] = edges
-            print(f"  {name}: {edges} rising edges (expected {divider.EXPECTED}), output {low * 1e3:.1f} to {high * 1e3:.1f} mV")
+            print(f"  {name}: {edges} rising edges (expected {divider.EXPECTED}), output {low * 1e3:.1f} to {high * 1e3:.1f} mV, "
+                  f"transient {took:.1f} s")
     except BenchError as error:
         return spice.fail(error)
 

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
+import elements  # noqa: E402
+import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 GRID_GHZ = (0.125, 128.0)
@@ -23,6 +25,7 @@ TOLERANCE = 0.01
 # swing, supply current and delay are read at this rate, where every corner divides with clean edges
 REFERENCE_RATE = 10e9
 COLUMNS = ("out", "y", "clock_in", "supply")
+SLAVE_TAIL = "xslave_xqt"
 
 
 @dataclass
@@ -118,6 +121,35 @@ def sweep(evaluate, grid, tolerance=TOLERANCE, jobs=1):
     return result
 
 
+def weighted_median(samples):
+    """Median of (value, weight) pairs."""
+    ordered = sorted(samples)
+    total = sum(weight for _, weight in ordered)
+    if total <= 0:
+        raise BenchError("no time to take a median over")
+    passed = 0.0
+    for value, weight in ordered:
+        passed += weight
+        if passed >= total / 2:
+            return value
+
+
+def settled_levels(times, values, start, stop):
+    """High and low levels of a two-level waveform inside the window: the time-weighted median of the
+    samples above and below its middle, which leaves out the overshoot at each edge."""
+    inside = [index for index, time in enumerate(times) if start <= time <= stop]
+    if len(inside) < 3:
+        raise BenchError(f"fewer than three samples between {start:g} and {stop:g} s")
+    middle = (max(values[index] for index in inside) + min(values[index] for index in inside)) / 2
+    upper, lower = [], []
+    for a, b in zip(inside, inside[1:]):
+        value, weight = (values[a] + values[b]) / 2, times[b] - times[a]
+        (upper if value > middle else lower).append((value, weight))
+    if not upper or not lower:
+        raise BenchError("the waveform does not move")
+    return weighted_median(upper), weighted_median(lower)
+
+
 def smallest_peak(wave, start, stop):
     """Smallest absolute peak of the output between its zero crossings inside the window."""
     peaks, current = [], None
@@ -208,22 +240,50 @@ def evaluator(conditions, folder, cell=divider.DIVIDER):
 
 
 def reference(conditions, folder, cell=divider.DIVIDER):
-    """Swing of Y, mean supply current of the divider and clock-to-output delay at the reference rate."""
+    """Swing of Y, mean supply current of the divider and clock-to-output delay at the reference rate,
+    each beside a second figure: Itail x RL of the slave, the supply current at the operating point, and
+    ngspice's own time from one falling crossing of A to the next output crossing."""
     rate = REFERENCE_RATE
     period = 1 / rate
     start, stop = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period
+    # A is a cosine about VREF, so it falls through VREF a quarter period into each cycle
+    edge = (divider.SETTLE_CYCLES + 0.25) * period
+    probe = f"@q.xdiv.{SLAVE_TAIL}.qnpn13g2"
+    measures = [f"meas tran delay_check trig at={edge:.10g} targ out val=0 cross=1 td={edge:.10g}",
+                f"meas tran peak_check max out from={start:.10g} to={stop:.10g}"]
+    before = ["op", "let supply_op = vdiv#branch", f"let tail_op = {probe}[ic] + {probe}[ib]",
+              'echo "supply_op = $&supply_op"', 'echo "tail_op = $&tail_op"']
     run_folder = Path(folder) / "reference"
-    deck = divider.deck(conditions, rate, "reference", cell=cell, columns=COLUMNS)
-    divider.spice.run(deck, run_folder, "reference")
+    deck = divider.deck(conditions, rate, "reference", cell=cell, columns=COLUMNS, measures=measures, before=before,
+                        saves=[f"{probe}[ic]", f"{probe}[ib]"])
+    output = spice.run(deck, run_folder, "reference")
+    checks = spice.values(output, ["supply_op", "tail_op", "delay_check", "peak_check"])
     wave = divider.read_waveform(run_folder / "reference.txt", stop, count=len(COLUMNS))
     y, supply = wave.others[0], wave.others[2]
     inside = [index for index, time in enumerate(wave.times) if start <= time <= stop]
     # trapezoidal mean of the supply current over the window
     charge = sum((wave.times[b] - wave.times[a]) * (supply[a] + supply[b]) / 2 for a, b in zip(inside, inside[1:]))
     found = delays(wave, start, stop)
-    return {"swing_mv": (max(y[index] for index in inside) - min(y[index] for index in inside)) * 1e3,
+    first_delay = delays(wave, edge - 0.1 * period, stop)[0]
+    netlist = spice.subcircuit(spice.read_netlist(conditions["netlist"]), cell)
+    (load_ohm,) = elements.resistances(conditions, [elements.resistor(netlist, "VCC", net_named(netlist, "SQ"))], run_folder)
+    high, low = settled_levels(wave.times, y, start, stop)
+    swing = high - low
+    return {"swing_mv": swing * 1e3, "swing_hand_mv": checks["tail_op"] * load_ohm * 1e3,
             "supply_ma": charge / (wave.times[inside[-1]] - wave.times[inside[0]]) * 1e3,
-            "delay_ps": sum(found) / len(found) * 1e12}
+            "supply_op_ma": checks["supply_op"] * 1e3,
+            "delay_ps": sum(found) / len(found) * 1e12, "first_delay_ps": first_delay * 1e12,
+            "delay_check_ps": checks["delay_check"] * 1e12,
+            "peak_mv": max(wave.values[index] for index in inside) * 1e3, "peak_check_mv": checks["peak_check"] * 1e3}
+
+
+def net_named(circuit, name):
+    """A net of a netlist by its name in any case, since Magic writes block nets in lower case."""
+    nets = {spice.net(node) for device in circuit.devices for node in device.nodes} | set(circuit.ports)
+    found = [net for net in nets if net.lower() == name.lower()]
+    if len(found) != 1:
+        raise BenchError(f"{circuit.name} has {len(found)} nets named {name} in some case, not one")
+    return found[0]
 
 
 def commit():
@@ -236,19 +296,19 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def describe(boundary, side):
+def describe(boundary, side, grid=None):
     if boundary is None:
-        return "none"
+        return f"none from {grid[0] / 1e9:.4g} to {grid[-1] / 1e9:.4g} GHz (the grid's ends)" if grid else "none"
     if boundary.beyond_grid:
         word = "below" if side == "lowest" else "above"
         return f"{word} {boundary.rate / 1e9:.4g} GHz (the grid's end)"
     return f"{boundary.rate / 1e9:.4g} GHz"
 
 
-def report(results, command, out, title, name, grid):
+def report(results, command, out, title, name, grid, made_at):
     """The table as Markdown and the plot of edge-count error against rate."""
     lines = [f"# {title}", "",
-             f"Written by `{command}` at commit {commit()}. A rate passes when exactly {divider.EXPECTED} rising edges "
+             f"Written by `{command}` at commit {made_at}. A rate passes when exactly {divider.EXPECTED} rising edges "
              f"of Y - Y_N (+{divider.HYSTERESIS * 1e3:.0f} mV after -{divider.HYSTERESIS * 1e3:.0f} mV) fall in "
              f"{divider.COUNT_CYCLES} input cycles after {divider.SETTLE_CYCLES} of settling, with a 400 mV peak-to-peak "
              f"sine at A. The grid runs from {grid[0] / 1e9:.4g} to {grid[-1] / 1e9:.4g} GHz in {len(grid)} points, and each "
@@ -261,7 +321,19 @@ def report(results, command, out, title, name, grid):
         top = next((point for point in sweep_result.points if sweep_result.highest and point.rate == sweep_result.highest.rate), None)
         peak = f"{top.smallest_peak * 1e3:.1f}" if top and top.smallest_peak is not None else "none"
         lines.append(f"| {corner} | {measured['swing_mv']:.1f} | {measured['supply_ma']:.2f} | {measured['delay_ps']:.1f} | "
-                     f"{describe(sweep_result.lowest, 'lowest')} | {describe(sweep_result.highest, 'highest')} | {peak} |")
+                     f"{describe(sweep_result.lowest, 'lowest', grid)} | {describe(sweep_result.highest, 'highest', grid)} | {peak} |")
+    lines += ["", f"Each figure beside a second one at {REFERENCE_RATE / 1e9:g} GHz: the swing against the slave's tail current "
+              "at the operating point times its extracted load, the mean supply current against the operating point's, "
+              "the delay at the first falling crossing of A in the window against ngspice's own measure of it, and the "
+              "largest output peak against ngspice's maximum over the window.", "",
+              "| corner | swing, Itail x RL (mV) | supply, operating point (mA) | first delay, ngspice (ps) | largest peak, ngspice (mV) |",
+              "|---|---|---|---|---|"]
+    for corner, result in results.items():
+        measured = result["reference"]
+        lines.append(f"| {corner} | {measured['swing_mv']:.1f}, {measured['swing_hand_mv']:.1f} | "
+                     f"{measured['supply_ma']:.2f}, {measured['supply_op_ma']:.2f} | "
+                     f"{measured['first_delay_ps']:.2f}, {measured['delay_check_ps']:.2f} | "
+                     f"{measured['peak_mv']:.1f}, {measured['peak_check_mv']:.1f} |")
     notes = []
     for corner, result in results.items():
         sweep_result = result["sweep"]
@@ -317,6 +389,7 @@ def main(argv=None):
     parser.add_argument("--title", default="Static divider rates")
     args = parser.parse_args(argv)
     command = "make study"
+    made_at = commit()
     grid = [point for point in divider.log_grid(GRID_GHZ[0] * 1e9, GRID_GHZ[1] * 1e9, GRID_POINTS)
             if point >= args.lowest_ghz * 1e9 * (1 - 1e-9)]
     if len(grid) < 2:
@@ -341,7 +414,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{args.name}.json").write_text(json.dumps(
         {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"]} for corner, result in results.items()}, indent=1))
-    report(results, command, args.out, args.title, args.name, grid)
+    report(results, command, args.out, args.title, args.name, grid, made_at)
     print(f"wrote {Path(args.out) / args.name}.md and .png")
     return 0
 

@@ -238,3 +238,23 @@ def test_ngspice_stopping_is_a_failed_point(tmp_path):
     point = rate.evaluator(conditions, tmp_path / "runs")(40e9)
     assert point.edges is None and not point.passes
     assert "ngspice" in point.reason
+
+
+def test_settled_levels_leave_out_the_overshoot():
+    print("levels of a square wave with a 50 mV overshoot at each edge")
+    times = [index * 1e-12 for index in range(41)]
+    values = []
+    for index in range(41):
+        high = (index // 10) % 2 == 1
+        level = 2.4 if high else 2.1
+        if index % 10 == 0:
+            level += 0.05 if high else -0.05
+        values.append(level)
+    high, low = rate.settled_levels(times, values, 0, 40e-12)
+    assert high == pytest.approx(2.4) and low == pytest.approx(2.1)
+
+
+def test_settled_levels_of_a_flat_wave_fail():
+    print("levels of a waveform that does not move")
+    with pytest.raises(BenchError, match="does not move"):
+        rate.settled_levels([0, 1, 2, 3], [1.0, 1.0, 1.0, 1.0], 0, 3)
