@@ -147,11 +147,11 @@ def peaks(wave, start, stop):
     return max(inside), min(inside)
 
 
-def count(conditions, rate, name, measures=(), cell=DIVIDER):
+def count(conditions, rate, name, measures=(), cell=DIVIDER, may_fail=()):
     """Rising output edges over the counting window at one input rate, the waveform, and what ngspice printed."""
     period = 1 / rate
     start, stop = SETTLE_CYCLES * period, (SETTLE_CYCLES + COUNT_CYCLES) * period
-    output = spice.run(deck(conditions, rate, name, measures=measures, cell=cell), conditions["dir"], name)
+    output = spice.run(deck(conditions, rate, name, measures=measures, cell=cell), conditions["dir"], name, may_fail)
     wave = read_waveform(Path(conditions["dir"]) / f"{name}.txt", stop)
     return len(rising_edges(wave, start, stop)), wave, output
 

@@ -47,18 +47,23 @@ def main():
     try:
         conditions = spice.environment()
         wanted = rates(LIMITS.read_text(), conditions["corner"])
-        results, lowest = {}, min(wanted.values())
+        results, lowest, period_ratio = {}, min(wanted.values()), None
         for name, rate in wanted.items():
             print(f"  {name}: {rate / 1e9:g} GHz over {divider.SETTLE_CYCLES + divider.COUNT_CYCLES} cycles")
             measures = period_measure() if rate == lowest else []
             start = time.monotonic()
-            edges, wave, output = divider.count(conditions, rate, name, measures)
+            edges, wave, output = divider.count(conditions, rate, name, measures, may_fail=["output_periods"] if measures else [])
             took = time.monotonic() - start
+            # A divider that does not divide leaves the measure failed; its count is still printed.
             if measures:
-                timed = spice.values(output, ["output_periods"])["output_periods"]
-                period_ratio = timed / ((LAST_RISE - FIRST_RISE) * 2 / rate)
-                print(f"  {name}: ngspice times {LAST_RISE - FIRST_RISE} output periods in {timed * 1e9:.4f} ns, "
-                      f"{period_ratio:.5f} of twice the input period")
+                try:
+                    timed = spice.values(output, ["output_periods"])["output_periods"]
+                except BenchError as error:
+                    print(f"  {name}: no output period, {error}")
+                else:
+                    period_ratio = timed / ((LAST_RISE - FIRST_RISE) * 2 / rate)
+                    print(f"  {name}: ngspice times {LAST_RISE - FIRST_RISE} output periods in {timed * 1e9:.4f} ns, "
+                          f"{period_ratio:.5f} of twice the input period")
             period = 1 / rate
             high, low = divider.peaks(wave, divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period)
             results[name] = edges
@@ -69,7 +74,8 @@ def main():
 
     for name, edges in results.items():
         spice.figure(name, edges)
-    spice.figure("period_ratio", period_ratio)
+    if period_ratio is not None:
+        spice.figure("period_ratio", period_ratio)
     return 0
 
 

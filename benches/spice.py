@@ -105,8 +105,9 @@ def environment():
     return values
 
 
-def run(deck, folder, name):
-    """Run one ngspice deck in batch mode, single-threaded, and return what it printed."""
+def run(deck, folder, name, may_fail=()):
+    """Run one ngspice deck in batch mode, single-threaded, and return what it printed. The measures
+    named in may_fail may fail without voiding the run; values() still refuses them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -120,19 +121,21 @@ def run(deck, folder, name):
     (folder / f"{name}.out").write_text(output)
     if done.returncode != 0:
         raise BenchError(f"ngspice stopped with exit code {done.returncode} on {path}: {first_error(output) or 'no message'}")
-    if error := first_error(output):
+    if error := first_error(output, may_fail):
         raise BenchError(f"ngspice on {path}: {error}")
     return output
 
 
-def first_error(output):
-    """The whole line of the first error that ngspice printed."""
-    match = ERROR.search(output)
-    if not match:
-        return ""
-    start = output.rfind("\n", 0, match.start()) + 1
-    end = output.find("\n", match.start())
-    return output[start:None if end < 0 else end].strip()
+def first_error(output, may_fail=()):
+    """The whole line of the first error that ngspice printed, leaving out the failure of a measure in may_fail."""
+    allowed = re.compile(rf"(?i)^error: measure\s+({'|'.join(map(re.escape, may_fail))})\s") if may_fail else None
+    for match in ERROR.finditer(output):
+        start = output.rfind("\n", 0, match.start()) + 1
+        end = output.find("\n", match.start())
+        line = output[start:None if end < 0 else end].strip()
+        if not (allowed and allowed.match(line)):
+            return line
+    return ""
 
 
 def operating_point(path):

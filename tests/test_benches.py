@@ -564,3 +564,16 @@ def test_densest_of_one_cell_in_either_order(points):
 def test_densest_of_a_cell_not_measured_fails():
     with pytest.raises(BenchError, match="no device of ph_ecl_latch_sink"):
         headroom.densest(HLO_POINTS, "ph_ecl_latch_sink")
+
+
+def test_listed_measure_may_fail_without_voiding_the_run():
+    output = "Error: measure  output_periods  trig(TRIG) : out of interval\n meas tran output_periods trig out val=0 rise=10 failed!\n"
+    assert spice.first_error(output, ["output_periods"]) == ""
+    assert "output_periods" in spice.first_error(output)
+    with pytest.raises(BenchError, match="failed"):
+        spice.values(output, ["output_periods"])
+
+
+def test_other_errors_still_void_the_run():
+    output = "Error: measure  output_periods  trig(TRIG) : out of interval\nError: no such vector out\n"
+    assert spice.first_error(output, ["output_periods"]) == "Error: no such vector out"
