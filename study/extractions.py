@@ -39,7 +39,7 @@ def difference(old, new):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="RL, a node capacitance and the highest rate under both extractions.")
     parser.add_argument("--signoff-sweep", default="build/study/rate/static_rate.json")
-    parser.add_argument("--pex-sweep", default="build/study/rate/static_rate_pex.json")
+    parser.add_argument("--pex-sweep", default="build/study/pex/static_rate_pex.json")
     parser.add_argument("--signoff-netlist", default=f"build/extracted/{CELL}.spice")
     parser.add_argument("--pex-netlist", default=f"build/pex/{CELL}.spice")
     parser.add_argument("--out", default="doc/results/static_pex.md")

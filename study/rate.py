@@ -320,20 +320,13 @@ def report(results, command, out, title, name, grid, made_at):
         sweep_result, measured = result["sweep"], result["reference"]
         top = next((point for point in sweep_result.points if sweep_result.highest and point.rate == sweep_result.highest.rate), None)
         peak = f"{top.smallest_peak * 1e3:.1f}" if top and top.smallest_peak is not None else "none"
-        lines.append(f"| {corner} | {measured['swing_mv']:.1f} | {measured['supply_ma']:.2f} | {measured['delay_ps']:.1f} | "
+        at_reference = (f"{measured['swing_mv']:.1f} | {measured['supply_ma']:.2f} | {measured['delay_ps']:.1f}" if measured
+                        else "not run | not run | not run")
+        lines.append(f"| {corner} | {at_reference} | "
                      f"{describe(sweep_result.lowest, 'lowest', grid)} | {describe(sweep_result.highest, 'highest', grid)} | {peak} |")
-    lines += ["", f"Each figure beside a second one at {REFERENCE_RATE / 1e9:g} GHz: the swing against the slave's tail current "
-              "at the operating point times its extracted load, the mean supply current against the operating point's, "
-              "the delay at the first falling crossing of A in the window against ngspice's own measure of it, and the "
-              "largest output peak against ngspice's maximum over the window.", "",
-              "| corner | swing, Itail x RL (mV) | supply, operating point (mA) | first delay, ngspice (ps) | largest peak, ngspice (mV) |",
-              "|---|---|---|---|---|"]
-    for corner, result in results.items():
-        measured = result["reference"]
-        lines.append(f"| {corner} | {measured['swing_mv']:.1f}, {measured['swing_hand_mv']:.1f} | "
-                     f"{measured['supply_ma']:.2f}, {measured['supply_op_ma']:.2f} | "
-                     f"{measured['first_delay_ps']:.2f}, {measured['delay_check_ps']:.2f} | "
-                     f"{measured['peak_mv']:.1f}, {measured['peak_check_mv']:.1f} |")
+    checked = {corner: result["reference"] for corner, result in results.items() if result["reference"]}
+    if checked:
+        lines += checks(checked)
     notes = []
     for corner, result in results.items():
         sweep_result = result["sweep"]
@@ -352,6 +345,22 @@ def report(results, command, out, title, name, grid, made_at):
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{name}.md").write_text("\n".join(lines))
     plot(results, out / f"{name}.png", command)
+
+
+def checks(checked):
+    """The table of each reference figure beside its second figure."""
+    lines = ["", f"Each figure beside a second one at {REFERENCE_RATE / 1e9:g} GHz: the swing against the slave's tail current "
+             "at the operating point times its extracted load, the mean supply current against the operating point's, "
+             "the delay at the first falling crossing of A in the window against ngspice's own measure of it, and the "
+             "largest output peak against ngspice's maximum over the window.", "",
+             "| corner | swing, Itail x RL (mV) | supply, operating point (mA) | first delay, ngspice (ps) | largest peak, ngspice (mV) |",
+             "|---|---|---|---|---|"]
+    for corner, measured in checked.items():
+        lines.append(f"| {corner} | {measured['swing_mv']:.1f}, {measured['swing_hand_mv']:.1f} | "
+                     f"{measured['supply_ma']:.2f}, {measured['supply_op_ma']:.2f} | "
+                     f"{measured['first_delay_ps']:.2f}, {measured['delay_check_ps']:.2f} | "
+                     f"{measured['peak_mv']:.1f}, {measured['peak_check_mv']:.1f} |")
+    return lines
 
 
 def plot(results, path, command):
@@ -387,6 +396,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="another extraction of the divider, swapped in for signoff's")
     parser.add_argument("--lowest-ghz", type=float, default=GRID_GHZ[0], help="leave out grid points below this rate")
     parser.add_argument("--title", default="Static divider rates")
+    parser.add_argument("--no-reference", action="store_true",
+                        help="leave out the figures at the reference rate, which probe the signoff netlist's device names")
     args = parser.parse_args(argv)
     command = "make study"
     made_at = commit()
@@ -406,7 +417,7 @@ def main(argv=None):
             print(f"sweeping {corner}", flush=True)
             result = sweep(evaluator(conditions, folder), grid, jobs=args.jobs)
             print(f"  {corner}: lowest {describe(result.lowest, 'lowest')}, highest {describe(result.highest, 'highest')}", flush=True)
-            results[corner] = {"sweep": result, "reference": reference(conditions, folder)}
+            results[corner] = {"sweep": result, "reference": None if args.no_reference else reference(conditions, folder)}
     except BenchError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

@@ -258,3 +258,13 @@ def test_settled_levels_of_a_flat_wave_fail():
     print("levels of a waveform that does not move")
     with pytest.raises(BenchError, match="does not move"):
         rate.settled_levels([0, 1, 2, 3], [1.0, 1.0, 1.0, 1.0], 0, 3)
+
+
+def test_report_without_reference_figures(tmp_path):
+    print("writing a report of a sweep with no reference figures")
+    result = rate.sweep(window(3e9, 45e9, failed=[GRID[6]]), GRID)
+    rate.report({"typ_3p30V_27C": {"sweep": result, "reference": None}}, "make study", tmp_path, "Rates", "rates", GRID, "abc1234")
+    text = (tmp_path / "rates.md").read_text()
+    assert "at commit abc1234" in text and "not run | not run | not run" in text
+    assert "the run at 64 GHz failed: ngspice stopped" in text
+    assert "Itail x RL" not in text and (tmp_path / "rates.png").stat().st_size > 0
