@@ -12,24 +12,36 @@ import pex  # noqa: E402
 import rate  # noqa: E402
 
 CELL = "ph_divider_static"
-# the master latch's load on its Q output, and the slave's output, which runs to the master and the output buffer
-LOAD = ("VCC", "MQ")
-NET = "SQ"
+# The slave's Q output (SQ) runs to the master and the output buffer. klayout-pex names only labelled nets,
+# so SQ is found in each netlist as the base of the follower whose emitter is the port Y.
+OUTPUT = "Y"
 CORNER = "typ_3p30V_27C"
 
 
 def highest(path, corner=CORNER):
-    """The highest passing rate of a sweep's JSON at a corner, and whether it lies beyond the grid."""
+    """The highest passing rate of a sweep's JSON at a corner, whether it lies beyond the grid, and the
+    commit that the sweep ran on."""
     path = Path(path)
     if not path.is_file():
         raise pex.PexError(f"no sweep at {path}")
     try:
-        found = json.loads(path.read_text())[corner]["sweep"]["highest"]
+        entry = json.loads(path.read_text())[corner]
+        found, made_at = entry["sweep"]["highest"], entry["commit"]
     except (json.JSONDecodeError, KeyError, TypeError):
-        raise pex.PexError(f"{path} holds no highest rate at {corner}") from None
+        raise pex.PexError(f"{path} holds no highest rate and commit at {corner}") from None
     if found is None:
         raise pex.PexError(f"{path}: no rate passed at {corner}")
-    return found["rate"], found["beyond_grid"]
+    return found["rate"], found["beyond_grid"], made_at
+
+
+def follower_base(netlist, emitter=OUTPUT):
+    """The base net of the one npn13G2 whose emitter is on the given net."""
+    found = {pex.net_of(item.nodes[1]) for item in netlist.elements
+             if item.kind == "X" and item.model.lower() == pex.NPN_MODEL and len(item.nodes) >= 3
+             and pex.net_of(item.nodes[2]) == emitter.lower()}
+    if len(found) != 1:
+        raise pex.PexError(f"{netlist.where}: {len(found)} npn13G2 bases follow into {emitter}, not one")
+    return found.pop()
 
 
 def difference(old, new):
@@ -50,26 +62,29 @@ def main(argv=None):
         for source, path in (("signoff", args.signoff_netlist), ("klayout-pex", args.pex_netlist)):
             netlist = pex.load_netlist(path, CELL)
             folder = pex.OUTPUT / f"{CELL}.values" / source
-            load = pex.load_resistance(netlist, *LOAD, lambda devices: pex.resistor_values(devices, at, folder))
+            net = follower_base(netlist)
+            load = pex.load_resistance(netlist, "VCC", net, lambda devices: pex.resistor_values(devices, at, folder))
             figures[source] = {"rl": load.total_ohms, "device": load.device_ohms, "wiring": load.wiring_ohms,
-                               "c": pex.net_capacitance(netlist, NET) * 1e15}
+                               "c": pex.net_capacitance(netlist, net) * 1e15, "net": net}
         rates = {"signoff": highest(args.signoff_sweep), "klayout-pex": highest(args.pex_sweep)}
     except (pex.PexError, OSError) as error:
         print(f"extractions: {error}", file=sys.stderr)
         return 1
 
     def rate_text(found):
-        value, beyond = found
+        value, beyond, _ = found
         return f"above {value / 1e9:.4g} (the grid's end)" if beyond else f"{value / 1e9:.4g}"
 
     old, new = figures["signoff"], figures["klayout-pex"]
-    rows = [("RL, VCC to MQ (ohm)", old["rl"], new["rl"]), ("of which the rppd device (ohm)", old["device"], new["device"]),
-            ("of which wiring in series (ohm)", old["wiring"], new["wiring"]), (f"capacitance on {NET} (fF)", old["c"], new["c"])]
+    rows = [("RL, VCC to SQ (ohm)", old["rl"], new["rl"]), ("of which the rppd device (ohm)", old["device"], new["device"]),
+            ("of which wiring in series (ohm)", old["wiring"], new["wiring"]), ("capacitance on SQ (fF)", old["c"], new["c"])]
     lines = [f"# {CELL} under two extractions", "",
-             f"Written by `make study` at commit {rate.commit()}, at {CORNER}. The signoff netlist is Magic's RC extraction "
+             f"Written by `make study` at commit {rate.commit()}, at {CORNER}, from sweeps run at commit "
+             f"{rates['signoff'][2]} (signoff) and {rates['klayout-pex'][2]} (klayout-pex). The signoff netlist is Magic's RC extraction "
              "that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in capacitance mode, "
              "because its resistance pass has no model of the npn13G2 emitter window, so it holds no wiring resistance. "
-             "Each rppd is simulated alone at 0.1 V. The highest rate is the rate sweep's upper boundary, bisected to 1 %, "
+             f"SQ, the slave's Q output, is the base of the output follower into Y (named {old['net']} and {new['net']} "
+             "in the two netlists). Each rppd is simulated alone at 0.1 V. The highest rate is the rate sweep's upper boundary, bisected to 1 %, "
              "with the klayout-pex netlist swapped in for the divider and everything else unchanged.", "",
              "| figure | signoff | klayout-pex | difference |", "|---|---|---|---|"]
     for label, first, second in rows:

@@ -424,7 +424,8 @@ def main(argv=None):
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{args.name}.json").write_text(json.dumps(
-        {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"]} for corner, result in results.items()}, indent=1))
+        {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"], "commit": made_at}
+         for corner, result in results.items()}, indent=1))
     report(results, command, args.out, args.title, args.name, grid, made_at)
     print(f"wrote {Path(args.out) / args.name}.md and .png")
     return 0

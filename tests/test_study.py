@@ -196,7 +196,7 @@ def test_swap_without_the_subcircuit_fails():
 
 def write_sweep(path, highest):
     import json
-    path.write_text(json.dumps({"typ_3p30V_27C": {"sweep": {"highest": highest}}}))
+    path.write_text(json.dumps({"typ_3p30V_27C": {"sweep": {"highest": highest}, "commit": "abc1234"}}))
     return path
 
 
@@ -204,7 +204,7 @@ def test_highest_rate_read_from_a_sweep(tmp_path):
     print("reading the highest rate of a sweep")
     import extractions
     path = write_sweep(tmp_path / "sweep.json", {"rate": 8.5e10, "beyond_grid": False})
-    assert extractions.highest(path) == (8.5e10, False)
+    assert extractions.highest(path) == (8.5e10, False, "abc1234")
 
 
 def test_highest_rate_of_a_missing_sweep_fails(tmp_path):
@@ -219,7 +219,7 @@ def test_highest_rate_of_a_garbled_sweep_fails(tmp_path):
     import extractions
     path = tmp_path / "sweep.json"
     path.write_text("{typ")
-    with pytest.raises(extractions.pex.PexError, match="holds no highest rate"):
+    with pytest.raises(extractions.pex.PexError, match="holds no highest rate and commit"):
         extractions.highest(path)
 
 
@@ -268,3 +268,19 @@ def test_report_without_reference_figures(tmp_path):
     assert "at commit abc1234" in text and "not run | not run | not run" in text
     assert "the run at 64 GHz failed: ngspice stopped" in text
     assert "Itail x RL" not in text and (tmp_path / "rates.png").stat().st_size > 0
+
+
+def test_follower_base_found_from_the_output_port():
+    print("finding the net that follows into Y")
+    import extractions
+    netlist = extractions.pex.read_netlist(".subckt cell Y VCC VEE\nXQ30 VCC _56 Y VEE npn13G2 Nx=1\n"
+                                           "XQ1 _56 _2 _3 VEE npn13G2 Nx=1\n.ends\n", "case", "cell")
+    assert extractions.follower_base(netlist) == "_56"
+
+
+def test_follower_base_missing_fails():
+    print("finding a follower into Y where there is none")
+    import extractions
+    netlist = extractions.pex.read_netlist(".subckt cell Y VCC VEE\nXQ1 VCC _2 _3 VEE npn13G2 Nx=1\n.ends\n", "case", "cell")
+    with pytest.raises(extractions.pex.PexError, match="0 npn13G2 bases follow into Y"):
+        extractions.follower_base(netlist)
