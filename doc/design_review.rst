@@ -330,8 +330,9 @@ read the plan as changed and added R26 to R30.
      - medium
      - None yet. The complete HLO divider is run at 75 GHz at the slow corner as soon as it exists.
      - Not built yet: ``ecl:spec:hlo_high_rate_slow``. The static divider shows the cost: the bare static
-       loop reached 87 GHz at the slow corner, and the complete block passes 60 GHz there (see
-       doc/results/static_rate.md for its highest rate).
+       loop reached 87 GHz at the slow corner, and the complete block reaches 65.1 GHz there and 89.5 GHz
+       at typical (``make study`` at commit a849c84, doc/results/static_rate.md), 8 % and 12 % above its
+       rows.
    * - R30
      - The budget lines summed to the whole 50 minutes, with no line for installs or OpenROAD.
      - low

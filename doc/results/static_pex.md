@@ -1,0 +1,11 @@
+# ph_divider_static under two extractions
+
+Written by `make study` at commit a849c84, at typ_3p30V_27C, from sweeps run at commit a849c84 (signoff) and a849c84 (klayout-pex). The signoff netlist is Magic's RC extraction that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in capacitance mode, because its resistance pass has no model of the npn13G2 emitter window, so it holds no wiring resistance. SQ, the slave's Q output, is the base of the output follower into Y (named sq and _56 in the two netlists). Each rppd is simulated alone at 0.1 V. The highest rate is the rate sweep's upper boundary, bisected to 1 %, with the klayout-pex netlist swapped in for the divider and everything else unchanged.
+
+| figure | signoff | klayout-pex | difference |
+|---|---|---|---|
+| RL, VCC to SQ (ohm) | 104.271 | 100.160 | -3.9 % |
+| of which the rppd device (ohm) | 100.160 | 100.160 | +0.0 % |
+| of which wiring in series (ohm) | 4.111 | 0.000 | -100.0 % |
+| capacitance on SQ (fF) | 13.538 | 12.365 | -8.7 % |
+| highest rate (GHz) | 89.53 | 91.99 | +2.7 % |
