@@ -299,8 +299,8 @@ In the `make study` run of commit a849c84 the static divider divides from 0.31 t
 corner and from 0.52 to 65.1 GHz at the slow corner, against the locked 1 GHz at both and 80 and 60 GHz.
 Below the lowest rate the clock buffer's edges are too slow and the output chatters (64 and more rising
 edges instead of 32). Above the highest rate some half-cycles of the output stay under 50 mV and their edges are not
-counted: at typical 90.0 GHz gives 21 edges with a smallest peak of 44 mV, where 89.5 GHz gave 32 with
-92 mV. The klayout-pex netlist gives 8.7 % less
+counted, or the divider slips: at typical 90.0 GHz gives 21 edges with a smallest peak of 44 mV, where
+89.5 GHz gave 32 with 92 mV, and at slow 65.4 GHz gives 33 edges with 78 mV. The klayout-pex netlist gives 8.7 % less
 capacitance on the slave's output, no wiring resistance, and a highest rate 2.7 % above the signoff
 netlist's.
 
