@@ -6,7 +6,7 @@ the review found, its severity, the fix that the design took, and the test or ru
 A row whose test is not built yet names its row in ``signoff/pending``, which CI prints on every run.
 
 Rows whose cover exists are judged by ``signoff run signoff/ecl.toml`` on the netlists that
-``signoff extract`` writes. The figures quoted below come from that run on this commit, at the typical
+``signoff extract`` writes. The figures quoted below come from that run on commit a85228a, at the typical
 corner typ_3p30V_27C, the slow corner slow_3p135V_125C and the fast corner fast_3p465V_m40C, with the
 headroom points added by ``at``.
 
@@ -27,12 +27,13 @@ headroom points added by ``at``.
        table lists off devices, the dummy, the cascode and the cascoded pair.
      - Bench ``headroom`` measures every npn13G2 of ph_ecl_latch_static, ph_ecl_tail_bias,
        ph_ecl_latch_hlo and ph_ecl_latch_sink (at SEL 1111), the HLO dummies and off devices included,
-       in four states (reading 1 and 0, holding 0 and 1 against the data) at every combination of -40,
-       27 and 125 C with 3.135, 3.3 and 3.465 V, at all three corners. Row vce_max holds (largest
-       1.23 V, the HLO latch's off latch clock transistor at the slow corner, -40 C and 3.465 V). Row
+       in four states (reading 1 and 0, holding 0 and 1 against the data), and of ph_divider_static, a
+       lone ph_ecl_clock_buffer and a lone ph_ecl_output_buffer with A 0.2 V above and below VREF, at
+       every combination of -40, 27 and 125 C with 3.135, 3.3 and 3.465 V, at all three corners. Row
+       vce_max holds (largest 1.33 V, the clock buffer's first-stage follower XQF1 with its base low, at
+       the slow corner, -40 C and 3.465 V, where its VCE is the 370 mV swing plus a cold VBE). Row
        vce_min_on misses at 125 C at the typical and slow corners (R21) and holds elsewhere. Row vcas_drop
-       holds (0.14 to 0.16 V). The cascoded cells themselves (clock buffer, ring stage) are not drawn yet:
-       ``design:cell:ph_ecl_clock_buffer`` and ``design:block:ph_ring_oscillator``.
+       holds (0.14 to 0.16 V). The ring stage is not drawn yet: ``design:block:ph_ring_oscillator``.
    * - R2
      - The CML-to-CMOS input left the PMOS pair's common-mode range hot with VCC high and VDD low, and
        the output path mixed levels.

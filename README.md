@@ -96,8 +96,8 @@ swing. The second stage restores the 300 mV clock level. Every follower carries 
 | slow_3p135V_125C | 12.2 | 25.6 ps |
 | fast_3p465V_m40C | 30.8 | 9.4 ps |
 
-These figures are from bench `clock`, with the buffer driving the clock pairs of a divider's two
-static latches from a 400 mV peak-to-peak sine at A. Row clock_transition holds the transition at
+These figures are from bench `clock` in the signoff run of commit a85228a, with the buffer driving the
+clock pairs of a divider's two static latches from a 400 mV peak-to-peak sine at A. Row clock_transition holds the transition at
 30 ps or less. Row clock_transition_hand compares it with 0.6 of the clock's swing over the gain times
 the sine's slope at VREF (1.26 mV/ps), and the measured edge is 1.14 to 1.15 times that hand value,
 because the limiting stages compress the ends of each edge.
@@ -308,14 +308,19 @@ netlist's.
 
 | budget | limit | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 9 min 57 s |
-| characterisation, three latch cells at typical and slow | 4 min | 259 s, over |
-| signoff run, ecl.toml, three corners | 20 min | 306 s |
-| pytest | 4 min | 15 s |
+| whole CI run, 2 cores | 50 min | 9 min 56 s |
+| characterisation, three latch cells at typical and slow | 4 min | 172 s |
+| signoff run, ecl.toml, three corners | 20 min | 391 s |
+| pytest | 4 min | 20 s |
+| one divider transient, 80 input cycles | 60 s | 31 s at 1 GHz |
+| core current of ph_divider_static at typical | 6 mA within 10 % | 5.57 mA |
 
-The last-run column is one `.ci/run` of commit 11bb3aa on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1`. Of its 597 s, the virtual environment took 7 s and the pinned packages 5 s.
-Within the signoff run the arcs check, which simulates the Liberty files again, took 254 s and the spec
-group 306 s, side by side. The HLO latch and its sink added about 95 s to the signoff run against the run
-before them (209 s). Characterisation took 208 to 259 s in the five CI runs with the HLO latch, and went
-over its 4 min line in this one (`design:budget:characterise`). The chain rows are not built yet, and the 20 minute budget is set for them.
+The last-run column is one `.ci/run` of commit a85228a on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. Of its 596 s, the virtual environment took 5 s and the pinned packages 4 s.
+Within the signoff run the spec group took 390 s and the arcs check, which simulates the Liberty files
+again, 249 s, side by side. The clock buffer, the output buffer and the static divider with their benches
+added about 90 s to the signoff run against the run before them (295 to 306 s). Each 1 GHz edge count
+took 28 to 31 s, and each of the 60, 80 and 115 GHz runs 5 s. Characterisation took 208 to 259 s in the
+five CI runs before this issue and went over its 4 min line once (`design:budget:characterise`). The
+core current comes from bench `current` in the signoff run of the same commit. The chain rows are not
+built yet, and the 20 minute budget is set for them.
