@@ -6,9 +6,10 @@ the review found, its severity, the fix that the design took, and the test or ru
 A row whose test is not built yet names its row in ``signoff/pending``, which CI prints on every run.
 
 Rows whose cover exists are judged by ``signoff run signoff/ecl.toml`` on the netlists that
-``signoff extract`` writes. The figures quoted below come from that run on commit a85228a, at the typical
-corner typ_3p30V_27C, the slow corner slow_3p135V_125C and the fast corner fast_3p465V_m40C, with the
-headroom points added by ``at``.
+``signoff extract`` writes, at the typical corner typ_3p30V_27C, the slow corner slow_3p135V_125C and the
+fast corner fast_3p465V_m40C, with the headroom points added by ``at``. The figures of rows R1, R16, R25
+and R27 come from that run on commit a85228a. The other rows quote the runs of the commits that built
+their cover; in the run of a85228a the cells behind them are unchanged.
 
 .. list-table::
    :header-rows: 1
