@@ -58,7 +58,7 @@ run-signoff:
 study: layout extract
 	-signoff sim signoff/ecl.toml edges --corner $(TYPICAL),$(SLOW) --out build/study/sim
 	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
-	$(PYTHON) study/pex.py extract ph_divider_static
+	$(PYTHON) study/pex.py ph_divider_static
 	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) --jobs 2 --lowest-ghz 8 --no-reference \
 		--netlist build/pex/ph_divider_static.spice --name static_rate_pex --out build/study/pex --work build/study/pex \
 		--title "Static divider rates, klayout-pex extraction"

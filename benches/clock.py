@@ -28,12 +28,8 @@ def load_lines(vdd):
 
 
 def head(conditions, title):
-    vdd = conditions["vdd"]
-    return [f"* {title} at {vdd} V and {conditions['temp']} C",
-            f".include {conditions['header']}", f".include {conditions['netlist']}",
-            f"vcc vcc 0 {vdd:.4f}", f"xbias vbr vcas vcc 0 {divider.BIAS}",
-            f"vref vref 0 {vdd - divider.VREF_DROP:.4f}",
-            f"xbuf a vref clk clk_n vbr vcas vcc 0 {BUFFER}", *load_lines(vdd)]
+    return [*divider.supplies(conditions, title), f"xbuf a vref clk clk_n vbr vcas vcc 0 {BUFFER}",
+            *load_lines(conditions["vdd"])]
 
 
 def transient_deck(conditions):

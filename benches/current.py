@@ -7,19 +7,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
+import drive  # noqa: E402
 import elements  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 LATCHES = ("XMASTER", "XSLAVE")
 TAIL = "XQT"
-INSTANCE = "xdiv"
-PORTS = dict(zip("A VREF Y Y_N VBR VCAS VCC VEE".split(), divider.PORTS.split()))
-
-
-def node(name):
-    """The bench's name of a net of the divider's flat netlist."""
-    return PORTS.get(name, f"{INSTANCE}.{name.lower()}")
+INSTANCE = drive.INSTANCES[divider.DIVIDER]
 
 
 def tails(circuit):
@@ -34,19 +29,15 @@ def tails(circuit):
     return found
 
 
-def deck(conditions, found):
+def deck(conditions, circuit, found):
     """The divider at an operating point with A above VREF, each tail's emitter current and resistor drop echoed."""
-    vdd = conditions["vdd"]
-    vref = vdd - divider.VREF_DROP
-    lines = [f"* core current of {divider.DIVIDER} at {vdd} V and {conditions['temp']} C",
-             f".include {conditions['header']}", f".include {conditions['netlist']}",
-             f"vcc vcc 0 {vdd:.4f}", f"xbias vbr vcas vcc 0 {divider.BIAS}",
-             f"vref vref 0 {vref:.4f}", f"va a 0 {vref + divider.SWING_PP / 2:.4f}",
-             f"{INSTANCE} {divider.PORTS} {divider.DIVIDER}",
+    vref = conditions["vdd"] - divider.VREF_DROP
+    lines = [*divider.supplies(conditions, f"core current of {divider.DIVIDER}"),
+             f"va a 0 {vref + divider.SWING_PP / 2:.4f}", drive.instance_line(divider.DIVIDER),
              f"cy y 0 {divider.LOAD_FF}f", f"cyn y_n 0 {divider.LOAD_FF}f", ".control", "op"]
     for index, (_, tail, resistor) in enumerate(found):
         probe = f"@q.{INSTANCE}.{tail.name.lower()}.qnpn13g2"
-        top, bottom = (node(name) for name in resistor.nodes[:2])
+        top, bottom = (drive.node(INSTANCE, circuit, name) for name in resistor.nodes[:2])
         across = f"v({top}) - v({bottom})" if bottom != "0" else f"v({top})"
         lines += [f'echo "collector{index} = $&{probe}[ic]"', f'echo "base{index} = $&{probe}[ib]"',
                   f"let across{index} = {across}", f'echo "drop{index} = $&across{index}"']
@@ -60,7 +51,7 @@ def main():
         circuit = spice.subcircuit(spice.read_netlist(conditions["netlist"]), divider.DIVIDER)
         found = tails(circuit)
         names = [f"{kind}{index}" for index in range(len(found)) for kind in ("collector", "base", "drop")]
-        measured = spice.values(spice.run(deck(conditions, found), conditions["dir"], "current"), names)
+        measured = spice.values(spice.run(deck(conditions, circuit, found), conditions["dir"], "current"), names)
         ohms = elements.resistances(conditions, [resistor for _, _, resistor in found], conditions["dir"])
     except BenchError as error:
         return spice.fail(error)

@@ -5,11 +5,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import drive
 import spice
 from spice import BenchError
 
 DIVIDER, BIAS = "ph_divider_static", "ph_ecl_tail_bias"
-PORTS = "a vref y y_n vbr vcas vcc 0"
+PORTS = " ".join(drive.PORTS[DIVIDER].values())
 SWING_PP = 0.4
 # VREF is the level-2 common mode, one VBE and half a swing below VCC
 VREF_DROP = 1.05
@@ -42,7 +43,15 @@ def rate_name(figure):
     return float(match[1].replace("p", ".")) * 1e9
 
 
-def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVIDER, extra=(), measures=(), columns=("out",),
+def supplies(conditions, title):
+    """Title, models and netlist, VCC, the tail bias on VBR and VCAS, and VREF at the level-2 common mode."""
+    vdd = conditions["vdd"]
+    return [f"* {title} at {vdd} V and {conditions['temp']} C", f".include {conditions['header']}",
+            f".include {conditions['netlist']}", f"vcc vcc 0 {vdd:.4f}", f"xbias vbr vcas vcc 0 {BIAS}",
+            f"vref vref 0 {vdd - VREF_DROP:.4f}"]
+
+
+def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVIDER, measures=(), columns=("out",),
          before=(), saves=()):
     """The divider on its tail bias, a sine of 400 mV peak to peak at A against VREF, both outputs
     loaded, and the columns (out = Y - Y_N, y, clock_in = A - VREF, supply = the divider's VCC current)
@@ -57,19 +66,13 @@ def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVID
     period = 1 / rate
     step = min(period / STEPS_PER_CYCLE, MAX_STEP_PS * 1e-12)
     lines = [
-        f"* {cell} at {rate / 1e9:g} GHz, {vdd} V, {conditions['temp']} C",
-        f".include {conditions['header']}",
-        f".include {conditions['netlist']}",
-        f"vcc vcc 0 {vdd:.4f}",
-        f"xbias vbr vcas vcc 0 {BIAS}",
-        f"vref vref 0 {vref:.4f}",
+        *supplies(conditions, f"{cell} at {rate / 1e9:g} GHz"),
         # start at the sine's peak, with the master transparent
         f"va a 0 dc {vref + SWING_PP / 2:.4f} sin({vref:.4f} {SWING_PP / 2:.4f} {rate:.6g} 0 0 90)",
         f"vdiv vcc vcc_div 0",
         f"xdiv {PORTS.replace(' vcc ', ' vcc_div ')} {cell}",
         f"cy y 0 {LOAD_FF}f",
         f"cyn y_n 0 {LOAD_FF}f",
-        *extra,
         f".option {OPTIONS}",
         ".control",
         f"save v(y) v(y_n) v(a) v(vref) vdiv#branch{''.join(' ' + save for save in saves)}",

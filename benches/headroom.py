@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import divider  # noqa: E402
 import drive  # noqa: E402
 import elements  # noqa: E402
 import spice  # noqa: E402
@@ -19,8 +20,6 @@ SEL = "1111"
 STATES = {"read_1": (1, 1, None), "read_0": (1, 0, None), "hold_0": (0, 1, 0), "hold_1": (0, 0, 1)}
 # A above or below VREF, and the value that the divider's slave starts from
 BLOCK_STATES = {"clock_high_0": (1, 0), "clock_high_1": (1, 1), "clock_low_0": (0, 0), "clock_low_1": (0, 1)}
-SWING_A = 0.2
-VREF_DROP = 1.05
 
 
 def probes(netlist, cells=CELLS):
@@ -93,18 +92,16 @@ def block_deck(conditions, netlist, state):
     below VREF and the divider's latches started from a stored value."""
     clock, stored = BLOCK_STATES[state]
     vdd = conditions["vdd"]
-    vref = vdd - VREF_DROP
+    vref, peak = vdd - divider.VREF_DROP, divider.SWING_PP / 2
     high, low = vdd, vdd - drive.SWING
     # the master reads the slave's inverse while A is high, and the slave follows the master while it is low
     master = 1 - stored if clock else stored
     levels = {"sq": stored, "sq_n": 1 - stored, "mq": master, "mq_n": 1 - master}
     instance = drive.INSTANCES[BLOCKS[0]]
-    lines = [f"* headroom of {' and '.join(BLOCKS)}, {state}, at {vdd} V and {conditions['temp']} C",
-             f".include {conditions['header']}", f".include {conditions['netlist']}",
-             f"vcc vcc 0 {vdd:.4f}", f"vref vref 0 {vref:.4f}",
-             f"va a 0 {vref + (SWING_A if clock else -SWING_A):.4f}",
+    lines = [*divider.supplies(conditions, f"headroom of {' and '.join(BLOCKS)}, {state}"),
+             f"va a 0 {vref + (peak if clock else -peak):.4f}",
              f"voa ob_a 0 {high if stored else low:.4f}", f"voan ob_a_n 0 {low if stored else high:.4f}",
-             drive.instance_line("ph_ecl_tail_bias"), *(drive.instance_line(cell) for cell in BLOCKS),
+             *(drive.instance_line(cell) for cell in BLOCKS),
              *drive.nodeset({f"{instance}.{net}": high if value else low for net, value in levels.items()})]
     probed = [current for _, _, _, current, _ in probes(netlist, BLOCKS)]
     reads = [f'echo "v{index} = $&v({name})"' for index, name in enumerate(block_nodes(netlist))]

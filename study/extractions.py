@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -10,6 +11,8 @@ sys.path.insert(0, str(ROOT / "study"))
 
 import pex  # noqa: E402
 import rate  # noqa: E402
+import elements  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 CELL = "ph_divider_static"
 # The slave's Q output (SQ) runs to the master and the output buffer. klayout-pex names only labelled nets,
@@ -55,19 +58,26 @@ def main(argv=None):
     parser.add_argument("--signoff-netlist", default=f"build/extracted/{CELL}.spice")
     parser.add_argument("--pex-netlist", default=f"build/pex/{CELL}.spice")
     parser.add_argument("--out", default="doc/results/static_pex.md")
+    parser.add_argument("--sim", default="build/study/sim", help="--out folder of the signoff sim run that the sweep used")
     args = parser.parse_args(argv)
+    # ngspice finds the kit's compiled models through the start-up file that signoff wrote
+    os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
     try:
-        at = pex.corner(CORNER)
+        conditions = rate.conditions_from(args.sim, CORNER)
         figures = {}
         for source, path in (("signoff", args.signoff_netlist), ("klayout-pex", args.pex_netlist)):
             netlist = pex.load_netlist(path, CELL)
             folder = pex.OUTPUT / f"{CELL}.values" / source
+
+            def device_ohms(devices):
+                return elements.resistances(conditions, devices, folder)
+
             net = follower_base(netlist)
-            load = pex.load_resistance(netlist, "VCC", net, lambda devices: pex.resistor_values(devices, at, folder))
+            load = pex.load_resistance(netlist, "VCC", net, device_ohms)
             figures[source] = {"rl": load.total_ohms, "device": load.device_ohms, "wiring": load.wiring_ohms,
                                "c": pex.net_capacitance(netlist, net) * 1e15, "net": net}
         rates = {"signoff": highest(args.signoff_sweep), "klayout-pex": highest(args.pex_sweep)}
-    except (pex.PexError, OSError) as error:
+    except (pex.PexError, BenchError, OSError) as error:
         print(f"extractions: {error}", file=sys.stderr)
         return 1
 
@@ -84,7 +94,7 @@ def main(argv=None):
              "that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in capacitance mode, "
              "because its resistance pass has no model of the npn13G2 emitter window, so it holds no wiring resistance. "
              f"SQ, the slave's Q output, is the base of the output follower into Y (named {old['net']} and {new['net']} "
-             "in the two netlists). Each rppd is simulated alone at 0.1 V. The highest rate is the rate sweep's upper boundary, bisected to 1 %, "
+             "in the two netlists). Each rppd is simulated alone at 0.1 V under the header of signoff's sim run that the sweep used. The highest rate is the rate sweep's upper boundary, bisected to 1 %, "
              "with the klayout-pex netlist swapped in for the divider and everything else unchanged.", "",
              "| figure | signoff | klayout-pex | difference |", "|---|---|---|---|"]
     for label, first, second in rows:

@@ -7,15 +7,11 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build" / "pex"
-SIGNOFF_NETLISTS = ROOT / "build" / "extracted"
-SIGNOFF_CONFIG = ROOT / "signoff" / "ecl.toml"
-KPEX_TIMEOUT = 1800
 
 RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
 TAP_MODELS = ("ptap1", "ntap1")
@@ -241,74 +237,6 @@ def load_resistance(netlist, first, second, device_ohms):
     return Load([item.name for item in devices], 1.0 / sum(1.0 / ohms for ohms in values), total)
 
 
-# Device values in ngspice
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    temp: float
-    res: str = "typ"
-
-
-def corner(name, config=SIGNOFF_CONFIG):
-    """A corner of the signoff configuration or of the file it includes."""
-    found = []
-    path = Path(config)
-    while path:
-        table = tomllib.loads(path.read_text())
-        found += table.get("corner", [])
-        path = ROOT / table["include"] if "include" in table else None
-    for entry in found:
-        if entry.get("name") == name:
-            return Corner(name, float(entry["temp"]), entry.get("res", "typ"))
-    raise PexError(f"no corner {name} in {config}")
-
-
-def spice_init(folder):
-    """Write the .spiceinit that loads the kit's OSDI models."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def resistor_values(devices, at, folder):
-    """Ohms of each resistor device alone at 0.1 V, its low end and body grounded, at a corner."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder)
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-    lines = [f"* resistor values at {at.name}", f".lib {models}/cornerRES.lib res_{at.res}", f".temp {at.temp:g}"]
-    for index, item in enumerate(devices):
-        params = " ".join(f"{key}={value}" for key, value in item.params.items())
-        lines += [f"v{index} a{index} 0 0.1", f"x{index} a{index} 0 0 {item.model} {params}"]
-    lines += [".control", "op", *(f'echo "r{index} = $&v{index}#branch"' for index in range(len(devices))),
-              ".endc", ".end"]
-    deck = folder / "resistors.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise PexError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / "resistors.out").write_text(output)
-    error = next((line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)", line, re.I)), "")
-    if done.returncode != 0 or error:
-        raise PexError(f"ngspice failed on {deck}: {error or f'exit code {done.returncode}'}")
-    ohms = []
-    for index, item in enumerate(devices):
-        match = re.search(rf"^r{index} = (\S+)\s*$", output, re.M)
-        try:
-            current = -float(match[1])
-        except (TypeError, ValueError):
-            raise PexError(f"ngspice gave no current for {item.name} in {folder / 'resistors.out'}") from None
-        if current <= 0:
-            raise PexError(f"{item.name} draws no current at 0.1 V")
-        ohms.append(0.1 / current)
-    return ohms
-
-
 # Conversion of the klayout-pex netlist
 
 def clean_node(node):
@@ -504,11 +432,7 @@ def extract(cell, gds=None, schematic=None, output=None):
                  "--cell", cell, "--2.5D", "--mode", "CC", "--out-dir", str(work), "--out-netlist", str(raw)]
     print(f"{cell}: klayout-pex 2.5D on {shown(gds)}", flush=True)
     start = time.monotonic()
-    try:
-        done = subprocess.run(arguments, capture_output=True, text=True, timeout=KPEX_TIMEOUT,
-                              env=os.environ | {"COLUMNS": "1000", "NO_COLOR": "1"})
-    except subprocess.TimeoutExpired:
-        raise PexError(f"klayout-pex took more than {KPEX_TIMEOUT} s on {cell}") from None
+    done = subprocess.run(arguments, capture_output=True, text=True, env=os.environ | {"COLUMNS": "1000", "NO_COLOR": "1"})
     log = work / "kpex.log"
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -531,55 +455,15 @@ def extract(cell, gds=None, schematic=None, output=None):
     return output
 
 
-# Side-by-side figures
-
-def compare(cell, first, second, net, at, signoff_netlist=None, pex_netlist=None):
-    """RL and a net's capacitance from signoff's extraction and from klayout-pex's, as printed rows."""
-    paths = {"signoff": Path(signoff_netlist or SIGNOFF_NETLISTS / f"{cell}.spice"),
-             "klayout-pex": Path(pex_netlist or OUTPUT / f"{cell}.spice")}
-    figures = {}
-    for source, path in paths.items():
-        print(f"{cell}: reading the {source} netlist {shown(path)}", flush=True)
-        netlist = load_netlist(path, cell)
-        folder = OUTPUT / f"{cell}.values" / source
-        load = load_resistance(netlist, first, second, lambda devices: resistor_values(devices, at, folder))
-        figures[source] = (load.total_ohms, load.device_ohms, load.wiring_ohms, net_capacitance(netlist, net) * 1e15)
-
-    rows = [f"{cell} at {at.name}",
-            f"{'figure':<24}{'signoff':>12}{'klayout-pex':>14}{'difference':>12}"]
-    labels = [f"RL {first}-{second} (ohm)", "  device (ohm)", "  wiring (ohm)", f"C on {net} (fF)"]
-    for position, label in enumerate(labels):
-        old, new = figures["signoff"][position], figures["klayout-pex"][position]
-        difference = f"{(new - old) / old * 100:+.1f} %" if old else "-"
-        rows.append(f"{label:<24}{old:>12.3f}{new:>14.3f}{difference:>12}")
-    return rows
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="klayout-pex 2.5D extraction of a cell, and its parasitics "
-                                                 "beside signoff's extraction")
-    commands = parser.add_subparsers(dest="command", required=True)
-    extracting = commands.add_parser("extract", help="write build/pex/CELL.spice")
-    extracting.add_argument("cell")
-    extracting.add_argument("--gds")
-    extracting.add_argument("--schematic")
-    extracting.add_argument("--output")
-    comparing = commands.add_parser("compare", help="print RL and a net's capacitance from both netlists")
-    comparing.add_argument("cell")
-    comparing.add_argument("--load", nargs=2, default=["VCC", "Q"], metavar="NET")
-    comparing.add_argument("--net", default="Q")
-    comparing.add_argument("--corner", default="typ_3p30V_27C")
-    comparing.add_argument("--signoff-netlist")
-    comparing.add_argument("--pex-netlist")
+    parser = argparse.ArgumentParser(description="klayout-pex 2.5D extraction of a cell into build/pex/CELL.spice")
+    parser.add_argument("cell")
+    parser.add_argument("--gds")
+    parser.add_argument("--schematic")
+    parser.add_argument("--output")
     arguments = parser.parse_args(argv)
-
     try:
-        if arguments.command == "extract":
-            extract(arguments.cell, arguments.gds, arguments.schematic, arguments.output)
-        else:
-            rows = compare(arguments.cell, *arguments.load, arguments.net, corner(arguments.corner),
-                           arguments.signoff_netlist, arguments.pex_netlist)
-            print("\n".join(rows))
+        extract(arguments.cell, arguments.gds, arguments.schematic, arguments.output)
     except (PexError, OSError, subprocess.SubprocessError) as error:
         print(f"pex: {str(error).splitlines()[0] if str(error) else type(error).__name__}", file=sys.stderr)
         return 1

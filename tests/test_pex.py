@@ -72,14 +72,6 @@ def test_load_between_nets_without_resistor_fails():
         pex.load_resistance(pieces(), "A", "Q", lambda devices: [100.0] * len(devices))
 
 
-def test_resistor_value_in_ngspice(tmp_path):
-    print("simulating a 3u x 0.89u rppd at the typical corner")
-    device = pex.Element("X0", ["a", "b", "c"], "rppd", params={"w": "3u", "l": "0.89u", "b": "0"})
-    ohms = pex.resistor_values([device], pex.Corner("typ", 27.0), tmp_path)
-    print(f"  {ohms[0]:.2f} ohm")
-    assert 90 < ohms[0] < 110
-
-
 # conversion
 
 def test_conversion_of_device_lines():
@@ -202,7 +194,7 @@ def test_extract_fails_on_a_file_that_is_no_gds(tmp_path):
 
 def test_command_line_fails_in_one_line_without_gds(tmp_path):
     print("extracting from a GDS that is not there")
-    done = subprocess.run([sys.executable, str(ROOT / "study/pex.py"), "extract", "tiny_latch",
+    done = subprocess.run([sys.executable, str(ROOT / "study/pex.py"), "tiny_latch",
                            "--gds", str(tmp_path / "none.gds"), "--output", str(tmp_path / "tiny_latch.spice")],
                           capture_output=True, text=True)
     assert done.returncode == 1
