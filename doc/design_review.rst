@@ -81,9 +81,11 @@ their cover; in the run of a85228a the cells behind them are unchanged.
      - CI is held to 50 minutes on 2 cores and prints each step's time; sweeps belong to ``make study``.
      - ``.ci/run`` prints the time of each step. The step times of the last run are in the README.
        The characteriser batches the runs of one latch at one corner into 12 ngspice processes and
-       runs two at a time, one thread each; the three latch cells at both Liberty corners took 208 to 259 s
-       on two cores, over the project's 4 min line once (``design:budget:characterise``). The edge-count runs are not built yet (``ecl:spec:static_low_rate`` and the other rate
-       rows).
+       runs two at a time, one thread each. The three latch cells at both Liberty corners took 208 to 259 s
+       on two cores in five earlier runs, over the project's 4 min line once, and 172 to 175 s in the three
+       runs of this issue. The static divider's edge counts at its locked rates run in CI (28 to 31 s
+       for each 1 GHz transient, 5 s at 60, 80 and 115 GHz), and its full sweep runs in ``make study``
+       (24 minutes on six cores).
    * - R8
      - The hold bound VT / RL is loose by a factor of 2, so a broken hold bench still catches the
        planted 0.95 VT / RL fault.

@@ -321,6 +321,6 @@ Within the signoff run the spec group took 390 s and the arcs check, which simul
 again, 249 s, side by side. The clock buffer, the output buffer and the static divider with their benches
 added about 90 s to the signoff run against the run before them (295 to 306 s). Each 1 GHz edge count
 took 28 to 31 s, and each of the 60, 80 and 115 GHz runs 5 s. Characterisation took 208 to 259 s in the
-five CI runs before this issue and went over its 4 min line once (`design:budget:characterise`). The
+five CI runs before this issue and went over its 4 min line once, and 172 to 175 s in the three of this one. The
 core current comes from bench `current` in the signoff run of the same commit. The chain rows are not
 built yet, and the 20 minute budget is set for them.
