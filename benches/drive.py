@@ -120,6 +120,8 @@ def circuit(conditions, clock=1, data=1, hold=None, start=None, sel=None):
         instance_line("ph_ecl_tail_bias"),
         instance_line("ph_ecl_latch_static"),
         *([] if sel is None else hlo_lines(conditions, sel)),
+        # The operating point of the sink's one device failed at the fast corner and 125 C without a start on its emitter.
+        *([] if sel is None or start else [f".nodeset v({INSTANCES['ph_ecl_latch_sink']}.e)={VBR - VBE:.2f}"]),
     ]
 
 

@@ -220,9 +220,11 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - The sink's bits are weighted 1, 2, 3 and 6 units, so the largest setting is 3.0 mA, and the
        collector-current row is measured at SEL 1111. Code 6 is SEL 1000.
      - The sink's schematic and layout have 1, 2, 3 and 6 units on SEL[0] to SEL[3], and bench
-       ``sink`` gives 2.81 to 2.98 mA at SEL 1111 at the three corners. The headroom bench runs at SEL
-       1111, where row collector_current_max holds at 3.47 mA (the HLO latch clock pair at the fast
-       corner, 125 C and 3.465 V). To get there the sink's unit was set about 4 % under 0.25 mA.
+       ``sink`` gives 2.76 to 3.00 mA at SEL 1111 at the three corners in the signoff run of this
+       commit. The headroom bench runs at SEL 1111, where row collector_current_max holds at 3.45 mA
+       (the HLO latch clock pair at the fast corner, 125 C and 3.465 V). Since R23 the sink is one
+       device, whose branches are sized so that code 12 sits about 2.6 % under 3.0 mA at typical and
+       codes 3 to 8 about 3.5 % over.
    * - R20
      - No test checked that the select register resets to code 6, so a block that stored the wrong
        bit inverted would still pass the shift test.
@@ -256,8 +258,8 @@ Two findings of the second round did not hold:
 - The plus and minus 10 % current rows were said to be unable to hold at both the slow and the fast
   corner, because rppd spreads by 1.22. The tail's VBE moves against the resistor spread at these
   corners. In this run the extracted tail gives 2.80 mA at typical, 2.79 mA at slow and 2.85 mA at fast (row
-  tail_current). The sink gives 1.45 mA at code 6 at typical, 1.40 mA at slow and 1.49 mA at fast
-  (row sink_code6).
+  tail_current). The single-device sink of R23 gives 1.52 mA at code 6 at typical, 1.48 mA at slow and
+  1.57 mA at fast (row sink_code6) in the signoff run of this commit.
 - A corner without a Liberty file was said to fail the Liberty and arcs checks for every cell. signoff
   judges Liberty and arcs only at the corners that name a lib, and in this run it ran the logic check
   at the fast corner on the Verilog models, where it passed. The fast Liberty stands pending as
@@ -286,8 +288,13 @@ read the plan as changed and added R26 to R30.
      - high
      - The sink becomes one npn13G2 (Nx = 2) with four switched rppd branches weighted 1, 2, 3 and 6
        units.
-     - Not built yet: the sink is still the twelve-unit design. Its redraw is the next piece of work on
-       the HLO side, and rows hlo_high_rate_typ and hlo_high_rate_slow wait for ph_divider_hlo.
+     - ph_ecl_latch_sink is one npn13G2 (Nx = 2) whose emitter feeds branches of 1, 2, 3 and 6 rppd
+       units, each branch through one sg13_lv_nmos switch. It passes drc, lvs, pex, lef and original in
+       the signoff run of this commit, 28.80 um wide against 81.12 um before. Bench ``sink`` measures
+       6.2 fF on IL at code 6 at the typical corner (7.1 fF at slow, 5.5 fF at fast) by an AC run, and
+       a 20 mV triangle on IL agrees within 1.5 % (row sink_il_capacitance_second). The same AC run
+       on the twelve-unit sink gave 47.5 fF at typical. Every sink row holds at the three corners.
+       Rows hlo_high_rate_typ and hlo_high_rate_slow wait for ph_divider_hlo.
    * - R24
      - The hold row set the measured edge against 2 VT / RL, while the npn13G2 emitter resistance
        degenerates the pair, so a correct latch held down to 1.6 to 1.8 times that value and failed.
@@ -318,8 +325,8 @@ read the plan as changed and added R26 to R30.
      - high
      - The upset study runs codes 12, 8 and 6 at the slow corner and reports code 4 there as holding no
        state. The lock gains row sink_code8.
-     - Bench ``sink`` prints the code-8 current (SEL 1010) for row sink_code8: 1.93 mA at typical,
-       1.87 mA at slow and 1.98 mA at fast. The upset study is not built yet (``ecl:spec:upset_band_low``
+     - Bench ``sink`` prints the code-8 current (SEL 1010) for row sink_code8: 2.03 mA at typical,
+       1.96 mA at slow and 2.11 mA at fast with the single-device sink of R23. The upset study is not built yet (``ecl:spec:upset_band_low``
        and the other upset rows).
    * - R28
      - The KLayout post-step of the CMOS cells had no answer to the flip-flop's M1.b and Metal2-at-the-rail

@@ -13,7 +13,7 @@ PIN_PITCH = 0.48
 HEIGHT = 18.90
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Via1": (19, 0),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),

@@ -12,6 +12,18 @@ VT_27C = 0.02585
 WIDE = 0.8
 # units of 0.25 mA on SEL[0] to SEL[3]
 SINK_WEIGHTS = [1, 2, 3, 6]
+SINK_UNIT_MA = 0.25
+MAX_EMITTER_MA = 3.5
+# unit rppd width, and the lengths that fit between the switches and the VCC strip
+SINK_WIDTH = 0.5
+SINK_LENGTHS = (1.0, 5.0)
+# switch width a unit, in two fingers, and its on-resistance at 1.08 V and 125 C, as bench sink gave it at the slow corner
+SINK_SWITCH_W = 8.0
+SWITCH_SLOW_OHM = 124.8
+# emitter and base resistance of the npn13G2 (Nx = 2) seen at its emitter, from the sink currents at codes 3, 6 and 12 at typ
+SINK_EMITTER_OHM = 15.0
+# each branch as (bit, code, bits already sized that are on with it), in sizing order
+SINK_SIZING = [(2, 3, []), (3, 6, []), (0, 4, [2]), (1, 8, [3])]
 
 # npn13G2 outline (pSD) around the emitter origin, and its growth per extra emitter
 NPN_LEFT, NPN_RIGHT, NPN_BOTTOM, NPN_TOP = -3.35, 3.35, -3.33, 3.78
@@ -300,77 +312,125 @@ def latch_hlo():
     return cell
 
 
-def latch_sink():
-    """Latch current in twelve units of npn13G2, rppd and nmos switch, with 1, 2, 3 and 6 units on SEL[0] to SEL[3]."""
+def sink_lengths(current_ma):
+    """rppd length of each branch's units, sized for the emitter voltage at the code that first switches the branch on.
+
+    The emitter falls as the total current grows, by the VBE step and the device's own emitter resistance, so code 12,
+    where every branch is on, comes out short. Every branch is then raised by half that shortfall."""
+    unit = current_ma * 1e-3
+    nominal = 6 * unit
+    drop = 0.6 + VT_27C * math.log(1.5e-3 / (nominal / 2))
+
+    def emitter(current):
+        return drop + VT_27C * math.log(nominal / current) + SINK_EMITTER_OHM * (nominal - current)
+
+    def conductances(scale):
+        found = {}
+        for bit, code, with_bits in SINK_SIZING:
+            current = scale * code * unit
+            found[bit] = current / emitter(current) - sum(found[other] for other in with_bits)
+        return [found[bit] for bit in range(len(SINK_WEIGHTS))]
+
+    def shortfall(scale):
+        full = sum(SINK_WEIGHTS) * unit
+        total, current = sum(conductances(scale)), full
+        for _ in range(50):
+            current = emitter(current) * total
+        return 1 - current / full
+
+    low, high = 1.0, 1.2
+    for _ in range(40):
+        scale = (low + high) / 2
+        low, high = (scale, high) if scale - 1 < shortfall(scale) else (low, scale)
+    lengths = []
+    for weight, conductance in zip(SINK_WEIGHTS, conductances((low + high) / 2)):
+        if conductance <= 0:
+            raise LayoutError(f"a {current_ma} mA unit leaves a branch of the sink with no conductance")
+        lengths.append(rppd_length(weight / conductance - SWITCH_SLOW_OHM, SINK_WIDTH))
+    return lengths
+
+
+def latch_sink(current_ma=SINK_UNIT_MA):
+    """Latch current from one npn13G2 (Nx = 2) whose emitter feeds four switched rppd branches of 1, 2, 3 and 6 units."""
     units = sum(SINK_WEIGHTS)
-    pitch = npn_width(1)
-    cell = Cell("ph_ecl_latch_sink", on_pin_grid(units * pitch + 2 * MARGIN + 0.24))
-    yc = 14.9
-    place_row(cell, [(f"Q{unit}", 1) for unit in range(units)], yc)
-    bit_of = [bit for bit, count in enumerate(SINK_WEIGHTS) for _ in range(count)]
+    if not 0 < current_ma * units <= 2 * MAX_EMITTER_MA:
+        raise LayoutError(f"a {current_ma} mA unit puts {current_ma * units:g} mA at code {units} through two emitters, "
+                          f"outside 0 to {2 * MAX_EMITTER_MA} mA")
+    lengths = sink_lengths(current_ma)
+    if not all(SINK_LENGTHS[0] <= length <= SINK_LENGTHS[1] for length in lengths):
+        raise LayoutError(f"a {current_ma} mA unit needs rppd lengths of {', '.join(f'{length:g}' for length in lengths)} um, "
+                          f"outside {SINK_LENGTHS[0]} to {SINK_LENGTHS[1]} um")
+    name = "ph_ecl_latch_sink" + ("" if current_ma == SINK_UNIT_MA else "_i" + f"{current_ma:g}".replace(".", "p"))
 
-    # set the tracks
-    y_collector, y_base = yc + 2.3, yc - 2.2
-    y_resistor = 10.5
-    y_switch = 7.6
+    # set the columns
+    x_device = snap(MARGIN - NPN_LEFT)
+    x_branch, starts = snap(x_device + NPN_RIGHT + NPN_PITCH + 1.3), []
+    for weight in SINK_WEIGHTS:
+        starts.append(x_branch)
+        x_branch = snap(x_branch + 1.02 * weight + 1.6)
+    width = on_pin_grid(x_branch - 1.3 + 1.6)
+    cell = Cell(name, width)
+
+    # set the rows
+    finger = SINK_SWITCH_W / 2
+    y_switch = 5.4
+    y_resistor = snap(y_switch + finger + 1.2)
     y_select = [1.9 + 0.8 * bit for bit in range(len(SINK_WEIGHTS))]
+    y_bus = snap(y_resistor + max(lengths) + 0.28)
+    yc = min(y_bus, HEIGHT - NPN_TOP - 0.4)
+    cell.device("Q0", "npn13G2", {"Nx": 2}, x_device, yc)
+    pins = terminals(cell, "Q0")
 
-    def centre(box):
-        return snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
+    heads = []
+    for bit, (weight, x0, length) in enumerate(zip(SINK_WEIGHTS, starts, lengths)):
+        # The nmos PCell has no gate contact, so the fingers are joined below the channel and contacted at the left end.
+        cell.device(f"M{bit}", "nmos", {"w": f"{SINK_SWITCH_W * weight:g}u", "l": "0.13u", "ng": 2 * weight}, x0, y_switch)
+        right = snap(x0 + 0.34 + 1.02 * weight - 0.51 + 0.13)
+        cell.box("GatPoly", x0 - 0.68, y_switch - 0.6, right, y_switch - 0.18)
+        x_gate = snap(x0 - 0.5)
+        cell.box("Cont", x_gate - 0.08, y_switch - 0.47, x_gate + 0.08, y_switch - 0.31)
+        cell.vwire("Metal1", x_gate, y_select[bit], y_switch - 0.24, 0.3)
+        cell.via(1, x_gate, y_select[bit])
+        cell.hwire("Metal2", MARGIN, x_gate + 0.2, y_select[bit], 0.4)
+        cell.pin(f"SEL[{bit}]", "Metal2", MARGIN, y_select[bit] - 0.2, MARGIN + 0.48, y_select[bit] + 0.2)
 
-    gates = {bit: [] for bit in range(len(SINK_WEIGHTS))}
-    for unit in range(units):
-        left = MARGIN + unit * pitch
-        x_unit = snap(left - NPN_LEFT)
-        pins = terminals(cell, f"Q{unit}")
-
-        # join collector and base to their buses
-        cell.vwire("Metal1", x_unit, pins["c"].bottom, y_collector + 0.4, 1.0)
-        cell.vwire("Metal1", x_unit, y_base, pins["b"].top, 0.6)
-
-        # lay the emitter resistor across the column
-        cell.device(f"R{unit}", "rppd", {"w": "0.5u", "l": "4.62u", "b": "0"}, snap(left + 5.55), y_resistor, 1)
-        head_emitter, head_switch = sorted(_pin_boxes(cell, f"R{unit}", "Metal1.pin"), key=lambda box: box.left)
-        x_head, y_head = centre(head_emitter)
-        cell.vwire("Metal2", x_unit, y_head, pins["e"].bottom + 0.1, 0.8)
-        cell.hwire("Metal2", x_head - 0.2, x_unit + 0.4, y_head, 0.6)
-        cell.via(1, x_head, y_head)
-
-        # hang the switch under the far head
-        x_drain, y_far = centre(head_switch)
-        x_switch = snap(x_drain - 0.66)
-        cell.device(f"M{unit}", "nmos", {"w": "4u", "l": "0.13u", "ng": "2"}, x_switch, y_switch)
-        cell.vwire("Metal1", x_drain, y_switch + 1.7, y_far, 0.3)
-
-        # The nmos PCell has no gate contact, so both fingers are joined below the channel and contacted there.
-        cell.box("GatPoly", x_switch + 0.34, y_switch - 0.6, x_switch + 0.98, y_switch - 0.18)
-        cell.box("Cont", x_switch + 0.58, y_switch - 0.52, x_switch + 0.74, y_switch - 0.36)
-        y_bit = y_select[bit_of[unit]]
-        cell.vwire("Metal1", x_drain, y_bit, y_switch - 0.31, 0.3)
-        cell.via(1, x_drain, y_bit)
-        gates[bit_of[unit]].append(x_drain)
-
-        # drop the sources to VEE
-        for x_source in (x_switch + 0.03, x_switch + 1.29):
-            cell.vwire("Metal1", x_source, RAIL / 2 - 0.2, y_switch + 2.0, 0.4)
+        # sources down to VEE
+        for unit in range(weight + 1):
+            x_source = snap(x0 + 0.15 + 1.02 * unit)
+            cell.vwire("Metal1", x_source, RAIL / 2 - 0.2, y_switch + finger, 0.3)
             cell.via(1, x_source, RAIL / 2)
 
-        # tie the substrate under the rail
-        cell.device(f"tie{unit}", "ptap1", {}, snap(left + 2.5), 0.09)
-        cell.via(1, snap(left + 2.89), 0.48)
+        # a unit resistor over each drain
+        for unit in range(weight):
+            x_drain = snap(x0 + 0.66 + 1.02 * unit)
+            device = f"R{bit}_{unit}"
+            cell.device(device, "rppd", {"w": f"{SINK_WIDTH}u", "l": f"{length}u", "b": "0"}, x_drain - SINK_WIDTH / 2, y_resistor)
+            bottom, top = sorted(_pin_boxes(cell, device, "Metal1.pin"), key=lambda box: box.bottom)
+            cell.vwire("Metal1", x_drain, y_switch + finger - 0.1, bottom.top, 0.3)
+            cell.vwire("Metal1", x_drain, top.bottom, y_bus, 0.46)
+            cell.via(1, x_drain, y_bus)
+            heads.append(x_drain)
 
-    # run the buses and label the ports
-    x_middle = on_pin_grid(cell.width / 2)
-    x_first, x_last = MARGIN - NPN_LEFT, MARGIN - NPN_LEFT + (units - 1) * pitch
-    cell.hwire("Metal1", x_first - 0.5, x_last + 0.5, y_collector, 0.8)
-    cell.pin("IL", "Metal1", x_middle - 0.24, y_collector - 0.4, x_middle + 0.24, y_collector + 0.4, direction="INOUT")
-    cell.hwire("Metal1", x_first - 0.3, x_last + 0.3, y_base, 0.6)
-    cell.pin("VBR", "Metal1", x_middle - 0.24, y_base - 0.3, x_middle + 0.24, y_base + 0.3)
-    for bit, xs in gates.items():
-        y = y_select[bit]
-        cell.hwire("Metal2", MARGIN, max(xs) + 0.2, y, 0.4)
-        cell.pin(f"SEL[{bit}]", "Metal2", MARGIN, y - 0.2, MARGIN + 0.48, y + 0.2)
+        # join the drains, and merge the implant and blocks of the branch's resistors
+        first, last = snap(x0 + 0.66), snap(x0 + 0.66 + 1.02 * (weight - 1))
+        cell.hwire("Metal1", first - 0.15, last + 0.15, y_switch + finger + 0.4, 0.3)
+        for layer, beyond in (("pSD", 0.61), ("EXTBlock", 0.61), ("SalBlock", 0.0)):
+            grow = 0.43 if layer == "pSD" else 0.45
+            cell.box(layer, first - grow, y_resistor - beyond, last + grow, y_resistor + length + beyond)
 
+    # emitter bus over the heads and up to the plate
+    plate = pins["e"]
+    x_plate = Latch.centre(plate)
+    cell.hwire("Metal2", x_plate - 0.4, max(heads) + 0.4, y_bus, WIDE)
+    if not plate.bottom + 0.4 <= y_bus <= plate.top - 0.4:
+        cell.vwire("Metal2", x_plate, min(y_bus, yc), max(y_bus, yc), WIDE)
+
+    # ports on the collector and base bars
+    for port, bar, direction in (("IL", pins["c"], "INOUT"), ("VBR", pins["b"], "INPUT")):
+        x = on_pin_grid(Latch.centre(bar))
+        cell.label(port, "Metal1", x - 0.24, bar.bottom, x + 0.24, bar.top, direction=direction)
+
+    substrate_ties(cell, [1.0, 4.0, 7.0, snap(width - 1.2)])
     cell.pin("VEE", "Metal2", 0, 0, cell.width, RAIL, use="GROUND", direction="INOUT")
 
     # The top strip is left unconnected and unlabelled, so the VCC rail of the cells abutted on either side runs through.

@@ -325,7 +325,7 @@ HLO_CELLS = """.subckt ph_ecl_latch_hlo D D_N CLK CLK_N Q Q_N VBR IL VCC VEE
 XQD1 VCC mid spill VEE npn13g2 nx=2
 .ends
 .subckt ph_ecl_latch_sink IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE
-XQ0 IL VBR e0 VEE npn13g2 nx=1
+XQ0 IL VBR e VEE npn13g2 nx=2
 .ends
 """
 
@@ -336,10 +336,10 @@ def test_headroom_probes_carry_nx(tmp_path):
     probes = headroom.probes(spice.read_netlist(path))
     found = {label: emitters for label, _, _, _, emitters in probes}
     assert found == {"ph_ecl_latch_static/XQR2": 1, "ph_ecl_latch_static/XQT": 2, "ph_ecl_latch_static/XQC1": 2,
-                     "ph_ecl_tail_bias/XQ3": 8, "ph_ecl_latch_hlo/XQD1": 2, "ph_ecl_latch_sink/XQ0": 1}
+                     "ph_ecl_tail_bias/XQ3": 8, "ph_ecl_latch_hlo/XQD1": 2, "ph_ecl_latch_sink/XQ0": 2}
     nodes = {label: (collector, emitter) for label, collector, emitter, _, _ in probes}
     assert nodes["ph_ecl_latch_hlo/XQD1"] == ("vcc", "xhlo.spill")
-    assert nodes["ph_ecl_latch_sink/XQ0"] == ("il_sink", "xsink.e0")
+    assert nodes["ph_ecl_latch_sink/XQ0"] == ("il_sink", "xsink.e")
 
 
 def test_held_state_without_its_start_fails():
@@ -489,39 +489,130 @@ def test_code_holds_only_above_the_edge(current, word):
     assert sink.holds(current, 0.533).startswith(word)
 
 
-SINK_CELL = """.subckt ph_ecl_latch_sink IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE
-{units}
-X1 e0__emitter0xt0 s0__a_1 VEE__label6xt32 rppd l=4.4u w=0.5u b=0 postsim=1
-X9 s0 SEL[0]__label2xt0 VEE__label6xt40 VEE__label6xt39 sg13_lv_nmos w=2u l=0.13u
-X16 VEE__label6xt42 SEL[0]__label2xt0 s0 VEE__label6xt41 sg13_lv_nmos w=2u l=0.13u
-.ends
-"""
-
-
-def sink_netlist(tmp_path, units=12, extra=""):
+def sink_netlist(tmp_path, drop=(), extra=""):
+    """The extracted sink with the device lines that contain any of drop taken out, and extra lines put in."""
+    lines = [line for line in (CASES / "sink_extracted.spice").read_text().splitlines()
+             if not any(word in line for word in drop)]
+    lines.insert(lines.index(".ends ph_ecl_latch_sink"), extra)
     path = tmp_path / "sink.spice"
-    lines = "\n".join(f"XQ{unit} IL VBR e{unit} VEE npn13g2 nx=1" for unit in range(units))
-    path.write_text(SINK_CELL.format(units=lines + extra))
+    path.write_text("\n".join(lines) + "\n")
     return spice.subcircuit(spice.read_netlist(path), "ph_ecl_latch_sink")
 
 
-def test_sink_unit_finds_resistor_and_both_fingers(tmp_path):
-    resistor, fingers = sink.unit_parts(sink_netlist(tmp_path))
-    assert resistor.name == "X1"
-    assert [(finger.name, drain_first) for finger, drain_first in fingers] == [("X9", True), ("X16", False)]
-    deck = sink.switch_deck({"temp": 27, "header": "h", "vdd_cmos": 1.2}, fingers)
-    assert "xm0 d g 0 0 sg13_lv_nmos" in deck and "xm1 0 g d 0 sg13_lv_nmos" in deck
+def test_sink_branches_of_the_extracted_cell(tmp_path):
+    device, parts = sink.branches(sink_netlist(tmp_path))
+    assert device.name == "XQ0" and device.emitters() == 2
+    assert [len(resistors) for _, resistors in parts] == [1, 2, 3, 6]
+    assert [len(fingers) for fingers, _ in parts] == [2, 4, 6, 12]
+    deck = sink.switch_deck({"temp": 27, "header": "h", "vdd_cmos": 1.2}, [fingers for fingers, _ in parts])
+    assert deck.count("vd3 d3 0 0.05") == 1 and deck.count(" g d3 0 sg13_lv_nmos") + deck.count("xm3_0 d3 g 0") >= 1
+    assert sum(line.startswith("xm3_") for line in deck.splitlines()) == 12
 
 
-def test_sink_with_a_unit_missing_fails(tmp_path):
-    with pytest.raises(BenchError, match="11 units on VBR, not 12"):
-        sink.unit_parts(sink_netlist(tmp_path, units=11))
+def test_sink_with_a_branch_switch_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match=r"the switch on SEL\[1\] has 0 fingers"):
+        sink.branches(sink_netlist(tmp_path, drop=["SEL[1]__"]))
 
 
-def test_sink_with_two_resistors_on_the_switch_fails(tmp_path):
-    extra = "\nX2 e1 s0 VEE rppd l=4.4u w=0.5u b=0"
-    with pytest.raises(BenchError, match="2 emitter resistors"):
-        sink.unit_parts(sink_netlist(tmp_path, extra=extra))
+def test_sink_with_a_unit_resistor_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match=r"SEL\[3\] switches 5 unit resistors from the emitter, not 6"):
+        sink.branches(sink_netlist(tmp_path, drop=["X0 e__emitter0xt6"]))
+
+
+def test_sink_with_two_devices_on_il_fails(tmp_path):
+    extra = "XQ1 IL VBR e VEE npn13g2 nx=1"
+    with pytest.raises(BenchError, match="2 devices on IL and 2 npn13G2"):
+        sink.branches(sink_netlist(tmp_path, extra=extra))
+
+
+def test_sink_with_a_resistor_on_il_fails(tmp_path):
+    with pytest.raises(BenchError, match="2 devices on IL and 1 npn13G2"):
+        sink.branches(sink_netlist(tmp_path, extra="XR9 IL s0 VEE rppd l=3.78u w=0.5u b=0"))
+
+
+def test_sink_device_on_the_wrong_base_fails(tmp_path):
+    text = (CASES / "sink_extracted.spice").read_text().replace("XQ0 IL VBR e VEE", "XQ0 IL VEE e VEE")
+    path = tmp_path / "sink.spice"
+    path.write_text(text)
+    with pytest.raises(BenchError, match="base on VEE, not IL and VBR"):
+        sink.branches(spice.subcircuit(spice.read_netlist(path), "ph_ecl_latch_sink"))
+
+
+@pytest.mark.parametrize("drop, extra, words", [(["SEL[2]__"], "", "the switch on SEL[2] has 0 fingers"),
+                                                 ([], "XQ1 IL VBR e VEE npn13g2 nx=2", "2 devices on IL")])
+def test_sink_bench_with_a_broken_sink_fails_in_one_line(tmp_path, drop, extra, words):
+    sink_netlist(tmp_path, drop, extra)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((tmp_path / "sink.spice").read_text() + ".subckt ph_ecl_latch_hlo D D_N CLK CLK_N Q Q_N VBR IL VCC VEE\n.ends\n")
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3",
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "typ_3p30V_27C", "SIGNOFF_VDD_CMOS": "1.2", "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/sink.py")], capture_output=True, text=True, env=environment)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1 and words in done.stderr
+    assert "code6_ma" not in done.stdout
+
+
+def test_switch_ohms_from_drain_current():
+    assert sink.switch_ohms({"switch0": -2.9e-4, "switch1": -5.8e-4}, 2) == pytest.approx([172.4, 86.2], rel=1e-3)
+    with pytest.raises(BenchError, match=r"SEL\[1\] switch conducts nothing"):
+        sink.switch_ohms({"switch0": -2.9e-4, "switch1": 0.0}, 2)
+
+
+def test_hand_current_takes_the_branches_on_in_parallel():
+    branch = [2400.0, 1200.0, 800.0, 400.0]
+    # code 6 alone and code 12 through all four branches (200 ohm), VBE moved to each current in Nx = 2
+    six, twelve = (sink.hand_current(sel, branch, 1.47, 27.0, 2) for sel in ("1000", "1111"))
+    assert six == pytest.approx(elements.follower_current(1.47, 400.0, 27.0, 2))
+    assert twelve == pytest.approx(elements.follower_current(1.47, 200.0, 27.0, 2))
+    # the VBE step of a doubled current holds code 12 under twice code 6
+    assert 1.9 < twelve / six < 2.0
+    with pytest.raises(BenchError, match="switches no branch on"):
+        sink.hand_current("0000", branch, 1.47, 27.0, 2)
+
+
+def test_il_capacitance_from_ac_and_triangle():
+    slope = sink.RAMP_V / sink.RAMP_S
+    found = {"il_ac": 6.2e-15, "il_rising": -1.5e-3 - 6.0e-15 * slope, "il_falling": -1.5e-3 + 6.0e-15 * slope}
+    assert sink.il_capacitance(found) == pytest.approx((6.2, 6.0))
+
+
+def test_il_capacitance_with_the_slopes_swapped_fails():
+    slope = sink.RAMP_V / sink.RAMP_S
+    found = {"il_ac": 6.2e-15, "il_rising": -1.5e-3 + 6.0e-15 * slope, "il_falling": -1.5e-3 - 6.0e-15 * slope}
+    with pytest.raises(BenchError, match="triangle gives an IL capacitance of -6 fF"):
+        sink.il_capacitance(found)
+
+
+@pytest.mark.parametrize("text", ["il_ac = 6.2E-15,1e-16\nil_rising = -1.5e-3\nil_falling = -1.49e-3\n",
+                                  "il_ac = nan\nil_rising = -1.5e-3\nil_falling = -1.49e-3\n",
+                                  "il_rising = -1.5e-3\nil_falling = -1.49e-3\n"])
+def test_garbled_ac_output_fails(text):
+    with pytest.raises(BenchError):
+        sink.il_capacitance(spice.values(text, ["il_ac", "il_falling", "il_rising"]))
+
+
+def test_il_deck_ramps_through_the_operating_point():
+    deck = sink.il_deck({"temp": 27, "header": "h", "netlist": "n", "vdd_cmos": 1.2}, 1.47, 1.5)
+    assert "vil il 0 dc 1.500000 ac 1 pwl(0 1.500000 2e-11 1.520000 6e-11 1.480000 1e-10 1.520000 1.4e-10 1.480000)" in deck
+    # rising through 1.5 V at 80 ps and falling through it at 120 ps
+    assert "meas tran il_rising find vil#branch at=8e-11" in deck
+    assert "meas tran il_falling find vil#branch at=1.2e-10" in deck
+    assert "vsel3 sel3 0 1.2000" in deck and "vsel0 sel0 0 0.0000" in deck
+
+
+LIMITS = (ROOT / "signoff/ecl.limits.toml").read_text()
+
+
+@pytest.mark.parametrize("code", sink.ROWS)
+@pytest.mark.parametrize("side", ["min", "max"])
+def test_code_current_just_past_its_limit_is_printed_past_it(code, side, capsys):
+    import tomllib
+    row = next(row for row in tomllib.loads(LIMITS)["spec"] if row["figure"] == f"sink.code{code}_ma")
+    value = row[side] * (1 - 1e-5 if side == "min" else 1 + 1e-5)
+    spice.figure(f"code{code}_ma", value)
+    printed = float(capsys.readouterr().out.split("=")[1])
+    assert printed < row["min"] if side == "min" else printed > row["max"]
 
 
 def test_hold_edge_estimate_by_hand():

@@ -1,5 +1,6 @@
 # Layout generator
 
+import math
 import os
 import re
 import subprocess
@@ -65,6 +66,23 @@ def test_current_just_past_range_fails(tmp_path):
     assert written(tmp_path) == []
 
 
+@pytest.mark.parametrize("cell, words", [("ph_ecl_latch_sink_i0p59", "7.08 mA at code 12 through two emitters, outside 0 to 7.0 mA"),
+                                         ("ph_ecl_latch_sink_i0p22", "rppd lengths of 4.72, 4.37, 5.07, 4.83 um, outside 1.0 to 5.0 um")])
+def test_sink_unit_it_cannot_draw_fails_and_writes_nothing(tmp_path, cell, words):
+    done = build(tmp_path, cell)
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("layout: ") and words in lines[0]
+    assert written(tmp_path) == []
+
+
+@pytest.mark.parametrize("cell", ["ph_ecl_latch_sink_i0p58", "ph_ecl_latch_sink_i0p23"])
+def test_sink_unit_just_inside_its_range_draws(tmp_path, cell):
+    done = build(tmp_path, cell)
+    assert done.returncode == 0, done.stderr
+    assert written(tmp_path) == [f"{cell}.gds", f"{cell}.lef"]
+
+
 def test_missing_kit_fails_and_writes_nothing(tmp_path):
     environment = os.environ | {"PDK_ROOT": str(tmp_path / "nokit")}
     done = build(tmp_path, "ph_ecl_latch_static", environment=environment)
@@ -84,6 +102,20 @@ def test_load_and_tail_resistor_lengths():
 def test_resistor_below_its_heads_fails():
     with pytest.raises(draw.LayoutError, match="head resistance"):
         ecl.rppd_length(30, 2.0)
+
+
+def test_sink_branches_are_sized_at_the_code_that_switches_them_on():
+    lengths = ecl.sink_lengths(0.25)
+    # SEL[2] alone at code 3 sees the highest emitter, SEL[1] joins SEL[3] at code 8 near the lowest
+    assert lengths.index(max(lengths)) == 2 and lengths.index(min(lengths)) == 1
+    assert all(3.0 < length < 4.5 for length in lengths)
+
+
+def test_sink_sizing_by_hand_at_code_6():
+    # SEL[3] alone: six units of (0.6 V + VT ln 2 less the scale's VBE and RE shift) over (RE + switch / 6)
+    unit_ohm = ecl.RPPD_SHEET * ecl.sink_lengths(0.25)[3] / (ecl.SINK_WIDTH + 0.006) + 2 * ecl.RPPD_END / (ecl.SINK_WIDTH * 1e-6)
+    current = 6 * (0.6 + ecl.VT_27C * math.log(2)) / (unit_ohm + ecl.SWITCH_SLOW_OHM)
+    assert current * 1e3 == pytest.approx(1.5 * 1.03, rel=0.02)
 
 
 # views

@@ -34,7 +34,7 @@ so none is replaced.
 | ph_ecl_tail_bias | VBR VCAS VCC VEE | bandgap shunt reference for the tail bases (VBR, 1.47 V) and the cascode bases (VCAS, VCC - 0.15 V) |
 | ph_ecl_latch_static_pair | the latch's ports with 0 and 1 appended, VCC VEE | two latches abutted, to prove the abutment in DRC and LVS |
 | ph_ecl_latch_hlo | D D_N CLK CLK_N Q Q_N VBR IL VCC VEE | HLO D latch, transparent while CLK is high; read tail as in the static latch, latch current taken from IL |
-| ph_ecl_latch_sink | IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE | latch-current sink of twelve 0.25 mA units, 1, 2, 3 and 6 of them on SEL[0] to SEL[3] |
+| ph_ecl_latch_sink | IL SEL[3] SEL[2] SEL[1] SEL[0] VBR VEE | latch-current sink of one npn13G2 into switched branches of 1, 2, 3 and 6 units of 0.25 mA on SEL[0] to SEL[3] |
 | ph_ecl_clock_buffer | A VREF CLK CLK_N VBR VCAS VCC VEE | limiting clock buffer, two cascoded gain stages with emitter followers (3 mA into 133 ohm, then 3 mA into 100 ohm), level 2 in and out |
 | ph_ecl_output_buffer | A A_N Y Y_N VCC VEE | emitter followers that shift a level-1 pair to level 2 |
 | ph_divider_static | A VREF Y Y_N VBR VCAS VCC VEE | divide-by-two block of the clock buffer, a master and a slave static latch and the output buffer |
@@ -61,8 +61,10 @@ VCC - Ilatch x RL, the smaller swing that moves the next crossing forward. The l
 100 ohm as extracted.
 
 The latch current comes from ph_ecl_latch_sink outside the latch, so one latch layout serves every ratio.
-Each unit is an npn13G2 on VBR whose emitter resistor is switched to VEE by an sg13_lv_nmos, so the
-select lines stay at 1.2 V CMOS levels (VDD, 1.08 V at slow). The code is the number of units on.
+The sink is one npn13G2 (Nx = 2) with its base on VBR, so IL carries a single collector. Its emitter
+feeds four branches to VEE, each a set of rppd units in parallel and in series with an sg13_lv_nmos
+switch whose gate is a SEL bit. The select lines therefore stay at 1.2 V CMOS levels (VDD, 1.08 V at
+slow). The branches hold 1, 2, 3 and 6 units, and the code is the number of units on.
 
 | code | SEL[3:0] | Ilatch | Ilatch / Iread | use |
 |---|---|---|---|---|
@@ -72,10 +74,26 @@ select lines stay at 1.2 V CMOS levels (VDD, 1.08 V at slow). The code is the nu
 | 4 | 0101 | 1.0 mA | 0.33 | study |
 | 3 | 0100 | 0.75 mA | 0.25 | reported only |
 
-The unit is about 3 % under 0.25 mA at the typical corner, because the sink's current grows by about
-20 % from typical to the fast corner at 125 C and 3.465 V, where code 12 must stay under the 3.5 mA
-limit of the Nx = 1 latch pair. Code 6 then gives 1.40 mA at the slow corner, and the latch-phase swing
-there is 132 mV against the 127 mV limit.
+Because all branches share one emitter, the emitter falls as more units are switched on, by the VBE
+step and by the device's own emitter resistance (about 15 ohm at Nx = 2). Left alone, code 3 would come
+out 11 % above code 12 a unit. The generator therefore sizes each branch's units for the emitter voltage
+at the code that first switches the branch on: SEL[2] alone at code 3, SEL[3] alone at code 6, SEL[0]
+with SEL[2] at code 4 and SEL[1] with SEL[3] at code 8. Code 12 then comes out short, and every branch
+is raised by half that shortfall. Each unit's switch (w = 8 um in two fingers) is counted at its
+slow-corner on-resistance of 125 ohm. A switch of half that width let the spread between the slow and
+fast corners push code 12 to within 0.2 % of the 3.5 mA limit of the Nx = 1 latch pair at the fast
+corner, 125 C and 3.465 V.
+
+| corner | code 3 | code 4 | code 6 | code 8 | code 12 |
+|---|---|---|---|---|---|
+| typ_3p30V_27C | 0.767 mA | 1.022 mA | 1.522 mA | 2.028 mA | 2.872 mA |
+| slow_3p135V_125C | 0.751 mA | 0.998 mA | 1.478 mA | 1.959 mA | 2.755 mA |
+| fast_3p465V_m40C | 0.787 mA | 1.052 mA | 1.573 mA | 2.106 mA | 3.005 mA |
+
+These are the currents of bench `sink` in the signoff run of this commit. At the fast corner, 125 C and
+3.465 V the headroom bench finds 3.47 mA in the sink at code 12 and 3.45 mA per emitter in the latch
+clock pair. The sink puts 6.2 fF on IL at code 6 at the typical corner (7.1 fF at slow), against
+47.5 fF for the earlier sink of twelve unit transistors.
 
 The sink has no VCC port. A Metal2 strip along its top edge carries no net inside the cell and joins
 the VCC rails of the cells on either side when it is abutted in a divider.
@@ -220,10 +238,10 @@ compares the committed files in `lib/` with a fresh build to 1%.
 
 The HLO latch is characterised with its D inputs at the 150 mV latch-phase swing and an ideal 1.5 mA
 source on IL (code 6), with 1 Mohm beside it so that the latched operating points converge. The real
-sink is left out of the fixture. With the RC extraction of an earlier sink layout one CLK to Q run took
-35 times as long as with the ideal source, and with the committed layout 1.7 times as long, so the run
-time would hang on how the extraction breaks up the sink's VEE net. The tables therefore hold for
-code 6 only (`design:view:hlo_liberty_codes`).
+sink is left out of the fixture, so that the tables do not hang on how the extraction breaks up the
+sink's nets. At code 6 the sink gives 1.4 % more than the fixture at the typical corner (1.522 mA),
+1.5 % less at the slow corner (1.478 mA) and 4.9 % more at the fast corner (1.573 mA). The tables hold
+for code 6 only (`design:view:hlo_liberty_codes`).
 
 | figure | how it is measured |
 |---|---|
@@ -261,7 +279,7 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 | headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, and of ph_divider_static, a lone clock buffer and a lone output buffer, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter; four latch states, and the divider with A 0.2 V above and below VREF from either stored value |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the static latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist; the swing that the HLO latch holds at code 6, and its ratio to Ilatch x RL |
-| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111, and the code-6 current over six units of (VBR - VBE) / (RE + switch) |
+| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111; each code's current over (VBR - VBE) through the branches on, with VBE moved to that current; and the capacitance on IL at code 6 from an AC run at 1 GHz and from a 20 mV triangle on IL |
 | hold | the hold-edge estimate 2 VT / RL of the HLO latch at the run's temperature, RL from the extracted netlist, against 0.52 mA at 27 C for 100 ohm |
 | liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, the HLO latch's IL capacitance from an ideal voltage source, and the delay's slope over load against RL |
 | clock | the clock buffer's slowest 20 to 80 % transition at 1 GHz, its small-signal gain (the steepest slope of a DC sweep of A), and the transition over the hand value from the two |
