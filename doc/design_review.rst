@@ -7,9 +7,10 @@ A row whose test is not built yet names its row in ``signoff/pending``, which CI
 
 Rows whose cover exists are judged by ``signoff run signoff/ecl.toml`` on the netlists that
 ``signoff extract`` writes, at the typical corner typ_3p30V_27C, the slow corner slow_3p135V_125C and the
-fast corner fast_3p465V_m40C, with the headroom points added by ``at``. The figures of rows R1, R16, R25
-and R27 come from that run on commit a85228a. The other rows quote the runs of the commits that built
-their cover; in the run of a85228a the cells behind them are unchanged.
+fast corner fast_3p465V_m40C, with the headroom points added by ``at``. The figures of rows R1, R16 and
+R25 come from that run on commit a85228a, and those of R19, R23 and R27 from the run on commit c3aae34,
+which redrew the sink. The other rows quote the runs of the commits that built their cover; in the run
+of a85228a the cells behind them are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +221,8 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - The sink's bits are weighted 1, 2, 3 and 6 units, so the largest setting is 3.0 mA, and the
        collector-current row is measured at SEL 1111. Code 6 is SEL 1000.
      - The sink's schematic and layout have 1, 2, 3 and 6 units on SEL[0] to SEL[3], and bench
-       ``sink`` gives 2.76 to 3.00 mA at SEL 1111 at the three corners in the signoff run of this
-       commit. The headroom bench runs at SEL 1111, where row collector_current_max holds at 3.45 mA
+       ``sink`` gives 2.76 to 3.00 mA at SEL 1111 at the three corners in the signoff run of commit
+       c3aae34. The headroom bench runs at SEL 1111, where row collector_current_max holds at 3.45 mA
        (the HLO latch clock pair at the fast corner, 125 C and 3.465 V). Since R23 the sink is one
        device, whose branches are sized so that code 12 sits about 2.6 % under 3.0 mA at typical and
        codes 3 to 8 about 3.5 % over.
@@ -259,7 +260,7 @@ Two findings of the second round did not hold:
   corner, because rppd spreads by 1.22. The tail's VBE moves against the resistor spread at these
   corners. In this run the extracted tail gives 2.80 mA at typical, 2.79 mA at slow and 2.85 mA at fast (row
   tail_current). The single-device sink of R23 gives 1.52 mA at code 6 at typical, 1.48 mA at slow and
-  1.57 mA at fast (row sink_code6) in the signoff run of this commit.
+  1.57 mA at fast (row sink_code6) in the signoff run of commit c3aae34.
 - A corner without a Liberty file was said to fail the Liberty and arcs checks for every cell. signoff
   judges Liberty and arcs only at the corners that name a lib, and in this run it ran the logic check
   at the fast corner on the Verilog models, where it passed. The fast Liberty stands pending as
@@ -290,7 +291,7 @@ read the plan as changed and added R26 to R30.
        units.
      - ph_ecl_latch_sink is one npn13G2 (Nx = 2) whose emitter feeds branches of 1, 2, 3 and 6 rppd
        units, each branch through one sg13_lv_nmos switch. It passes drc, lvs, pex, lef and original in
-       the signoff run of this commit, 28.80 um wide against 81.12 um before. Bench ``sink`` measures
+       the signoff run of commit c3aae34, 28.80 um wide against 81.12 um before. Bench ``sink`` measures
        6.2 fF on IL at code 6 at the typical corner (7.1 fF at slow, 5.5 fF at fast) by an AC run, and
        a 20 mV triangle on IL agrees within 1.5 % (row sink_il_capacitance_second). The same AC run
        on the twelve-unit sink gave 47.5 fF at typical. Every sink row holds at the three corners.

@@ -47,8 +47,8 @@ The tail runs at 2.80 mA at the typical corner rather than the nominal 3.0 mA. I
 the resistors at bcs, VCC at 3.465 V and 125 C, where no npn13G2 may carry more than 3.5 mA per
 emitter, and smallest at the slow corner, where it must stay at 2.7 mA or more. rppd's spread between
 bcs and wcs takes about 1.2 of that 1.3 ratio, so the tail bias is sized to sit between the two
-limits. In the signoff run of this commit the tail gives 2.79 mA at the slow corner and the largest
-collector current is 3.37 mA.
+limits. In the signoff run of commit c3aae34 the tail gives 2.79 mA at the slow corner and the static
+latch's largest collector current is 3.36 mA.
 
 ## HLO latch and its sink
 
@@ -90,7 +90,7 @@ corner, 125 C and 3.465 V.
 | slow_3p135V_125C | 0.751 mA | 0.998 mA | 1.478 mA | 1.959 mA | 2.755 mA |
 | fast_3p465V_m40C | 0.787 mA | 1.052 mA | 1.573 mA | 2.106 mA | 3.005 mA |
 
-These are the currents of bench `sink` in the signoff run of this commit. At the fast corner, 125 C and
+These are the currents of bench `sink` in the signoff run of commit c3aae34. At the fast corner, 125 C and
 3.465 V the headroom bench finds 3.47 mA in the sink at code 12 and 3.45 mA per emitter in the latch
 clock pair. The sink puts 6.2 fF on IL at code 6 at the typical corner (7.1 fF at slow), against
 47.5 fF for the earlier sink of twelve unit transistors.
