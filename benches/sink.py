@@ -162,20 +162,17 @@ def main(argv=None):
                                 [f"switch{bit}" for bit in range(len(parts))])
         switch_ohm = switch_ohms(switches, len(parts))
         units = [resistor for _, resistors in parts for resistor in resistors]
-        unit_ohms = elements.resistances(conditions, units, conditions["dir"])
         loads = [elements.resistor(latch, "VCC", output) for output in ("Q", "Q_N")]
-        load_ohm = sum(elements.resistances(conditions, loads, conditions["dir"])) / 2
+        ohms = elements.resistances(conditions, units + loads, conditions["dir"])
+        unit_ohms, load_ohm = ohms[:len(units)], sum(ohms[len(units):]) / 2
         index = settings.index(HAND_SEL)
         vbr, vil = found[f"vbr{index}"], found[f"il{index}"]
         il_names = ["il_ac", "il_falling", "il_rising"]
         ac_ff, transient_ff = il_capacitance(spice.values(spice.run(il_deck(conditions, vbr, vil), conditions["dir"], "il"), il_names))
 
         # each branch's resistors in parallel, in series with its switch
-        branch_ohms, start = [], 0
-        for (_, resistors), ohms in zip(parts, switch_ohm):
-            branch = unit_ohms[start:start + len(resistors)]
-            start += len(resistors)
-            branch_ohms.append(1 / sum(1 / value for value in branch) + ohms)
+        remaining = iter(unit_ohms)
+        branch_ohms = [1 / sum(1 / next(remaining) for _ in resistors) + switch for (_, resistors), switch in zip(parts, switch_ohm)]
         hands = {sel: hand_current(sel, branch_ohms, found[f"vbr{settings.index(sel)}"], conditions["temp"], device.emitters()) * 1e3
                  for sel in settings if drive.code(sel) in ROWS}
     except BenchError as error:

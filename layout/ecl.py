@@ -368,7 +368,8 @@ def latch_sink(current_ma=SINK_UNIT_MA):
     for weight in SINK_WEIGHTS:
         starts.append(x_branch)
         x_branch = snap(x_branch + 1.02 * weight + 1.6)
-    width = on_pin_grid(x_branch - 1.3 + 1.6)
+    # room for a substrate tie past the last switch's active area
+    width = on_pin_grid(starts[-1] + 1.02 * SINK_WEIGHTS[-1] + 0.3 + 1.6)
     cell = Cell(name, width)
 
     # set the rows
