@@ -2,13 +2,14 @@
 
 PYTHON ?= python3
 ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair ph_ecl_latch_hlo ph_ecl_latch_sink \
-	ph_ecl_clock_buffer ph_ecl_output_buffer ph_divider_static
+	ph_ecl_clock_buffer ph_ecl_output_buffer ph_divider_static ph_divider_hlo
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_3p30V_27C
 SLOW := slow_3p135V_125C
 BENCHES := headroom bias swing sink hold clock edges current
 
-.PHONY: all layout lef extract characterise liberty benches signoff run-signoff study test clean
+.PHONY: all layout lef extract characterise liberty benches signoff run-signoff study study-sim study-hold \
+	study-static $(HLO_SWEEPS) study-compare study-pex test clean
 
 all: layout extract benches
 
@@ -52,12 +53,35 @@ run-signoff:
 		echo "step signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
-# Rate sweep of the static divider at typical and slow, and its klayout-pex comparison at typical.
-# signoff sim exits non-zero while the HLO rows of the edges bench are pending; rate.py checks that
-# the runs it reads were written.
-study: layout extract
+# Rate sweeps of both dividers at typical and slow, the HLO divider at codes 12, 6 and 4, the HLO latch's hold
+# edge at every corner, and the static divider's klayout-pex comparison at typical. Run it as make -j4 study.
+# signoff sim exits non-zero while rows of its benches are pending; rate.py and compare.py check that the runs
+# they read were written. Each HLO run below 1 GHz takes minutes, so its grid starts there.
+HLO_CODES := 12:1111 6:1000 4:0101
+HLO_SWEEPS := $(foreach code,$(HLO_CODES),study-hlo-$(firstword $(subst :, ,$(code))))
+
+study: study-compare study-pex
+
+study-sim: layout extract
 	-signoff sim signoff/ecl.toml edges --corner $(TYPICAL),$(SLOW) --out build/study/sim
+
+study-hold: layout extract
+	-signoff sim signoff/ecl.toml hold --corner $(TYPICAL),$(SLOW),fast_3p465V_m40C --out build/study/hold
+
+study-static: study-sim
 	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
+
+$(HLO_SWEEPS): study-hlo-%: study-sim
+	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2 --cell ph_divider_hlo \
+		--sel $(lastword $(subst :, ,$(filter $*:%,$(HLO_CODES)))) --lowest-ghz 1 --name hlo_code$* \
+		--work build/study/hlo_code$* --out build/study/hlo --title "HLO divider rates at code $*"
+
+study-compare: study-static $(HLO_SWEEPS) study-hold
+	$(PYTHON) study/compare.py --static build/study/rate/static_rate.json \
+		$(foreach code,$(HLO_CODES),--hlo build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code))).json) \
+		--hold build/study/hold --corners $(TYPICAL) $(SLOW) fast_3p465V_m40C
+
+study-pex: study-sim
 	$(PYTHON) study/pex.py ph_divider_static
 	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) --jobs 2 --lowest-ghz 8 --no-reference \
 		--netlist build/pex/ph_divider_static.spice --name static_rate_pex --out build/study/pex --work build/study/pex \

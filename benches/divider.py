@@ -9,8 +9,9 @@ import drive
 import spice
 from spice import BenchError
 
-DIVIDER, BIAS = "ph_divider_static", "ph_ecl_tail_bias"
-PORTS = " ".join(drive.PORTS[DIVIDER].values())
+DIVIDER, HLO, BIAS = "ph_divider_static", "ph_divider_hlo", "ph_ecl_tail_bias"
+# code 6, the HLO divider's default latch current
+HLO_SEL = "1000"
 SWING_PP = 0.4
 # VREF is the level-2 common mode, one VBE and half a swing below VCC
 VREF_DROP = 1.05
@@ -51,8 +52,22 @@ def supplies(conditions, title):
             f"vref vref 0 {vdd - VREF_DROP:.4f}"]
 
 
+def instance(conditions, cell, sel=None, supply="vcc_div"):
+    """The divider's instance line, its VCC on the ammeter's node, and for the HLO divider its SEL
+    lines at the CMOS supply, at the code that sel names (code 6 if none)."""
+    ports = dict(drive.PORTS[DIVIDER])
+    lines = []
+    if cell == HLO:
+        ports = drive.PORTS[HLO] | {"Y": "y", "Y_N": "y_n"}
+        lines = drive.sink_sources(sel or HLO_SEL, conditions["vdd_cmos"])
+    elif sel is not None:
+        raise BenchError(f"{cell} has no SEL lines")
+    ports["VCC"] = supply
+    return [*lines, f"xdiv {' '.join(ports.values())} {cell}"]
+
+
 def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVIDER, measures=(), columns=("out",),
-         before=(), saves=()):
+         before=(), saves=(), sel=None):
     """The divider on its tail bias, a sine of 400 mV peak to peak at A against VREF, both outputs
     loaded, and the columns (out = Y - Y_N, y, clock_in = A - VREF, supply = the divider's VCC current)
     written to NAME.txt. Lines in before run ahead of the transient, measures after it."""
@@ -70,7 +85,7 @@ def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVID
         # start at the sine's peak, with the master transparent
         f"va a 0 dc {vref + SWING_PP / 2:.4f} sin({vref:.4f} {SWING_PP / 2:.4f} {rate:.6g} 0 0 90)",
         f"vdiv vcc vcc_div 0",
-        f"xdiv {PORTS.replace(' vcc ', ' vcc_div ')} {cell}",
+        *instance(conditions, cell, sel),
         f"cy y 0 {LOAD_FF}f",
         f"cyn y_n 0 {LOAD_FF}f",
         f".option {OPTIONS}",
@@ -150,11 +165,11 @@ def peaks(wave, start, stop):
     return max(inside), min(inside)
 
 
-def count(conditions, rate, name, measures=(), cell=DIVIDER, may_fail=()):
+def count(conditions, rate, name, measures=(), cell=DIVIDER, may_fail=(), sel=None):
     """Rising output edges over the counting window at one input rate, the waveform, and what ngspice printed."""
     period = 1 / rate
     start, stop = SETTLE_CYCLES * period, (SETTLE_CYCLES + COUNT_CYCLES) * period
-    output = spice.run(deck(conditions, rate, name, measures=measures, cell=cell), conditions["dir"], name, may_fail)
+    output = spice.run(deck(conditions, rate, name, measures=measures, cell=cell, sel=sel), conditions["dir"], name, may_fail)
     wave = read_waveform(Path(conditions["dir"]) / f"{name}.txt", stop)
     return len(rising_edges(wave, start, stop)), wave, output
 

@@ -4,7 +4,7 @@ from spice import BenchError
 
 INSTANCES = {"ph_ecl_latch_static": "xlatch", "ph_ecl_tail_bias": "xbias", "ph_ecl_latch_hlo": "xhlo",
              "ph_ecl_latch_sink": "xsink", "ph_divider_static": "xdiv", "ph_ecl_clock_buffer": "xcb",
-             "ph_ecl_output_buffer": "xob"}
+             "ph_ecl_output_buffer": "xob", "ph_divider_hlo": "xhdiv"}
 PORTS = {
     "ph_ecl_latch_static": {"D": "d", "D_N": "d_n", "CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "q_n",
                             "VBR": "vbr", "VCC": "vcc", "VEE": "vee_latch"},
@@ -15,6 +15,8 @@ PORTS = {
                           "VBR": "vbr", "VEE": "0"},
     "ph_divider_static": {"A": "a", "VREF": "vref", "Y": "y", "Y_N": "y_n", "VBR": "vbr", "VCAS": "vcas", "VCC": "vcc",
                           "VEE": "0"},
+    "ph_divider_hlo": {"A": "a", "VREF": "vref", "Y": "hy", "Y_N": "hy_n", "SEL[3]": "sel3", "SEL[2]": "sel2", "SEL[1]": "sel1",
+                       "SEL[0]": "sel0", "VBR": "vbr", "VCAS": "vcas", "VCC": "vcc", "VEE": "0"},
     "ph_ecl_clock_buffer": {"A": "a", "VREF": "vref", "CLK": "cb_clk", "CLK_N": "cb_clk_n", "VBR": "vbr", "VCAS": "vcas",
                             "VCC": "vcc", "VEE": "0"},
     "ph_ecl_output_buffer": {"A": "ob_a", "A_N": "ob_a_n", "Y": "ob_y", "Y_N": "ob_y_n", "VCC": "vcc", "VEE": "0"},

@@ -14,6 +14,8 @@ from spice import BenchError  # noqa: E402
 
 LIMITS = ROOT / "signoff/ecl.limits.toml"
 PREFIX = "edges.static_"
+# each divider's figures, the HLO divider at code 6
+DIVIDERS = {"edges.static_": divider.DIVIDER, "edges.hlo_": divider.HLO}
 # output periods that ngspice times at the lowest rate, between these rising zero crossings
 FIRST_RISE, LAST_RISE = 10, 30
 
@@ -46,36 +48,40 @@ def period_measure():
 def main():
     try:
         conditions = spice.environment()
-        wanted = rates(LIMITS.read_text(), conditions["corner"])
-        results, lowest, period_ratio = {}, min(wanted.values()), None
-        for name, rate in wanted.items():
-            print(f"  {name}: {rate / 1e9:g} GHz over {divider.SETTLE_CYCLES + divider.COUNT_CYCLES} cycles")
-            measures = period_measure() if rate == lowest else []
-            start = time.monotonic()
-            edges, wave, output = divider.count(conditions, rate, name, measures, may_fail=["output_periods"] if measures else [])
-            took = time.monotonic() - start
-            # A divider that does not divide leaves the measure failed; its count is still printed.
-            if measures:
-                try:
-                    timed = spice.values(output, ["output_periods"])["output_periods"]
-                except BenchError as error:
-                    print(f"  {name}: no output period, {error}")
-                else:
-                    period_ratio = timed / ((LAST_RISE - FIRST_RISE) * 2 / rate)
-                    print(f"  {name}: ngspice times {LAST_RISE - FIRST_RISE} output periods in {timed * 1e9:.4f} ns, "
-                          f"{period_ratio:.5f} of twice the input period")
-            period = 1 / rate
-            high, low = divider.peaks(wave, divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period)
-            results[name] = edges
-            print(f"  {name}: {edges} rising edges (expected {divider.EXPECTED}), output {low * 1e3:.1f} to {high * 1e3:.1f} mV, "
-                  f"transient {took:.1f} s")
+        limits = LIMITS.read_text()
+        wanted = {prefix: rates(limits, conditions["corner"], prefix) for prefix in DIVIDERS}
+        results, period_ratios = {}, {}
+        for prefix, cell in DIVIDERS.items():
+            lowest = min(wanted[prefix].values())
+            for name, rate in wanted[prefix].items():
+                print(f"  {name}: {cell} at {rate / 1e9:g} GHz over {divider.SETTLE_CYCLES + divider.COUNT_CYCLES} cycles")
+                measures = period_measure() if rate == lowest else []
+                start = time.monotonic()
+                edges, wave, output = divider.count(conditions, rate, name, measures, cell=cell,
+                                                    may_fail=["output_periods"] if measures else [])
+                took = time.monotonic() - start
+                # A divider that does not divide leaves the measure failed; its count is still printed.
+                if measures:
+                    try:
+                        timed = spice.values(output, ["output_periods"])["output_periods"]
+                    except BenchError as error:
+                        print(f"  {name}: no output period, {error}")
+                    else:
+                        period_ratios[name] = timed / ((LAST_RISE - FIRST_RISE) * 2 / rate)
+                        print(f"  {name}: ngspice times {LAST_RISE - FIRST_RISE} output periods in {timed * 1e9:.4f} ns, "
+                              f"{period_ratios[name]:.5f} of twice the input period")
+                period = 1 / rate
+                high, low = divider.peaks(wave, divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period)
+                results[name] = edges
+                print(f"  {name}: {edges} rising edges (expected {divider.EXPECTED}), output {low * 1e3:.1f} to {high * 1e3:.1f} mV, "
+                      f"transient {took:.1f} s")
     except BenchError as error:
         return spice.fail(error)
 
     for name, edges in results.items():
         spice.figure(name, edges)
-    if period_ratio is not None:
-        spice.figure("period_ratio", period_ratio)
+    for ratio in period_ratios.values():
+        spice.figure("period_ratio", ratio)
     return 0
 
 

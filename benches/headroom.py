@@ -12,7 +12,7 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_hlo", "ph_ecl_latch_sink"]
-BLOCKS = ["ph_divider_static", "ph_ecl_clock_buffer", "ph_ecl_output_buffer"]
+BLOCKS = ["ph_divider_static", "ph_divider_hlo", "ph_ecl_clock_buffer", "ph_ecl_output_buffer"]
 CONDUCTING_A = 10e-6
 # every sink unit on, the largest latch current (R19)
 SEL = "1111"
@@ -88,8 +88,8 @@ def deck(conditions, netlist, state, start=None):
 
 
 def block_deck(conditions, netlist, state):
-    """One operating point of the divider, a lone clock buffer and a lone output buffer, with A above or
-    below VREF and the divider's latches started from a stored value."""
+    """One operating point of both dividers, a lone clock buffer and a lone output buffer, with A above or
+    below VREF and the dividers' latches started from a stored value. The HLO divider runs at SEL 1111."""
     clock, stored = BLOCK_STATES[state]
     vdd = conditions["vdd"]
     vref, peak = vdd - divider.VREF_DROP, divider.SWING_PP / 2
@@ -97,12 +97,15 @@ def block_deck(conditions, netlist, state):
     # the master reads the slave's inverse while A is high, and the slave follows the master while it is low
     master = 1 - stored if clock else stored
     levels = {"sq": stored, "sq_n": 1 - stored, "mq": master, "mq_n": 1 - master}
-    instance = drive.INSTANCES[BLOCKS[0]]
+    starts = {f"{drive.INSTANCES[cell]}.{net}": high if value else low for cell in BLOCKS[:2] for net, value in levels.items()}
+    # start each sink's emitter one VBE under VBR, as drive.circuit does for the lone sink
+    hlo = drive.INSTANCES[BLOCKS[1]]
+    starts |= {f"{hlo}.{sink}_e": drive.VBR - drive.VBE for sink in ("xsinkm", "xsinks")}
     lines = [*divider.supplies(conditions, f"headroom of {' and '.join(BLOCKS)}, {state}"),
              f"va a 0 {vref + (peak if clock else -peak):.4f}",
              f"voa ob_a 0 {high if stored else low:.4f}", f"voan ob_a_n 0 {low if stored else high:.4f}",
-             *(drive.instance_line(cell) for cell in BLOCKS),
-             *drive.nodeset({f"{instance}.{net}": high if value else low for net, value in levels.items()})]
+             *drive.sink_sources(SEL, conditions["vdd_cmos"]),
+             *(drive.instance_line(cell) for cell in BLOCKS), *drive.nodeset(starts)]
     probed = [current for _, _, _, current, _ in probes(netlist, BLOCKS)]
     reads = [f'echo "v{index} = $&v({name})"' for index, name in enumerate(block_nodes(netlist))]
     reads += [f'echo "ic{index} = $&{current}"' for index, current in enumerate(probed)]

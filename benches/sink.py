@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import divider  # noqa: E402
 import drive  # noqa: E402
 import elements  # noqa: E402
 import spice  # noqa: E402
@@ -17,6 +18,8 @@ SETTINGS = ["0000", "0100", "0101", "1000", "1010", "1111"]
 # codes with a row of their own
 ROWS = (3, 4, 6, 8, 12)
 HAND_SEL = "1000"
+# the master's and the slave's sink in ph_divider_hlo
+BLOCK_SINKS = ("xsinkm", "xsinks")
 SWITCH_VDS = 0.05
 AC_HZ = 1e9
 # IL's triangle: RAMP_V a side, a slope of RAMP_V over RAMP_S, slow against the sink and fast against its conductance
@@ -138,6 +141,27 @@ def il_capacitance(found):
     return ac_ff, transient_ff
 
 
+def block_deck(conditions):
+    """The HLO divider at code 6 at an operating point with A above VREF, each sink's collector current echoed."""
+    vref = conditions["vdd"] - divider.VREF_DROP
+    lines = [*divider.supplies(conditions, f"latch currents of {divider.HLO}"),
+             f"va a 0 {vref + divider.SWING_PP / 2:.4f}", *divider.instance(conditions, divider.HLO, HAND_SEL, supply="vcc"),
+             *drive.nodeset({f"xdiv.{sink}_e": drive.VBR - drive.VBE for sink in BLOCK_SINKS}), ".control", "op"]
+    lines += [f'echo "{sink} = $&@q.xdiv.{sink}_xq0.qnpn13g2[ic]"' for sink in BLOCK_SINKS]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+def mismatch(found):
+    """Difference of the block's two latch currents over their mean, in percent."""
+    missing = [sink for sink in BLOCK_SINKS if sink not in found]
+    if missing:
+        raise BenchError(f"no latch current for {', '.join(missing)}")
+    first, second = (found[sink] for sink in BLOCK_SINKS)
+    if min(first, second) <= 0:
+        raise BenchError(f"the block's sinks carry {first * 1e3:.4f} and {second * 1e3:.4f} mA")
+    return abs(first - second) / ((first + second) / 2) * 100
+
+
 def holds(current_ma, edge_ma):
     """Whether a latch current clears the 2 VT / RL estimate of the hold edge."""
     return "above the hold edge" if current_ma > edge_ma else "below the hold edge, so the latch does not hold"
@@ -169,6 +193,8 @@ def main(argv=None):
         vbr, vil = found[f"vbr{index}"], found[f"il{index}"]
         il_names = ["il_ac", "il_falling", "il_rising"]
         ac_ff, transient_ff = il_capacitance(spice.values(spice.run(il_deck(conditions, vbr, vil), conditions["dir"], "il"), il_names))
+        block = spice.values(spice.run(block_deck(conditions), conditions["dir"], "block"), BLOCK_SINKS)
+        block_mismatch = mismatch(block)
 
         # each branch's resistors in parallel, in series with its switch
         remaining = iter(unit_ohms)
@@ -194,6 +220,9 @@ def main(argv=None):
         spice.figure("hand_ratio", measured[sel][0] / hand_ma)
     print(f"  IL at {vil:.4f} V, VBR at {vbr:.4f} V, SEL {HAND_SEL}: {ac_ff:.2f} fF at {AC_HZ / 1e9:g} GHz, "
           f"{transient_ff:.2f} fF from the triangle")
+    print(f"  {divider.HLO} at SEL {HAND_SEL}: master latch {block['xsinkm'] * 1e3:.4f} mA, slave latch "
+          f"{block['xsinks'] * 1e3:.4f} mA")
+    spice.figure("mismatch_pct", block_mismatch)
     spice.figure("il_capacitance_ff", ac_ff)
     spice.figure("il_capacitance_second_ratio", ac_ff / transient_ff)
     return 0

@@ -207,6 +207,119 @@ def divider_static():
     return block
 
 
+# HLO latch inputs are raised on Metal3 over the cell's own Metal4 at y 2.05 to 4.4
+HLO_RAISE = 5.0
+# the IL stack over the latch clock pair's emitters, and the sink's pin taps clear of its emitter plate
+HLO_IL = (71.29, 14.45)
+SINK_IL = (3.0, 15.96)
+SINK_VBR = (4.32, 12.9)
+
+
+def divider_hlo():
+    """Clock buffer, two HLO latches each beside its own sink, and the output buffer, routed over them."""
+    latch = ecl.latch_hlo()
+    sink = ecl.latch_sink(layout=latch.layout)
+    buffer = ecl.clock_buffer(layout=latch.layout)
+    output = ecl.output_buffer(layout=latch.layout)
+
+    # Each sink sits on the IL side of its latch, so IL stays short. The master and its sink are mirrored.
+    row = {"buffer": (buffer, False), "master_sink": (sink, True), "master": (latch, True), "output": (output, False),
+           "slave": (latch, False), "slave_sink": (sink, False)}
+    placed, x = {}, 0.0
+    for name, (cell, mirrored) in row.items():
+        placed[name] = (cell, x, mirrored)
+        x = snap(x + cell.width)
+    block = Cell.around(latch, "ph_divider_hlo", x)
+
+    # place the cells
+    for cell, x0, mirrored in placed.values():
+        block.place(cell, x0, 0, mirrored)
+
+    def at(name, pin):
+        cell, x0, mirrored = placed[name]
+        return pin_point(cell, pin, x0, mirrored)
+
+    def local(name, point):
+        cell, x0, mirrored = placed[name]
+        x, y = point
+        return round(x0 + (cell.width - x if mirrored else x), 6), y
+
+    # raise each latch input over the latch's Metal4
+    def raised(name, pin):
+        x, y, metal = at(name, pin)
+        if metal != 3:
+            raise LayoutError(f"{block.name}: {name} pin {pin} is on Metal{metal}, not Metal3")
+        block.vwire("Metal3", x, y, HLO_RAISE + 0.2, 0.48)
+        return x, HLO_RAISE, 3
+
+    # tap each sink's base bar from below, clear of its emitter plate
+    def sink_base(name):
+        x_bar, y_bar, _ = at(name, "VBR")
+        x, y = local(name, SINK_VBR)
+        block.vwire("Metal1", x, y - 0.2, y_bar, 0.4)
+        return x, y, 1
+
+    # list the pins of each net, the slave clocked in antiphase and feeding the master back crossed
+    nets = {
+        "CLK": [at("buffer", "CLK"), raised("master", "CLK"), raised("slave", "CLK_N")],
+        "CLK_N": [at("buffer", "CLK_N"), raised("master", "CLK_N"), raised("slave", "CLK")],
+        "MQ": [at("master", "Q"), raised("slave", "D")],
+        "MQ_N": [at("master", "Q_N"), raised("slave", "D_N")],
+        "SQ": [at("slave", "Q"), raised("master", "D_N"), at("output", "A")],
+        "SQ_N": [at("slave", "Q_N"), raised("master", "D"), at("output", "A_N")],
+        "VBR": [at("buffer", "VBR"), raised("master", "VBR"), raised("slave", "VBR"), sink_base("master_sink"),
+                sink_base("slave_sink")],
+    }
+    for bit in range(len(ecl.SINK_WEIGHTS)):
+        nets[f"SEL[{bit}]"] = [at("master_sink", f"SEL[{bit}]"), at("slave_sink", f"SEL[{bit}]")]
+
+    # SEL trunks sit at their pins' heights beside VEE, then VBR at the raised inputs, the clocks, and the data at 1.8 um
+    trunks = {f"SEL[{bit}]": nets[f"SEL[{bit}]"][0][1] for bit in range(len(ecl.SINK_WEIGHTS))}
+    trunks |= {"VBR": HLO_RAISE, "CLK": 6.4, "CLK_N": 7.8, "SQ": 9.4, "MQ": 11.2, "SQ_N": 13.0, "MQ_N": 14.8}
+    if any(y != trunks[f"SEL[{bit}]"] for bit in range(len(ecl.SINK_WEIGHTS)) for _, y, _ in nets[f"SEL[{bit}]"]):
+        raise LayoutError(f"{block.name}: the two sinks' SEL pins are not level")
+
+    # match each pair by running its shorter net on past its last pin
+    extra = {}
+    for first, second in (("CLK", "CLK_N"), ("MQ", "MQ_N"), ("SQ", "SQ_N")):
+        difference = length(nets[first], trunks[first]) - length(nets[second], trunks[second])
+        shorter = second if difference > 0 else first
+        extra[shorter] = {"right": abs(difference)}
+
+    # route each net
+    spans = {net: route(block, ends, trunks[net], **extra.get(net, {})) for net, ends in nets.items()}
+    if max(right for _, right in spans.values()) > block.width:
+        raise LayoutError(f"{block.name}: a trunk runs past the right edge")
+
+    # join each latch's IL to its sink's collector on Metal4
+    for name in ("master", "slave"):
+        x_latch, y_latch = local(name, HLO_IL)
+        x_sink, y_sink = local(f"{name}_sink", SINK_IL)
+        block.via(3, x_latch, y_latch)
+        block.stack(x_sink, y_sink, 1, 4)
+        block.hwire("Metal4", min(x_latch, x_sink) - 0.2, max(x_latch, x_sink) + 0.2, y_latch, WIRE)
+        block.vwire("Metal4", x_sink, y_latch, y_sink, WIRE)
+
+    # label the ports
+    for name, ports in (("buffer", ("A", "VREF", "VBR", "VCAS")), ("output", ("Y", "Y_N")),
+                        ("master_sink", tuple(f"SEL[{bit}]" for bit in range(len(ecl.SINK_WEIGHTS))))):
+        cell, x0, mirrored = placed[name]
+        for pin, layer, (x1, y1, x2, y2), use, direction in cell.pins:
+            if pin in ports:
+                if mirrored:
+                    x1, x2 = cell.width - x2, cell.width - x1
+                block.label(pin, layer, x0 + x1, y1, x0 + x2, y2, use, direction)
+
+    # Feed the supplies from TopMetal1. VBR and SEL are static, so they may run beside the VEE strips.
+    for net, settings in SUPPLIES.items():
+        y1, y2 = settings["rail"]
+        quiet = [spans[name] for name, y in trunks.items()
+                 if name != "VBR" and not name.startswith("SEL") and y1 - QUIET < y < y2 + QUIET]
+        supply(block, net, quiet=quiet, **settings)
+    return block
+
+
 CELLS = {
     "ph_divider_static": divider_static,
+    "ph_divider_hlo": divider_hlo,
 }

@@ -350,7 +350,7 @@ def sink_lengths(current_ma):
     return lengths
 
 
-def latch_sink(current_ma=SINK_UNIT_MA):
+def latch_sink(current_ma=SINK_UNIT_MA, layout=None):
     """Latch current from one npn13G2 (Nx = 2) whose emitter feeds four switched rppd branches of 1, 2, 3 and 6 units."""
     units = sum(SINK_WEIGHTS)
     if not 0 < current_ma * units <= 2 * MAX_EMITTER_MA:
@@ -370,7 +370,7 @@ def latch_sink(current_ma=SINK_UNIT_MA):
         x_branch = snap(x_branch + 1.02 * weight + 1.6)
     # room for a substrate tie past the last switch's active area
     width = on_pin_grid(starts[-1] + 1.02 * SINK_WEIGHTS[-1] + 0.3 + 1.6)
-    cell = Cell(name, width)
+    cell = Cell(name, width, layout=layout)
 
     # set the rows
     finger = SINK_SWITCH_W / 2

@@ -1,4 +1,4 @@
-# Rate sweep of the static divider
+# Rate sweep of a divider
 
 import argparse
 import json
@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import current  # noqa: E402
 import divider  # noqa: E402
 import elements  # noqa: E402
 import spice  # noqa: E402
@@ -205,8 +206,9 @@ def conditions_from(sim, corner, replacement=None, cell=divider.DIVIDER):
     text = header.read_text()
     vdd = re.search(r"(?m)^\.param vdd=(\S+)", text)
     temp = re.search(r"(?m)^\.temp (\S+)", text)
-    if not vdd or not temp:
-        raise BenchError(f"{header} names no supply or temperature")
+    vdd_cmos = re.search(r"(?m)^\.param vdd_cmos=(\S+)", text)
+    if not vdd or not temp or not vdd_cmos:
+        raise BenchError(f"{header} names no supply, CMOS supply or temperature")
     if replacement is not None:
         replacement = Path(replacement)
         if not replacement.is_file():
@@ -215,10 +217,10 @@ def conditions_from(sim, corner, replacement=None, cell=divider.DIVIDER):
         swapped.write_text(swap_subcircuit(netlist.read_text(), replacement.read_text(), cell))
         netlist = swapped
     return {"header": str(header.resolve()), "netlist": str(netlist.resolve()), "vdd": float(vdd[1]),
-            "temp": float(temp[1]), "corner": corner}
+            "temp": float(temp[1]), "vdd_cmos": float(vdd_cmos[1]), "corner": corner}
 
 
-def evaluator(conditions, folder, cell=divider.DIVIDER):
+def evaluator(conditions, folder, cell=divider.DIVIDER, sel=None):
     """A function that runs the edge count at one rate in a folder of its own."""
     def evaluate(rate):
         name = f"rate_{rate / 1e9:.6g}g".replace(".", "p")
@@ -226,7 +228,7 @@ def evaluator(conditions, folder, cell=divider.DIVIDER):
         period = 1 / rate
         start, stop = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period
         try:
-            edges, wave, _ = divider.count(point_conditions, rate, name, cell=cell)
+            edges, wave, _ = divider.count(point_conditions, rate, name, cell=cell, sel=sel)
         except BenchError as error:
             print(f"  {conditions['corner']} {rate / 1e9:.4g} GHz: failed, {error}", flush=True)
             return Point(rate, reason=str(error))
@@ -239,10 +241,11 @@ def evaluator(conditions, folder, cell=divider.DIVIDER):
     return evaluate
 
 
-def reference(conditions, folder, cell=divider.DIVIDER):
+def reference(conditions, folder, cell=divider.DIVIDER, sel=None):
     """Swing of Y, mean supply current of the divider and clock-to-output delay at the reference rate,
     each beside a second figure: Itail x RL of the slave, the supply current at the operating point, and
-    ngspice's own time from one falling crossing of A to the next output crossing."""
+    ngspice's own time from one falling crossing of A to the next output crossing. The core current, the
+    emitter currents of the read tails and sinks at the operating point, comes with them."""
     rate = REFERENCE_RATE
     period = 1 / rate
     start, stop = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period
@@ -251,13 +254,16 @@ def reference(conditions, folder, cell=divider.DIVIDER):
     probe = f"@q.xdiv.{SLAVE_TAIL}.qnpn13g2"
     measures = [f"meas tran delay_check trig at={edge:.10g} targ out val=0 cross=1 td={edge:.10g}",
                 f"meas tran peak_check max out from={start:.10g} to={stop:.10g}"]
+    cores = [f"@q.xdiv.{name.lower()}.qnpn13g2" for name in current.CORES[cell][1]]
     before = ["op", "let supply_op = vdiv#branch", f"let tail_op = {probe}[ic] + {probe}[ib]",
-              'echo "supply_op = $&supply_op"', 'echo "tail_op = $&tail_op"']
+              f"let core_op = {' + '.join(f'{core}[ic] + {core}[ib]' for core in cores)}",
+              'echo "supply_op = $&supply_op"', 'echo "tail_op = $&tail_op"', 'echo "core_op = $&core_op"']
     run_folder = Path(folder) / "reference"
     deck = divider.deck(conditions, rate, "reference", cell=cell, columns=COLUMNS, measures=measures, before=before,
-                        saves=[f"{probe}[ic]", f"{probe}[ib]"])
+                        saves=[f"{probe}[ic]", f"{probe}[ib]", *(f"{core}[{kind}]" for core in cores for kind in ("ic", "ib"))],
+                        sel=sel)
     output = spice.run(deck, run_folder, "reference")
-    checks = spice.values(output, ["supply_op", "tail_op", "delay_check", "peak_check"])
+    checks = spice.values(output, ["supply_op", "tail_op", "core_op", "delay_check", "peak_check"])
     wave = divider.read_waveform(run_folder / "reference.txt", stop, count=len(COLUMNS))
     y, supply = wave.others[0], wave.others[2]
     inside = [index for index, time in enumerate(wave.times) if start <= time <= stop]
@@ -271,7 +277,7 @@ def reference(conditions, folder, cell=divider.DIVIDER):
     swing = high - low
     return {"swing_mv": swing * 1e3, "swing_hand_mv": checks["tail_op"] * load_ohm * 1e3,
             "supply_ma": charge / (wave.times[inside[-1]] - wave.times[inside[0]]) * 1e3,
-            "supply_op_ma": checks["supply_op"] * 1e3,
+            "supply_op_ma": checks["supply_op"] * 1e3, "core_ma": checks["core_op"] * 1e3,
             "delay_ps": sum(found) / len(found) * 1e12, "first_delay_ps": first_delay * 1e12,
             "delay_check_ps": checks["delay_check"] * 1e12,
             "peak_mv": max(wave.values[index] for index in inside) * 1e3, "peak_check_mv": checks["peak_check"] * 1e3}
@@ -396,6 +402,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="another extraction of the divider, swapped in for signoff's")
     parser.add_argument("--lowest-ghz", type=float, default=GRID_GHZ[0], help="leave out grid points below this rate")
     parser.add_argument("--title", default="Static divider rates")
+    parser.add_argument("--cell", default=divider.DIVIDER, choices=sorted(current.CORES))
+    parser.add_argument("--sel", help="SEL[3:0] of the HLO divider, as 1000 for code 6")
     parser.add_argument("--no-reference", action="store_true",
                         help="leave out the figures at the reference rate, which probe the signoff netlist's device names")
     args = parser.parse_args(argv)
@@ -412,19 +420,21 @@ def main(argv=None):
     results = {}
     try:
         for corner in args.corners:
-            conditions = conditions_from(args.sim, corner, args.netlist)
+            conditions = conditions_from(args.sim, corner, args.netlist, args.cell)
             folder = Path(args.work) / corner
-            print(f"sweeping {corner}", flush=True)
-            result = sweep(evaluator(conditions, folder), grid, jobs=args.jobs)
+            print(f"sweeping {args.cell} at {corner}{f' at SEL {args.sel}' if args.sel else ''}", flush=True)
+            result = sweep(evaluator(conditions, folder, args.cell, args.sel), grid, jobs=args.jobs)
             print(f"  {corner}: lowest {describe(result.lowest, 'lowest')}, highest {describe(result.highest, 'highest')}", flush=True)
-            results[corner] = {"sweep": result, "reference": None if args.no_reference else reference(conditions, folder)}
+            results[corner] = {"sweep": result,
+                               "reference": None if args.no_reference else reference(conditions, folder, args.cell, args.sel)}
     except BenchError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{args.name}.json").write_text(json.dumps(
-        {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"], "commit": made_at}
+        {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"], "commit": made_at, "cell": args.cell,
+                  "sel": args.sel, "command": command}
          for corner, result in results.items()}, indent=1))
     report(results, command, args.out, args.title, args.name, grid, made_at)
     print(f"wrote {Path(args.out) / args.name}.md and .png")

@@ -179,6 +179,39 @@ def test_rates_of_the_slow_corner():
     assert edges.rates(LIMITS, "slow_3p135V_125C") == {"static_1g": 1e9, "static_60g": 60e9}
 
 
+def test_hlo_rates_of_each_corner():
+    print("HLO divider rates that the locked rows ask at typical and slow")
+    assert edges.rates(LIMITS, "typ_3p30V_27C", "edges.hlo_") == {"hlo_1g": 1e9, "hlo_100g": 100e9, "hlo_150g": 150e9}
+    assert edges.rates(LIMITS, "slow_3p135V_125C", "edges.hlo_") == {"hlo_1g": 1e9, "hlo_75g": 75e9}
+
+
+def test_hlo_divider_runs_at_code_6_on_the_cmos_supply():
+    print("SEL lines of the HLO divider's instance")
+    lines = divider.instance(CONDITIONS | {"vdd_cmos": 1.2}, divider.HLO)
+    assert lines[:4] == ["vsel0 sel0 0 0.0000", "vsel1 sel1 0 0.0000", "vsel2 sel2 0 0.0000", "vsel3 sel3 0 1.2000"]
+    assert lines[4] == "xdiv a vref y y_n sel3 sel2 sel1 sel0 vbr vcas vcc_div 0 ph_divider_hlo"
+
+
+def test_hlo_divider_at_another_code():
+    print("SEL 1111 on the HLO divider")
+    lines = divider.instance(CONDITIONS | {"vdd_cmos": 1.08}, divider.HLO, "1111")
+    assert lines[:4] == [f"vsel{bit} sel{bit} 0 1.0800" for bit in range(4)]
+
+
+def test_static_divider_has_no_sel_lines():
+    print("a SEL code on the static divider")
+    assert divider.instance(CONDITIONS, divider.DIVIDER) == ["xdiv a vref y y_n vbr vcas vcc_div 0 ph_divider_static"]
+    with pytest.raises(BenchError, match="no SEL lines"):
+        divider.instance(CONDITIONS, divider.DIVIDER, "1000")
+
+
+def test_hlo_divider_with_a_code_out_of_range_fails():
+    print("SEL codes that are not four bits")
+    for sel in ("10000", "2000", 6):
+        with pytest.raises(BenchError, match="not four bits"):
+            divider.instance(CONDITIONS | {"vdd_cmos": 1.2}, divider.HLO, sel)
+
+
 def test_rates_of_an_unknown_corner_fail():
     print("rates at a corner the limits do not name")
     with pytest.raises(BenchError, match="not in the limits"):

@@ -168,15 +168,22 @@ def sim_run(folder, corner, header):
 def test_conditions_garbled_header_fails(tmp_path):
     print("reading a header without supply or temperature")
     sim_run(tmp_path, "typ", "* typ\n")
-    with pytest.raises(BenchError, match="no supply or temperature"):
+    with pytest.raises(BenchError, match="no supply, CMOS supply or temperature"):
         rate.conditions_from(tmp_path, "typ")
+
+
+def test_conditions_without_cmos_supply_fail(tmp_path):
+    print("reading a header without the CMOS supply that the HLO divider's SEL lines need")
+    sim_run(tmp_path, "slow", "* slow\n.temp 125\n.param vdd=3.135\n")
+    with pytest.raises(BenchError, match="no supply, CMOS supply or temperature"):
+        rate.conditions_from(tmp_path, "slow")
 
 
 def test_conditions_read_from_header(tmp_path):
     print("reading supply and temperature of a signoff header")
-    sim_run(tmp_path, "slow", "* slow\n.temp 125\n.param vdd=3.135\n")
+    sim_run(tmp_path, "slow", "* slow\n.temp 125\n.param vdd=3.135\n.param vdd_cmos=1.08\n")
     found = rate.conditions_from(tmp_path, "slow")
-    assert (found["vdd"], found["temp"]) == (3.135, 125.0)
+    assert (found["vdd"], found["temp"], found["vdd_cmos"]) == (3.135, 125.0, 1.08)
 
 
 def test_swap_keeps_the_other_subcircuits():
