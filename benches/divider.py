@@ -120,6 +120,8 @@ def read_waveform(path, until, count=1):
             row = [float(words[2 * index + 1]) for index in range(count)]
         except ValueError:
             raise BenchError(f"{path}:{number}: unparsable line {line.strip()!r}") from None
+        if not all(map(math.isfinite, [time, *row])):
+            raise BenchError(f"{path}:{number}: {line.strip()!r} is not finite")
         if times and time < times[-1]:
             raise BenchError(f"{path}:{number}: time runs back from {times[-1]:g} to {time:g} s")
         times.append(time)

@@ -38,6 +38,7 @@ so none is replaced.
 | ph_ecl_clock_buffer | A VREF CLK CLK_N VBR VCAS VCC VEE | limiting clock buffer, two cascoded gain stages with emitter followers (3 mA into 133 ohm, then 3 mA into 100 ohm), level 2 in and out |
 | ph_ecl_output_buffer | A A_N Y Y_N VCC VEE | emitter followers that shift a level-1 pair to level 2 |
 | ph_divider_static | A VREF Y Y_N VBR VCAS VCC VEE | divide-by-two block of the clock buffer, a master and a slave static latch and the output buffer |
+| ph_divider_hlo | A VREF Y Y_N SEL[3] SEL[2] SEL[1] SEL[0] VBR VCAS VCC VEE | divide-by-two block of the clock buffer, a master and a slave HLO latch each on its own ph_ecl_latch_sink, and the output buffer |
 
 Data inputs and outputs are at level 1 (VCC to VCC - 0.3 V). Clock inputs are at level 2, one emitter
 follower lower (VCC - 0.9 to VCC - 1.2 V at 27 C). VBR must come from ph_ecl_tail_bias, because the
@@ -201,6 +202,34 @@ the extracted netlist gives:
 The resistor ends themselves sit 13.2 mV further from VEE at each tail and 4.7 mV further from VCC at
 each load. That drop is in the latch's own Via1 from each resistor head into its rail (4.75 ohm at the
 tail and 3.4 ohm at a load in Magic's extraction), and the characterised latch has it too.
+
+## HLO divider
+
+ph_divider_hlo (322.08 x 18.90 um) places the clock buffer, the master's sink, the master latch, the
+output buffer, the slave latch and the slave's sink from left to right with their rails joined. Each
+sink stands on the IL side of its latch, so IL runs about 18 um on Metal4 from the stack over the latch
+clock pair's emitters to the sink's collector bar. The master and its sink are mirrored. Both sinks
+share the SEL lines, and the block's SEL[3:0] pins are the master sink's own pins on Metal2.
+
+The HLO latch has Metal4 lines of its own between 2.05 and 4.4 um, which join its read and latch clock
+pairs and the dummy bases. Its inputs are therefore brought up on Metal3 to 5.0 um before they drop to
+their trunks. The SEL trunks run on Metal5 at the height of the sinks' SEL pins (1.9 to 4.3 um), VBR at
+5.0 um, the clocks at 6.4 and 7.8 um and the data trunks at 9.4, 11.2, 13.0 and 14.8 um. The supplies
+are fed from TopMetal1 straps as in the static divider. SEL, like VBR, is static and may run beside the
+VEE strips.
+
+The extracted wiring capacitance of the block nets, coupling and the cells' own wiring included, is
+given below. Each HLO latch brings 9.5 fF of wiring on CLK and 11.7 fF on CLK_N, against 1.1 and 1.2 fF
+in the static latch, mostly its two Metal4 clock lines, 0.35 um apart.
+
+| net | ph_divider_hlo | ph_divider_static |
+|---|---|---|
+| CLK, CLK_N | 53.1, 49.9 fF | 14.5, 14.3 fF |
+| of that, between CLK and CLK_N | 19.7 fF | |
+| SQ, SQ_N | 21.3, 21.0 fF | 13.5, 13.8 fF |
+| MQ, MQ_N | 19.0, 18.3 fF | 12.3, 12.0 fF |
+| IL of each latch | 6.1 fF | |
+| Y, Y_N | 1.4, 1.4 fF | 1.4, 1.4 fF |
 
 ## Layout
 
