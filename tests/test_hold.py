@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
+FIXTURES = ROOT / "tests/fixtures"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import elements  # noqa: E402
@@ -83,8 +84,8 @@ def test_re_from_the_corner_and_model_files():
 
 
 def test_re_at_tnom_of_the_typical_section():
-    text = (CASES / "hold_cornerHBT.lib").read_text()
-    params = hold.npn_parameters((CASES / "hold_hbt_mod.lib").read_text())
+    text = (FIXTURES / "hold_cornerHBT.lib").read_text()
+    params = hold.npn_parameters((FIXTURES / "hold_hbt_mod.lib").read_text())
     corner = hold.section_parameter(text, "hbt_typ", "vbic_re")
     assert hold.emitter_resistance(params, corner, 27.0) == pytest.approx(28.52)
 
@@ -95,26 +96,26 @@ def test_garbled_re_line_fails():
 
 
 def test_model_without_re_fails():
-    text = "\n".join(line for line in (CASES / "hold_hbt_mod.lib").read_text().splitlines()
+    text = "\n".join(line for line in (FIXTURES / "hold_hbt_mod.lib").read_text().splitlines()
                      if not line.startswith("+ re ="))
     with pytest.raises(BenchError, match="sets re 0 times"):
         hold.npn_parameters(text)
 
 
 def test_model_with_garbled_xre_fails():
-    text = (CASES / "hold_hbt_mod.lib").read_text().replace("+ xre = -0.42\n", "+ xre = -O.42\n", 1)
+    text = (FIXTURES / "hold_hbt_mod.lib").read_text().replace("+ xre = -0.42\n", "+ xre = -O.42\n", 1)
     with pytest.raises(BenchError, match="xre = '-O.42' is not a number"):
         hold.npn_parameters(text)
 
 
 def test_corner_without_vbic_re_fails():
-    text = (CASES / "hold_cornerHBT.lib").read_text().replace(".param vbic_re = 1.27\n", "")
+    text = (FIXTURES / "hold_cornerHBT.lib").read_text().replace(".param vbic_re = 1.27\n", "")
     with pytest.raises(BenchError, match="sets vbic_re 0 times"):
         hold.section_parameter(text, "hbt_wcs", "vbic_re")
 
 
 def test_non_numeric_vbic_re_fails():
-    text = (CASES / "hold_cornerHBT.lib").read_text().replace("vbic_re = 1.27", "vbic_re = high")
+    text = (FIXTURES / "hold_cornerHBT.lib").read_text().replace("vbic_re = 1.27", "vbic_re = high")
     with pytest.raises(BenchError, match="'high' is not a number"):
         hold.section_parameter(text, "hbt_wcs", "vbic_re")
 
@@ -128,7 +129,7 @@ def test_header_without_hbt_library_fails(tmp_path):
 
 def test_missing_section_fails():
     with pytest.raises(BenchError, match="no section hbt_bcs"):
-        hold.section_parameter((CASES / "hold_cornerHBT.lib").read_text(), "hbt_bcs", "vbic_re")
+        hold.section_parameter((FIXTURES / "hold_cornerHBT.lib").read_text(), "hbt_bcs", "vbic_re")
 
 
 def test_open_collector_slope_over_the_emitter_current():

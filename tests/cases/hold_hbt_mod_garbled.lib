@@ -4,7 +4,7 @@
 .param Nx=1 dtemp=0
 +selft=1
 
-Qnpn13G2 c b e s1 t npn13G2_NX_vbic dtemp=dtemp m=1
+Qnpn13G2 c b e s1 t npn13G2_NX_vbic dtemp=dtemp
 
 .model npn13G2_NX_vbic npn
 + level = 9

@@ -1,4 +1,4 @@
 * slow_3p135V_125C, cut down to the HBT library
-.lib hold_cornerHBT.lib hbt_wcs
+.lib ../fixtures/hold_cornerHBT.lib hbt_wcs
 .temp 125
 .param vdd=3.135
