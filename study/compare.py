@@ -109,8 +109,9 @@ def report(static, hlos, hold, corners, out, made_by):
              "alike (Nx = 1), so the comparison holds the sizing fixed.", "",
              "| divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | gain at equal core current |",
              "|---|---|---|---|---|---|---|---|---|", *rows(static, hlos), "",
-             "The hold edge of the extracted HLO latch, bisected with the clock held in the latch phase, against the "
-             "bound VT / RL, the ideal pair's 2 VT / RL and the degenerated pair's 2 VT / (RL - RE):", "",
+             f"The hold edge of the extracted HLO latch from bench hold at commit {made_by['hold']}, bisected with the clock "
+             "held in the latch phase after the opposite state was held for 20 ns, against the bound VT / RL, the ideal "
+             "pair's 2 VT / RL and the degenerated pair's 2 VT / (RL - RE):", "",
              "| corner | hold edge (mA) | VT / RL (mA) | 2 VT / RL (mA) | 2 VT / (RL - RE) (mA) | edge over 2 VT / (RL - RE) |",
              "|---|---|---|---|---|---|"]
     for corner in corners:
@@ -168,7 +169,7 @@ def main(argv=None):
         hold = {corner: hold_figures(args.hold, corner) for corner in args.corners}
         commits = {entry["commit"] for found in hlos.values() for entry in found.values()}
         made_by = {"command": "make study", "static": ", ".join(sorted({entry["commit"] for entry in static.values()})),
-                   "hlo": ", ".join(sorted(commits))}
+                   "hlo": ", ".join(sorted(commits)), "hold": rate.commit()}
         report(static, hlos, hold, args.corners, args.out, made_by)
     except BenchError as error:
         print(f"compare: {error}", file=sys.stderr)
