@@ -8,9 +8,10 @@ A row whose test is not built yet names its row in ``signoff/pending``, which CI
 Rows whose cover exists are judged by ``signoff run signoff/ecl.toml`` on the netlists that
 ``signoff extract`` writes, at the typical corner typ_3p30V_27C, the slow corner slow_3p135V_125C and the
 fast corner fast_3p465V_m40C, with the headroom points added by ``at``. The figures of rows R1, R16 and
-R25 come from that run on commit a85228a, and those of R19, R23 and R27 from the run on commit c3aae34,
-which redrew the sink. The other rows quote the runs of the commits that built their cover; in the run
-of a85228a the cells behind them are unchanged.
+R25 come from that run on commit a85228a, those of R19, R23 and R27 from the run on commit c3aae34,
+which redrew the sink, and the figures of ph_divider_hlo and the hold test in R4, R8, R9, R22, R24, R25,
+R26 and R29 from the run on commit 928550e, which built them. The other rows quote the runs of the
+commits that built their cover; in the run of a85228a the cells behind them are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +63,10 @@ of a85228a the cells behind them are unchanged.
        files at typical and slow and on its Verilog model at fast, with D at VCC - 0.15 V and VCC, Q
        read as 0 at VCC - 0.1 V or below and as 1 at VCC - 0.05 V or above, and a 1.5 mA source on IL
        beside the tail bias cell. Row swing_hlo_latched holds (131.9 mV at slow, 147.5 mV at most),
-       and its hand row swing_hlo_hand gives 0.87 to 1.06 of Ilatch x RL.
+       and its hand row swing_hlo_hand gives 0.87 to 1.06 of Ilatch x RL. In the signoff run of commit
+       928550e the logic check also passes for ph_divider_hlo at all three corners, run at code 12,
+       because at code 6 its 150 mV latch-phase output is no larger than the spread of the output
+       followers' VBE over temperature, so no single pair of output levels serves every corner.
    * - R5
      - slice.toml of kind analog is refused with only two corners.
      - high
@@ -93,18 +97,20 @@ of a85228a the cells behind them are unchanged.
      - medium
      - The measured edge must also lie within 35 % of 2 VT / RL, and a second fault sets the sink to
        0.9 times the measured edge. The sink has 0.25 mA units, and the study codes are 12, 6, 4 and 3.
-     - Bench ``hold`` prints the estimate 2 VT / RL from the extracted RL at each corner (0.53 mA at
-       typical, 0.66 mA at slow), held within 0.8 to 1.25 of the hand value by row hold_estimate_hand.
-       The hold test itself is not built yet: ``ecl:spec:hold_nominal``, ``ecl:spec:hold_bound``,
-       ``ecl:spec:hold_edge``, ``design:fault:sink_below_bound``, ``design:fault:sink_below_edge``.
-       The sink's weights changed later (R19).
+     - Bench ``hold`` bisects the hold edge of the extracted HLO latch. In the signoff run of commit
+       928550e it lies 4.10, 4.36 and 3.87 times VT / RL at typical, slow and fast (row hold_bound),
+       and the latch holds on the extracted sink at code 6 at every corner (row hold_nominal). The
+       faults sink_below_bound (0.247 mA, 0.95 VT / RL at typical) and sink_below_edge (0.957 mA, 0.9
+       times the typical edge) each fail row hold_nominal in the same run. Row hold_edge misses
+       (R24). The sink's weights changed later (R19).
    * - R9
      - One sink shared by two HLO latches splits its current by mismatch and wiring.
      - medium
      - One ph_ecl_latch_sink per HLO latch, both on the same SEL bits.
      - Bench ``sink`` runs two HLO latches, each on its own sink, with the SEL lines shared, and
-       prints both latch currents at every code, each held by rows sink_code3 to sink_code12. Row
-       sink_mismatch waits for ph_divider_hlo (``ecl:spec:sink_mismatch``).
+       prints both latch currents at every code, each held by rows sink_code3 to sink_code12. In
+       ph_divider_hlo at code 6 the two latch currents differ by 0.49, 0.39 and 0.61 % at typical, slow
+       and fast (row sink_mismatch, signoff run of commit 928550e).
    * - R10
      - Low-current prescaler stages have a smaller VBE, which pushes their tails above BVCEO when hot.
      - medium
@@ -251,8 +257,12 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - medium
      - None in the cell. The hold test must write each state after the opposite one was held for
        20 ns or more.
-     - Not built yet: ``design:study:hold_test``. The logic check passes at slow with signoff's own
-       vectors.
+     - Bench ``hold`` writes each state after the opposite one was held for 20 ns. The on latch
+       transistor then runs 8 to 17 K hotter than the off one, and the hold edge rises from 1.20 to
+       1.27 times 2 VT / (RL - RE) to 1.37 to 1.44 (R24). In ph_divider_hlo at the slow corner the same
+       effect makes the block follow the clock for its first 19 ns at 1 GHz, 34 rising edges instead
+       of 32, where a run with self-heating off in the model gives 32 (``ecl:spec:hlo_low_rate``,
+       ``ecl:spec:edges_period_hand``).
 
 Two findings of the second round did not hold:
 
@@ -302,7 +312,12 @@ read the plan as changed and added R26 to R30.
      - high
      - The row sets the edge against 2 VT / (RL - RE), with RE from the corner's model, in the band 0.65
        to 1.35.
-     - Not built yet: ``ecl:spec:hold_edge`` and the two hold faults wait for the hold test.
+     - Row hold_edge misses at all three corners, 1.465, 1.530 and 1.452 in the signoff run of
+       commit 928550e (``ecl:spec:hold_edge``). The probe's 1.13 to 1.22 left out the 20 ns hold of the
+       opposite state (R22) and D turning back in the latch phase; bisected without both, the bench
+       gives 1.20 to 1.27, without the turn 1.37 to 1.44, without the hold 1.33 to 1.40. The two
+       faults fail row hold_nominal. RE from the model agrees with an open-collector run within 3 %
+       (row hold_re_second).
    * - R25
      - Near its highest rate a divider keeps the right count of zero crossings with an output of 10 to
        20 mV, which no following stage can use.
@@ -314,13 +329,15 @@ read the plan as changed and added R26 to R30.
        -49 mV, an edge that reaches +50 mV just after the window and a count of 33. The static divider
        gives 32 edges at 80 GHz at typical with Y - Y_N from -199 to +196 mV, and 32 at 60 GHz at slow
        with -173 to +173 mV. At 115 GHz it gives none, with an output that stays between +123 and
-       +170 mV. The chain rows wait for the prescaler.
+       +170 mV. ph_divider_hlo gives none at 100 GHz at typical, with Y - Y_N within -14 and +16 mV
+       (signoff run of commit 928550e). The chain rows wait for the prescaler.
    * - R26
      - A fixed 50 mV hold margin is 1.5 VT at 125 C but 2.5 VT at -40 C, which pushes a correct latch to
        the edge of the hold band at the fast corner.
      - high
      - A state is held when the output keeps its sign and at least 2 VT at the run's temperature.
-     - Not built yet: ``ecl:spec:hold_nominal``, ``ecl:spec:hold_bound``, ``ecl:spec:hold_edge``.
+     - Bench ``hold`` uses 2 VT at the run's temperature. Rows hold_nominal and hold_bound hold at
+       three corners in the signoff run of commit 928550e, and row hold_edge misses (R24).
    * - R27
      - Code 4 lies under the slow corner's hold edge, so the upset band cannot pass there.
      - high
@@ -341,10 +358,14 @@ read the plan as changed and added R26 to R30.
        followers and the sink's collector all cost speed against a row at 75 GHz.
      - medium
      - None yet. The complete HLO divider is run at 75 GHz at the slow corner as soon as it exists.
-     - Not built yet: ``ecl:spec:hlo_high_rate_slow``. The static divider shows the cost: the bare static
-       loop reached 87 GHz at the slow corner, and the complete block reaches 65.1 GHz there and 89.5 GHz
-       at typical (``make study`` at commit a849c84, doc/results/static_rate.md), 8 % and 12 % above its
-       rows.
+     - ph_divider_hlo gives 0 edges at 75 GHz at the slow corner and at 100 GHz at typical in the
+       signoff run of commit 928550e. ``make study`` at commit b1417b8 puts its highest rate at code 6
+       at 55.6 GHz (slow) and 83.0 GHz (typical), 19.4 GHz under the slow row, and under the static
+       divider's 65.1 and 89.5 GHz (doc/results/divider_rate.md). The clock nets carry 53 and 50 fF of
+       extracted wiring against 14.5 fF in the static divider, 19.7 fF of it between CLK and CLK_N,
+       mostly the two parallel Metal4 lines inside each HLO latch that join its read and latch clock
+       pairs. At 60 GHz CLK - CLK_N at the latches swings half as far as in the static divider. The
+       miss stands in ``ecl:spec:hlo_high_rate_slow`` and ``ecl:spec:hlo_high_rate_typ``.
    * - R30
      - The budget lines summed to the whole 50 minutes, with no line for installs or OpenROAD.
      - low

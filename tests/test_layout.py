@@ -18,9 +18,9 @@ import draw  # noqa: E402
 import ecl  # noqa: E402
 
 CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_latch_sink",
-         "ph_ecl_clock_buffer", "ph_ecl_output_buffer", "ph_divider_static"]
+         "ph_ecl_clock_buffer", "ph_ecl_output_buffer", "ph_divider_static", "ph_divider_hlo"]
 # blocks fed from TopMetal1 straps of this width along their edges
-STRAPPED = {"ph_divider_static": 1.64}
+STRAPPED = {"ph_divider_static": 1.64, "ph_divider_hlo": 1.64}
 
 
 def build(tmp_path, *cells, environment=None):
@@ -165,10 +165,11 @@ def test_signal_pins_on_grid(built, cell):
             assert abs(centre - round(centre)) < 1e-6, f"{cell} {pin} at x {(x1 + x2) / 2}"
 
 
-def test_divider_top_vias_stand_apart(built):
+@pytest.mark.parametrize("cell", STRAPPED)
+def test_divider_top_vias_stand_apart(built, cell):
     # Magic makes one contact, with one node, of TopVia1 cuts that are 0.42 um apart or closer.
     layout = db.Layout()
-    layout.read(str(built / "gds" / "ph_divider_static.gds"))
+    layout.read(str(built / "gds" / f"{cell}.gds"))
     cuts = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(125, 0)))
     groups = list(cuts.sized(210).merged().each())
     for rail, (y1, y2) in (("VEE", (0, 1200)), ("VCC", (17700, 18900))):
@@ -182,3 +183,13 @@ def test_sink_weights_agree_with_the_benches():
     sys.path.insert(0, str(ROOT / "benches"))
     import drive
     assert ecl.SINK_WEIGHTS == drive.WEIGHTS == [1, 2, 3, 6]
+
+
+def test_hlo_divider_pins_and_size(built):
+    text = (built / "lef" / "ph_divider_hlo.lef").read_text()
+    assert "SIZE 322.080 BY 18.900" in text
+    pins = set(re.findall(r"PIN (\S+)", text))
+    assert pins == {"A", "VREF", "Y", "Y_N", "SEL[3]", "SEL[2]", "SEL[1]", "SEL[0]", "VBR", "VCAS", "VCC", "VEE"}
+    # SEL sits on the master sink's own Metal2 pins, 0.8 um apart
+    rows = sorted(lef_rects(built / "lef" / "ph_divider_hlo.lef", f"SEL[{bit}]")[0][1] for bit in range(4))
+    assert [round(b - a, 3) for a, b in zip(rows, rows[1:])] == [0.8, 0.8, 0.8]

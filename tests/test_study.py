@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "study"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import compare  # noqa: E402
 import divider  # noqa: E402
 import rate  # noqa: E402
 from spice import BenchError  # noqa: E402
@@ -291,3 +292,66 @@ def test_follower_base_missing_fails():
     netlist = extractions.pex.read_netlist(".subckt cell Y VCC VEE\nXQ1 VCC _2 _3 VEE npn13G2 Nx=1\n.ends\n", "case", "cell")
     with pytest.raises(extractions.pex.PexError, match="0 npn13G2 bases follow into Y"):
         extractions.follower_base(netlist)
+
+
+# side-by-side table of both dividers
+
+def hold_log(folder, corner, text):
+    """A stand-in for the command log of a signoff sim run of the hold bench."""
+    run = folder / "spec/hold" / corner
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+HOLD_LOG = "edge_ma = 1.0636\nedge_over_bound = 4.10184\nedge_over_estimate = 1.46453\nedge_estimate_ma = 0.518597\n"
+
+
+def test_hold_figures_read_from_the_log(tmp_path):
+    print("hold figures of one corner")
+    hold_log(tmp_path, "typ", "  progress line\n" + HOLD_LOG)
+    found = compare.hold_figures(tmp_path, "typ")
+    assert found["edge_ma"] / found["edge_over_bound"] == pytest.approx(0.2593, abs=1e-4)
+    assert found["edge_ma"] / found["edge_over_estimate"] == pytest.approx(0.7262, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (HOLD_LOG.replace("edge_over_estimate = 1.46453\n", ""), "0 lines 'edge_over_estimate"),
+    (HOLD_LOG + "edge_ma = 1.1\n", "2 lines 'edge_ma"),
+    (HOLD_LOG.replace("= 4.10184", "= four"), "not a number"),
+    (HOLD_LOG.replace("= 4.10184", "= -4.1"), "not positive"),
+])
+def test_garbled_hold_log_fails(tmp_path, text, reason):
+    print(f"hold log that fails with {reason!r}")
+    hold_log(tmp_path, "typ", text)
+    with pytest.raises(BenchError, match=reason):
+        compare.hold_figures(tmp_path, "typ")
+
+
+def test_missing_hold_run_fails(tmp_path):
+    print("hold figures of a corner that was not run")
+    with pytest.raises(BenchError, match="no hold run"):
+        compare.hold_figures(tmp_path, "slow")
+
+
+def test_gain_at_equal_core_current():
+    print("highest rate per mA of core current over the static divider's")
+    static = {"sweep": {"highest": {"rate": 90e9}}, "reference": {"core_ma": 6.0}}
+    hlo = {"sweep": {"highest": {"rate": 80e9}}, "reference": {"core_ma": 8.0}}
+    assert compare.gain(hlo, static) == pytest.approx((80 / 8) / (90 / 6))
+    assert compare.gain({"sweep": {"highest": None}, "reference": {"core_ma": 8.0}}, static) is None
+
+
+def test_ratio_of_each_code():
+    print("Ilatch / Iread at codes 12, 6 and 4")
+    assert [round(compare.ratio(sel), 3) for sel in ("1111", "1000", "0101")] == [1.0, 0.5, 0.333]
+
+
+def test_sweep_without_reference_fails(tmp_path):
+    print("a sweep written with --no-reference")
+    import json
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps({"typ": {"sweep": {"highest": None}, "reference": None}}))
+    with pytest.raises(BenchError, match="no sweep or no reference"):
+        compare.load_sweep(path)
+    with pytest.raises(BenchError, match="run make study first"):
+        compare.load_sweep(tmp_path / "missing.json")

@@ -231,6 +231,65 @@ in the static latch, mostly its two Metal4 clock lines, 0.35 um apart.
 | IL of each latch | 6.1 fF | |
 | Y, Y_N | 1.4, 1.4 fF | 1.4, 1.4 fF |
 
+In the signoff run of commit 928550e the block's core current, the emitter currents of its two read
+tails and two sinks, is 8.58 mA at code 6 at the typical corner (8.46 mA at slow and 8.79 mA at fast),
+against 9 mA in the design. The two latch currents differ by 0.39 to 0.61 % (row sink_mismatch). At SEL
+1111 the largest collector current per emitter in the block is 3.39 mA, in the slave's latch clock
+transistor at the fast corner, 125 C and 3.465 V.
+
+The logic check runs the block at code 12 (SEL 1111), where the latch phase keeps the 300 mV read
+swing. At code 6 the output swings only 150 mV in the latch phase, no more than the spread of the output
+followers' VBE between -40 and 125 C, so no single pair of output levels serves all three corners. The
+edge-count rows judge code 6.
+
+The block divides at 1 GHz at the typical and fast corners, but at the slow corner it gives 34 rising
+edges instead of 32. Started from an operating point in which both latches have held one state since
+power-up, it follows the clock, one output edge a cycle, for the first 19 ns. With self-heating switched
+off in the npn13G2 model the same run gives 32 edges from the first cycle, so the cause is the
+self-heating of design review R22: the on side of a latch pair that has held one state runs 8 to 17 K
+hotter than the off side (bench `hold`), and at 125 C the 1.48 mA of code 6 leaves little margin
+against that offset.
+
+The block falls short of both high-rate rows. `make study` finds its highest rate at code 6 at 83.0 GHz
+at the typical corner and 55.6 GHz at the slow corner, against 100 and 75 GHz and against 89.5 and
+65.1 GHz for ph_divider_static (doc/results/divider_rate.md). The load on the clock sets this limit. At
+60 GHz at the slow corner, CLK - CLK_N at the latches swings from -44 to +81 mV, against -105 to +145 mV
+in the static divider, because each HLO latch joins its two clock pairs, 43 and 53 um apart, over
+parallel Metal4 lines. A probe with twice the current in the clock buffer's output followers did not
+divide at 67 GHz either. A shorter join between the clock pairs inside ph_ecl_latch_hlo is the remedy
+that this points to.
+
+### Hold test
+
+Bench `hold` bisects the latch current of the extracted HLO latch for the lowest value that holds a
+stored state for 2 ns with the clock in the latch phase. A state is held when Q - Q_N keeps its sign and
+at least 2 VT at the run's temperature for the whole 2 ns. Each run holds the opposite state for 20 ns
+with the latch transparent, writes the new state in a 300 ps read, lets the clock fall and turns D back
+against the stored value, as a divider does. Both stored values are bisected in the same runs, from
+0.5 VT / RL to 3.0 mA in 9 steps on a log scale, and the higher edge is reported. The lower end must not
+hold and the upper end must hold, or the bench fails. A last run puts the latch on the extracted
+ph_ecl_latch_sink at code 6.
+
+RL is the mean of the two extracted loads. RE is the emitter resistance of an Nx = 1 npn13G2 from the
+corner's model at the run's temperature, read from the files that the corner's header names, and it is
+checked against the slope of VCE over the emitter current of an open-collector run with self-heating off
+(row hold_re_second).
+
+| corner | RL | RE, model and open collector | VT / RL | 2 VT / (RL - RE) | hold edge | code 6 |
+|---|---|---|---|---|---|---|
+| typ_3p30V_27C | 99.75 ohm | 28.5, 29.0 ohm | 0.259 mA | 0.726 mA | 1.064 mA | 1.524 mA |
+| slow_3p135V_125C | 107.59 ohm | 32.2, 33.1 ohm | 0.319 mA | 0.910 mA | 1.392 mA | 1.487 mA |
+| fast_3p465V_m40C | 92.42 ohm | 23.1, 23.5 ohm | 0.217 mA | 0.580 mA | 0.842 mA | 1.574 mA |
+
+The latch holds at code 6 at every corner, 6.8 % above its edge at the slow corner. The edge lies 1.45
+to 1.53 times 2 VT / (RL - RE), over the 1.35 limit of row hold_edge. Without the 20 ns hold and with D
+left alone the same bisection gives 1.20 to 1.27, as the design review's probe did. The hold alone
+raises it to 1.37 to 1.44, and turning D back alone to 1.33 to 1.40.
+
+Two planted faults under tests/faults resize SEL[3]'s branch of the sink, in the copy that signoff makes,
+to one unit for 0.95 VT / RL at the typical corner (0.247 mA) and to three units for 0.9 times the
+typical edge (0.957 mA). Each must fail row hold_nominal.
+
 ## Layout
 
     make layout   # build/gds and build/lef
@@ -305,15 +364,15 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 
 | bench | prints |
 |---|---|
-| headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, and of ph_divider_static, a lone clock buffer and a lone output buffer, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter; four latch states, and the divider with A 0.2 V above and below VREF from either stored value |
+| headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, and of ph_divider_static, ph_divider_hlo at SEL 1111, a lone clock buffer and a lone output buffer, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter; four latch states, and the dividers with A 0.2 V above and below VREF from either stored value |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the static latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist; the swing that the HLO latch holds at code 6, and its ratio to Ilatch x RL |
-| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111; each code's current over (VBR - VBE) through the branches on, with VBE moved to that current; and the capacitance on IL at code 6 from an AC run at 1 GHz and from a 20 mV triangle on IL |
-| hold | the hold-edge estimate 2 VT / RL of the HLO latch at the run's temperature, RL from the extracted netlist, against 0.52 mA at 27 C for 100 ohm |
+| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111; each code's current over (VBR - VBE) through the branches on, with VBE moved to that current; the capacitance on IL at code 6 from an AC run at 1 GHz and from a 20 mV triangle on IL; and the difference between the two latch currents of ph_divider_hlo at code 6 |
+| hold | whether the HLO latch holds at code 6 on the extracted sink, its bisected hold edge over VT / RL and over 2 VT / (RL - RE), RE from the corner's model against an open-collector run, and the estimate 2 VT / RL against 0.52 mA at 27 C for 100 ohm (see Hold test) |
 | liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, the HLO latch's IL capacitance from an ideal voltage source, and the delay's slope over load against RL |
 | clock | the clock buffer's slowest 20 to 80 % transition at 1 GHz, its small-signal gain (the steepest slope of a DC sweep of A), and the transition over the hand value from the two |
-| edges | the rising edges of Y - Y_N of ph_divider_static over 64 input cycles after 16 of settling, at each rate that a locked row names for the corner, and at the lowest rate the output period by ngspice's own measure over twice the input period |
-| current | the two latch tails of ph_divider_static at an operating point, and that current over the drop across each extracted tail resistor divided by its value |
+| edges | the rising edges of Y - Y_N of ph_divider_static and of ph_divider_hlo at code 6 over 64 input cycles after 16 of settling, at each rate that a locked row names for the corner, and at the lowest rate the output period by ngspice's own measure over twice the input period |
+| current | the core current of each divider at an operating point, its two read tails and, in ph_divider_hlo at code 6, its two sinks, and that current over the drop across each extracted resistor on those emitters divided by its value |
 
 Each bench also prints one figure against a hand value or a second measurement, held by a row of
 `signoff/ecl.toml`. `make benches` prints them at the typical corner.
@@ -332,7 +391,7 @@ sweep started from a few node guesses ended without data.
 
 ## Study
 
-    make study   # the static divider's rate sweep at typical and slow, and its klayout-pex comparison
+    make -j4 study   # both dividers' rate sweeps at typical and slow, the hold edge, and the klayout-pex comparison
 
 The rate sweep runs the edge count of bench `edges` on the netlists that `signoff sim` writes, on a
 grid from 0.125 to 128 GHz in 11 points, and bisects each boundary to 1 % in a fixed count of steps.
@@ -342,12 +401,17 @@ the edge-count error against rate, and doc/results/static_pex.md sets the signof
 klayout-pex's 2.5D engine at the typical corner. klayout-pex runs in capacitance mode only, because its
 resistance pass has no model of the npn13G2 emitter window.
 
-In the `make study` run of commit a849c84 the static divider divides from 0.31 to 89.5 GHz at the typical
+The HLO divider is swept the same way at codes 12, 6 and 4, on a grid that starts at 1 GHz, because
+each of its runs below 1 GHz takes several minutes. doc/results/divider_rate.md sets both dividers side
+by side with their swing, core current, delay and rates, plots the highest rate against Ilatch / Iread,
+and gives the hold edge of bench `hold` at every corner against VT / RL, 2 VT / RL and 2 VT / (RL - RE).
+
+In the `make study` run of commit b1417b8 the static divider divides from 0.31 to 89.5 GHz at the typical
 corner and from 0.52 to 65.1 GHz at the slow corner, against the locked 1 GHz at both and 80 and 60 GHz.
 Below the lowest rate the clock buffer's edges are too slow and the output chatters (64 and more rising
 edges instead of 32). Above the highest rate some half-cycles of the output stay under 50 mV and their edges are not
 counted, or the divider slips: at typical 90.0 GHz gives 21 edges with a smallest peak of 44 mV, where
-89.5 GHz gave 32 with 92 mV, and at slow 65.4 GHz gives 33 edges with 78 mV. The klayout-pex netlist gives 8.7 % less
+89.5 GHz gave 32 with 92 mV, and at slow 65.4 GHz gives 33 edges with 78 mV. The klayout-pex comparison was last run at commit a849c84, where its netlist gave 8.7 % less
 capacitance on the slave's output, no wiring resistance, and a highest rate 2.7 % above the signoff
 netlist's.
 
