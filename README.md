@@ -419,19 +419,22 @@ netlist's.
 
 | budget | limit | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 9 min 56 s |
-| characterisation, three latch cells at typical and slow | 4 min | 172 s |
-| signoff run, ecl.toml, three corners | 20 min | 391 s |
-| pytest | 4 min | 20 s |
-| one divider transient, 80 input cycles | 60 s | 31 s at 1 GHz |
+| whole CI run, 2 cores | 50 min | 24 min 35 s |
+| characterisation, three latch cells at typical and slow | 6 min | 164 s |
+| signoff run, ecl.toml, three corners | 28 min | 1245 s |
+| pytest | 2 min | 53 s |
+| one divider transient, 80 input cycles | 60 s | 27 to 31 s (static), 97 to 115 s (HLO) at 1 GHz |
+| rows and faults of the HLO divider and the hold test | 5 min | 15 min 15 s |
 | core current of ph_divider_static at typical | 6 mA within 10 % | 5.57 mA |
+| core current of ph_divider_hlo at code 6 at typical | 9 mA within 10 % | 8.58 mA |
 
-The last-run column is one `.ci/run` of commit a85228a on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1`. Of its 596 s, the virtual environment took 5 s and the pinned packages 4 s.
-Within the signoff run the spec group took 390 s and the arcs check, which simulates the Liberty files
-again, 249 s, side by side. The clock buffer, the output buffer and the static divider with their benches
-added about 90 s to the signoff run against the run before them (295 to 306 s). Each 1 GHz edge count
-took 28 to 31 s, and each of the 60, 80 and 115 GHz runs 5 s. Characterisation took 208 to 259 s in the
-five CI runs before this issue and went over its 4 min line once, and 172 to 175 s in the three of this one. The
-core current comes from bench `current` in the signoff run of the same commit. The chain rows are not
-built yet, and the 20 minute budget is set for them.
+The last-run column is one `.ci/run` of commit 3982247 on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. The same run of the commit before ph_divider_hlo (f417b2b) took 552 s in its
+test step, with 363 s of signoff run and 20 s of pytest, against 1467 s, 1245 s and 53 s here, so the
+HLO divider, the hold test and the two faults add 915 s, three times their 5 minute line. Run side by
+side on two cores, the logic check took 629 s (230 s before), the arcs check 509 s (209 s) and the spec
+group 1140 s (363 s), and the faults 104 s. Each 1 GHz edge count of the HLO divider took 97 to 115 s,
+against 27 to 31 s for the static divider, and each hold bench 32 to 35 s in 11 transients. Both misses
+stand in `signoff/pending` as `design:budget:divider_transient` and `design:budget:hlo_rows`. The core
+currents come from bench `current` in the signoff run of commit 928550e. The chain rows are not built
+yet, and the 28 minute budget is set for them.
