@@ -353,7 +353,7 @@ The HLO latch has a few entries of 0.6 ps setup and -0.6 ps hold. In both, setup
 within one bisection step of zero at every point, so the latch decides at one instant close to the
 middle of the falling clock.
 
-Characterising the three latch cells at both corners takes 96 ngspice processes, 259 s on two cores in
+Characterising the three latch cells at both corners takes 96 ngspice processes, 164 s on two cores in
 the run that the budget table names.
 
 ## Benches
