@@ -77,6 +77,13 @@ def hold_sources(vdd, stored):
     ]
 
 
+def followers(suffix=""):
+    """Emitter followers that bring clk_l1 and clk_n_l1 down to clk and clk_n at level 2, with their loads."""
+    clock, clock_n = f"clk{suffix}", f"clk{suffix}_n"
+    return [f"xfollow{suffix} vcc clk_l1 {clock} 0 npn13G2 Nx=2", f"xfollown{suffix} vcc clk_n_l1 {clock_n} 0 npn13G2 Nx=2",
+            f"xload{suffix} {clock} 0 0 rppd w=1u l=4.37u b=0", f"xloadn{suffix} {clock_n} 0 0 rppd w=1u l=4.37u b=0"]
+
+
 def instance_line(cell):
     ports = PORTS[cell]
     return f"{INSTANCES[cell]} {' '.join(ports.values())} {cell}"
@@ -115,10 +122,7 @@ def circuit(conditions, clock=1, data=1, hold=None, start=None, sel=None):
         *(nodeset(start) if start else
           [f".nodeset v(clk)={level(clock, vdd) - VBE:.4f} v(clk_n)={level(1 - clock, vdd) - VBE:.4f} v(vbr)={VBR:.2f}"]),
         "* level 2 through followers, as a clock buffer gives it",
-        "xfollow vcc clk_l1 clk 0 npn13G2 Nx=2",
-        "xfollown vcc clk_n_l1 clk_n 0 npn13G2 Nx=2",
-        "xload clk 0 0 rppd w=1u l=4.37u b=0",
-        "xloadn clk_n 0 0 rppd w=1u l=4.37u b=0",
+        *followers(),
         instance_line("ph_ecl_tail_bias"),
         instance_line("ph_ecl_latch_static"),
         *([] if sel is None else hlo_lines(conditions, sel)),

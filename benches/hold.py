@@ -206,10 +206,6 @@ def hand_figures(temp, loads, re_ohm):
 
 # hold decks
 
-def level(high, vdd):
-    return vdd if high else vdd - drive.SWING
-
-
 def pwl(points):
     return "pwl(" + " ".join(f"{moment:.6g} {volts:.4f}" for moment, volts in points) + ")"
 
@@ -221,7 +217,7 @@ def complement(points, vdd):
 def clock_points(vdd):
     """CLK at level 1 before its followers: read phase, latch phase from LATCH_AT, read phase again for
     READ_TIME once the opposite value has been held for OPPOSITE_HOLD, then the latch phase."""
-    low, high = level(0, vdd), level(1, vdd)
+    low, high = drive.level(0, vdd), drive.level(1, vdd)
     read = LATCH_AT + EDGE + OPPOSITE_HOLD
     points = [(0, high), (LATCH_AT, high), (LATCH_AT + EDGE, low), (read, low), (read + EDGE, high)]
     return points + [(read + EDGE + READ_TIME, high), (window()[0], low)]
@@ -230,7 +226,7 @@ def clock_points(vdd):
 def data_points(vdd, stored):
     """D at the opposite value, turned to the stored one DATA_LEAD before the second read phase and
     back once the clock has fallen, as the slave of a divider turns it."""
-    old, new = level(1 - stored, vdd), level(stored, vdd)
+    old, new = drive.level(1 - stored, vdd), drive.level(stored, vdd)
     turn, back = write_time() - DATA_LEAD, window()[0]
     return [(0, old), (turn, old), (turn + EDGE, new), (back, new), (back + EDGE, old)]
 
@@ -265,12 +261,8 @@ def deck(conditions, probes, title):
             raise BenchError(f"a latch stores 0 or 1, not {stored!r}")
 
         # drive the clock at level 2 and bias the tail
-        lines += [f"xfollow{index} vcc clk_l1 clk{index} 0 npn13G2 Nx=2",
-                  f"xfollown{index} vcc clk_n_l1 clk{index}_n 0 npn13G2 Nx=2",
-                  f"xload{index} clk{index} 0 0 rppd w=1u l=4.37u b=0",
-                  f"xloadn{index} clk{index}_n 0 0 rppd w=1u l=4.37u b=0",
-                  f"xbias{index} vbr{index} vcas{index} vcc 0 {BIAS}"]
-        start |= {f"clk{index}": level(1, vdd) - drive.VBE, f"clk{index}_n": level(0, vdd) - drive.VBE,
+        lines += [*drive.followers(index), f"xbias{index} vbr{index} vcas{index} vcc 0 {BIAS}"]
+        start |= {f"clk{index}": drive.level(1, vdd) - drive.VBE, f"clk{index}_n": drive.level(0, vdd) - drive.VBE,
                   f"vbr{index}": drive.VBR}
 
         # add the latch and its current

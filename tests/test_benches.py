@@ -63,14 +63,9 @@ def test_first_error_is_the_whole_line():
     assert spice.first_error(output) == "Error: Transient op failed, timestep too small"
 
 
-def test_run_without_data_names_deck_and_first_error(tmp_path, monkeypatch):
+def test_run_without_data_names_deck_and_first_error(tmp_path, fake_ngspice):
     # stand-in ngspice that replays the output of a sweep that ended without data
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(f"#!/bin/sh\ncat {CASES / 'headroom_hold_1_no_data.out'}\nexit 1\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{spice.os.environ['PATH']}")
+    fake_ngspice(f"cat {CASES / 'headroom_hold_1_no_data.out'}\nexit 1")
     with pytest.raises(BenchError, match=r"headroom_hold_1\.sp: Error: Transient op failed, timestep too small"):
         spice.run("* deck\n.end\n", tmp_path / "run", "headroom_hold_1")
 

@@ -200,13 +200,8 @@ def test_read_waves_garbled_line_fails(tmp_path):
         hold.read_waves(path, 2, 1e-12)
 
 
-def test_run_that_ends_early_fails(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    fake = bin_folder / "ngspice"
-    fake.write_text(f"#!/bin/sh\ncp {CASES / 'hold_waves_short.txt'} \"$(basename \"$2\" .sp).txt\"\necho done\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}:{spice.os.environ['PATH']}")
+def test_run_that_ends_early_fails(tmp_path, fake_ngspice):
+    fake_ngspice(f"cp {CASES / 'hold_waves_short.txt'} \"$(basename \"$2\" .sp).txt\"\necho done")
     conditions = {"vdd": 3.3, "temp": 27.0, "vdd_cmos": 1.2, "header": "header.spice", "netlist": "cells.spice",
                   "dir": str(tmp_path / "run")}
     with pytest.raises(BenchError, match="ngspice ended early"):
