@@ -12,6 +12,8 @@ from spice import BenchError
 DIVIDER, HLO, BIAS = "ph_divider_static", "ph_divider_hlo", "ph_ecl_tail_bias"
 # code 6, the HLO divider's default latch current
 HLO_SEL = "1000"
+# the master's and the slave's sink in ph_divider_hlo
+HLO_SINKS = ("xsinkm", "xsinks")
 SWING_PP = 0.4
 # VREF is the level-2 common mode, one VBE and half a swing below VCC
 VREF_DROP = 1.05
@@ -59,7 +61,9 @@ def instance(conditions, cell, sel=None, supply="vcc_div"):
     lines = []
     if cell == HLO:
         ports = drive.PORTS[HLO] | {"Y": "y", "Y_N": "y_n"}
-        lines = drive.sink_sources(sel or HLO_SEL, conditions["vdd_cmos"])
+        # The operating point at the slow corner failed without a start on the sinks' emitters.
+        lines = [*drive.sink_sources(sel or HLO_SEL, conditions["vdd_cmos"]),
+                 *drive.nodeset({f"xdiv.{sink}_e": drive.VBR - drive.VBE for sink in HLO_SINKS})]
     elif sel is not None:
         raise BenchError(f"{cell} has no SEL lines")
     ports["VCC"] = supply

@@ -1,4 +1,4 @@
-# Edge-count bench of the static divider
+# Edge-count bench of both dividers, and the cost of their transients
 
 import sys
 import time
@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cost  # noqa: E402
 import divider  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
@@ -50,16 +51,23 @@ def main():
         conditions = spice.environment()
         limits = LIMITS.read_text()
         wanted = {prefix: rates(limits, conditions["corner"], prefix) for prefix in DIVIDERS}
-        results, period_ratios = {}, {}
+        lowest = {min(found.values()) for found in wanted.values()}
+        if len(lowest) != 1:
+            raise BenchError(f"the dividers' lowest rates differ ({', '.join(f'{rate / 1e9:g} GHz' for rate in sorted(lowest))}), "
+                             "so their costs cannot be set side by side")
+        (lowest,) = lowest
+        results, period_ratios, costs = {}, {}, {}
         for prefix, cell in DIVIDERS.items():
-            lowest = min(wanted[prefix].values())
             for name, rate in wanted[prefix].items():
                 print(f"  {name}: {cell} at {rate / 1e9:g} GHz over {divider.SETTLE_CYCLES + divider.COUNT_CYCLES} cycles")
-                measures = period_measure() if rate == lowest else []
+                measures = [*period_measure(), "rusage all"] if rate == lowest else []
                 start = time.monotonic()
                 edges, wave, output = divider.count(conditions, rate, name, measures, cell=cell,
                                                     may_fail=["output_periods"] if measures else [])
                 took = time.monotonic() - start
+                if measures:
+                    costs[cell] = cost.read(output, took)
+                    print(f"  {name}: {costs[cell].describe()}")
                 # A divider that does not divide leaves the measure failed; its count is still printed.
                 if measures:
                     try:
@@ -82,6 +90,12 @@ def main():
         spice.figure(name, edges)
     for ratio in period_ratios.values():
         spice.figure("period_ratio", ratio)
+    wall, iterations, analysis = cost.ratios(costs[divider.HLO], costs[divider.DIVIDER])
+    print(f"  {divider.HLO} over {divider.DIVIDER} at {lowest / 1e9:g} GHz: wall time {wall:.3f}, "
+          f"Newton iterations a time point {iterations:.3f}, ngspice's transient analysis time {analysis:.3f}")
+    spice.figure("hlo_wall_ratio", wall)
+    spice.figure("hlo_iteration_ratio", iterations)
+    spice.figure("hlo_wall_second_ratio", wall / analysis)
     return 0
 
 

@@ -18,9 +18,10 @@ SETTINGS = ["0000", "0100", "0101", "1000", "1010", "1111"]
 # codes with a row of their own
 ROWS = (3, 4, 6, 8, 12)
 HAND_SEL = "1000"
-# the master's and the slave's sink in ph_divider_hlo
-BLOCK_SINKS = ("xsinkm", "xsinks")
+BLOCK_SINKS = divider.HLO_SINKS
 SWITCH_VDS = 0.05
+# largest difference of a branch's width a unit from the other branches'
+UNIT_TOLERANCE = 0.01
 AC_HZ = 1e9
 # IL's triangle: RAMP_V a side, a slope of RAMP_V over RAMP_S, slow against the sink and fast against its conductance
 RAMP_V, RAMP_S = 0.02, 20e-12
@@ -54,7 +55,8 @@ def currents(found, settings):
 
 def branches(sink):
     """The sink's one npn13G2, and for each SEL bit its switch fingers, each with whether its drain is first,
-    and its unit resistors from the emitter to that drain."""
+    and its rppd resistors from the emitter to that drain. Each branch's rppd width and switch width must
+    be its weight in units, the unit being the same in every branch."""
     on_il = [device for device in sink.devices if any(spice.net(node).upper() == "IL" for node in device.nodes)]
     npn = sink.npn()
     if len(npn) != 1 or on_il != npn:
@@ -64,18 +66,27 @@ def branches(sink):
     if collector != "IL" or base != "VBR":
         raise BenchError(f"{sink.name}: {device.name} has its collector on {collector} and base on {base}, not IL and VBR")
     found = []
-    for bit, weight in enumerate(drive.WEIGHTS):
+    for bit in range(len(drive.WEIGHTS)):
         fingers = [finger for finger in sink.devices if finger.model.lower() == "sg13_lv_nmos"
                    and spice.net(finger.nodes[1]).upper() == f"SEL[{bit}]"]
         drains = {spice.net(node).upper() for finger in fingers for node in (finger.nodes[0], finger.nodes[2])} - {"VEE"}
         if not fingers or len(drains) != 1:
             raise BenchError(f"{sink.name}: the switch on SEL[{bit}] has {len(fingers)} fingers and drains {sorted(drains)}")
         (drain,) = drains
-        units = [resistor for resistor in sink.devices if resistor.model.lower() == "rppd"
-                 and sorted(spice.net(node).upper() for node in resistor.nodes[:2]) == sorted([emitter, drain])]
-        if len(units) != weight:
-            raise BenchError(f"{sink.name}: SEL[{bit}] switches {len(units)} unit resistors from the emitter, not {weight}")
-        found.append(([(finger, spice.net(finger.nodes[0]).upper() == drain) for finger in fingers], units))
+        resistors = [resistor for resistor in sink.devices if resistor.model.lower() == "rppd"
+                     and sorted(spice.net(node).upper() for node in resistor.nodes[:2]) == sorted([emitter, drain])]
+        if not resistors:
+            raise BenchError(f"{sink.name}: SEL[{bit}] switches no rppd from the emitter")
+        found.append(([(finger, spice.net(finger.nodes[0]).upper() == drain) for finger in fingers], resistors))
+    totals = {"rppd": [sum(resistor.width_um() for resistor in resistors) for _, resistors in found],
+              "switch": [sum(finger.width_um() for finger, _ in fingers) for fingers, _ in found]}
+    for kind, widths in totals.items():
+        units = [width / weight for width, weight in zip(widths, drive.WEIGHTS)]
+        unit = sorted(units)[len(units) // 2]
+        for bit, (width, weight) in enumerate(zip(widths, drive.WEIGHTS)):
+            if abs(width / weight / unit - 1) > UNIT_TOLERANCE:
+                raise BenchError(f"{sink.name}: SEL[{bit}] has {width:g} um of {kind} width for {weight} "
+                                 f"units, where the other branches give {unit:g} um a unit")
     return device, found
 
 
@@ -146,7 +157,7 @@ def block_deck(conditions):
     vref = conditions["vdd"] - divider.VREF_DROP
     lines = [*divider.supplies(conditions, f"latch currents of {divider.HLO}"),
              f"va a 0 {vref + divider.SWING_PP / 2:.4f}", *divider.instance(conditions, divider.HLO, HAND_SEL, supply="vcc"),
-             *drive.nodeset({f"xdiv.{sink}_e": drive.VBR - drive.VBE for sink in BLOCK_SINKS}), ".control", "op"]
+             ".control", "op"]
     lines += [f'echo "{sink} = $&@q.xdiv.{sink}_xq0.qnpn13g2[ic]"' for sink in BLOCK_SINKS]
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
@@ -205,7 +216,7 @@ def main(argv=None):
         return spice.fail(error)
 
     edge_ma = elements.hold_edge(conditions["temp"], load_ohm) * 1e3
-    print(f"  unit rppd {min(unit_ohms):.1f} to {max(unit_ohms):.1f} ohm; hold edge 2 VT / RL = {edge_ma:.3f} mA")
+    print(f"  branch rppd {min(unit_ohms):.1f} to {max(unit_ohms):.1f} ohm; hold edge 2 VT / RL = {edge_ma:.3f} mA")
     for bit, (ohms, switch) in enumerate(zip(branch_ohms, switch_ohm)):
         print(f"  SEL[{bit}]: {drive.WEIGHTS[bit]} units, switch {switch:.1f} ohm, branch {ohms:.1f} ohm")
     for sel, pair in measured.items():

@@ -4,11 +4,14 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"(?im)^(?:error|.*\berror:|.*\bfatal\b|.*could not find|.*unknown subckt|.*no such vector|.*simulation\(s\) aborted|.*doAnalyses:)")
+# SPICE scale suffixes in um
+SCALE_UM = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:meas\w*\s+\w+\s+(\w+)\b.*\bfailed|(\w+)\s*=\s*failed)")
 
 
@@ -31,6 +34,16 @@ class Device:
         if not re.fullmatch(r"[1-9]\d*", value):
             raise BenchError(f"{self.name}: Nx={value} is not a positive integer")
         return int(value)
+
+    def width_um(self):
+        """Drawn width w in um, which must be a positive number with an optional SPICE scale."""
+        value = self.params.get("w")
+        if value is None:
+            raise BenchError(f"{self.name}: {self.model} without w")
+        match = re.fullmatch(rf"({NUMBER})([munp]?)", value.lower())
+        if not match or float(match[1]) <= 0:
+            raise BenchError(f"{self.name}: w={value} is not a positive width")
+        return float(match[1]) * SCALE_UM[match[2]]
 
 
 @dataclass
@@ -112,11 +125,19 @@ def run(deck, folder, name, may_fail=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+
+    # Say when a transient starts and ends, so that a long bench shows its progress in its log.
+    transient = re.search(r"(?im)^\s*tran\s", deck) is not None
+    if transient:
+        print(f"  ngspice {name}: transient started", flush=True)
+    start = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               env=os.environ | {"OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
+    if transient:
+        print(f"  ngspice {name}: transient ended after {time.monotonic() - start:.1f} s", flush=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
     if done.returncode != 0:

@@ -212,7 +212,7 @@ HLO_RAISE = 5.0
 # the IL stack over the latch clock pair's emitters, and the sink's pin taps clear of its emitter plate
 HLO_IL = (71.29, 14.45)
 SINK_IL = (3.0, 15.96)
-SINK_VBR = (4.32, 12.9)
+SINK_VBR = ecl.SINK_BASE_TAP
 
 
 def divider_hlo():

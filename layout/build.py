@@ -33,9 +33,16 @@ def main():
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds", default="build/gds", help="folder for GDS")
     parser.add_argument("--lef", default="build/lef", help="folder for LEF")
+    parser.add_argument("--finger", type=float, help="widest switch finger of a latch-current sink, in um")
     args = parser.parse_args()
     try:
         jobs = [(name, *generator(name)) for name in args.cells]
+        if args.finger is not None:
+            sinks = [options for _, draw, options in jobs if draw is ecl.latch_sink]
+            if not sinks:
+                raise LayoutError("--finger sets the switch fingers of a latch-current sink, and no sink is listed")
+            for options in sinks:
+                options["finger_w"] = args.finger
         load_pdk()
         for name, draw, options in jobs:
             cell = draw(**options)

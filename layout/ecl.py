@@ -2,7 +2,7 @@
 
 import math
 
-from draw import HEIGHT, PIN_PITCH, Cell, LayoutError, on_pin_grid, snap
+from draw import GRID, HEIGHT, MIN_PAD, PIN_PITCH, VIA_SIZE, Cell, LayoutError, on_pin_grid, snap
 
 RAIL = 1.2
 MARGIN = 0.24
@@ -14,16 +14,35 @@ WIDE = 0.8
 SINK_WEIGHTS = [1, 2, 3, 6]
 SINK_UNIT_MA = 0.25
 MAX_EMITTER_MA = 3.5
-# unit rppd width, and the lengths that fit between the switches and the VCC strip
+# rppd width a unit, and the lengths that fit under the npn13G2
 SINK_WIDTH = 0.5
 SINK_LENGTHS = (1.0, 5.0)
-# switch width a unit, in two fingers, and its on-resistance at 1.08 V and 125 C, as bench sink gave it at the slow corner
+# switch width a unit and the widest finger. A unit's switch and drain wiring at 1.08 V and 125 C: 115 ohm of switch
+# as bench sink gave it at the slow corner, and 26 to 38 ohm a unit of extracted wiring from the resistor to the drains
 SINK_SWITCH_W = 8.0
-SWITCH_SLOW_OHM = 124.8
-# emitter and base resistance of the npn13G2 (Nx = 2) seen at its emitter, from the sink currents at codes 3, 6 and 12 at typ
-SINK_EMITTER_OHM = 15.0
+SINK_FINGER_W = 16.0
+SWITCH_SLOW_OHM = 145.0
+# emitter and base resistance of the npn13G2 (Nx = 2) seen at its emitter, 15 ohm from the sink currents at codes 3, 6
+# and 12 at typ, and the 7 ohm of extracted wiring from the emitter plate to the resistors
+SINK_EMITTER_OHM = 22.0
 # each branch as (bit, code, bits already sized that are on with it), in sizing order
 SINK_SIZING = [(2, 3, []), (3, 6, []), (0, 4, [2]), (1, 8, [3])]
+
+# the sink's rows: the top of its switch taps, the gate join below the switches, the resistors' tops under the
+# npn13G2, the emitter bus under the resistors and the drain bars over them, and the resistor columns
+SINK_TAP_TOP = 0.87
+SINK_GATE_JOIN = 0.42
+SINK_RESISTOR_TOP = 10.4
+SINK_EMITTER_BUS = 5.2
+SINK_DRAIN_BARS = [11.05, 11.66, 12.27, 12.88]
+# where a block taps the sink's base bar from below, and the rows of Via1 into each switch's drains
+SINK_BASE_TAP = (4.32, 12.9)
+SINK_DRAIN_VIAS = 4
+SINK_RESISTOR_LEFT, SINK_RESISTOR_GAP = 0.45, 0.82
+# Via1 rows from each switch's tap up to the VEE rail
+SINK_TAP_VIAS = (0.19, 0.6)
+# contact columns of the nmos PCell
+FINGER_PITCH, FIRST_COLUMN = 0.51, 0.15
 
 # npn13G2 outline (pSD) around the emitter origin, and its growth per extra emitter
 NPN_LEFT, NPN_RIGHT, NPN_BOTTOM, NPN_TOP = -3.35, 3.35, -3.33, 3.78
@@ -313,7 +332,7 @@ def latch_hlo():
 
 
 def sink_lengths(current_ma):
-    """rppd length of each branch's units, sized for the emitter voltage at the code that first switches the branch on.
+    """rppd length of each branch's resistor, sized for the emitter voltage at the code that first switches the branch on.
 
     The emitter falls as the total current grows, by the VBE step and the device's own emitter resistance, so code 12,
     where every branch is on, comes out short. Every branch is then raised by half that shortfall."""
@@ -346,11 +365,39 @@ def sink_lengths(current_ma):
     for weight, conductance in zip(SINK_WEIGHTS, conductances((low + high) / 2)):
         if conductance <= 0:
             raise LayoutError(f"a {current_ma} mA unit leaves a branch of the sink with no conductance")
-        lengths.append(rppd_length(weight / conductance - SWITCH_SLOW_OHM, SINK_WIDTH))
+        lengths.append(rppd_length(1 / conductance - SWITCH_SLOW_OHM / weight, SINK_WIDTH * weight))
     return lengths
 
 
-def latch_sink(current_ma=SINK_UNIT_MA, layout=None):
+def via_columns(width, pitch=VIA_SIZE + 0.22):
+    """Via cuts that fit side by side on a metal strip of the given width."""
+    return max(1, int((width - 0.1 + 0.22) / pitch))
+
+
+def via_height(rows):
+    """Height of the landing pad of that many rows of vias."""
+    return max(rows * VIA_SIZE + (rows - 1) * 0.22 + 0.1, MIN_PAD)
+
+
+def sink_pad_clear(x0, width, y_top, base):
+    """Whether a pad over a resistor reaching y_top keeps its spacing to the base bar and to a block's base tap."""
+    under_tap = abs(x0 + width / 2 - SINK_BASE_TAP[0]) < width / 2 + MIN_PAD / 2 + 0.21
+    under_bar = x0 < base.right and x0 + width > base.left
+    return not under_tap and not (under_bar and y_top > base.bottom - 0.21)
+
+
+def sink_fingers(width, finger_w):
+    """Finger count and finger width of a switch of the given width whose fingers are at most finger_w wide."""
+    if finger_w <= 0:
+        raise LayoutError(f"a switch finger of {finger_w:g} um")
+    count = math.ceil(width / finger_w - 1e-9)
+    finger = width / count
+    if abs(finger - snap(finger)) > 1e-9:
+        raise LayoutError(f"a {width:g} um switch in {count} fingers gives {finger:g} um fingers, off the {GRID} um grid")
+    return count, finger
+
+
+def latch_sink(current_ma=SINK_UNIT_MA, layout=None, finger_w=SINK_FINGER_W):
     """Latch current from one npn13G2 (Nx = 2) whose emitter feeds four switched rppd branches of 1, 2, 3 and 6 units."""
     units = sum(SINK_WEIGHTS)
     if not 0 < current_ma * units <= 2 * MAX_EMITTER_MA:
@@ -360,78 +407,105 @@ def latch_sink(current_ma=SINK_UNIT_MA, layout=None):
     if not all(SINK_LENGTHS[0] <= length <= SINK_LENGTHS[1] for length in lengths):
         raise LayoutError(f"a {current_ma} mA unit needs rppd lengths of {', '.join(f'{length:g}' for length in lengths)} um, "
                           f"outside {SINK_LENGTHS[0]} to {SINK_LENGTHS[1]} um")
+    switches = [sink_fingers(SINK_SWITCH_W * weight, finger_w) for weight in SINK_WEIGHTS]
+    y_switch = snap(SINK_TAP_TOP + 0.07 + SINK_GATE_JOIN + 0.18)
+    tallest = max(finger for _, finger in switches)
+    if y_switch + tallest > HEIGHT - RAIL:
+        raise LayoutError(f"a {tallest:g} um switch finger reaches {y_switch + tallest:g} um, above the VCC strip at "
+                          f"{HEIGHT - RAIL:g} um of the {HEIGHT:.2f} um cell")
     name = "ph_ecl_latch_sink" + ("" if current_ma == SINK_UNIT_MA else "_i" + f"{current_ma:g}".replace(".", "p"))
 
-    # set the columns
+    # set the resistors under the npn13G2, and the switches beside it
     x_device = snap(MARGIN - NPN_LEFT)
-    x_branch, starts = snap(x_device + NPN_RIGHT + NPN_PITCH + 1.3), []
-    for weight in SINK_WEIGHTS:
+    widths = [SINK_WIDTH * weight for weight in SINK_WEIGHTS]
+    x_resistors, x = [], SINK_RESISTOR_LEFT
+    for width in widths:
+        x_resistors.append(x)
+        x = snap(x + width + SINK_RESISTOR_GAP)
+    x_branch, starts = snap(max(x_device + NPN_RIGHT + NPN_PITCH, x - SINK_RESISTOR_GAP + 0.2) + 1.3), []
+    for count, _ in switches:
         starts.append(x_branch)
-        x_branch = snap(x_branch + 1.02 * weight + 1.6)
-    # room for a substrate tie past the last switch's active area
-    width = on_pin_grid(starts[-1] + 1.02 * SINK_WEIGHTS[-1] + 0.3 + 1.6)
-    cell = Cell(name, width, layout=layout)
+        x_branch = snap(x_branch + FINGER_PITCH * count + 0.3 + 1.6)
+    cell = Cell(name, on_pin_grid(x_branch - 1.3), layout=layout)
 
-    # set the rows
-    finger = SINK_SWITCH_W / 2
-    y_switch = 5.4
-    y_resistor = snap(y_switch + finger + 1.2)
-    y_select = [1.9 + 0.8 * bit for bit in range(len(SINK_WEIGHTS))]
-    y_bus = snap(y_resistor + max(lengths) + 0.28)
-    yc = min(y_bus, HEIGHT - NPN_TOP - 0.4)
+    yc = HEIGHT - NPN_TOP - 0.4
     cell.device("Q0", "npn13G2", {"Nx": 2}, x_device, yc)
     pins = terminals(cell, "Q0")
 
-    heads = []
-    for bit, (weight, x0, length) in enumerate(zip(SINK_WEIGHTS, starts, lengths)):
+    # Each resistor's drain end is at the top, where its drain bar on Metal2 runs over the switches.
+    # The bars keep clear of the base tap that a block makes at SINK_BASE_TAP.
+    y_select = [1.9 + 0.8 * bit for bit in range(len(SINK_WEIGHTS))]
+    drains = []
+    for bit, (width, x0, length) in enumerate(zip(widths, x_resistors, lengths)):
+        device = f"R{bit}"
+        cell.device(device, "rppd", {"w": f"{width:g}u", "l": f"{length}u", "b": "0"}, x0, snap(SINK_RESISTOR_TOP - length))
+        bottom, top = sorted(_pin_boxes(cell, device, "Metal1.pin"), key=lambda box: box.bottom)
+        x_middle = snap(x0 + width / 2)
+        columns = via_columns(top.width())
+        # The bars rise from left to right, so no other bar passes over a resistor above its own bar.
+        y_bar = SINK_DRAIN_BARS[bit]
+        rows = 2 if sink_pad_clear(x0, width, y_bar - 0.2 + via_height(2), pins["b"]) else 1
+        y_pad = snap(y_bar - 0.2 + via_height(rows) / 2)
+        cell.vwire("Metal1", x_middle, snap((top.bottom + top.top) / 2), y_pad, top.width())
+        cell.via(1, x_middle, y_pad, rows=rows, columns=columns)
+        drains.append((x_middle, y_bar))
+
+        # emitter end down to the emitter bus
+        cell.vwire("Metal1", x_middle, SINK_EMITTER_BUS, snap((bottom.bottom + bottom.top) / 2), bottom.width())
+        cell.via(1, x_middle, SINK_EMITTER_BUS, rows=2, columns=columns)
+    cell.hwire("Metal2", x_resistors[0], x_resistors[-1] + widths[-1], SINK_EMITTER_BUS, WIDE)
+
+    # emitter bus up to the plate on Metal3
+    plate = pins["e"]
+    x_riser = snap(plate.right - 0.5)
+    cell.via(2, x_riser, SINK_EMITTER_BUS, rows=2, columns=2)
+    y_plate = snap((plate.bottom + plate.top) / 2)
+    cell.vwire("Metal3", x_riser, SINK_EMITTER_BUS, y_plate, WIDE)
+    cell.via(2, x_riser, y_plate, rows=2, columns=2)
+
+    for bit, ((count, finger), x0, (x_drain, y_bar)) in enumerate(zip(switches, starts, drains)):
+        columns = [snap(x0 + FIRST_COLUMN + FINGER_PITCH * column) for column in range(count + 1)]
+
         # The nmos PCell has no gate contact, so the fingers are joined below the channel and contacted at the left end.
-        cell.device(f"M{bit}", "nmos", {"w": f"{SINK_SWITCH_W * weight:g}u", "l": "0.13u", "ng": 2 * weight}, x0, y_switch)
-        right = snap(x0 + 0.34 + 1.02 * weight - 0.51 + 0.13)
-        cell.box("GatPoly", x0 - 0.68, y_switch - 0.6, right, y_switch - 0.18)
+        cell.device(f"M{bit}", "nmos", {"w": f"{SINK_SWITCH_W * SINK_WEIGHTS[bit]:g}u", "l": "0.13u", "ng": count}, x0, y_switch)
+        join_top = snap(y_switch - 0.18)
+        cell.box("GatPoly", x0 - 0.68, join_top - SINK_GATE_JOIN, snap(columns[-1] - 0.19), join_top)
         x_gate = snap(x0 - 0.5)
-        cell.box("Cont", x_gate - 0.08, y_switch - 0.47, x_gate + 0.08, y_switch - 0.31)
-        cell.vwire("Metal1", x_gate, y_select[bit], y_switch - 0.24, 0.3)
+        y_contact = snap(join_top - SINK_GATE_JOIN / 2)
+        cell.box("Cont", x_gate - 0.08, y_contact - 0.08, x_gate + 0.08, y_contact + 0.08)
+        cell.vwire("Metal1", x_gate, y_contact - 0.15, y_select[bit], 0.3)
         cell.via(1, x_gate, y_select[bit])
         cell.hwire("Metal2", MARGIN, x_gate + 0.2, y_select[bit], 0.4)
         cell.pin(f"SEL[{bit}]", "Metal2", MARGIN, y_select[bit] - 0.2, MARGIN + 0.48, y_select[bit] + 0.2)
 
-        # sources down to VEE
-        for unit in range(weight + 1):
-            x_source = snap(x0 + 0.15 + 1.02 * unit)
+        # Tie the switch's body under its sources, so that every finger has a substrate tie at its foot.
+        cell.device(f"tap{bit}", "ptap1", {"w": f"{snap(columns[-1] - columns[0] + 0.3):g}u", "l": "0.78u"},
+                    columns[0] - 0.15, SINK_TAP_TOP - 0.78)
+
+        # sources down to the tap and VEE, drains up to the drain bar
+        for x_source in columns[0::2]:
             cell.vwire("Metal1", x_source, RAIL / 2 - 0.2, y_switch + finger, 0.3)
-            cell.via(1, x_source, RAIL / 2)
-
-        # a unit resistor over each drain
-        for unit in range(weight):
-            x_drain = snap(x0 + 0.66 + 1.02 * unit)
-            device = f"R{bit}_{unit}"
-            cell.device(device, "rppd", {"w": f"{SINK_WIDTH}u", "l": f"{length}u", "b": "0"}, x_drain - SINK_WIDTH / 2, y_resistor)
-            bottom, top = sorted(_pin_boxes(cell, device, "Metal1.pin"), key=lambda box: box.bottom)
-            cell.vwire("Metal1", x_drain, y_switch + finger - 0.1, bottom.top, 0.3)
-            cell.vwire("Metal1", x_drain, top.bottom, y_bus, 0.46)
-            cell.via(1, x_drain, y_bus)
-            heads.append(x_drain)
-
-        # join the drains, and merge the implant and blocks of the branch's resistors
-        first, last = snap(x0 + 0.66), snap(x0 + 0.66 + 1.02 * (weight - 1))
-        cell.hwire("Metal1", first - 0.15, last + 0.15, y_switch + finger + 0.4, 0.3)
-        for layer, beyond in (("pSD", 0.61), ("EXTBlock", 0.61), ("SalBlock", 0.0)):
-            grow = 0.43 if layer == "pSD" else 0.45
-            cell.box(layer, first - grow, y_resistor - beyond, last + grow, y_resistor + length + beyond)
-
-    # emitter bus over the heads and up to the plate
-    plate = pins["e"]
-    x_plate = Latch.centre(plate)
-    cell.hwire("Metal2", x_plate - 0.4, max(heads) + 0.4, y_bus, WIDE)
-    if not plate.bottom + 0.4 <= y_bus <= plate.top - 0.4:
-        cell.vwire("Metal2", x_plate, min(y_bus, yc), max(y_bus, yc), WIDE)
+        cell.box("Metal1", columns[0] - 0.15, SINK_TAP_VIAS[0] - 0.1, columns[-1] + 0.15, SINK_TAP_VIAS[1] + VIA_SIZE + 0.1)
+        for x_column in columns:
+            cell.box("Via1", x_column - VIA_SIZE / 2, SINK_TAP_VIAS[0], x_column + VIA_SIZE / 2, SINK_TAP_VIAS[0] + VIA_SIZE)
+            cell.box("Via1", x_column - VIA_SIZE / 2, SINK_TAP_VIAS[1], x_column + VIA_SIZE / 2, SINK_TAP_VIAS[1] + VIA_SIZE)
+        # No other bar passes over a switch below its own bar, so the drain vias hang below it.
+        y_top = snap(y_bar + 0.2)
+        for x_column in columns[1::2]:
+            cell.vwire("Metal1", x_column, y_switch, max(y_switch + finger, y_top), 0.3)
+            for row in range(SINK_DRAIN_VIAS):
+                y_via = snap(y_top - 0.05 - VIA_SIZE - row * (VIA_SIZE + 0.22))
+                cell.box("Via1", x_column - VIA_SIZE / 2, y_via, x_column + VIA_SIZE / 2, y_via + VIA_SIZE)
+        x_last = columns[-1 if count % 2 else -2]
+        cell.hwire("Metal2", x_drain - 0.2, x_last + 0.2, y_bar, 0.4)
+        cell.box("Metal2", columns[1] - 0.2, snap(y_top - via_height(SINK_DRAIN_VIAS)), x_last + 0.2, y_top)
 
     # ports on the collector and base bars
     for port, bar, direction in (("IL", pins["c"], "INOUT"), ("VBR", pins["b"], "INPUT")):
         x = on_pin_grid(Latch.centre(bar))
         cell.label(port, "Metal1", x - 0.24, bar.bottom, x + 0.24, bar.top, direction=direction)
 
-    substrate_ties(cell, [1.0, 4.0, 7.0, snap(width - 1.2)])
+    substrate_ties(cell, [1.0, 4.0, 7.0])
     cell.pin("VEE", "Metal2", 0, 0, cell.width, RAIL, use="GROUND", direction="INOUT")
 
     # The top strip is left unconnected and unlabelled, so the VCC rail of the cells abutted on either side runs through.

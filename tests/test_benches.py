@@ -484,10 +484,14 @@ def test_code_holds_only_above_the_edge(current, word):
     assert sink.holds(current, 0.533).startswith(word)
 
 
-def sink_netlist(tmp_path, drop=(), extra=""):
-    """The extracted sink with the device lines that contain any of drop taken out, and extra lines put in."""
-    lines = [line for line in (CASES / "sink_extracted.spice").read_text().splitlines()
-             if not any(word in line for word in drop)]
+def sink_netlist(tmp_path, drop=(), extra="", case="sink_extracted.spice", replace=()):
+    """The extracted sink with the device lines that contain any of drop taken out, the pairs in replace
+    swapped in, and extra lines put in."""
+    text = (CASES / case).read_text()
+    for old, new in replace:
+        assert old in text
+        text = text.replace(old, new)
+    lines = [line for line in text.splitlines() if not any(word in line for word in drop)]
     lines.insert(lines.index(".ends ph_ecl_latch_sink"), extra)
     path = tmp_path / "sink.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -510,8 +514,36 @@ def test_sink_with_a_branch_switch_missing_fails(tmp_path):
 
 
 def test_sink_with_a_unit_resistor_missing_fails(tmp_path):
-    with pytest.raises(BenchError, match=r"SEL\[3\] switches 5 unit resistors from the emitter, not 6"):
+    with pytest.raises(BenchError, match=r"SEL\[3\] has 2.5 um of rppd width for 6 units, where the other branches give 0.5 um"):
         sink.branches(sink_netlist(tmp_path, drop=["X0 e__emitter0xt6"]))
+
+
+def test_sink_branches_of_one_resistor_each(tmp_path):
+    device, parts = sink.branches(sink_netlist(tmp_path, case="sink_branch_extracted.spice"))
+    assert [[resistor.width_um() for resistor in resistors] for _, resistors in parts] == [[0.5], [1.0], [1.5], [3.0]]
+    assert [[finger.width_um() for finger, _ in fingers] for fingers, _ in parts] == [[8], [16], [12, 12], [16, 16, 16]]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("l=3.97u w=0.5u", "l=3.97u w=0.506u", r"SEL\[0\] has 0.506 um of rppd width for 1 units"),
+    ("l=3.97u w=0.5u", "l=3.97u w=0.494u", r"SEL\[0\] has 0.494 um of rppd width for 1 units"),
+    ("l=4.04u w=3u", "l=4.04u w=2.5u", r"SEL\[3\] has 2.5 um of rppd width for 6 units"),
+    ("pd=32.68u as=5.44p ps=32.68u w=16u", "pd=32.68u as=5.44p ps=32.68u w=20u", r"SEL\[1\] has 20 um of switch width for 2 units"),
+    ("ps=16.68u w=8u", "ps=16.68u w=6u", r"SEL\[0\] has 6 um of switch width for 1 units")])
+def test_sink_branch_off_its_weight_fails(tmp_path, old, new, words):
+    with pytest.raises(BenchError, match=words):
+        sink.branches(sink_netlist(tmp_path, case="sink_branch_extracted.spice", replace=[(old, new)]))
+
+
+def test_sink_branch_just_inside_its_weight_passes(tmp_path):
+    sink.branches(sink_netlist(tmp_path, case="sink_branch_extracted.spice", replace=[("l=3.97u w=0.5u", "l=3.97u w=0.504u")]))
+
+
+@pytest.mark.parametrize("old, new, words", [("l=4.04u w=3u", "l=4.04u w=3x", "w=3x is not a positive width"),
+                                             ("l=4.04u w=3u", "l=4.04u", "rppd without w")])
+def test_sink_resistor_without_a_readable_width_fails(tmp_path, old, new, words):
+    with pytest.raises(BenchError, match=words):
+        sink.branches(sink_netlist(tmp_path, case="sink_branch_extracted.spice", replace=[(old, new)]))
 
 
 def test_sink_with_two_devices_on_il_fails(tmp_path):

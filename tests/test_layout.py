@@ -67,7 +67,8 @@ def test_current_just_past_range_fails(tmp_path):
 
 
 @pytest.mark.parametrize("cell, words", [("ph_ecl_latch_sink_i0p59", "7.08 mA at code 12 through two emitters, outside 0 to 7.0 mA"),
-                                         ("ph_ecl_latch_sink_i0p22", "rppd lengths of 4.72, 4.37, 5.07, 4.83 um, outside 1.0 to 5.0 um")])
+                                         ("ph_ecl_latch_sink_i0p57", "rppd lengths of 1.29, 0.97, 1.52, 1.34 um, outside 1.0 to 5.0 um"),
+                                         ("ph_ecl_latch_sink_i0p21", "rppd lengths of 4.9, 4.44, 5.28, 4.98 um, outside 1.0 to 5.0 um")])
 def test_sink_unit_it_cannot_draw_fails_and_writes_nothing(tmp_path, cell, words):
     done = build(tmp_path, cell)
     assert done.returncode == 1
@@ -76,11 +77,40 @@ def test_sink_unit_it_cannot_draw_fails_and_writes_nothing(tmp_path, cell, words
     assert written(tmp_path) == []
 
 
-@pytest.mark.parametrize("cell", ["ph_ecl_latch_sink_i0p58", "ph_ecl_latch_sink_i0p23"])
+@pytest.mark.parametrize("cell", ["ph_ecl_latch_sink_i0p56", "ph_ecl_latch_sink_i0p22"])
 def test_sink_unit_just_inside_its_range_draws(tmp_path, cell):
     done = build(tmp_path, cell)
     assert done.returncode == 0, done.stderr
     assert written(tmp_path) == [f"{cell}.gds", f"{cell}.lef"]
+
+
+@pytest.mark.parametrize("finger, words", [("24", "a 24 um switch finger reaches 25.54 um, above the VCC strip at 17.7 um"),
+                                           ("7", "a 16 um switch in 3 fingers gives 5.33333 um fingers, off the 0.005 um grid"),
+                                           ("0", "a switch finger of 0 um")])
+def test_sink_fingers_it_cannot_draw_fail_and_write_nothing(tmp_path, finger, words):
+    done = build(tmp_path, "ph_ecl_latch_sink", "--finger", finger)
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("layout: ") and words in lines[0]
+    assert written(tmp_path) == []
+
+
+def test_sink_fingers_just_under_the_cell_height_draw(tmp_path):
+    done = build(tmp_path, "ph_ecl_latch_sink", "--finger", "23.99")
+    assert done.returncode == 0, done.stderr
+    assert written(tmp_path) == ["ph_ecl_latch_sink.gds", "ph_ecl_latch_sink.lef"]
+
+
+def test_sink_fingers_count_by_the_widest_finger():
+    assert [ecl.sink_fingers(8.0 * weight, 16.0) for weight in ecl.SINK_WEIGHTS] == [(1, 8.0), (1, 16.0), (2, 12.0), (3, 16.0)]
+    assert [ecl.sink_fingers(8.0 * weight, 8.0)[0] for weight in ecl.SINK_WEIGHTS] == [1, 2, 3, 6]
+
+
+def test_finger_option_without_a_sink_fails(tmp_path):
+    done = build(tmp_path, "ph_ecl_latch_static", "--finger", "16")
+    assert done.returncode == 1
+    assert "no sink is listed" in done.stderr
+    assert written(tmp_path) == []
 
 
 def test_missing_kit_fails_and_writes_nothing(tmp_path):
@@ -112,9 +142,10 @@ def test_sink_branches_are_sized_at_the_code_that_switches_them_on():
 
 
 def test_sink_sizing_by_hand_at_code_6():
-    # SEL[3] alone: six units of (0.6 V + VT ln 2 less the scale's VBE and RE shift) over (RE + switch / 6)
-    unit_ohm = ecl.RPPD_SHEET * ecl.sink_lengths(0.25)[3] / (ecl.SINK_WIDTH + 0.006) + 2 * ecl.RPPD_END / (ecl.SINK_WIDTH * 1e-6)
-    current = 6 * (0.6 + ecl.VT_27C * math.log(2)) / (unit_ohm + ecl.SWITCH_SLOW_OHM)
+    # SEL[3] alone: (0.6 V + VT ln 2 less the scale's VBE and RE shift) over its six-unit rppd and switch
+    width = 6 * ecl.SINK_WIDTH
+    branch_ohm = ecl.RPPD_SHEET * ecl.sink_lengths(0.25)[3] / (width + 0.006) + 2 * ecl.RPPD_END / (width * 1e-6)
+    current = (0.6 + ecl.VT_27C * math.log(2)) / (branch_ohm + ecl.SWITCH_SLOW_OHM / 6)
     assert current * 1e3 == pytest.approx(1.5 * 1.03, rel=0.02)
 
 
@@ -187,7 +218,7 @@ def test_sink_weights_agree_with_the_benches():
 
 def test_hlo_divider_pins_and_size(built):
     text = (built / "lef" / "ph_divider_hlo.lef").read_text()
-    assert "SIZE 322.080 BY 18.900" in text
+    assert "SIZE 304.800 BY 18.900" in text
     pins = set(re.findall(r"PIN (\S+)", text))
     assert pins == {"A", "VREF", "Y", "Y_N", "SEL[3]", "SEL[2]", "SEL[1]", "SEL[0]", "VBR", "VCAS", "VCC", "VEE"}
     # SEL sits on the master sink's own Metal2 pins, 0.8 um apart
