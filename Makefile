@@ -35,17 +35,14 @@ liberty: characterise
 	cp build/lib/ph_ecl_*.lib lib/
 	$(PYTHON) characterize/verilog.py lib/ph_ecl_typ_3p30V_27C.lib
 
-# Print the own benches at the typical corner. This is a report, not a gate: signoff sim
-# exits non-zero for rows whose cells are still pending, and make test is the gate. The bench's
-# log is followed while it runs, so each transient shows as it starts and ends.
+# Print the own benches at the typical corner, following each bench's log while it runs. This is a
+# report, not a gate: signoff sim exits non-zero for rows whose cells are still pending, and make test
+# is the gate.
 benches: layout
-	-@mkdir -p build/benches; for bench in $(BENCHES); do \
-		out=build/benches/$$bench; rm -rf $$out; start=$$(date +%s); \
-		echo "bench $$bench at $(TYPICAL): started"; \
-		signoff sim signoff/ecl.toml $$bench --corner $(TYPICAL) --out $$out > $$out.txt 2>&1 & pid=$$!; \
-		tail -n +1 -F --pid=$$pid $$out/spec/$$bench/$(TYPICAL)/command.log 2>/dev/null; \
-		wait $$pid; cat $$out.txt; \
-		echo "bench $$bench at $(TYPICAL): ended after $$(( $$(date +%s) - start )) s"; \
+	-@for bench in $(BENCHES); do \
+		echo "bench $$bench at $(TYPICAL): started"; rm -rf build/benches/$$bench; \
+		$(PYTHON) benches/follow.py build/benches/$$bench -- \
+			signoff sim signoff/ecl.toml $$bench --corner $(TYPICAL) --out build/benches/$$bench; \
 	done
 
 signoff: layout

@@ -129,7 +129,7 @@ def run(deck, folder, name, may_fail=()):
     # Say when a transient starts and ends, so that a long bench shows its progress in its log.
     transient = re.search(r"(?im)^\s*tran\s", deck) is not None
     if transient:
-        print(f"  ngspice {name}: transient started", flush=True)
+        print(f"  ngspice {folder.name}/{name}: transient started", flush=True)
     start = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
@@ -137,7 +137,7 @@ def run(deck, folder, name, may_fail=()):
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
     if transient:
-        print(f"  ngspice {name}: transient ended after {time.monotonic() - start:.1f} s", flush=True)
+        print(f"  ngspice {folder.name}/{name}: transient ended after {time.monotonic() - start:.1f} s", flush=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
     if done.returncode != 0:

@@ -10,7 +10,8 @@ Rows whose cover exists are judged by ``signoff run signoff/ecl.toml`` on the ne
 fast corner fast_3p465V_m40C, with the headroom points added by ``at``. The figures of rows R1, R16 and
 R25 come from that run on commit a85228a, those of R19, R23 and R27 from the run on commit c3aae34,
 which redrew the sink, and the figures of ph_divider_hlo and the hold test in R4, R8, R9, R22, R24, R25,
-R26 and R29 from the run on commit 928550e, which built them. The other rows quote the runs of the
+R26 and R29 from the run on commit 928550e, which built them, and those of R33 from the run on commit
+441b2ce, which redrew the sink again. The other rows quote the runs of the
 commits that built their cover; in the run of a85228a the cells behind them are unchanged.
 
 .. list-table::
@@ -305,7 +306,9 @@ read the plan as changed and added R26 to R30.
        6.2 fF on IL at code 6 at the typical corner (7.1 fF at slow, 5.5 fF at fast) by an AC run, and
        a 20 mV triangle on IL agrees within 1.5 % (row sink_il_capacitance_second). The same AC run
        on the twelve-unit sink gave 47.5 fF at typical. Every sink row holds at the three corners.
-       Rows hlo_high_rate_typ and hlo_high_rate_slow wait for ph_divider_hlo.
+       Rows hlo_high_rate_typ and hlo_high_rate_slow wait for ph_divider_hlo. Commit 441b2ce redrew the
+       sink 20.16 um wide with one rppd a branch and fewer switch fingers (R33), and its IL capacitance
+       stayed at 6.2 fF at typical.
    * - R24
      - The hold row set the measured edge against 2 VT / RL, while the npn13G2 emitter resistance
        degenerates the pair, so a correct latch held down to 1.6 to 1.8 times that value and failed.
@@ -372,3 +375,180 @@ read the plan as changed and added R26 to R30.
      - New lines: installs 1, layout, lclayout and OpenROAD 4, characterisation 6, pytest 2, signoff ecl
        28, cmos 5, slice 4 minutes.
      - ``.ci/run`` prints each step's time; the README's budget table holds the last run.
+
+Fourth round
+------------
+
+After both dividers landed, a CI run on two cores, a probe of the extracted blocks and a timing of
+signoff's own decks found three faults in the plan, and a reviewer's reading of the changed plan added
+five more. R33, R36 and R37 are covered by the redrawn sink and the budget figures. The others wait for
+the compact HLO latch, the wiring bench and the upset bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The hold estimate 2 VT / (RL - RE) is the edge of bistability, while a held state must keep 2 VT,
+       which a degenerated pair reaches only at 2 VT / (RL tanh(1 - RE / RL)).
+     - high
+     - The estimate is 2 VT / (RL tanh(1 - RE / RL)), the band 0.8 to 1.35, and the row's figure is
+       hold.edge_over_margin_estimate.
+     - Not built yet: bench ``hold`` still prints the old figure (``ecl:spec:hold_edge``).
+   * - R32
+     - The HLO block carries three to four times the static block's wiring load on its clock nets, so
+       the study compares wiring, not latches.
+     - high
+     - ph_ecl_latch_hlo is redrawn narrower with its clock pairs side by side, under rows hlo_wiring and
+       static_wiring.
+     - Not built yet (``ecl:spec:hlo_wiring``, ``ecl:spec:static_wiring``).
+   * - R33
+     - signoff's logic transient of ph_divider_hlo took 156 s against 10 s for ph_divider_static, at 11
+       Newton iterations a time point against 3, and CI took 52 min on two cores.
+     - high
+     - The sink's switches are drawn with fewer, wider fingers, each tied to the substrate at its foot,
+       and the sink with one rppd a branch.
+     - See the cause and the figures below the table. ph_ecl_latch_sink passes drc, lvs, pex, lef and
+       original, and every sink row holds at the three corners in the signoff run of commit 441b2ce.
+       Bench ``edges`` prints the cost of both dividers' 1 GHz transients (rows budget_iterations,
+       budget_wall_second and the stretch row budget_wall). The wall-time line of 2 is missed
+       (``design:budget:divider_transient``).
+   * - R34
+     - The stressed hold edge sits 1.32 times above the margin estimate at the slow corner, 2.3 % under
+       the band's top.
+     - high
+     - Row hold_edge is judged on the edge bisected from rest, and the stressed edge stays in row
+       hold_nominal, the faults and the hold table of ``make study``.
+     - Not built yet (``ecl:spec:hold_edge``).
+   * - R35
+     - Code 4 lies under the stressed hold edge at the typical corner, so an upset bench that wrote its
+       state the stressed way would find no state at a locked code.
+     - medium
+     - The upset runs write their state from rest, and the hold table reports both edges.
+     - Not built yet (``design:study:upset``).
+   * - R36
+     - With the HLO cost halved, the budget lines still came to about 64 min against the requirements'
+       60.
+     - high
+     - Four cuts: the HLO switch fingers (R33), the hold bisection from rest only in CI, upset charges
+       bisected to 10 % in CI, and the prescaler latches' Liberty as a later view. ``make`` leaves out
+       the chain rows and the study.
+     - The README's budget table times a CI run on two cores step by step, with signoff's checks apart
+       (``study/timing.py``). The other three cuts come with their parts.
+   * - R37
+     - A ratio of 2 on signoff's logic run cannot be reached by redrawing the switches.
+     - medium
+     - The ratio lines apply to the edge bench's 80-cycle transient at 1 GHz.
+     - Rows budget_wall and budget_iterations on bench ``edges``. ``study/timing.py`` prints the logic
+       runs' ratio, which is not held to 2.
+   * - R38
+     - Row hlo_wiring could be met by making the static block worse, counted a capacitor between CLK and
+       CLK_N once, and read a missing net as zero.
+     - medium
+     - A net takes every node joined to it through wiring resistors, a capacitor to its partner counts
+       twice, and row static_wiring holds the static block.
+     - Not built yet (``ecl:spec:hlo_wiring``, ``ecl:spec:static_wiring``).
+
+The cause of R33 was run apart on the extracted ph_divider_hlo of commit 0cc4448, with its sinks'
+48 sg13_lv_nmos fingers of 4 um, by rewriting copies of the netlist in a probe that is not committed.
+Each case prints ngspice's ``rusage all``. signoff's own logic deck at the typical corner (192 ns,
+reltol 1e-3 and trtol 0.5), five cases side by side on eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Newton iterations
+     - Time points
+     - Load
+     - Factor
+     - Wall
+   * - as extracted
+     - 78753
+     - 7133
+     - 32.1 s
+     - 38.6 s
+     - 77.7 s
+   * - every VEE piece under the fingers joined to VEE
+     - 16622
+     - 5629
+     - 6.5 s
+     - 4.9 s
+     - 13.8 s
+   * - only the fingers' bulks joined to VEE
+     - 16750
+     - 5603
+     - 7.4 s
+     - 6.7 s
+     - 16.9 s
+   * - each switch one device of its fingers, on VEE
+     - 16754
+     - 5639
+     - 3.9 s
+     - 5.4 s
+     - 11.4 s
+   * - switches replaced by resistors
+     - 16882
+     - 5609
+     - 3.1 s
+     - 4.1 s
+     - 9.2 s
+
+Magic gives each finger's body a node of its own, joined to VEE through 150 to 1615 ohm of substrate
+from the one tie at the end of the switches, and a source node joined through 13 to 25 ohm. Joining the
+bodies alone brings the deck back to 3 iterations a time point, so the bulk connection caused the
+iterations, and the finger count and the PSP evaluation then set the rest of the time.
+
+The edge bench's 80-cycle transient at 1 GHz at the typical corner (reltol 1e-4 and a 2 ps step), six
+cases side by side on eight cores, took 3.1 iterations a time point in every case, the static divider's
+3.10 included. There the cost was the load and the factor time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Load
+     - Factor
+     - Wall
+   * - ph_divider_hlo as extracted
+     - 59.9 s
+     - 44.2 s
+     - 117.8 s
+   * - every VEE piece under the fingers joined to VEE
+     - 58.0 s
+     - 33.4 s
+     - 103.4 s
+   * - only the bulks joined to VEE
+     - 60.3 s
+     - 39.6 s
+     - 113.1 s
+   * - each switch one device
+     - 35.4 s
+     - 34.0 s
+     - 81.1 s
+   * - switches replaced by resistors
+     - 28.3 s
+     - 37.1 s
+     - 76.4 s
+   * - ph_divider_static
+     - 18.4 s
+     - 12.4 s
+     - 35.7 s
+
+Each 4 um finger cost about 0.65 s of load, and the sinks' pieces of VEE about 11 s of factor time. The
+sink was therefore redrawn (commit 441b2ce): one rppd a branch, switches of one, one, two and three
+fingers of at most 16 um, a ptap strip under each switch's sources, and drain and emitter wiring with
+rows of vias. Its bodies now sit 1.1 to 1.9 kohm from VEE, through the long fingers, and signoff's logic
+deck of the redrawn block took 2.95 iterations a time point. The same three runs side by side on eight
+cores gave 110.3 s for the old block (1300 equations, 22944 matrix entries after fill-in), 73.8 s for
+the redrawn one (949 and 16938) and 35.8 s for ph_divider_static (633 and 8749). With the VEE and VCC
+pieces of each netlist joined into their ports, the redrawn block took 50.7 s against 26.4 s, and with
+its switches replaced by resistors as well, 40.4 s. The supply mesh, whose pieces are 123 equations of
+the HLO block against 73 of the static block, and the 40 npn13G2, 30 resistors (28 rppd and 2 rhigh) and 14 switch fingers
+against 30 npn13G2 and 18 resistors, make up the remaining ratio. R32 draws the HLO latch narrower, which shortens the block and its
+supply mesh, and its effect on the ratio is not measured yet.

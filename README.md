@@ -13,7 +13,10 @@ On a fresh machine with the tools below, from the root of a clone:
     make          # draws every cell, extracts it and runs the benches at the typical corner
     make test     # characterises the latches, runs pytest, then signoff run on every signoff/*.toml
 
-`make test` is what CI runs (`.ci/run` installs the Python environment first).
+`make test` is what CI runs (`.ci/run` installs the Python environment first). `make` follows each
+bench's log while it runs, so you see each transient start and end, and it leaves out the chain rows
+and the study. On two cores `make` takes about 7 minutes and `make test` about 23 minutes (the budget
+table names the runs).
 
 ## Tools
 
@@ -63,9 +66,10 @@ VCC - Ilatch x RL, the smaller swing that moves the next crossing forward. The l
 
 The latch current comes from ph_ecl_latch_sink outside the latch, so one latch layout serves every ratio.
 The sink is one npn13G2 (Nx = 2) with its base on VBR, so IL carries a single collector. Its emitter
-feeds four branches to VEE, each a set of rppd units in parallel and in series with an sg13_lv_nmos
-switch whose gate is a SEL bit. The select lines therefore stay at 1.2 V CMOS levels (VDD, 1.08 V at
-slow). The branches hold 1, 2, 3 and 6 units, and the code is the number of units on.
+feeds four branches to VEE, each one rppd in series with an sg13_lv_nmos switch whose gate is a SEL bit.
+The select lines therefore stay at 1.2 V CMOS levels (VDD, 1.08 V at slow). The branches carry 1, 2, 3
+and 6 units of 0.25 mA, and the code is the number of units on. A branch's rppd is 0.5 um wide and its
+switch 8 um wide for each of its units.
 
 | code | SEL[3:0] | Ilatch | Ilatch / Iread | use |
 |---|---|---|---|---|
@@ -76,25 +80,34 @@ slow). The branches hold 1, 2, 3 and 6 units, and the code is the number of unit
 | 3 | 0100 | 0.75 mA | 0.25 | reported only |
 
 Because all branches share one emitter, the emitter falls as more units are switched on, by the VBE
-step and by the device's own emitter resistance (about 15 ohm at Nx = 2). Left alone, code 3 would come
-out 11 % above code 12 a unit. The generator therefore sizes each branch's units for the emitter voltage
-at the code that first switches the branch on: SEL[2] alone at code 3, SEL[3] alone at code 6, SEL[0]
-with SEL[2] at code 4 and SEL[1] with SEL[3] at code 8. Code 12 then comes out short, and every branch
-is raised by half that shortfall. Each unit's switch (w = 8 um in two fingers) is counted at its
-slow-corner on-resistance of 125 ohm. A switch of half that width let the spread between the slow and
-fast corners push code 12 to within 0.2 % of the 3.5 mA limit of the Nx = 1 latch pair at the fast
-corner, 125 C and 3.465 V.
+step and by the emitter resistance, about 15 ohm of the device at Nx = 2 and 7 ohm of extracted wiring
+from its emitter plate to the resistors. Left alone, code 3 would come out 11 % above code 12 a unit.
+The generator therefore sizes each branch's resistor for the emitter voltage at the code that first
+switches the branch on: SEL[2] alone at code 3, SEL[3] alone at code 6, SEL[0] with SEL[2] at code 4
+and SEL[1] with SEL[3] at code 8. Code 12 then comes out short, and every branch is raised by half that
+shortfall. Each branch's switch and the wiring from its resistor to the switch's drains are counted at
+145 ohm a unit, the switch's 115 ohm at the slow corner and 26 to 38 ohm of extracted wiring. A switch
+of half that width let the spread between the slow and fast corners push code 12 to within 0.2 % of
+the 3.5 mA limit of the Nx = 1 latch pair at the fast corner, 125 C and 3.465 V.
+
+The sink is 20.16 x 18.90 um. The resistors stand side by side under the npn13G2, with their emitter
+ends joined on a Metal2 bus below them that rises on Metal3 to the emitter plate. Their drain ends each
+run on a Metal2 bar over the switches, which stand to the right of the npn13G2 with their fingers
+upright. A switch has as few fingers as fit the cell, at most 16 um each (one finger at 8 and 16 um, two
+of 12 um at 24 um and three of 16 um at 48 um), and a ptap strip under its sources ties its body at
+the foot of every finger. Bench `sink` checks that each branch's rppd and switch widths are its weight
+times the same unit.
 
 | corner | code 3 | code 4 | code 6 | code 8 | code 12 |
 |---|---|---|---|---|---|
-| typ_3p30V_27C | 0.767 mA | 1.022 mA | 1.522 mA | 2.028 mA | 2.872 mA |
-| slow_3p135V_125C | 0.751 mA | 0.998 mA | 1.478 mA | 1.959 mA | 2.755 mA |
-| fast_3p465V_m40C | 0.787 mA | 1.052 mA | 1.573 mA | 2.106 mA | 3.005 mA |
+| typ_3p30V_27C | 0.762 mA | 1.019 mA | 1.514 mA | 2.025 mA | 2.840 mA |
+| slow_3p135V_125C | 0.748 mA | 0.997 mA | 1.475 mA | 1.964 mA | 2.736 mA |
+| fast_3p465V_m40C | 0.781 mA | 1.047 mA | 1.562 mA | 2.098 mA | 2.960 mA |
 
-These are the currents of bench `sink` in the signoff run of commit c3aae34. At the fast corner, 125 C and
-3.465 V the headroom bench finds 3.47 mA in the sink at code 12 and 3.45 mA per emitter in the latch
-clock pair. The sink puts 6.2 fF on IL at code 6 at the typical corner (7.1 fF at slow), against
-47.5 fF for the earlier sink of twelve unit transistors.
+These are the currents of bench `sink` in the signoff run of commit 441b2ce. At the fast corner, 125 C and
+3.465 V the headroom bench finds 3.41 mA per emitter in the latch clock transistor XQC3 of ph_ecl_latch_hlo at code 12. The sink puts 6.2 fF on IL at
+code 6 at the typical corner (7.1 fF at slow), against 47.5 fF for the earlier sink of twelve unit
+transistors.
 
 The sink has no VCC port. A Metal2 strip along its top edge carries no net inside the cell and joins
 the VCC rails of the cells on either side when it is abutted in a divider.
@@ -205,7 +218,7 @@ tail and 3.4 ohm at a load in Magic's extraction), and the characterised latch h
 
 ## HLO divider
 
-ph_divider_hlo (322.08 x 18.90 um) places the clock buffer, the master's sink, the master latch, the
+ph_divider_hlo (304.80 x 18.90 um) places the clock buffer, the master's sink, the master latch, the
 output buffer, the slave latch and the slave's sink from left to right with their rails joined. Each
 sink stands on the IL side of its latch, so IL runs about 18 um on Metal4 from the stack over the latch
 clock pair's emitters to the sink's collector bar. The master and its sink are mirrored. Both sinks
@@ -219,23 +232,23 @@ are fed from TopMetal1 straps as in the static divider. SEL, like VBR, is static
 VEE strips.
 
 The extracted wiring capacitance of the block nets, coupling and the cells' own wiring included, is
-given below. Each HLO latch brings 9.5 fF of wiring on CLK and 11.7 fF on CLK_N, against 1.1 and 1.2 fF
+given below, from `signoff extract` at commit 441b2ce. Each HLO latch brings 9.5 fF of wiring on CLK and 11.7 fF on CLK_N, against 1.1 and 1.2 fF
 in the static latch, mostly its two Metal4 clock lines, 0.35 um apart.
 
 | net | ph_divider_hlo | ph_divider_static |
 |---|---|---|
-| CLK, CLK_N | 53.1, 49.9 fF | 14.5, 14.3 fF |
-| of that, between CLK and CLK_N | 19.7 fF | |
+| CLK, CLK_N | 52.1, 49.2 fF | 14.5, 14.3 fF |
+| of that, between CLK and CLK_N | 19.2 fF | 3.4 fF |
 | SQ, SQ_N | 21.3, 21.0 fF | 13.5, 13.8 fF |
 | MQ, MQ_N | 19.0, 18.3 fF | 12.3, 12.0 fF |
 | IL of each latch | 6.1 fF | |
 | Y, Y_N | 1.4, 1.4 fF | 1.4, 1.4 fF |
 
-In the signoff run of commit 928550e the block's core current, the emitter currents of its two read
-tails and two sinks, is 8.58 mA at code 6 at the typical corner (8.46 mA at slow and 8.79 mA at fast),
-against 9 mA in the design. The two latch currents differ by 0.39 to 0.61 % (row sink_mismatch). At SEL
-1111 the largest collector current per emitter in the block is 3.39 mA, in the slave's latch clock
-transistor at the fast corner, 125 C and 3.465 V.
+In the signoff run of commit 441b2ce the block's core current, the emitter currents of its two read
+tails and two sinks, is 8.57 mA at code 6 at the typical corner (8.46 mA at slow and 8.77 mA at fast),
+against 9 mA in the design. The two latch currents differ by 0.30 to 0.49 % (row sink_mismatch). At SEL
+1111 the largest collector current per emitter in the block is 3.35 mA, in the slave's latch clock transistor XSLAVE_XQC3 at the fast corner,
+125 C and 3.465 V.
 
 The logic check runs the block at code 12 (SEL 1111), where the latch phase keeps the 300 mV read
 swing. At code 6 the output swings only 150 mV in the latch phase, no more than the spread of the output
@@ -252,7 +265,7 @@ against that offset.
 
 The block falls short of both high-rate rows. `make study` finds its highest rate at code 6 at 83.0 GHz
 at the typical corner and 55.6 GHz at the slow corner, against 100 and 75 GHz and against 89.5 and
-65.1 GHz for ph_divider_static (doc/results/divider_rate.md). The load on the clock sets this limit. At
+65.1 GHz for ph_divider_static (doc/results/divider_rate.md). The sweeps ran on the sink of twelve switch fingers that commit 441b2ce replaced, and were not run again. The load on the clock sets this limit. At
 60 GHz at the slow corner, CLK - CLK_N at the latches swings from -44 to +81 mV, against -105 to +145 mV
 in the static divider, because each HLO latch joins its two clock pairs, 43 and 53 um apart, over
 parallel Metal4 lines. A probe with twice the current in the clock buffer's output followers did not
@@ -353,8 +366,8 @@ The HLO latch has a few entries of 0.6 ps setup and -0.6 ps hold. In both, setup
 within one bisection step of zero at every point, so the latch decides at one instant close to the
 middle of the falling clock.
 
-Characterising the three latch cells at both corners takes 96 ngspice processes, 164 s on two cores in
-the run that the budget table names.
+Characterising the three latch cells at both corners takes 96 ngspice processes, and the budget table
+gives their time on two cores.
 
 ## Benches
 
@@ -367,11 +380,11 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 | headroom | largest VCE of every npn13G2 of the static latch, the tail bias, the HLO latch and its sink at SEL 1111, and of ph_divider_static, ph_divider_hlo at SEL 1111, a lone clock buffer and a lone output buffer, smallest VCE of a conducting one (over 10 uA), and largest collector current per emitter; four latch states, and the dividers with A 0.2 V above and below VREF from either stored value |
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the static latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist; the swing that the HLO latch holds at code 6, and its ratio to Ilatch x RL |
-| sink | the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111; each code's current over (VBR - VBE) through the branches on, with VBE moved to that current; the capacitance on IL at code 6 from an AC run at 1 GHz and from a 20 mV triangle on IL; and the difference between the two latch currents of ph_divider_hlo at code 6 |
+| sink | that each branch's rppd and switch widths are its weight times one unit, then the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111; each code's current over (VBR - VBE) through the branches on, with VBE moved to that current; the capacitance on IL at code 6 from an AC run at 1 GHz and from a 20 mV triangle on IL; and the difference between the two latch currents of ph_divider_hlo at code 6 |
 | hold | whether the HLO latch holds at code 6 on the extracted sink, its bisected hold edge over VT / RL and over 2 VT / (RL - RE), RE from the corner's model against an open-collector run, and the estimate 2 VT / RL against 0.52 mA at 27 C for 100 ohm (see Hold test) |
 | liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, the HLO latch's IL capacitance from an ideal voltage source, and the delay's slope over load against RL |
 | clock | the clock buffer's slowest 20 to 80 % transition at 1 GHz, its small-signal gain (the steepest slope of a DC sweep of A), and the transition over the hand value from the two |
-| edges | the rising edges of Y - Y_N of ph_divider_static and of ph_divider_hlo at code 6 over 64 input cycles after 16 of settling, at each rate that a locked row names for the corner, and at the lowest rate the output period by ngspice's own measure over twice the input period |
+| edges | the rising edges of Y - Y_N of ph_divider_static and of ph_divider_hlo at code 6 over 64 input cycles after 16 of settling, at each rate that a locked row names for the corner, and at the lowest rate the output period by ngspice's own measure over twice the input period, and the cost of both dividers' transients at that rate: the HLO divider's wall time and Newton iterations a time point over the static divider's, and the wall-time ratio over that of ngspice's own analysis times |
 | current | the core current of each divider at an operating point, its two read tails and, in ph_divider_hlo at code 6, its two sinks, and that current over the drop across each extracted resistor on those emitters divided by its value |
 
 Each bench also prints one figure against a hand value or a second measurement, held by a row of
@@ -417,24 +430,44 @@ netlist's.
 
 ## Budgets
 
-| budget | limit | last run |
+| budget | line | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 24 min 35 s |
-| characterisation, three latch cells at typical and slow | 6 min | 164 s |
-| signoff run, ecl.toml, three corners | 28 min | 1245 s |
-| pytest | 2 min | 53 s |
-| one divider transient, 80 input cycles | 60 s | 27 to 31 s (static), 97 to 115 s (HLO) at 1 GHz |
-| rows and faults of the HLO divider and the hold test | 5 min | 15 min 15 s |
+| whole CI run, 2 cores | 50 min | 22 min 44 s |
+| installs (apt, venv, packages) | 1 min | 12 s |
+| layout and extraction (lclayout and OpenROAD not built yet) | 4 min | 7 s |
+| characterisation, three latch cells at typical and slow | 6 min | 207 s |
+| pytest | 2 min | 48 s |
+| signoff run, ecl.toml, three corners | 28 min | 1089 s |
+| of that, logic, arcs, spec and faults, side by side | | 485, 394, 967 and 122 s |
+| spec benches, all their runs, and the span from first start to last end | | headroom 1256 s (27 points) over 640 s, edges 390 over 266 s, hold 126 over 83 s, sink 85 over 46 s, bias 55 over 29 s, clock 14 s, current 13 s, swing 12 s, liberty 7 s |
+| one divider transient, 80 input cycles at 1 GHz | 60 s | 36 to 39 s (static), 68 to 77 s (HLO) |
+| that transient, ph_divider_hlo over ph_divider_static, wall time | 2 | 1.84 to 1.99 |
+| the same, Newton iterations a time point | 1.5 | 1.006 to 1.036 |
+| `make` on a fresh clone | 8 min on 2 cores | 6 min 47 s |
+| `make test` (the CI test step) | | 22 min 31 s |
 | core current of ph_divider_static at typical | 6 mA within 10 % | 5.57 mA |
-| core current of ph_divider_hlo at code 6 at typical | 9 mA within 10 % | 8.58 mA |
+| core current of ph_divider_hlo at code 6 at typical | 9 mA within 10 % | 8.57 mA |
 
-The last-run column is one `.ci/run` of commit 3982247 on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1`. The same run of the commit before ph_divider_hlo (f417b2b) took 552 s in its
-test step, with 363 s of signoff run and 20 s of pytest, against 1467 s, 1245 s and 53 s here, so the
-HLO divider, the hold test and the two faults add 915 s, three times their 5 minute line. Run side by
-side on two cores, the logic check took 629 s (230 s before), the arcs check 509 s (209 s) and the spec
-group 1140 s (363 s), and the faults 104 s. Each 1 GHz edge count of the HLO divider took 97 to 115 s,
-against 27 to 31 s for the static divider, and each hold bench 32 to 35 s in 11 transients. Both misses
-stand in `signoff/pending` as `design:budget:divider_transient` and `design:budget:hlo_rows`. The core
-currents come from bench `current` in the signoff run of commit 928550e. The chain rows are not built
-yet, and the 28 minute budget is set for them.
+The last-run column is one `.ci/run` of commit 441b2ce on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`. `make` ran on a second clean clone at the same time, held to two other
+cores. The signoff checks run side by side, and `python3 study/timing.py` prints their times from
+`build/signoff/ecl`: a check's time from the report, and a bench's or a logic deck's from its command
+file, written as the run starts, to its log, last written as it ends. The transients and ratios come
+from bench `edges`, one figure a corner, and the core currents from bench `current`.
+
+The wall-time ratio moves with the load on the machine. The same transients took 2.06 and 2.19 times
+the static divider's in two runs one after the other on an idle machine of eight cores, and 2.56 and
+2.29 in bench `edges` run alone at the typical and slow corners, so row budget_wall is a stretch row
+and the miss stands in `signoff/pending` (`design:budget:divider_transient`). The iterations a time
+point are counts and are held by row budget_iterations. Row budget_wall_second holds the wall-time
+ratio within 10 % of the ratio of ngspice's own analysis times. Design review R33 gives the cause and the
+figures of the redraw.
+
+signoff's logic decks of the two dividers take 3.0 Newton iterations a time point each since the
+redraw, against 11 for the HLO divider before it. Run side by side with the other checks on two cores,
+their times follow the scheduling more than the circuit (0.48 to 0.81 times the static divider's in the
+run above). Run as a pair on the idle machine, the HLO divider's deck at the typical corner took 10.8
+and 13.1 s against 4.6 and 7.6 s, 1.7 to 2.4 times, and it is not held to 2 (design review R37).
+
+The chain rows, the upset rows, the CMOS cells, the routed block and the slices are not built yet,
+and the 28 minute line is set for them.
