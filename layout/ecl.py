@@ -408,6 +408,7 @@ def latch_sink(current_ma=SINK_UNIT_MA, layout=None, finger_w=SINK_FINGER_W):
         raise LayoutError(f"a {current_ma} mA unit needs rppd lengths of {', '.join(f'{length:g}' for length in lengths)} um, "
                           f"outside {SINK_LENGTHS[0]} to {SINK_LENGTHS[1]} um")
     switches = [sink_fingers(SINK_SWITCH_W * weight, finger_w) for weight in SINK_WEIGHTS]
+    # The channel starts above the tap, the poly space to it (0.07 um) and the gate join, which overlaps by 0.18 um.
     y_switch = snap(SINK_TAP_TOP + 0.07 + SINK_GATE_JOIN + 0.18)
     tallest = max(finger for _, finger in switches)
     if y_switch + tallest > HEIGHT - RAIL:
