@@ -443,14 +443,14 @@ netlist's.
 | one divider transient, 80 input cycles at 1 GHz | 60 s | 36 to 39 s (static), 68 to 77 s (HLO) |
 | that transient, ph_divider_hlo over ph_divider_static, wall time | 2 | 1.84 to 1.99 |
 | the same, Newton iterations a time point | 1.5 | 1.006 to 1.036 |
-| `make` on a fresh clone | 8 min on 2 cores | 6 min 47 s |
+| `make` on a fresh clone | 8 min on 2 cores | 6 min 47 s, and 7 min 28 s at commit f257cc3, which follows the bench logs |
 | `make test` (the CI test step) | | 22 min 31 s |
 | core current of ph_divider_static at typical | 6 mA within 10 % | 5.57 mA |
 | core current of ph_divider_hlo at code 6 at typical | 9 mA within 10 % | 8.57 mA |
 
 The last-run column is one `.ci/run` of commit 441b2ce on a clean clone with an empty HOME, held to two
 cores with `taskset -c 0,1`. `make` ran on a second clean clone at the same time, held to two other
-cores. The signoff checks run side by side, and `python3 study/timing.py` prints their times from
+cores, and so did the `make` of commit f257cc3 beside a CI run held to four cores. The signoff checks run side by side, and `python3 study/timing.py` prints their times from
 `build/signoff/ecl`: a check's time from the report, and a bench's or a logic deck's from its command
 file, written as the run starts, to its log, last written as it ends. The transients and ratios come
 from bench `edges`, one figure a corner, and the core currents from bench `current`.
