@@ -41,6 +41,15 @@ def rates(limits_text, corner, prefix=PREFIX):
     return dict(sorted(found.items(), key=lambda item: item[1]))
 
 
+def common_lowest(wanted):
+    """The lowest rate, which every divider must share so that their costs can be set side by side."""
+    lowest = {min(found.values()) for found in wanted.values()}
+    if len(lowest) != 1:
+        raise BenchError(f"the dividers' lowest rates differ ({', '.join(f'{rate / 1e9:g} GHz' for rate in sorted(lowest))}), "
+                         "so their costs cannot be set side by side")
+    return lowest.pop()
+
+
 def period_measure():
     """ngspice's own time of the output periods between two rising zero crossings."""
     return [f"meas tran output_periods trig out val=0 rise={FIRST_RISE} targ out val=0 rise={LAST_RISE}"]
@@ -51,11 +60,7 @@ def main():
         conditions = spice.environment()
         limits = LIMITS.read_text()
         wanted = {prefix: rates(limits, conditions["corner"], prefix) for prefix in DIVIDERS}
-        lowest = {min(found.values()) for found in wanted.values()}
-        if len(lowest) != 1:
-            raise BenchError(f"the dividers' lowest rates differ ({', '.join(f'{rate / 1e9:g} GHz' for rate in sorted(lowest))}), "
-                             "so their costs cannot be set side by side")
-        (lowest,) = lowest
+        lowest = common_lowest(wanted)
         results, period_ratios, costs = {}, {}, {}
         for prefix, cell in DIVIDERS.items():
             for name, rate in wanted[prefix].items():

@@ -10,6 +10,7 @@ CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cost  # noqa: E402
+import edges  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 OUTPUT = (CASES / "rusage_hlo.out").read_text()
@@ -59,3 +60,10 @@ def test_garbled_rusage_fails(old, new, words):
 def test_no_wall_time_fails():
     with pytest.raises(BenchError, match="wall time of 0 s"):
         cost.read(OUTPUT, 0.0)
+
+
+def test_dividers_share_their_lowest_rate():
+    assert edges.common_lowest({"edges.static_": {"static_1g": 1e9, "static_80g": 8e10}, "edges.hlo_": {"hlo_1g": 1e9}}) == 1e9
+    for first, second in ((1e9, 2e9), (2e9, 1e9)):
+        with pytest.raises(BenchError, match="lowest rates differ"):
+            edges.common_lowest({"edges.static_": {"static": first}, "edges.hlo_": {"hlo": second}})
