@@ -18,7 +18,6 @@ SETTINGS = ["0000", "0100", "0101", "1000", "1010", "1111"]
 # codes with a row of their own
 ROWS = (3, 4, 6, 8, 12)
 HAND_SEL = "1000"
-BLOCK_SINKS = divider.HLO_SINKS
 SWITCH_VDS = 0.05
 # largest difference of a branch's width a unit from the other branches'
 UNIT_TOLERANCE = 0.01
@@ -158,16 +157,16 @@ def block_deck(conditions):
     lines = [*divider.supplies(conditions, f"latch currents of {divider.HLO}"),
              f"va a 0 {vref + divider.SWING_PP / 2:.4f}", *divider.instance(conditions, divider.HLO, HAND_SEL, supply="vcc"),
              ".control", "op"]
-    lines += [f'echo "{sink} = $&@q.xdiv.{sink}_xq0.qnpn13g2[ic]"' for sink in BLOCK_SINKS]
+    lines += [f'echo "{sink} = $&@q.xdiv.{sink}_xq0.qnpn13g2[ic]"' for sink in divider.HLO_SINKS]
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
 def mismatch(found):
     """Difference of the block's two latch currents over their mean, in percent."""
-    missing = [sink for sink in BLOCK_SINKS if sink not in found]
+    missing = [sink for sink in divider.HLO_SINKS if sink not in found]
     if missing:
         raise BenchError(f"no latch current for {', '.join(missing)}")
-    first, second = (found[sink] for sink in BLOCK_SINKS)
+    first, second = (found[sink] for sink in divider.HLO_SINKS)
     if min(first, second) <= 0:
         raise BenchError(f"the block's sinks carry {first * 1e3:.4f} and {second * 1e3:.4f} mA")
     return abs(first - second) / ((first + second) / 2) * 100
@@ -199,16 +198,16 @@ def main(argv=None):
         units = [resistor for _, resistors in parts for resistor in resistors]
         loads = [elements.resistor(latch, "VCC", output) for output in ("Q", "Q_N")]
         ohms = elements.resistances(conditions, units + loads, conditions["dir"])
-        unit_ohms, load_ohm = ohms[:len(units)], sum(ohms[len(units):]) / 2
+        rppd_ohms, load_ohm = ohms[:len(units)], sum(ohms[len(units):]) / 2
         index = settings.index(HAND_SEL)
         vbr, vil = found[f"vbr{index}"], found[f"il{index}"]
         il_names = ["il_ac", "il_falling", "il_rising"]
         ac_ff, transient_ff = il_capacitance(spice.values(spice.run(il_deck(conditions, vbr, vil), conditions["dir"], "il"), il_names))
-        block = spice.values(spice.run(block_deck(conditions), conditions["dir"], "block"), BLOCK_SINKS)
+        block = spice.values(spice.run(block_deck(conditions), conditions["dir"], "block"), divider.HLO_SINKS)
         block_mismatch = mismatch(block)
 
         # each branch's resistors in parallel, in series with its switch
-        remaining = iter(unit_ohms)
+        remaining = iter(rppd_ohms)
         branch_ohms = [1 / sum(1 / next(remaining) for _ in resistors) + switch for (_, resistors), switch in zip(parts, switch_ohm)]
         hands = {sel: hand_current(sel, branch_ohms, found[f"vbr{settings.index(sel)}"], conditions["temp"], device.emitters()) * 1e3
                  for sel in settings if drive.code(sel) in ROWS}
@@ -216,7 +215,7 @@ def main(argv=None):
         return spice.fail(error)
 
     edge_ma = elements.hold_edge(conditions["temp"], load_ohm) * 1e3
-    print(f"  branch rppd {min(unit_ohms):.1f} to {max(unit_ohms):.1f} ohm; hold edge 2 VT / RL = {edge_ma:.3f} mA")
+    print(f"  branch rppd {min(rppd_ohms):.1f} to {max(rppd_ohms):.1f} ohm; hold edge 2 VT / RL = {edge_ma:.3f} mA")
     for bit, (ohms, switch) in enumerate(zip(branch_ohms, switch_ohm)):
         print(f"  SEL[{bit}]: {drive.WEIGHTS[bit]} units, switch {switch:.1f} ohm, branch {ohms:.1f} ohm")
     for sel, pair in measured.items():

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 import ecl
-from draw import DBU, HEIGHT, VIA_SIZE, Cell, LayoutError, snap, um
+from draw import DBU, HEIGHT, VIA_SIZE, VIA_SPACE, Cell, LayoutError, snap, um
 
 WIRE = 0.4
 
@@ -94,7 +94,7 @@ def merge(spans):
 
 def array(count):
     """Length of a line of via cuts."""
-    return count * VIA_SIZE + (count - 1) * 0.22
+    return count * VIA_SIZE + (count - 1) * VIA_SPACE
 
 
 def stacks(block, spans, pitch, y_rail, top_via):

@@ -29,12 +29,19 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 LEF_METALS = METALS + ["TopMetal1"]
 VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+VIA_ENCLOSURE = 0.05
 # smallest square pad that meets the Metal2 to Metal5 area rule
 MIN_PAD = 0.40
 
 
 class LayoutError(Exception):
     pass
+
+
+def pad_size(count):
+    """Side of the landing pad of a row or column of count vias, with 0.05 um of enclosure or MIN_PAD."""
+    return max(count * VIA_SIZE + (count - 1) * VIA_SPACE + 2 * VIA_ENCLOSURE, MIN_PAD)
 
 
 def load_pdk():
@@ -118,18 +125,17 @@ class Cell:
 
     def via(self, number, x, y, rows=1, columns=1):
         """Vias between Metal(number) and Metal(number + 1), with their landing pads."""
-        pitch = VIA_SIZE + 0.22
+        pitch = VIA_SIZE + VIA_SPACE
         lower, upper = METALS[number - 1], METALS[number]
-        enclosure = 0.05
-        width = columns * VIA_SIZE + (columns - 1) * 0.22
-        height = rows * VIA_SIZE + (rows - 1) * 0.22
+        width = columns * VIA_SIZE + (columns - 1) * VIA_SPACE
+        height = rows * VIA_SIZE + (rows - 1) * VIA_SPACE
         x0, y0 = snap(x - width / 2), snap(y - height / 2)
         for row in range(rows):
             for column in range(columns):
                 vx, vy = x0 + column * pitch, y0 + row * pitch
                 self.box(f"Via{number}", vx, vy, snap(vx + VIA_SIZE), snap(vy + VIA_SIZE))
-        grow_x = max(enclosure, (MIN_PAD - width) / 2)
-        grow_y = max(enclosure, (MIN_PAD - height) / 2)
+        grow_x = (pad_size(columns) - width) / 2
+        grow_y = (pad_size(rows) - height) / 2
         pad = (snap(x0 - grow_x), snap(y0 - grow_y), snap(x0 + width + grow_x), snap(y0 + height + grow_y))
         self.box(lower, *pad)
         self.box(upper, *pad)

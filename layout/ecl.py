@@ -2,7 +2,7 @@
 
 import math
 
-from draw import GRID, HEIGHT, MIN_PAD, PIN_PITCH, VIA_SIZE, Cell, LayoutError, on_pin_grid, snap
+from draw import GRID, HEIGHT, MIN_PAD, PIN_PITCH, VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE, Cell, LayoutError, on_pin_grid, pad_size, snap
 
 RAIL = 1.2
 MARGIN = 0.24
@@ -369,14 +369,9 @@ def sink_lengths(current_ma):
     return lengths
 
 
-def via_columns(width, pitch=VIA_SIZE + 0.22):
-    """Via cuts that fit side by side on a metal strip of the given width."""
-    return max(1, int((width - 0.1 + 0.22) / pitch))
-
-
-def via_height(rows):
-    """Height of the landing pad of that many rows of vias."""
-    return max(rows * VIA_SIZE + (rows - 1) * 0.22 + 0.1, MIN_PAD)
+def via_columns(width):
+    """Via cuts that fit side by side, with their enclosure, on a metal strip of the given width."""
+    return max(1, int((width - 2 * VIA_ENCLOSURE + VIA_SPACE) / (VIA_SIZE + VIA_SPACE)))
 
 
 def sink_pad_clear(x0, width, y_top, base):
@@ -445,8 +440,8 @@ def latch_sink(current_ma=SINK_UNIT_MA, layout=None, finger_w=SINK_FINGER_W):
         columns = via_columns(top.width())
         # The bars rise from left to right, so no other bar passes over a resistor above its own bar.
         y_bar = SINK_DRAIN_BARS[bit]
-        rows = 2 if sink_pad_clear(x0, width, y_bar - 0.2 + via_height(2), pins["b"]) else 1
-        y_pad = snap(y_bar - 0.2 + via_height(rows) / 2)
+        rows = 2 if sink_pad_clear(x0, width, y_bar - 0.2 + pad_size(2), pins["b"]) else 1
+        y_pad = snap(y_bar - 0.2 + pad_size(rows) / 2)
         cell.vwire("Metal1", x_middle, snap((top.bottom + top.top) / 2), y_pad, top.width())
         cell.via(1, x_middle, y_pad, rows=rows, columns=columns)
         drains.append((x_middle, y_bar))
@@ -495,11 +490,11 @@ def latch_sink(current_ma=SINK_UNIT_MA, layout=None, finger_w=SINK_FINGER_W):
         for x_column in columns[1::2]:
             cell.vwire("Metal1", x_column, y_switch, max(y_switch + finger, y_top), 0.3)
             for row in range(SINK_DRAIN_VIAS):
-                y_via = snap(y_top - 0.05 - VIA_SIZE - row * (VIA_SIZE + 0.22))
+                y_via = snap(y_top - VIA_ENCLOSURE - VIA_SIZE - row * (VIA_SIZE + VIA_SPACE))
                 cell.box("Via1", x_column - VIA_SIZE / 2, y_via, x_column + VIA_SIZE / 2, y_via + VIA_SIZE)
         x_last = columns[-1 if count % 2 else -2]
         cell.hwire("Metal2", x_drain - 0.2, x_last + 0.2, y_bar, 0.4)
-        cell.box("Metal2", columns[1] - 0.2, snap(y_top - via_height(SINK_DRAIN_VIAS)), x_last + 0.2, y_top)
+        cell.box("Metal2", columns[1] - 0.2, snap(y_top - pad_size(SINK_DRAIN_VIAS)), x_last + 0.2, y_top)
 
     # ports on the collector and base bars
     for port, bar, direction in (("IL", pins["c"], "INOUT"), ("VBR", pins["b"], "INPUT")):
