@@ -6,7 +6,7 @@ ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair ph_ec
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_3p30V_27C
 SLOW := slow_3p135V_125C
-BENCHES := headroom bias swing sink hold clock edges current
+BENCHES := headroom bias swing sink hold clock edges current wiring
 
 .PHONY: all layout lef extract characterise liberty benches signoff run-signoff study study-sim study-hold \
 	study-static $(HLO_SWEEPS) study-compare study-pex test clean
@@ -61,14 +61,19 @@ run-signoff:
 # they read were written. Each HLO run below 1 GHz takes minutes, so its grid starts there.
 HLO_CODES := 12:1111 6:1000 4:0101
 HLO_SWEEPS := $(foreach code,$(HLO_CODES),study-hlo-$(firstword $(subst :, ,$(code))))
+HLO_IDEALS := $(foreach code,$(HLO_CODES),study-hlo-ideal-$(firstword $(subst :, ,$(code))))
+
+.PHONY: study-static-ideal $(HLO_IDEALS)
 
 study: study-compare study-pex
 
 study-sim: layout extract
 	-signoff sim signoff/ecl.toml edges --corner $(TYPICAL),$(SLOW) --out build/study/sim
 
+# The hold bench bisects after the stressed write too when PULSE_HARBOR_HOLD_STUDY is 1, which signoff passes on.
 study-hold: layout extract
-	-signoff sim signoff/ecl.toml hold --corner $(TYPICAL),$(SLOW),fast_3p465V_m40C --out build/study/hold
+	-PULSE_HARBOR_HOLD_STUDY=1 signoff sim signoff/ecl.toml hold --corner $(TYPICAL),$(SLOW),fast_3p465V_m40C \
+		--out build/study/hold
 
 study-static: study-sim
 	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
@@ -78,9 +83,21 @@ $(HLO_SWEEPS): study-hlo-%: study-sim
 		--sel $(lastword $(subst :, ,$(filter $*:%,$(HLO_CODES)))) --lowest-ghz 1 --name hlo_code$* \
 		--work build/study/hlo_code$* --out build/study/hlo --title "HLO divider rates at code $*"
 
-study-compare: study-static $(HLO_SWEEPS) study-hold
+# Each sweep's highest rate again with the clock buffer's output followers replaced by ideal sines on clk and
+# clk_n, bisected up from the sweep's own highest rate at the levels of its reference run.
+study-static-ideal: study-static
+	$(PYTHON) study/rate.py --ideal-clock --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
+
+$(HLO_IDEALS): study-hlo-ideal-%: study-hlo-%
+	$(PYTHON) study/rate.py --ideal-clock --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2 \
+		--cell ph_divider_hlo --sel $(lastword $(subst :, ,$(filter $*:%,$(HLO_CODES)))) --name hlo_code$* \
+		--work build/study/hlo_code$*
+
+study-compare: study-static $(HLO_SWEEPS) study-static-ideal $(HLO_IDEALS) study-hold
 	$(PYTHON) study/compare.py --static build/study/rate/static_rate.json \
 		$(foreach code,$(HLO_CODES),--hlo build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code))).json) \
+		--ideal build/study/rate/static_rate_ideal.json \
+		$(foreach code,$(HLO_CODES),--ideal build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code)))_ideal.json) \
 		--hold build/study/hold --corners $(TYPICAL) $(SLOW) fast_3p465V_m40C
 
 study-pex: study-sim

@@ -1,6 +1,7 @@
 # Hold bench of the HLO latch
 
 import math
+import os
 import re
 import sys
 import time
@@ -15,18 +16,26 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 LATCH, SINK, BIAS = "ph_ecl_latch_hlo", "ph_ecl_latch_sink", "ph_ecl_tail_bias"
-# hand value of 2 VT / RL at 27 C for 100 ohm
-HAND_EDGE_MA = 0.52
+# Hand values at 27 C for RL = 100 ohm and the 28.52 ohm RE of an Nx = 1 npn13G2 in the typical model
+# (7.13 ohm x 4 / Nx): 2 VT / RL = 51.73 mV / 100 ohm, and tanh(1 - 28.52 / 100) = tanh(0.7148). Together
+# they give 2 VT / (RL tanh(1 - RE / RL)) = 0.517 / 0.614 = 0.842 mA.
+HAND_EDGE_MA = 0.517
+HAND_TANH = 0.614
 HAND_KELVIN = 300.15
 SEL = "1000"
 STORED = (0, 1)
 
+# writes: from rest in CI, and after the opposite state in the study
+WRITES = ("rest", "stressed")
+STUDY_VARIABLE = "PULSE_HARBOR_HOLD_STUDY"
+
 # write sequence in s
 EDGE = 20e-12
 LATCH_AT = 50e-12
-# The opposite value is held for 20 ns in the transient, because the heat that it leaves in the latch
-# pair (about 11 K/mW, 5 ns) unbalances the pair after the write. A DC start in the latch phase would
-# skip the wait, but ngspice's operating point landed on the balanced or the wrong state there.
+# The stressed write holds the opposite value for 20 ns in the transient, because the heat that it
+# leaves in the latch pair (about 11 K/mW, 5 ns) unbalances the pair after the write. A DC start in the
+# latch phase would skip the wait, but ngspice's operating point landed on the balanced or the wrong
+# state there.
 OPPOSITE_HOLD = 20e-9
 READ_TIME = 300e-12
 DATA_LEAD = 100e-12
@@ -37,7 +46,7 @@ MAX_STEP = 5e-12
 # at the slow corner.
 OPTIONS = "klu method=gear reltol=1e-4"
 
-# bisection bracket and budget
+# bisection bracket, and the runs one write may take
 TOP_MA = 3.0
 BOTTOM_OVER_BOUND = 0.5
 STEPS = 9
@@ -50,8 +59,22 @@ RE_EMITTERS = 1
 
 
 def hand_ma(temp):
-    """The hand value, scaled from 27 C to the run's temperature, for the nominal 100 ohm."""
+    """The hand value of 2 VT / RL, scaled from 27 C to the run's temperature, for the nominal 100 ohm."""
     return HAND_EDGE_MA * (temp + 273.15) / HAND_KELVIN
+
+
+def margin_hand_ma(temp):
+    """The hand value of 2 VT / (RL tanh(1 - RE / RL)) for the nominal 100 ohm and the typical RE at 27 C,
+    scaled to the run's temperature."""
+    return hand_ma(temp) / HAND_TANH
+
+
+def study_mode(environ=None):
+    """Whether make study asked for the stressed-write bisection too, by setting STUDY_VARIABLE to 1."""
+    value = (os.environ if environ is None else environ).get(STUDY_VARIABLE, "")
+    if value not in ("", "1"):
+        raise BenchError(f"{STUDY_VARIABLE}={value!r}: set it to 1 or leave it unset")
+    return value == "1"
 
 
 # RE from the corner's model
@@ -193,7 +216,8 @@ def positive(name, value):
 
 
 def hand_figures(temp, loads, re_ohm):
-    """RL as the mean of the loads, the bound VT / RL and the degenerated edge 2 VT / (RL - RE), in ohm and A."""
+    """RL as the mean of the loads, the bound VT / RL, the degenerated pair's edge 2 VT / (RL - RE) and the
+    margin estimate 2 VT / (RL tanh(1 - RE / RL)), at which that pair keeps exactly 2 VT, in ohm and A."""
     if not loads:
         raise BenchError("no load resistance")
     load_ohm = sum(positive("RL", value) for value in loads) / len(loads)
@@ -201,7 +225,8 @@ def hand_figures(temp, loads, re_ohm):
     if re_ohm >= load_ohm:
         raise BenchError(f"RE {re_ohm:.1f} ohm is not under RL {load_ohm:.1f} ohm, so no pair could hold")
     thermal = elements.thermal_voltage(temp)
-    return {"rl": load_ohm, "re": re_ohm, "bound": thermal / load_ohm, "estimate": 2 * thermal / (load_ohm - re_ohm)}
+    return {"rl": load_ohm, "re": re_ohm, "bound": thermal / load_ohm, "degenerated": 2 * thermal / (load_ohm - re_ohm),
+            "margin": elements.hold_edge(temp, load_ohm) / math.tanh(1 - re_ohm / load_ohm)}
 
 
 # hold decks
@@ -214,44 +239,57 @@ def complement(points, vdd):
     return [(moment, 2 * vdd - drive.SWING - volts) for moment, volts in points]
 
 
-def clock_points(vdd):
-    """CLK at level 1 before its followers: read phase, latch phase from LATCH_AT, read phase again for
-    READ_TIME once the opposite value has been held for OPPOSITE_HOLD, then the latch phase."""
+def known(write):
+    if write not in WRITES:
+        raise BenchError(f"a write is {' or '.join(WRITES)}, not {write!r}")
+    return write
+
+
+def clock_points(vdd, write):
+    """CLK at level 1 before its followers. From rest the clock falls to the latch phase at LATCH_AT. The
+    stressed write has a latch phase from LATCH_AT, a read phase for READ_TIME once the opposite value has
+    been held for OPPOSITE_HOLD, then the latch phase."""
     low, high = drive.level(0, vdd), drive.level(1, vdd)
-    read = LATCH_AT + EDGE + OPPOSITE_HOLD
+    if known(write) == "rest":
+        return [(0, high), (LATCH_AT, high), (window(write)[0], low)]
+    read = write_time()
     points = [(0, high), (LATCH_AT, high), (LATCH_AT + EDGE, low), (read, low), (read + EDGE, high)]
-    return points + [(read + EDGE + READ_TIME, high), (window()[0], low)]
+    return points + [(read + EDGE + READ_TIME, high), (window(write)[0], low)]
 
 
-def data_points(vdd, stored):
-    """D at the opposite value, turned to the stored one DATA_LEAD before the second read phase and
-    back once the clock has fallen, as the slave of a divider turns it."""
+def data_points(vdd, stored, write):
+    """D at the stored value throughout from rest. For the stressed write, D at the opposite value, turned
+    to the stored one DATA_LEAD before the second read phase and back once the clock has fallen, as the
+    slave of a divider turns it."""
     old, new = drive.level(1 - stored, vdd), drive.level(stored, vdd)
-    turn, back = write_time() - DATA_LEAD, window()[0]
+    if known(write) == "rest":
+        return [(0, new), (window(write)[1], new)]
+    turn, back = write_time() - DATA_LEAD, window(write)[0]
     return [(0, old), (turn, old), (turn + EDGE, new), (back, new), (back + EDGE, old)]
 
 
 def write_time():
-    """Start of the read phase that writes the stored value."""
+    """Start of the read phase that makes the stressed write."""
     return LATCH_AT + EDGE + OPPOSITE_HOLD
 
 
-def window():
+def window(write):
     """The 2 ns after the clock's falling edge, in which a state must be held."""
-    start = write_time() + 2 * EDGE + READ_TIME
+    start = LATCH_AT + EDGE if known(write) == "rest" else write_time() + 2 * EDGE + READ_TIME
     return start, start + WINDOW
 
 
-def deck(conditions, probes, title):
+def deck(conditions, probes, title, write):
     """One HLO latch a probe, each with the value it is to store and its latch current in A from an
     ideal source, or None for its own sink at SEL. Every latch has its own clock followers and tail
     bias, so that a verdict does not depend on how many latches share the run. The DC solution is
-    transparent with D at the opposite value, which the latch then holds for OPPOSITE_HOLD before the
-    write. The columns of the waveform file are each latch's Q - Q_N, then each sink's current."""
+    transparent, with D at the stored value from rest and at the opposite value for the stressed write.
+    The columns of the waveform file are each latch's Q - Q_N, then each sink's current."""
     vdd = conditions["vdd"]
-    clock = clock_points(vdd)
-    lines = [f"* {LATCH} hold, {title}", f".include {conditions['header']}", f".include {conditions['netlist']}",
-             f"vcc vcc 0 {vdd:.4f}", f"vclk clk_l1 0 {pwl(clock)}", f"vclkn clk_n_l1 0 {pwl(complement(clock, vdd))}"]
+    clock = clock_points(vdd, write)
+    lines = [f"* {LATCH} hold {write}, {title}", f".include {conditions['header']}",
+             f".include {conditions['netlist']}", f"vcc vcc 0 {vdd:.4f}", f"vclk clk_l1 0 {pwl(clock)}",
+             f"vclkn clk_n_l1 0 {pwl(complement(clock, vdd))}"]
     sinks = [index for index, (_, current) in enumerate(probes) if current is None]
     if sinks:
         lines += drive.sink_sources(SEL, conditions["vdd_cmos"])
@@ -266,7 +304,7 @@ def deck(conditions, probes, title):
                   f"vbr{index}": drive.VBR}
 
         # add the latch and its current
-        data = data_points(vdd, stored)
+        data = data_points(vdd, stored, write)
         lines += [f"vd{index} d{index} 0 {pwl(data)}", f"vdn{index} d{index}_n 0 {pwl(complement(data, vdd))}",
                   f"xhlo{index} d{index} d{index}_n clk{index} clk{index}_n q{index} q{index}_n vbr{index} il{index} "
                   f"vcc 0 {LATCH}"]
@@ -282,7 +320,7 @@ def deck(conditions, probes, title):
     saves = [f"v(q{index}) v(q{index}_n)" for index in range(len(probes))] + [f"vil{index}#branch" for index in sinks]
     columns = [f"diff{index}" for index in range(len(probes))] + [f"sink{index}" for index in sinks]
     lines += [*drive.nodeset(start), f".option {OPTIONS}", ".control", "save " + " ".join(saves),
-              f"tran 1p {window()[1] + SETTLE:.6g} 0 {MAX_STEP:.4g}",
+              f"tran 1p {window(write)[1] + SETTLE:.6g} 0 {MAX_STEP:.4g}",
               *(f"let diff{index} = v(q{index}) - v(q{index}_n)" for index in range(len(probes))),
               *(f"let sink{index} = vil{index}#branch" for index in sinks),
               f"wrdata {title}.txt {' '.join(columns)}", ".endc", ".end"]
@@ -353,32 +391,40 @@ def verdict(margin, temp):
 # runs and bisection
 
 class Runner:
-    """Hold decks in ngspice, counted against a limit, with the seconds that they took."""
+    """Hold decks of one write in ngspice, counted against a limit, with the seconds that they took."""
 
-    def __init__(self, conditions, limit=RUN_LIMIT):
-        self.conditions, self.limit = conditions, limit
+    def __init__(self, conditions, write, limit=RUN_LIMIT):
+        self.conditions, self.write, self.limit = conditions, known(write), limit
         self.runs, self.seconds = 0, 0.0
 
     def __call__(self, probes, title):
         """Margin of each probe, and each sink's mean current over the window."""
         if self.runs >= self.limit:
-            raise BenchError(f"the hold test needs more than {self.limit} ngspice runs")
+            raise BenchError(f"the hold test needs more than {self.limit} ngspice runs for the {self.write} write")
         self.runs += 1
-        text, columns = deck(self.conditions, probes, title)
+        title = f"{title}_{self.write}"
+        text, columns = deck(self.conditions, probes, title, self.write)
         began = time.monotonic()
         spice.run(text, self.conditions["dir"], title)
         self.seconds += time.monotonic() - began
-        start, stop = window()
+        start, stop = window(self.write)
         times, waves = read_waves(Path(self.conditions["dir"]) / f"{title}.txt", len(columns), stop)
-        temp = self.conditions["temp"]
         margins = []
         for (stored, current), diffs in zip(probes, waves):
-            before = (1 if stored else -1) * sample(times, diffs, write_time())
-            if holds(before, temp):
-                source = "its sink" if current is None else f"{current * 1e3:.4f} mA"
-                raise BenchError(f"{title}: the latch on {source} already held {stored} before it was written")
+            self.check_write(times, diffs, stored, current, title)
             margins.append(held_margin(times, diffs, stored, start, stop))
         return margins, [window_mean(times, wave, start, stop) for wave in waves[len(probes):]]
+
+    def check_write(self, times, diffs, stored, current, title):
+        """From rest the latch must read the stored value before the clock falls, and for the stressed
+        write it must not hold the stored value before its read phase."""
+        temp, sign = self.conditions["temp"], 1 if stored else -1
+        source = "its sink" if current is None else f"{current * 1e3:.4f} mA"
+        if self.write == "rest":
+            if not holds(sign * sample(times, diffs, LATCH_AT), temp):
+                raise BenchError(f"{title}: the latch on {source} did not read {stored} before the clock fell")
+        elif holds(sign * sample(times, diffs, write_time()), temp):
+            raise BenchError(f"{title}: the latch on {source} already held {stored} before it was written")
 
 
 def bisect(probe, low, high, temp, steps=STEPS, stored_values=STORED):
@@ -423,17 +469,33 @@ def bracket(hand):
     return BOTTOM_OVER_BOUND * hand["bound"], TOP_MA * 1e-3
 
 
-def edge_figures(edge, hand):
-    return {"edge_ma": edge * 1e3, "edge_over_bound": edge / hand["bound"],
-            "edge_over_estimate": edge / hand["estimate"]}
+def edge_figures(edge, hand, prefix=""):
+    return {f"{prefix}edge_ma": edge * 1e3, f"{prefix}edge_over_bound": edge / hand["bound"],
+            f"{prefix}edge_over_degenerated": edge / hand["degenerated"],
+            f"{prefix}edge_over_margin_estimate": edge / hand["margin"]}
+
+
+def bisect_write(runner, hand, temp):
+    """The worse edge of the two stored values after one write, and the runs that its bisection took."""
+    low, high = bracket(hand)
+    print(f"  {runner.write} write: bracket {low * 1e3:.4f} to {high * 1e3:.4f} mA, {STEPS} steps", flush=True)
+    before = runner.runs
+    edges = bisect(lambda probes, title: runner(probes, title)[0], low, high, temp)
+    stored, edge = worse(edges)
+    runs = runner.runs - before
+    print(f"  {runner.write} write: edges {edges[0] * 1e3:.4f} mA (stored 0) and {edges[1] * 1e3:.4f} mA "
+          f"(stored 1), stored {stored} the worse, in {runs} runs")
+    return edge, runs
 
 
 # hold bench
 
 def main():
+    began = time.monotonic()
     try:
         conditions = spice.environment()
         temp = conditions["temp"]
+        study = study_mode()
 
         # measure RL and RE
         latch = spice.subcircuit(spice.read_netlist(conditions["netlist"]), LATCH)
@@ -446,38 +508,49 @@ def main():
         hand = hand_figures(temp, ohms, re_ohm)
         print(f"  RL {ohms[0]:.2f} and {ohms[1]:.2f} ohm, RE {re_ohm:.2f} ohm from the model and {second_ohm:.2f} ohm "
               f"open-collector at {temp:g} C")
-        print(f"  VT / RL = {hand['bound'] * 1e3:.4f} mA, 2 VT / (RL - RE) = {hand['estimate'] * 1e3:.4f} mA, "
+        print(f"  VT / RL = {hand['bound'] * 1e3:.4f} mA, 2 VT / (RL - RE) = {hand['degenerated'] * 1e3:.4f} mA, "
+              f"2 VT / (RL tanh(1 - RE / RL)) = {hand['margin'] * 1e3:.4f} mA, "
               f"margin 2 VT = {2e3 * elements.thermal_voltage(temp):.2f} mV")
 
-        # bisect both stored values
-        runner = Runner(conditions)
-        low, high = bracket(hand)
-        print(f"  bracket {low * 1e3:.4f} to {high * 1e3:.4f} mA, {STEPS} steps")
-        edges = bisect(lambda probes, title: runner(probes, title)[0], low, high, temp)
-        stored, edge = worse(edges)
-        bisection_runs = runner.runs
-        print(f"  edges {edges[0] * 1e3:.4f} mA (stored 0) and {edges[1] * 1e3:.4f} mA (stored 1), "
-              f"stored {stored} the worse, in {bisection_runs} runs")
+        # bisect from rest
+        rest = Runner(conditions, "rest")
+        edge, rest_runs = bisect_write(rest, hand, temp)
 
-        # hold on the code-6 sinks
-        margins, sinks = runner([(value, None) for value in STORED], "hold_nominal")
+        # hold on the code-6 sinks after the stressed write
+        stressed = Runner(conditions, "stressed")
+        margins, sinks = stressed([(value, None) for value in STORED], "hold_nominal")
         for value, margin, current in zip(STORED, margins, sinks):
             print(f"  SEL {SEL} sink at {current * 1e3:.4f} mA, stored {value}: {verdict(margin, temp)}")
+
+        # bisect after the stressed write, for the study only
+        stressed_edge = None
+        if study:
+            stressed_edge, stressed_runs = bisect_write(stressed, hand, temp)
+        else:
+            print(f"  stressed-write bisection left to make study ({STUDY_VARIABLE} unset)")
     except BenchError as error:
         return spice.fail(error)
 
-    print(f"  transients: {runner.runs} runs in {runner.seconds:.1f} s")
-    estimate = elements.hold_edge(temp, hand["rl"]) * 1e3
+    for runner in (rest, stressed):
+        plural = "s" * (runner.runs != 1)
+        print(f"  transients, {runner.write} write: {runner.runs} run{plural} in {runner.seconds:.1f} s")
+    print(f"  hold bench: {time.monotonic() - began:.1f} s")
     spice.figure("nominal_holds", int(all(holds(margin, temp) for margin in margins)))
     for current in sinks:
         spice.figure("sink_ma", current * 1e3)
+    spice.figure("bound_ma", hand["bound"] * 1e3)
+    spice.figure("degenerated_ma", hand["degenerated"] * 1e3)
+    spice.figure("margin_estimate_ma", hand["margin"] * 1e3)
     for name, value in edge_figures(edge, hand).items():
         spice.figure(name, value)
-    spice.figure("edge_estimate_ma", estimate)
-    spice.figure("edge_estimate_hand_ratio", estimate / hand_ma(temp))
+    spice.figure("edge_estimate_hand_ratio", hand["margin"] * 1e3 / margin_hand_ma(temp))
     spice.figure("re_ohm", re_ohm)
     spice.figure("re_second_ratio", re_ohm / second_ohm)
-    spice.figure("bisection_runs", bisection_runs)
+    spice.figure("bisection_runs", rest_runs)
+    if stressed_edge is not None:
+        for name, value in edge_figures(stressed_edge, hand, "stressed_").items():
+            spice.figure(name, value)
+        spice.figure("stressed_bisection_runs", stressed_runs)
     return 0
 
 

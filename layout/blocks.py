@@ -207,12 +207,11 @@ def divider_static():
     return block
 
 
-# HLO latch inputs are raised on Metal3 over the cell's own Metal4 at y 2.05 to 4.4
-HLO_RAISE = 5.0
-# the IL stack over the latch clock pair's emitters, and the sink's pin taps clear of its emitter plate
-HLO_IL = (71.29, 14.45)
-SINK_IL = (3.0, 15.96)
+# the sinks' base taps, clear of their emitter plates
 SINK_VBR = ecl.SINK_BASE_TAP
+# HLO block trunks over the SEL trunks, which sit level with the sinks' pins. The clock trunks run 5.4 um apart
+# with two data trunks between them, because beside each other they carried twice their coupling.
+HLO_TRUNKS = {"VBR": 5.1, "CLK": 7.4, "MQ": 9.3, "SQ": 10.9, "CLK_N": 12.8, "MQ_N": 14.8, "SQ_N": 16.4}
 
 
 def divider_hlo():
@@ -244,14 +243,6 @@ def divider_hlo():
         x, y = point
         return round(x0 + (cell.width - x if mirrored else x), 6), y
 
-    # raise each latch input over the latch's Metal4
-    def raised(name, pin):
-        x, y, metal = at(name, pin)
-        if metal != 3:
-            raise LayoutError(f"{block.name}: {name} pin {pin} is on Metal{metal}, not Metal3")
-        block.vwire("Metal3", x, y, HLO_RAISE + 0.2, 0.48)
-        return x, HLO_RAISE, 3
-
     # tap each sink's base bar from below, clear of its emitter plate
     def sink_base(name):
         x_bar, y_bar, _ = at(name, "VBR")
@@ -261,21 +252,20 @@ def divider_hlo():
 
     # list the pins of each net, the slave clocked in antiphase and feeding the master back crossed
     nets = {
-        "CLK": [at("buffer", "CLK"), raised("master", "CLK"), raised("slave", "CLK_N")],
-        "CLK_N": [at("buffer", "CLK_N"), raised("master", "CLK_N"), raised("slave", "CLK")],
-        "MQ": [at("master", "Q"), raised("slave", "D")],
-        "MQ_N": [at("master", "Q_N"), raised("slave", "D_N")],
-        "SQ": [at("slave", "Q"), raised("master", "D_N"), at("output", "A")],
-        "SQ_N": [at("slave", "Q_N"), raised("master", "D"), at("output", "A_N")],
-        "VBR": [at("buffer", "VBR"), raised("master", "VBR"), raised("slave", "VBR"), sink_base("master_sink"),
+        "CLK": [at("buffer", "CLK"), at("master", "CLK"), at("slave", "CLK_N")],
+        "CLK_N": [at("buffer", "CLK_N"), at("master", "CLK_N"), at("slave", "CLK")],
+        "MQ": [at("master", "Q"), at("slave", "D")],
+        "MQ_N": [at("master", "Q_N"), at("slave", "D_N")],
+        "SQ": [at("slave", "Q"), at("master", "D_N"), at("output", "A")],
+        "SQ_N": [at("slave", "Q_N"), at("master", "D"), at("output", "A_N")],
+        "VBR": [at("buffer", "VBR"), at("master", "VBR"), at("slave", "VBR"), sink_base("master_sink"),
                 sink_base("slave_sink")],
     }
     for bit in range(len(ecl.SINK_WEIGHTS)):
         nets[f"SEL[{bit}]"] = [at("master_sink", f"SEL[{bit}]"), at("slave_sink", f"SEL[{bit}]")]
 
-    # SEL trunks sit at their pins' heights beside VEE, then VBR at the raised inputs, the clocks, and the data at 1.8 um
-    trunks = {f"SEL[{bit}]": nets[f"SEL[{bit}]"][0][1] for bit in range(len(ecl.SINK_WEIGHTS))}
-    trunks |= {"VBR": HLO_RAISE, "CLK": 6.4, "CLK_N": 7.8, "SQ": 9.4, "MQ": 11.2, "SQ_N": 13.0, "MQ_N": 14.8}
+    # SEL trunks sit at their pins' heights
+    trunks = {f"SEL[{bit}]": nets[f"SEL[{bit}]"][0][1] for bit in range(len(ecl.SINK_WEIGHTS))} | HLO_TRUNKS
     if any(y != trunks[f"SEL[{bit}]"] for bit in range(len(ecl.SINK_WEIGHTS)) for _, y, _ in nets[f"SEL[{bit}]"]):
         raise LayoutError(f"{block.name}: the two sinks' SEL pins are not level")
 
@@ -291,10 +281,10 @@ def divider_hlo():
     if max(right for _, right in spans.values()) > block.width:
         raise LayoutError(f"{block.name}: a trunk runs past the right edge")
 
-    # join each latch's IL to its sink's collector on Metal4
+    # join each latch's IL to its sink's collector on Metal4, level with the latch's pin
     for name in ("master", "slave"):
-        x_latch, y_latch = local(name, HLO_IL)
-        x_sink, y_sink = local(f"{name}_sink", SINK_IL)
+        x_latch, y_latch, _ = at(name, "IL")
+        x_sink, y_sink, _ = at(f"{name}_sink", "IL")
         block.via(3, x_latch, y_latch)
         block.stack(x_sink, y_sink, 1, 4)
         block.hwire("Metal4", min(x_latch, x_sink) - 0.2, max(x_latch, x_sink) + 0.2, y_latch, WIRE)

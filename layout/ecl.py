@@ -47,6 +47,11 @@ FINGER_PITCH, FIRST_COLUMN = 0.51, 0.15
 # npn13G2 outline (pSD) around the emitter origin, and its growth per extra emitter
 NPN_LEFT, NPN_RIGHT, NPN_BOTTOM, NPN_TOP = -3.35, 3.35, -3.33, 3.78
 NPN_PITCH = 1.85
+# the HLO latch's dummy base divider (the heights of its two resistors and RM1's offset from the dummies' edge),
+# the top of its IL pin, and its tail and hold tracks over the row
+HLO_DIVIDER_TOP, HLO_DIVIDER_BOTTOM, HLO_DIVIDER_HEAD = 13.3, 2.0, 4.58
+HLO_IL_TOP = 15.0
+HLO_HOLD_TRACK, HLO_TAIL_TRACK = 6.9, 4.2
 
 
 def rppd_length(ohms, width):
@@ -251,29 +256,34 @@ def latch_static(current_ma=3.0):
 
 
 def latch_hlo():
-    """HLO D latch: read and latch pairs with their own clock pairs, idle currents into dummies."""
-    row = [("QD1", 2), ("QC2", 2), ("QT", 2), ("QC1", 2), ("QR1", 1), ("QL1", 1), ("QL2", 1), ("QR2", 1),
-           ("QC3", 1), ("QC4", 1), ("QD2", 1)]
-    latch = Latch("ph_ecl_latch_hlo", row, extra=2.6)
+    """HLO D latch: the read and latch pairs as in the static latch, then the tail and both clock pairs."""
+    # The data pins sit at one edge as in the static latch, so a divider joins them as briefly. The clock
+    # pairs stand side by side with each clock's two bases on neighbouring devices, and IL leaves the latch
+    # clock pair past QC2 and the dummies only, on its way to the sink.
+    row = [("QR1", 1), ("QL1", 1), ("QL2", 1), ("QR2", 1), ("QT", 2), ("QC1", 2), ("QC4", 1), ("QC3", 1), ("QC2", 2),
+           ("QD2", 1), ("QD1", 2)]
+    latch = Latch("ph_ecl_latch_hlo", row)
     cell, pins, left, right, centre = latch.cell, latch.pins, latch.left, latch.right, latch.centre
-    t_low, t_high = latch.t_low, latch.t_high
+    # The tail and hold tracks sit further from the read track than in the static latch, because their
+    # runs beside it are longer here.
+    t_low, t_high, t_tail = latch.t_low, latch.yc + HLO_HOLD_TRACK, latch.yc + HLO_TAIL_TRACK
     # Size the loads to 100 ohm as extracted, because the head estimate gives 97 ohm at 0.89 um.
     latch.core(0.92)
 
-    # tail, read and latch-current nodes on the lower track
-    tail = [latch.emitter_to_track("QC2", t_low, right("QC2")),
-            latch.collector_to_track("QT", t_low, centre(pins["QT"]["c"])),
-            latch.emitter_to_track("QC1", t_low, left("QC1"))]
-    read = [latch.collector_to_track("QC1", t_low, right("QC1")),
-            latch.emitter_to_track("QR1", t_low), latch.emitter_to_track("QR2", t_low)]
-    current = [latch.emitter_to_track("QC3", t_low), latch.emitter_to_track("QC4", t_low)]
+    # read and idle nodes on the lower track
+    read = [latch.emitter_to_track("QR1", t_low), latch.emitter_to_track("QR2", t_low),
+            latch.collector_to_track("QC1", t_low, left("QC1"))]
+    idle = [latch.collector_to_track("QC4", t_low, left("QC4")), latch.emitter_to_track("QD2", t_low)]
 
-    # dummy, hold and idle nodes on the upper track
-    spill = [latch.emitter_to_track("QD1", t_high), latch.collector_to_track("QC2", t_high, left("QC2"))]
+    # hold and spill nodes on the upper track
     hold = [latch.emitter_to_track("QL1", t_high), latch.emitter_to_track("QL2", t_high),
             latch.collector_to_track("QC3", t_high, left("QC3"))]
-    idle = [latch.collector_to_track("QC4", t_high, right("QC4")), latch.emitter_to_track("QD2", t_high)]
-    for xs, track in ((tail, t_low), (read, t_low), (current, t_low), (spill, t_high), (hold, t_high), (idle, t_high)):
+    spill = [latch.collector_to_track("QC2", t_high, left("QC2")), latch.emitter_to_track("QD1", t_high)]
+
+    # tail node under both, beside the output buses
+    tail = [latch.collector_to_track("QT", t_tail, centre(pins["QT"]["c"])),
+            latch.emitter_to_track("QC1", t_tail, right("QC1")), latch.emitter_to_track("QC2", t_tail, right("QC2"))]
+    for xs, track in ((read, t_low), (idle, t_low), (hold, t_high), (spill, t_high), (tail, t_tail)):
         latch.track(xs, track)
 
     # dummy collectors up to VCC
@@ -282,51 +292,46 @@ def latch_hlo():
         cell.via(1, x, 18.3, rows=2, columns=2)
 
     latch.tail("QT", tail_resistor(3.0))
-    inputs = latch.inputs([("D", "QR1"), ("D_N", "QR2"), ("CLK", "QC1"), ("CLK_N", "QC2"), ("VBR", "QT")])
+    latch.inputs([("D", "QR1"), ("D_N", "QR2"), ("VBR", "QT")])
 
-    # second clock bases over Metal4
-    for pin, device, y in (("CLK", "QC4", 2.25), ("CLK_N", "QC3", 3.0)):
-        cell.via(3, inputs[pin], y)
-        x = latch.base_x(device)
-        latch.base_down(device, y, x)
-        cell.stack(x, y, 1, 4)
-        cell.hwire("Metal4", inputs[pin], x, y, 0.4)
+    # Each clock joins its two base bars straight across the devices' edge on Metal1, and is pinned there,
+    # so that a clock brings no wire down to the input row.
+    for pin, first, second in (("CLK", "QC1", "QC4"), ("CLK_N", "QC3", "QC2")):
+        left_bar, right_bar = pins[first]["b"], pins[second]["b"]
+        y = snap((left_bar.bottom + left_bar.top) / 2)
+        cell.hwire("Metal1", left_bar.right - 0.1, right_bar.left + 0.1, y, left_bar.height())
+        x = on_pin_grid((left_bar.right + right_bar.left) / 2)
+        cell.pin(pin, "Metal1", x - 0.24, left_bar.bottom, x + 0.24, left_bar.top)
 
-    # latch current pin, jogged clear of the clock stack
-    x_emitter = centre(pins["QC4"]["e"])
-    x_pin = on_pin_grid(x_emitter + 1.2)
-    y_jog = 4.9
-    cell.vwire("Metal3", x_emitter, y_jog - 0.2, latch.yc, 0.4)
-    cell.hwire("Metal3", x_emitter - 0.2, x_pin + 0.24, y_jog, 0.4)
-    cell.vwire("Metal3", x_pin, latch.y_stack, y_jog + 0.2, 0.48)
-    cell.pin("IL", "Metal3", x_pin - 0.24, 2.0, x_pin + 0.24, latch.y_stack + 0.3)
+    # latch current node across the two emitter plates, and up to its pin over the tracks
+    x_current = [centre(pins[device]["e"]) for device in ("QC4", "QC3")]
+    cell.hwire("Metal2", *x_current, latch.yc, WIDE)
+    cell.via(2, x_current[1], latch.yc, rows=3, columns=2)
+    x_pin = on_pin_grid(x_current[1])
+    cell.vwire("Metal3", x_current[1], latch.yc, HLO_IL_TOP - 1.0, WIDE)
+    cell.vwire("Metal3", x_pin, latch.yc, HLO_IL_TOP, 0.48)
+    cell.pin("IL", "Metal3", x_pin - 0.24, HLO_IL_TOP - 1.0, x_pin + 0.24, HLO_IL_TOP)
 
-    # dummy base divider beside QD2, about 0.15 V below VCC
-    edge = cell.device_box("QD2", "pSD").right
-    x_run, x_body = snap(edge + 0.3), snap(edge + 1.0)
-    x_mid = snap(x_body + 0.5)
-    cell.device("RM1", "rppd", {"w": "1u", "l": "4.3u", "b": "0"}, x_body, 13.37)
-    cell.device("RM2", "rhigh", {"w": "0.5u", "l": "8u", "b": "0"}, x_body + 0.25, 1.75)
-    upper = sorted(_pin_boxes(cell, "RM1", "Metal1.pin"), key=lambda box: box.bottom)
-    lower = sorted(_pin_boxes(cell, "RM2", "Metal1.pin"), key=lambda box: box.bottom)
-    middle = [snap((box.bottom + box.top) / 2) for box in (lower[0], lower[1], upper[0], upper[1])]
-    cell.via(1, x_mid, middle[0])
-    cell.vwire("Metal2", x_mid, 0.6, middle[0], 0.4)
-    cell.vwire("Metal1", x_mid, middle[1], middle[2], 0.4)
-    cell.via(1, x_mid, middle[3])
-    y_join = snap((lower[1].top + upper[0].bottom) / 2)
-    cell.hwire("Metal1", x_run - 0.2, x_mid, y_join, 0.4)
-    y_mid = 4.2
-    cell.vwire("Metal1", x_run, y_mid, y_join + 0.2, 0.4)
-    base = pins["QD2"]["b"]
-    cell.hwire("Metal1", base.right - 0.1, x_run, snap((base.bottom + base.top) / 2), base.height())
-    cell.stack(x_run, y_mid, 1, 4)
-    x = latch.base_x("QD1")
-    latch.base_down("QD1", y_mid, x)
-    cell.stack(x, y_mid, 1, 4)
-    cell.hwire("Metal4", x, x_run, y_mid, 0.4)
+    # Bias both dummy bases about 0.15 V below VCC from a divider laid flat over and under them: RM1 above QD1
+    # from its collector, RM2 below QC2 and QD2 to VEE, and the middle node on a Metal1 column between the dummies.
+    left_bar, right_bar = pins["QD2"]["b"], pins["QD1"]["b"]
+    y_bar = snap((left_bar.bottom + left_bar.top) / 2)
+    cell.hwire("Metal1", left_bar.right - 0.1, right_bar.left + 0.1, y_bar, left_bar.height())
+    x_mid = snap(cell.device_box("QD1", "pSD").left)
+    cell.device("RM1", "rppd", {"w": "1u", "l": "4.3u", "b": "0"}, snap(x_mid + HLO_DIVIDER_HEAD), HLO_DIVIDER_TOP, 1)
+    cell.device("RM2", "rhigh", {"w": "0.5u", "l": "8u", "b": "0"}, snap(x_mid - 0.28), HLO_DIVIDER_BOTTOM, 1)
+    upper = sorted(_pin_boxes(cell, "RM1", "Metal1.pin"), key=lambda box: box.left)
+    lower = sorted(_pin_boxes(cell, "RM2", "Metal1.pin"), key=lambda box: box.left)
+    cell.vwire("Metal1", x_mid, snap((lower[1].bottom + lower[1].top) / 2), snap((upper[0].bottom + upper[0].top) / 2), 0.3)
+    collector = right("QD1")
+    cell.hwire("Metal1", upper[1].left, collector, snap((upper[1].bottom + upper[1].top) / 2), upper[1].height())
+    x_vee = snap((lower[0].left + lower[0].right) / 2)
+    y_vee = snap((lower[0].bottom + lower[0].top) / 2)
+    cell.via(1, x_vee, y_vee)
+    cell.vwire("Metal2", x_vee, 0.6, y_vee, 0.4)
+    edge = cell.device_box("QD1", "pSD").right
 
-    substrate_ties(cell, [1.0, 19.0, 44.0, 64.0, edge - 2.0])
+    substrate_ties(cell, [1.0, 19.0, 40.0, 55.0, 69.0, edge - 2.0])
     rails(cell)
     return cell
 

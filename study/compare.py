@@ -10,13 +10,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "study"))
 
+import divider  # noqa: E402
 import drive  # noqa: E402
 import rate  # noqa: E402
+import wiring  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 # read tail of either latch, from which Ilatch / Iread is taken at the specified 3.0 mA
 IREAD_MA = 3.0
-HOLD_FIGURES = ("edge_ma", "edge_over_bound", "edge_over_estimate", "edge_estimate_ma")
+DIVIDER_NAMES = {divider.DIVIDER: "static", divider.HLO: "HLO"}
+HOLD_FIGURES = ("bound_ma", "degenerated_ma", "margin_estimate_ma",
+                *(prefix + name for prefix in ("", "stressed_") for name in
+                  ("edge_ma", "edge_over_bound", "edge_over_degenerated", "edge_over_margin_estimate")))
+# latch current of one unit of the sink
+HOLD_UNIT_MA = 0.25
 
 
 def load_sweep(path):
@@ -32,6 +39,79 @@ def load_sweep(path):
         if not result.get("reference") or "sweep" not in result:
             raise BenchError(f"{path}: {corner} has no sweep or no reference figures")
     return found
+
+
+def load_ideal(path):
+    """Each corner's ideal-clock highest rate of one rate.py --ideal-clock run, with the cell and SEL it ran at."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no ideal-clock run at {path}: run make study first")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} does not parse: {error}") from None
+    if not isinstance(found, dict) or not found:
+        raise BenchError(f"{path} holds no corner")
+    for corner, result in found.items():
+        if not isinstance(result, dict) or not result.get("highest") or "buffered" not in result or "cell" not in result:
+            raise BenchError(f"{path}: {corner} has no ideal-clock highest rate")
+    keys = {(result["cell"], result.get("sel")) for result in found.values()}
+    if len(keys) != 1:
+        raise BenchError(f"{path}: the corners ran {len(keys)} dividers or codes, not one")
+    return keys.pop(), found
+
+
+def attach_ideal(sweeps, ideals):
+    """Put each corner's ideal-clock run beside the sweep of the same divider and code."""
+    runs = {}
+    for key, found in ideals:
+        if key in runs:
+            raise BenchError(f"two ideal-clock runs of {key[0]} at SEL {key[1]}")
+        runs[key] = found
+    for found in sweeps:
+        for corner, entry in found.items():
+            entry["ideal"] = runs.get((entry.get("cell"), entry.get("sel")), {}).get(corner)
+
+
+def ideal_highest(entry, name, corner):
+    """The ideal-clock highest rate of one row, which must have started from that row's buffered highest rate."""
+    found = entry.get("ideal")
+    if not found:
+        raise BenchError(f"no ideal-clock highest rate of {name} at {corner}")
+    buffered = entry["sweep"].get("highest")
+    if buffered is None or found["buffered"] != buffered["rate"]:
+        raise BenchError(f"the ideal-clock run of {name} at {corner} did not start from its sweep's highest rate")
+    return rate.describe(rate.Boundary(**found["highest"]), "highest", end="the bracket's end")
+
+
+def block_loads(sweeps):
+    """The wiring load in fF of each divider's clock and latch nets, from the netlist that its sweeps ran on,
+    which must give every sweep of a divider the same loads; and the nets in their order."""
+    texts, blocks = {}, {}
+    for found in sweeps:
+        for corner, entry in found.items():
+            cell, path = entry.get("cell"), entry.get("netlist")
+            if not cell or not path or not Path(path).is_file():
+                raise BenchError(f"the sweep of {cell} at {corner} names no netlist that exists ({path})")
+            if path not in texts:
+                texts[path] = Path(path).read_text()
+            loads = wiring.loads(texts[path], cell)
+            if set(loads) != set(wiring.NETS):
+                raise BenchError(f"{path}: the wiring loads of {cell} name {', '.join(sorted(loads))}, "
+                                 f"not {', '.join(wiring.NETS)}")
+            if blocks.setdefault(cell, loads) != loads:
+                raise BenchError(f"the sweeps of {cell} ran on netlists with different wiring loads")
+    return tuple(wiring.NETS), blocks
+
+
+def load_lines(nets, blocks):
+    """The table of each divider's net loads."""
+    lines = ["The wiring load of each block's clock nets and of its master's (MQ) and slave's (SQ) outputs, from the "
+             "netlist that its sweeps ran on:", "",
+             "| divider | " + " | ".join(f"{net.upper()} (fF)" for net in nets) + " |", "|---|" + "---|" * len(nets)]
+    for cell, loads in blocks.items():
+        lines.append(f"| {DIVIDER_NAMES.get(cell, cell)} | " + " | ".join(f"{loads[net]:.2f}" for net in nets) + " |")
+    return lines
 
 
 def highest_ghz(result):
@@ -60,9 +140,66 @@ def hold_figures(folder, corner):
             found[name] = float(lines[0])
         except ValueError:
             raise BenchError(f"{log}: {name} = {lines[0]!r} is not a number") from None
-    if found["edge_over_bound"] <= 0 or found["edge_over_estimate"] <= 0:
-        raise BenchError(f"{log}: a hold ratio is not positive")
+    if bad := [name for name, value in found.items() if not 0 < value < float("inf")]:
+        raise BenchError(f"{log}: {', '.join(bad)} not positive and finite")
     return found
+
+
+def code_ma(sel):
+    return drive.code(sel) * HOLD_UNIT_MA
+
+
+def held_codes(edge_ma, sels):
+    """The SEL settings whose nominal latch current reaches a hold edge."""
+    return [sel for sel in sels if code_ma(sel) >= edge_ma]
+
+
+def listed(words):
+    words = [str(word) for word in words]
+    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def hold_lines(hold, corners, sels, commit):
+    """Both hold edges against the three estimates at each corner, and the codes that hold after each write."""
+    writes = (("from rest", ""), ("after the stressed write", "stressed_"))
+    codes = [drive.code(sel) for sel in sels]
+    lines = [f"The hold edges of the extracted HLO latch are from bench hold at commit {commit}, each the worse of "
+             "the two stored values, bisected to 1 %. From rest, the latch is written by the clock with D left at the "
+             "stored value. The stressed write holds the opposite state for 20 ns, turns D to the stored value for one "
+             "read phase and turns it back as the clock falls, as the slave of a divider does. The estimates are the "
+             "bound VT / RL, the edge of bistability of a pair degenerated by RE, 2 VT / (RL - RE), and the margin "
+             "estimate 2 VT / (RL tanh(1 - RE / RL)), at which that pair keeps exactly the 2 VT of a held state.", "",
+             "| corner | VT / RL (mA) | 2 VT / (RL - RE) (mA) | 2 VT / (RL tanh(1 - RE / RL)) (mA) |",
+             "|---|---|---|---|"]
+    for corner in corners:
+        found = hold[corner]
+        lines.append(f"| {corner} | {found['bound_ma']:.3f} | {found['degenerated_ma']:.3f} | "
+                     f"{found['margin_estimate_ma']:.3f} |")
+    lines += ["", f"A code holds where its nominal latch current reaches the edge. Codes {listed(codes)} give "
+              f"{listed(f'{code_ma(sel):.2f}' for sel in sels)} mA at {HOLD_UNIT_MA} mA a unit of the sink. The sink's "
+              "own current differs from these by a few percent.", "",
+              "| corner | write | hold edge (mA) | over VT / RL | over 2 VT / (RL - RE) | over the margin estimate | "
+              "codes that hold |", "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        found = hold[corner]
+        for write, prefix in writes:
+            held = [drive.code(sel) for sel in held_codes(found[f"{prefix}edge_ma"], sels)]
+            lines.append(f"| {corner} | {write} | {found[f'{prefix}edge_ma']:.3f} | "
+                         f"{found[f'{prefix}edge_over_bound']:.2f} | {found[f'{prefix}edge_over_degenerated']:.2f} | "
+                         f"{found[f'{prefix}edge_over_margin_estimate']:.2f} | {', '.join(map(str, held)) or 'none'} |")
+
+    # name the codes that only one write holds
+    sentences = []
+    for corner in corners:
+        rest, stressed = (set(held_codes(hold[corner][f"{prefix}edge_ma"], sels)) for _, prefix in writes)
+        for only, first, second in ((rest - stressed, "from rest", "after the stressed write"),
+                                    (stressed - rest, "after the stressed write", "from rest")):
+            if only:
+                numbers = [drive.code(sel) for sel in sels if sel in only]
+                sentences.append(f"At {corner}, code{'s' * (len(numbers) > 1)} {listed(numbers)} "
+                                 f"hold{'s' * (len(numbers) == 1)} {first} but not {second}.")
+    lines += ["", " ".join(sentences) or "Every code holds after both writes alike at every corner.", ""]
+    return lines
 
 
 def gain(hlo, static):
@@ -85,7 +222,8 @@ def rows(static, hlos):
             relative = relative if relative == "" else ("none" if relative is None else f"{relative:.2f}")
             lines.append(f"| {name} | {corner} | {share:.2f} | {measured['swing_mv']:.1f} | {measured['core_ma']:.2f} | "
                          f"{measured['delay_ps']:.1f} | {rate.describe(_boundary(entry, 'lowest'), 'lowest', entry['sweep']['grid'])} | "
-                         f"{rate.describe(_boundary(entry, 'highest'), 'highest', entry['sweep']['grid'])} | {relative} |")
+                         f"{rate.describe(_boundary(entry, 'highest'), 'highest', entry['sweep']['grid'])} | "
+                         f"{ideal_highest(entry, name, corner)} | {relative} |")
     return lines
 
 
@@ -94,7 +232,7 @@ def _boundary(entry, side):
     return None if found is None else rate.Boundary(**found)
 
 
-def report(static, hlos, hold, corners, out, made_by):
+def report(static, hlos, hold, corners, out, made_by, loads):
     lines = ["# Static and HLO divider rates", "",
              f"Written by `{made_by['command']}`. The static divider's sweep ran at commit {made_by['static']}, and the HLO "
              f"divider's at commit {made_by['hlo']}, both on the same ph_ecl_clock_buffer and with the same edge count: "
@@ -104,22 +242,20 @@ def report(static, hlos, hold, corners, out, made_by):
              "operating point. The gain column is the highest rate per mA of core current over the static divider's at "
              "that corner, which sets both dividers to equal core current on the assumption that the rate scales with it.",
              "",
+             f"The ideal-clock column is the highest rate bisected again with the clock buffer's two output followers and "
+             f"their pull-downs taken out of the block, and clk and clk_n driven through {rate.IDEAL_OHM} ohm by sines in "
+             f"antiphase between the settled levels that the buffer delivers at {rate.REFERENCE_RATE / 1e9:g} GHz at that "
+             f"corner. Its bracket runs from the buffered highest rate, which must pass, up to a factor of {rate.IDEAL_SPAN:g} "
+             "above it.",
+             "",
              "The reference letter's static divider used transistors of the clock pair's size throughout, while its HLO "
              "divider had read and latch pairs of half that size. Here the read and latch pairs of both latches are sized "
              "alike (Nx = 1), so the comparison holds the sizing fixed.", "",
-             "| divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | gain at equal core current |",
-             "|---|---|---|---|---|---|---|---|---|", *rows(static, hlos), "",
-             f"The hold edge of the extracted HLO latch from bench hold at commit {made_by['hold']}, bisected with the clock "
-             "held in the latch phase after the opposite state was held for 20 ns, against the bound VT / RL, the ideal "
-             "pair's 2 VT / RL and the degenerated pair's 2 VT / (RL - RE):", "",
-             "| corner | hold edge (mA) | VT / RL (mA) | 2 VT / RL (mA) | 2 VT / (RL - RE) (mA) | edge over 2 VT / (RL - RE) |",
-             "|---|---|---|---|---|---|"]
-    for corner in corners:
-        found = hold[corner]
-        lines.append(f"| {corner} | {found['edge_ma']:.3f} | {found['edge_ma'] / found['edge_over_bound']:.3f} | "
-                     f"{found['edge_estimate_ma']:.3f} | {found['edge_ma'] / found['edge_over_estimate']:.3f} | "
-                     f"{found['edge_over_estimate']:.2f} |")
-    lines += ["", "![highest rate against Ilatch / Iread](divider_rate.png)", ""]
+             "| divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | highest rate, ideal clock | gain at equal core current |",
+             "|---|---|---|---|---|---|---|---|---|---|", *rows(static, hlos), "",
+             *load_lines(*loads), "",
+             *hold_lines(hold, corners, list(hlos), made_by["hold"])]
+    lines += ["![highest rate against Ilatch / Iread](divider_rate.png)", ""]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "divider_rate.md").write_text("\n".join(lines))
@@ -152,7 +288,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Table and plot of both dividers' rates and the HLO latch's hold edge.")
     parser.add_argument("--static", required=True, help="rate.py JSON of the static divider")
     parser.add_argument("--hlo", action="append", required=True, help="rate.py JSON of the HLO divider at one code, once a code")
-    parser.add_argument("--hold", required=True, help="--out folder of a signoff sim run of the hold bench")
+    parser.add_argument("--hold", required=True, help="--out folder of a signoff sim run of the hold bench with "
+                        "PULSE_HARBOR_HOLD_STUDY=1, as make study-hold runs it")
+    parser.add_argument("--ideal", action="append", required=True,
+                        help="rate.py --ideal-clock JSON of the static divider or of the HLO divider at one code, once each")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
@@ -166,11 +305,13 @@ def main(argv=None):
                 raise BenchError(f"{path}: the HLO sweeps name SEL {sorted(map(str, sels))}, not one code")
             hlos[sels.pop()] = found
         hlos = dict(sorted(hlos.items(), key=lambda item: -drive.code(item[0])))
+        attach_ideal([static, *hlos.values()], [load_ideal(path) for path in args.ideal])
+        loads = block_loads([static, *hlos.values()])
         hold = {corner: hold_figures(args.hold, corner) for corner in args.corners}
         commits = {entry["commit"] for found in hlos.values() for entry in found.values()}
         made_by = {"command": "make study", "static": ", ".join(sorted({entry["commit"] for entry in static.values()})),
                    "hlo": ", ".join(sorted(commits)), "hold": rate.commit()}
-        report(static, hlos, hold, args.corners, args.out, made_by)
+        report(static, hlos, hold, args.corners, args.out, made_by, loads)
     except BenchError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1

@@ -27,6 +27,14 @@ TOLERANCE = 0.01
 REFERENCE_RATE = 10e9
 COLUMNS = ("out", "y", "clock_in", "supply")
 SLAVE_TAIL = "xslave_xqt"
+CLOCK_NETS = ("clk", "clk_n")
+CLOCK_FILE = "reference_clock.txt"
+# Magic names the clock buffer's nets after its instance XBUF
+BUFFER_PREFIX = "xbuf_"
+IDEAL_OHM = 10
+# the ideal clock's bracket runs from the buffered highest rate to this multiple of it
+IDEAL_SPAN = 2.0
+IDEAL_NETLIST = "cells_ideal_clock.spice"
 
 
 @dataclass
@@ -220,10 +228,14 @@ def conditions_from(sim, corner, replacement=None, cell=divider.DIVIDER):
             "temp": float(temp[1]), "vdd_cmos": float(vdd_cmos[1]), "corner": corner}
 
 
+def point_name(rate):
+    return f"rate_{rate / 1e9:.6g}g".replace(".", "p")
+
+
 def evaluator(conditions, folder, cell=divider.DIVIDER, sel=None):
     """A function that runs the edge count at one rate in a folder of its own."""
     def evaluate(rate):
-        name = f"rate_{rate / 1e9:.6g}g".replace(".", "p")
+        name = point_name(rate)
         point_conditions = conditions | {"dir": str(Path(folder) / name)}
         period = 1 / rate
         start, stop = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period
@@ -241,6 +253,167 @@ def evaluator(conditions, folder, cell=divider.DIVIDER, sel=None):
     return evaluate
 
 
+def clock_levels(path, start, stop):
+    """Settled high and low levels of clk and clk_n in the reference run's clock file."""
+    wave = divider.read_waveform(path, stop, count=len(CLOCK_NETS))
+    return {net: settled_levels(wave.times, column, start, stop)
+            for net, column in zip(CLOCK_NETS, (wave.values, *wave.others))}
+
+
+def logical_lines(text):
+    """Lines of a netlist, each with the continuation lines (+) that follow it."""
+    groups = []
+    for line in text.splitlines(keepends=True):
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def device(group):
+    """The X device on a logical line, None for any other line."""
+    words = " ".join(line.strip().lstrip("+") for line in group).split()
+    if not words or not words[0].lower().startswith("x"):
+        return None
+    nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) < 2:
+        raise BenchError(f"device line without nodes: {' '.join(words)}")
+    return spice.Device(words[0], nodes[:-1], nodes[-1], {})
+
+
+def ideal_clock_netlist(text, cell, rate, levels):
+    """The netlist with the clock buffer's two output followers and their pull-downs taken out of the cell,
+    and clk and clk_n driven through IDEAL_OHM by sines in antiphase between the given (high, low) levels."""
+    pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n?")
+    blocks = pattern.findall(text)
+    if len(blocks) != 1:
+        raise BenchError(f"{cell} is defined {len(blocks)} times in the netlist, not once")
+    groups = logical_lines(blocks[0])
+    devices = [device(group) for group in groups]
+
+    # find the followers by their nodes
+    followers = {}
+    for index, found in enumerate(devices):
+        if (found and found.model.lower().startswith("npn13g2") and len(found.nodes) >= 3
+                and spice.net(found.nodes[0]).lower() == "vcc"
+                and spice.net(found.nodes[1]).lower().startswith(BUFFER_PREFIX)
+                and spice.net(found.nodes[2]).lower() in CLOCK_NETS):
+            followers[index] = found
+    emitters = sorted(spice.net(found.nodes[2]).lower() for found in followers.values())
+    if emitters != sorted(CLOCK_NETS):
+        names = ", ".join(f"{found.name} onto {found.nodes[2]}" for found in followers.values()) or "none"
+        raise BenchError(f"{cell}: the clock buffer has {len(followers)} followers from VCC onto clk and clk_n "
+                         f"({names}), not one onto each")
+
+    # find each clock net's pull-down to VEE
+    pulldowns = {}
+    for index, found in enumerate(devices):
+        if found and found.model.lower() == "rppd":
+            ends = [spice.net(node).lower() for node in found.nodes[:2]]
+            clock = [end for end in ends if end in CLOCK_NETS]
+            if clock and "vee" in ends:
+                pulldowns[index] = clock[0]
+    for net in CLOCK_NETS:
+        count = list(pulldowns.values()).count(net)
+        if count != 1:
+            raise BenchError(f"{cell}: {count} rppd pull-downs from {net} to VEE, not one")
+
+    # Take the pull-downs out with the followers. Left in, they would draw their current through IDEAL_OHM
+    # and pull the clock nets below the levels that the sines are set to.
+    kept = [line for index, group in enumerate(groups) if index not in followers and index not in pulldowns
+            for line in group]
+    if not kept[-2].endswith("\n"):
+        kept[-2] += "\n"
+
+    # drive each clock net where its follower's emitter was, clk in phase with A, which starts at its peak
+    emitters = {spice.net(found.nodes[2]).lower(): found.nodes[2] for found in followers.values()}
+    sources = ["* ideal clock in place of the clock buffer's followers\n"]
+    for net, phase in zip(CLOCK_NETS, (90, 270)):
+        high, low = levels[net]
+        mean, amplitude = (high + low) / 2, (high - low) / 2
+        initial = mean + amplitude * math.sin(math.radians(phase))
+        sources += [f"v{net}_ideal {net}_ideal 0 dc {initial:.5f} sin({mean:.5f} {amplitude:.5f} {rate:.6g} 0 0 {phase})\n",
+                    f"r{net}_ideal {net}_ideal {emitters[net]} {IDEAL_OHM}\n"]
+    changed = "".join(kept[:-1] + sources + kept[-1:])
+    return pattern.sub(lambda _: changed, text)
+
+
+def ideal_bracket(evaluate, buffered, tolerance=TOLERANCE, span=IDEAL_SPAN):
+    """The highest rate under the ideal clock, bisected from the buffered highest rate, which must pass, up to
+    span times it; returns the boundary and every point run."""
+    first = evaluate(buffered)
+    if not first.passes:
+        result = first.reason or f"{first.edges} edges"
+        raise BenchError(f"the ideal clock fails at the buffered highest rate, {buffered / 1e9:.4g} GHz: {result}")
+    top = evaluate(buffered * span)
+    if top.passes:
+        return Boundary(top.rate, beyond_grid=True), [first, top]
+    passing, failing, run = bisect(evaluate, buffered, top.rate, bisection_steps(buffered, top.rate, tolerance))
+    return Boundary(passing, passing=passing, failing=failing), [first, top, *run]
+
+
+def ideal_evaluator(conditions, folder, cell, sel, text, levels):
+    """A function that runs the edge count at one rate on a copy of the netlist with the ideal clock."""
+    def evaluate(rate):
+        point_folder = Path(folder) / point_name(rate)
+        point_folder.mkdir(parents=True, exist_ok=True)
+        netlist = point_folder / IDEAL_NETLIST
+        netlist.write_text(ideal_clock_netlist(text, cell, rate, levels))
+        return evaluator(conditions | {"netlist": str(netlist.resolve())}, folder, cell, sel)(rate)
+    return evaluate
+
+
+def ideal_clock(args, corner, sweeps):
+    """The ideal clock's highest rate at one corner, from the buffered sweep and its reference run."""
+    entry = sweeps.get(corner)
+    if entry is None:
+        raise BenchError(f"the buffered sweep has no {corner}")
+    if (entry.get("cell"), entry.get("sel")) != (args.cell, args.sel):
+        raise BenchError(f"the buffered sweep at {corner} is of {entry.get('cell')} at SEL {entry.get('sel')}, "
+                         f"not {args.cell} at SEL {args.sel}")
+    conditions = conditions_from(args.sim, corner, args.netlist, args.cell)
+    if entry.get("netlist") != conditions["netlist"]:
+        raise BenchError(f"the buffered sweep at {corner} ran on {entry.get('netlist')}, not {conditions['netlist']}")
+    highest = (entry.get("sweep") or {}).get("highest")
+    if not highest:
+        raise BenchError(f"the buffered sweep has no highest rate at {corner}")
+
+    # read the buffered clock's levels at the reference rate
+    period = 1 / REFERENCE_RATE
+    window = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period
+    folder = Path(args.work) / corner
+    levels = clock_levels(folder / "reference" / CLOCK_FILE, *window)
+    described = ", ".join(f"{net} {high:.3f} to {low:.3f} V" for net, (high, low) in levels.items())
+    print(f"ideal clock at {corner}: {described}, from {highest['rate'] / 1e9:.4g} GHz", flush=True)
+
+    text = Path(conditions["netlist"]).read_text()
+    evaluate = ideal_evaluator(conditions, folder / "ideal_clock", args.cell, args.sel, text, levels)
+    boundary, points = ideal_bracket(evaluate, highest["rate"])
+    found = describe(boundary, "highest", end="the bracket's end")
+    print(f"  {corner}: highest with the ideal clock {found}, {len(points)} ngspice runs", flush=True)
+    return {"highest": asdict(boundary), "buffered": highest["rate"], "points": [asdict(point) for point in points],
+            "runs": len(points), "levels": {net: {"high": high, "low": low} for net, (high, low) in levels.items()},
+            "cell": args.cell, "sel": args.sel, "netlist": conditions["netlist"]}
+
+
+def ideal_sweeps(args, made_at):
+    """The ideal clock's highest rate at every corner, written beside the buffered sweep's JSON."""
+    path = Path(args.work) / f"{args.name}.json"
+    if not path.is_file():
+        raise BenchError(f"no buffered sweep at {path}: run the sweep without --ideal-clock first")
+    try:
+        sweeps = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} does not parse: {error}") from None
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(args.corners)))) as pool:
+        found = dict(zip(args.corners, pool.map(lambda corner: ideal_clock(args, corner, sweeps), args.corners)))
+    out = path.with_name(f"{args.name}_ideal.json")
+    out.write_text(json.dumps({corner: entry | {"commit": made_at, "command": "make study"}
+                               for corner, entry in found.items()}, indent=1))
+    print(f"wrote {out}")
+
+
 def reference(conditions, folder, cell=divider.DIVIDER, sel=None):
     """Swing of Y, mean supply current of the divider and clock-to-output delay at the reference rate,
     each beside a second figure: Itail x RL of the slave, the supply current at the operating point, and
@@ -255,12 +428,16 @@ def reference(conditions, folder, cell=divider.DIVIDER, sel=None):
     measures = [f"meas tran delay_check trig at={edge:.10g} targ out val=0 cross=1 td={edge:.10g}",
                 f"meas tran peak_check max out from={start:.10g} to={stop:.10g}"]
     cores = [f"@q.xdiv.{name.lower()}.qnpn13g2" for name in current.CORES[cell][1]]
+    # write the clock nets to a file of their own, since the bench's columns are fixed
+    clocks = [f"v(xdiv.{net})" for net in CLOCK_NETS]
+    measures.append(f"wrdata {CLOCK_FILE} {' '.join(clocks)}")
     before = ["op", "let supply_op = vdiv#branch", f"let tail_op = {probe}[ic] + {probe}[ib]",
               f"let core_op = {' + '.join(f'{core}[ic] + {core}[ib]' for core in cores)}",
               'echo "supply_op = $&supply_op"', 'echo "tail_op = $&tail_op"', 'echo "core_op = $&core_op"']
     run_folder = Path(folder) / "reference"
     deck = divider.deck(conditions, rate, "reference", cell=cell, columns=COLUMNS, measures=measures, before=before,
-                        saves=[f"{probe}[ic]", f"{probe}[ib]", *(f"{core}[{kind}]" for core in cores for kind in ("ic", "ib"))],
+                        saves=[f"{probe}[ic]", f"{probe}[ib]", *(f"{core}[{kind}]" for core in cores for kind in ("ic", "ib")),
+                               *clocks],
                         sel=sel)
     output = spice.run(deck, run_folder, "reference")
     checks = spice.values(output, ["supply_op", "tail_op", "core_op", "delay_check", "peak_check"])
@@ -302,12 +479,12 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def describe(boundary, side, grid=None):
+def describe(boundary, side, grid=None, end="the grid's end"):
     if boundary is None:
         return f"none from {grid[0] / 1e9:.4g} to {grid[-1] / 1e9:.4g} GHz (the grid's ends)" if grid else "none"
     if boundary.beyond_grid:
         word = "below" if side == "lowest" else "above"
-        return f"{word} {boundary.rate / 1e9:.4g} GHz (the grid's end)"
+        return f"{word} {boundary.rate / 1e9:.4g} GHz ({end})"
     return f"{boundary.rate / 1e9:.4g} GHz"
 
 
@@ -406,6 +583,8 @@ def main(argv=None):
     parser.add_argument("--sel", help="SEL[3:0] of the HLO divider, as 1000 for code 6")
     parser.add_argument("--no-reference", action="store_true",
                         help="leave out the figures at the reference rate, which probe the signoff netlist's device names")
+    parser.add_argument("--ideal-clock", action="store_true",
+                        help="bisect the highest rate again with clk and clk_n driven by ideal sines, after the sweep of this --name")
     args = parser.parse_args(argv)
     command = "make study"
     made_at = commit()
@@ -417,6 +596,13 @@ def main(argv=None):
     # ngspice finds the kit's compiled models through the start-up file that signoff wrote
     os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
     os.environ["PDK"] = "ihp-sg13g2"
+    if args.ideal_clock:
+        try:
+            ideal_sweeps(args, made_at)
+        except BenchError as error:
+            print(f"study: {error}", file=sys.stderr)
+            return 1
+        return 0
     results = {}
     try:
         for corner in args.corners:
@@ -425,7 +611,7 @@ def main(argv=None):
             print(f"sweeping {args.cell} at {corner}{f' at SEL {args.sel}' if args.sel else ''}", flush=True)
             result = sweep(evaluator(conditions, folder, args.cell, args.sel), grid, jobs=args.jobs)
             print(f"  {corner}: lowest {describe(result.lowest, 'lowest')}, highest {describe(result.highest, 'highest')}", flush=True)
-            results[corner] = {"sweep": result,
+            results[corner] = {"sweep": result, "netlist": conditions["netlist"],
                                "reference": None if args.no_reference else reference(conditions, folder, args.cell, args.sel)}
     except BenchError as error:
         print(f"study: {error}", file=sys.stderr)
@@ -434,7 +620,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{args.name}.json").write_text(json.dumps(
         {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"], "commit": made_at, "cell": args.cell,
-                  "sel": args.sel, "command": command}
+                  "sel": args.sel, "command": command, "netlist": result["netlist"]}
          for corner, result in results.items()}, indent=1))
     report(results, command, args.out, args.title, args.name, grid, made_at)
     print(f"wrote {Path(args.out) / args.name}.md and .png")

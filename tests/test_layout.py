@@ -216,9 +216,19 @@ def test_sink_weights_agree_with_the_benches():
     assert ecl.SINK_WEIGHTS == drive.WEIGHTS == [1, 2, 3, 6]
 
 
+def test_hlo_latch_clocks_join_neighbouring_bases(built):
+    text = (built / "lef" / "ph_ecl_latch_hlo.lef").read_text()
+    assert "SIZE 81.600 BY 18.900" in text
+    # each clock is pinned on its Metal1 join between two neighbouring devices, above the input row
+    for pin in ("CLK", "CLK_N"):
+        assert pin_layers(built / "lef" / "ph_ecl_latch_hlo.lef", pin) == {"Metal1"}
+        (_, y1, _, _), = lef_rects(built / "lef" / "ph_ecl_latch_hlo.lef", pin)
+        assert y1 > 5.67
+
+
 def test_hlo_divider_pins_and_size(built):
     text = (built / "lef" / "ph_divider_hlo.lef").read_text()
-    assert "SIZE 304.800 BY 18.900" in text
+    assert "SIZE 299.040 BY 18.900" in text
     pins = set(re.findall(r"PIN (\S+)", text))
     assert pins == {"A", "VREF", "Y", "Y_N", "SEL[3]", "SEL[2]", "SEL[1]", "SEL[0]", "VBR", "VCAS", "VCC", "VEE"}
     # SEL sits on the master sink's own Metal2 pins, 0.8 um apart

@@ -294,6 +294,133 @@ def test_follower_base_missing_fails():
         extractions.follower_base(netlist)
 
 
+# ideal clock in place of the clock buffer's followers
+
+CASES = ROOT / "tests/cases"
+CLOCK_CASE = (CASES / "rate_ideal_clock.spice").read_text()
+LEVELS = {"clk": (2.25, 2.02), "clk_n": (2.26, 2.01)}
+THIRD_FOLLOWER = "XBUF_XQF5 VCC xbuf_p3 clk VEE npn13g2 nx=1\n"
+
+
+def test_ideal_clock_replaces_both_followers():
+    print("the static divider's clock nets driven by sines at 60 GHz")
+    text = rate.ideal_clock_netlist(CLOCK_CASE, "ph_divider_static", 60e9, LEVELS)
+    divider_text, bias_text = text.split(".ends ph_divider_static")
+    assert "XBUF_XQF3" not in divider_text and "XBUF_XQF4" not in divider_text
+    assert "clk__emitter55xt0 VEE__label6xt10" not in divider_text and "+ postsim=1" not in divider_text
+    assert "VEE__label6xt14 clk_n__emitter54xt0" not in divider_text
+    assert "XBUF_XQF1 VCC xbuf_p1 xbuf_f1" in divider_text and "X12 VCC__label7xt9 xbuf_p2" in divider_text
+    assert "vclk_ideal clk_ideal 0 dc 2.25000 sin(2.13500 0.11500 6e+10 0 0 90)\nrclk_ideal clk_ideal clk 10\n" in divider_text
+    assert "vclk_n_ideal clk_n_ideal 0 dc 2.01000 sin(2.13500 0.12500 6e+10 0 0 270)\n" in divider_text
+    assert divider_text.rstrip().endswith("rclk_n_ideal clk_n_ideal clk_n 10")
+    assert "XQF3 VCC xbuf_p2 clk VEE npn13g2" in bias_text
+
+
+@pytest.mark.parametrize("change, count", [
+    (lambda text: text.replace("XBUF_XQF3 VCC xbuf_p2 clk VEE npn13g2 nx=1\n", "")
+                      .replace("XBUF_XQF4 VCC xbuf_p2_n clk_n VEE npn13g2 nx=1\n", ""), 0),
+    (lambda text: text.replace("XBUF_XQF4 VCC xbuf_p2_n clk_n VEE npn13g2 nx=1\n", ""), 1),
+    (lambda text: text.replace("Rw119", THIRD_FOLLOWER + "Rw119"), 3),
+    (lambda text: text.replace("XBUF_XQF4 VCC xbuf_p2_n clk_n", "XBUF_XQF4 VCC xbuf_p2_n clk"), 2),
+])
+def test_ideal_clock_without_one_follower_a_net_fails(change, count):
+    print(f"a clock buffer with {count} followers onto clk and clk_n, not one onto each")
+    with pytest.raises(BenchError, match=f"has {count} followers from VCC onto clk and clk_n"):
+        rate.ideal_clock_netlist(change(CLOCK_CASE), "ph_divider_static", 60e9, LEVELS)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda text: text.replace("X0 VEE__label6xt14 clk_n__emitter54xt0 VEE__label6xt13 rppd l=4.08u w=1u b=0 postsim=1\n", ""),
+     "0 rppd pull-downs from clk_n to VEE"),
+    (lambda text: text.replace("Rw119", "X99 VEE__label6xt3 clk VEE__label6xt3 rppd l=4.08u w=1u b=0\nRw119"),
+     "2 rppd pull-downs from clk to VEE"),
+])
+def test_ideal_clock_without_one_pull_down_a_net_fails(change, reason):
+    print(f"a clock buffer with {reason}, not one")
+    with pytest.raises(BenchError, match=reason):
+        rate.ideal_clock_netlist(change(CLOCK_CASE), "ph_divider_static", 60e9, LEVELS)
+
+
+def test_ideal_clock_of_a_missing_cell_fails():
+    print("the HLO divider's clock in a netlist of the static divider")
+    with pytest.raises(BenchError, match="defined 0 times"):
+        rate.ideal_clock_netlist(CLOCK_CASE, "ph_divider_hlo", 60e9, LEVELS)
+
+
+def test_clock_levels_read_from_the_reference_run():
+    print("settled levels of clk and clk_n, overshoot left out")
+    levels = rate.clock_levels(CASES / "rate_clock_levels.txt", 0, 23e-12)
+    assert levels["clk"] == pytest.approx((2.25, 2.02)) and levels["clk_n"] == pytest.approx((2.25, 2.02))
+
+
+def test_clock_levels_with_a_missing_column_fail():
+    print("a clock file whose line lacks clk_n")
+    with pytest.raises(BenchError, match="unparsable line"):
+        rate.clock_levels(CASES / "rate_clock_levels_missing.txt", 0, 23e-12)
+
+
+def test_ideal_bracket_finds_the_edge_in_nine_runs():
+    print("an ideal clock that divides up to 61 GHz, from 55 GHz")
+    evaluate = window(0, 61e9)
+    boundary, points = rate.ideal_bracket(evaluate, 55e9)
+    assert boundary.rate == pytest.approx(61e9, rel=0.01) and boundary.passing <= 61e9 < boundary.failing
+    assert not boundary.beyond_grid and len(points) == 9
+    assert evaluate.calls[:2] == [55e9, 110e9]
+
+
+def test_ideal_bracket_whose_lower_end_fails_fails():
+    print("an ideal clock that fails just below the buffered highest rate")
+    evaluate = window(0, 55e9 * 0.999)
+    with pytest.raises(BenchError, match="fails at the buffered highest rate, 55 GHz: 35 edges"):
+        rate.ideal_bracket(evaluate, 55e9)
+    assert evaluate.calls == [55e9]
+
+
+def test_ideal_bracket_whose_lower_end_stops_fails():
+    print("an ideal clock whose run at the buffered highest rate stops early")
+    with pytest.raises(BenchError, match="timestep too small"):
+        rate.ideal_bracket(window(0, 1e12, failed=[55e9]), 55e9)
+
+
+def test_ideal_bracket_passing_at_its_top_is_beyond_it():
+    print("an ideal clock that still divides at twice the buffered highest rate")
+    boundary, points = rate.ideal_bracket(window(0, 1e12), 55e9)
+    assert boundary.beyond_grid and boundary.rate == 110e9 and len(points) == 2
+    assert rate.describe(boundary, "highest", end="the bracket's end") == "above 110 GHz (the bracket's end)"
+
+
+def test_ideal_run_writes_its_own_netlist(tmp_path, fake_ngspice):
+    print("a point of the ideal clock whose ngspice stops")
+    fake_ngspice("echo 'Error: no such subcircuit'; exit 1")
+    conditions = {"vdd": 3.3, "temp": 27.0, "header": str(tmp_path / "header.spice"),
+                  "netlist": str(tmp_path / "cells.spice"), "corner": "typ_3p30V_27C"}
+    point = rate.ideal_evaluator(conditions, tmp_path / "ideal", "ph_divider_static", None, CLOCK_CASE, LEVELS)(60e9)
+    assert point.edges is None and "ngspice" in point.reason
+    netlist = tmp_path / "ideal/rate_60g" / rate.IDEAL_NETLIST
+    assert "vclk_ideal" in netlist.read_text()
+    assert f".include {netlist.resolve()}" in (tmp_path / "ideal/rate_60g/rate_60g.sp").read_text()
+
+
+def test_ideal_run_without_the_buffered_sweep_fails(tmp_path):
+    print("the ideal clock before the buffered sweep was written")
+    import argparse
+    args = argparse.Namespace(work=str(tmp_path), name="hlo_code6", jobs=1, corners=["slow"])
+    with pytest.raises(BenchError, match="no buffered sweep"):
+        rate.ideal_sweeps(args, "abc1234")
+
+
+def test_ideal_run_of_another_code_fails(tmp_path):
+    print("the ideal clock at code 6 after a sweep at code 4")
+    import json
+    (tmp_path / "hlo_code6.json").write_text(json.dumps(
+        {"slow": {"sweep": {"highest": {"rate": 5e10}}, "cell": "ph_divider_hlo", "sel": "0101"}}))
+    import argparse
+    args = argparse.Namespace(work=str(tmp_path), name="hlo_code6", jobs=1, corners=["slow"], sim=str(tmp_path),
+                              cell="ph_divider_hlo", sel="1000", netlist=None)
+    with pytest.raises(BenchError, match="not ph_divider_hlo at SEL 1000"):
+        rate.ideal_sweeps(args, "abc1234")
+
+
 # side-by-side table of both dividers
 
 def hold_log(folder, corner, text):
@@ -303,28 +430,92 @@ def hold_log(folder, corner, text):
     (run / "command.log").write_text(text)
 
 
-HOLD_LOG = "edge_ma = 1.0636\nedge_over_bound = 4.10184\nedge_over_estimate = 1.46453\nedge_estimate_ma = 0.518597\n"
+HOLD_LOG = """bound_ma = 0.259298
+degenerated_ma = 0.726241
+margin_estimate_ma = 0.845679
+edge_ma = 0.884782
+edge_over_bound = 3.41221
+edge_over_degenerated = 1.2183
+edge_over_margin_estimate = 1.04624
+stressed_edge_ma = 1.0636
+stressed_edge_over_bound = 4.10184
+stressed_edge_over_degenerated = 1.46453
+stressed_edge_over_margin_estimate = 1.25769
+"""
+# the figures of a CI run, and those of the bench before the edge from rest
+HOLD_LOG_CI = HOLD_LOG.split("stressed_")[0]
+HOLD_LOG_OLD = ("edge_ma = 1.0636\nedge_over_bound = 4.10184\nedge_over_estimate = 1.46453\n"
+                "edge_estimate_ma = 0.518597\n")
 
 
 def test_hold_figures_read_from_the_log(tmp_path):
     print("hold figures of one corner")
     hold_log(tmp_path, "typ", "  progress line\n" + HOLD_LOG)
     found = compare.hold_figures(tmp_path, "typ")
-    assert found["edge_ma"] / found["edge_over_bound"] == pytest.approx(0.2593, abs=1e-4)
-    assert found["edge_ma"] / found["edge_over_estimate"] == pytest.approx(0.7262, abs=1e-4)
+    assert found["edge_ma"] / found["edge_over_bound"] == pytest.approx(found["bound_ma"], rel=1e-5)
+    assert found["stressed_edge_ma"] / found["stressed_edge_over_degenerated"] == pytest.approx(0.7262, abs=1e-4)
+    assert found["stressed_edge_ma"] / found["stressed_edge_over_margin_estimate"] == pytest.approx(0.8457, abs=1e-4)
 
 
 @pytest.mark.parametrize("text, reason", [
-    (HOLD_LOG.replace("edge_over_estimate = 1.46453\n", ""), "0 lines 'edge_over_estimate"),
+    (HOLD_LOG.replace("edge_over_degenerated = 1.2183\n", ""), "0 lines 'edge_over_degenerated"),
     (HOLD_LOG + "edge_ma = 1.1\n", "2 lines 'edge_ma"),
-    (HOLD_LOG.replace("= 4.10184", "= four"), "not a number"),
-    (HOLD_LOG.replace("= 4.10184", "= -4.1"), "not positive"),
+    (HOLD_LOG.replace("= 3.41221", "= four"), "not a number"),
+    (HOLD_LOG.replace("= 3.41221", "= -3.4"), "edge_over_bound not positive"),
+    (HOLD_LOG.replace("= 0.845679", "= nan"), "margin_estimate_ma not positive"),
+    (HOLD_LOG.replace("= 1.0636", "= inf"), "stressed_edge_ma not positive"),
+    (HOLD_LOG_CI, "0 lines 'stressed_edge_ma"),
+    (HOLD_LOG_OLD, "0 lines 'bound_ma"),
+    ("", "0 lines"),
 ])
 def test_garbled_hold_log_fails(tmp_path, text, reason):
     print(f"hold log that fails with {reason!r}")
     hold_log(tmp_path, "typ", text)
     with pytest.raises(BenchError, match=reason):
         compare.hold_figures(tmp_path, "typ")
+
+
+def hold_table(tmp_path, logs):
+    """The hold part of the report for codes 12, 6 and 4, from one log a corner."""
+    for corner, text in logs.items():
+        hold_log(tmp_path, corner, text)
+    hold = {corner: compare.hold_figures(tmp_path, corner) for corner in logs}
+    return "\n".join(compare.hold_lines(hold, list(logs), ["1111", "1000", "0101"], "abc1234"))
+
+
+def test_hold_table_names_code_4_as_held_from_rest_only(tmp_path):
+    print("hold table at the typical corner, edges 0.885 mA from rest and 1.064 mA after the stressed write")
+    text = hold_table(tmp_path, {"typ": HOLD_LOG})
+    print(text)
+    assert "Codes 12, 6 and 4 give 3.00, 1.50 and 1.00 mA" in text
+    assert "| typ | 0.259 | 0.726 | 0.846 |" in text
+    assert "| typ | from rest | 0.885 | 3.41 | 1.22 | 1.05 | 12, 6, 4 |" in text
+    assert "| typ | after the stressed write | 1.064 | 4.10 | 1.46 | 1.26 | 12, 6 |" in text
+    assert "At typ, code 4 holds from rest but not after the stressed write." in text
+
+
+def test_hold_table_of_edges_that_no_code_tells_apart(tmp_path):
+    print("hold table where both edges lie under code 4")
+    text = hold_table(tmp_path, {"fast": HOLD_LOG.replace("= 1.0636", "= 0.95")})
+    assert "| fast | after the stressed write | 0.950 | 4.10 | 1.46 | 1.26 | 12, 6, 4 |" in text
+    assert "Every code holds after both writes alike at every corner." in text
+
+
+@pytest.mark.parametrize("edges, expected", [
+    ((0.9, 1.6), "At slow, codes 6 and 4 hold from rest but not after the stressed write."),
+    ((1.6, 0.9), "At slow, codes 6 and 4 hold after the stressed write but not from rest."),
+    ((3.1, 3.2), "| slow | from rest | 3.100 | 3.41 | 1.22 | 1.05 | none |"),
+])
+def test_hold_table_in_both_orders_of_the_edges(tmp_path, edges, expected):
+    print(f"hold table with edges {edges[0]} mA from rest and {edges[1]} mA after the stressed write")
+    text = HOLD_LOG.replace("\nedge_ma = 0.884782", f"\nedge_ma = {edges[0]}").replace("= 1.0636", f"= {edges[1]}")
+    assert expected in hold_table(tmp_path, {"slow": text})
+
+
+@pytest.mark.parametrize("factor, held", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_code_just_past_its_hold_edge(factor, held):
+    print(f"code 4 at 1.00 mA against an edge of {factor:.6f} mA")
+    assert (compare.held_codes(factor * 1.0, ["1111", "0101"]) == ["1111", "0101"]) is held
 
 
 def test_missing_hold_run_fails(tmp_path):
@@ -355,3 +546,125 @@ def test_sweep_without_reference_fails(tmp_path):
         compare.load_sweep(path)
     with pytest.raises(BenchError, match="run make study first"):
         compare.load_sweep(tmp_path / "missing.json")
+
+
+# ideal clock and net loads in the table
+
+def table_entry(cell, sel, highest=5e10, ideal=6e10):
+    """A sweep at one corner as compare reads it, with its ideal-clock run attached."""
+    entry = {"cell": cell, "sel": sel, "reference": {"swing_mv": 300.0, "core_ma": 6.0, "delay_ps": 12.0},
+             "sweep": {"grid": [1e9, 128e9], "lowest": {"rate": 1e9, "beyond_grid": True},
+                       "highest": {"rate": highest, "beyond_grid": False}}}
+    if ideal is not None:
+        entry["ideal"] = {"highest": {"rate": ideal, "beyond_grid": False}, "buffered": highest}
+    return entry
+
+
+def test_table_gives_the_ideal_clock_rate():
+    print("a table row of the static divider with its ideal-clock highest rate")
+    (line,) = compare.rows({"slow": table_entry("ph_divider_static", None)}, {})
+    assert line == "| static | slow | 1.00 | 300.0 | 6.00 | 12.0 | below 1 GHz (the grid's end) | 50 GHz | 60 GHz |  |"
+
+
+def test_table_without_an_ideal_clock_rate_fails():
+    print("a table whose HLO row at code 6 has no ideal-clock run")
+    static = {"slow": table_entry("ph_divider_static", None)}
+    hlos = {"1000": {"slow": table_entry("ph_divider_hlo", "1000", ideal=None)}}
+    with pytest.raises(BenchError, match="no ideal-clock highest rate of HLO, code 6 at slow"):
+        compare.rows(static, hlos)
+
+
+def test_table_with_an_ideal_run_of_another_sweep_fails():
+    print("an ideal-clock run that started from another sweep's highest rate")
+    entry = table_entry("ph_divider_static", None)
+    entry["ideal"]["buffered"] = 4.9e10
+    with pytest.raises(BenchError, match="did not start from its sweep's highest rate"):
+        compare.rows({"slow": entry}, {})
+
+
+def ideal_file(path, cell, sel, corners=("typ", "slow")):
+    import json
+    path.write_text(json.dumps({corner: {"highest": {"rate": 6e10, "beyond_grid": False}, "buffered": 5e10,
+                                         "cell": cell, "sel": sel} for corner in corners}))
+    return path
+
+
+def test_ideal_runs_attach_to_their_own_sweeps(tmp_path):
+    print("ideal-clock runs of the static divider and of code 6, attached by divider and code")
+    static = {"typ": table_entry("ph_divider_static", None, ideal=None)}
+    hlo = {"typ": table_entry("ph_divider_hlo", "1000", ideal=None), "slow": table_entry("ph_divider_hlo", "1000", ideal=None)}
+    runs = [compare.load_ideal(ideal_file(tmp_path / "hlo.json", "ph_divider_hlo", "1000")),
+            compare.load_ideal(ideal_file(tmp_path / "static.json", "ph_divider_static", None, ("slow",)))]
+    compare.attach_ideal([static, hlo], runs)
+    assert hlo["slow"]["ideal"]["cell"] == "ph_divider_hlo" and static["typ"]["ideal"] is None
+
+
+def test_two_ideal_runs_of_one_code_fail(tmp_path):
+    print("two ideal-clock runs of code 6")
+    run = compare.load_ideal(ideal_file(tmp_path / "hlo.json", "ph_divider_hlo", "1000"))
+    with pytest.raises(BenchError, match="two ideal-clock runs"):
+        compare.attach_ideal([], [run, run])
+
+
+@pytest.mark.parametrize("text, reason", [(None, "run make study first"), ("{typ", "does not parse"),
+                                          ('{"typ": {"buffered": 5e10}}', "no ideal-clock highest rate"), ("{}", "no corner")])
+def test_garbled_ideal_run_fails(tmp_path, text, reason):
+    print(f"an ideal-clock file that fails with {reason!r}")
+    path = tmp_path / "ideal.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError, match=reason):
+        compare.load_ideal(path)
+
+
+def wiring_stub(monkeypatch, loads):
+    """A stand-in for benches/wiring.py whose loads come from the netlist's first line."""
+    import types
+    stub = types.ModuleType("wiring")
+    stub.NETS = ("clk", "clk_n", "mq", "mq_n", "sq", "sq_n")
+    stub.loads = lambda text, cell: loads[text.split("\n")[0]]
+    monkeypatch.setattr(compare, "wiring", stub)
+    return stub
+
+
+LOADS = {"clk": 21.5, "clk_n": 20.25, "mq": 8.0, "mq_n": 7.5, "sq": 12.0, "sq_n": 11.0}
+
+
+def swept(tmp_path, cell, names):
+    """Sweeps of one divider, one corner a netlist named by its first line."""
+    found = {}
+    for name in names:
+        path = tmp_path / f"{cell}_{name}.spice"
+        path.write_text(f"{name}\n")
+        found[name] = {"cell": cell, "netlist": str(path)}
+    return found
+
+
+def test_net_loads_of_each_block(tmp_path, monkeypatch):
+    print("the wiring loads of the static divider, one netlist a corner")
+    wiring_stub(monkeypatch, {"typ": LOADS, "slow": dict(LOADS)})
+    nets, blocks = compare.block_loads([swept(tmp_path, "ph_divider_static", ["typ", "slow"])])
+    lines = compare.load_lines(nets, blocks)
+    assert lines[2] == "| divider | CLK (fF) | CLK_N (fF) | MQ (fF) | MQ_N (fF) | SQ (fF) | SQ_N (fF) |"
+    assert lines[4] == "| static | 21.50 | 20.25 | 8.00 | 7.50 | 12.00 | 11.00 |" and len(lines) == 5
+
+
+def test_net_loads_that_differ_between_sweeps_fail(tmp_path, monkeypatch):
+    print("two corners of one divider whose netlists give different loads")
+    wiring_stub(monkeypatch, {"typ": LOADS, "slow": LOADS | {"clk": 21.6}})
+    with pytest.raises(BenchError, match="different wiring loads"):
+        compare.block_loads([swept(tmp_path, "ph_divider_static", ["typ", "slow"])])
+
+
+def test_net_loads_missing_a_net_fail(tmp_path, monkeypatch):
+    print("wiring loads without SQ_N")
+    wiring_stub(monkeypatch, {"typ": {net: value for net, value in LOADS.items() if net != "sq_n"}})
+    with pytest.raises(BenchError, match="not clk, clk_n"):
+        compare.block_loads([swept(tmp_path, "ph_divider_static", ["typ"])])
+
+
+def test_net_loads_without_a_netlist_fail(tmp_path, monkeypatch):
+    print("a sweep whose netlist is gone")
+    wiring_stub(monkeypatch, {})
+    with pytest.raises(BenchError, match="names no netlist that exists"):
+        compare.block_loads([{"typ": {"cell": "ph_divider_static", "netlist": str(tmp_path / "gone.spice")}}])

@@ -1,0 +1,5 @@
+* a subcircuit cut off before its end
+.subckt ph_divider_static A Y Y_N VCC VEE
+Cw0 clk clk_n 1e-15
+Cw1 mq mq_n 1e-15
+Cw2 sq sq_n 1e-15

@@ -1,0 +1,6 @@
+* a wiring capacitor without its value
+.subckt ph_divider_static A Y Y_N VCC VEE
+Cw0 clk clk_n 1e-15
+Cw1 mq mq_n
+Cw2 sq sq_n 1e-15
+.ends ph_divider_static

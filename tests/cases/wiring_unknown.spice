@@ -1,0 +1,7 @@
+* an element that is neither wiring nor a device
+.subckt ph_divider_static A Y Y_N VCC VEE
+Cw0 clk clk_n 1e-15
+Cw1 mq mq_n 1e-15
+Cw2 sq sq_n 1e-15
+C3 clk VEE 1e-15
+.ends ph_divider_static
