@@ -67,6 +67,7 @@ class Settings:
     step: float
     max_step: float
     options: str
+    nodesets: dict = field(default_factory=dict)
 
 
 def read_toml(path):
@@ -173,9 +174,24 @@ def settings(root, path):
                         [value * 1e-15 for value in own["tables"]["loads_ff"]],
                         tuple(value * 1e-12 for value in own["constraint"]["range_ps"]), int(own["constraint"]["steps"]),
                         own["run"]["fixed_slew_ps"] * 1e-12, own["run"]["settle_ps"] * 1e-12,
-                        own["run"]["step_ps"] * 1e-12, own["run"]["max_step_ps"] * 1e-12, own["run"]["options"])
+                        own["run"]["step_ps"] * 1e-12, own["run"]["max_step_ps"] * 1e-12, own["run"]["options"],
+                        nodesets(own.get("nodeset", {}), [each.name for each in chosen]))
     except KeyError as error:
         raise CharacterisationError(f"{path}: no setting {error}") from None
+
+
+def nodesets(table, names):
+    """Start values of inner nodes, a table of levels for each characterised cell."""
+    for name, nodes in table.items():
+        if name not in names:
+            raise CharacterisationError(f"nodeset for {name}, which is not characterised")
+        if not isinstance(nodes, dict) or not nodes:
+            raise CharacterisationError(f"nodeset for {name} is not a table of nodes and levels")
+        for node_name, value in nodes.items():
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", node_name):
+                raise CharacterisationError(f"nodeset for {name}: {node_name!r} is not a lower-case node name")
+            level(value, 0.0)
+    return table
 
 
 def header(corner, pdk_root=None):

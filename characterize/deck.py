@@ -1,5 +1,6 @@
 # ngspice decks of batched transient runs
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -151,8 +152,21 @@ class Bench:
                 points = " ".join(f"{time:.6g} {value:.6g}" for time, value in self.waveform(each, start, []))
                 lines.append(f"{source(each)} {node(each)} 0 pwl({points})")
         lines += [f"c_{node(pin)} {node(pin)} 0 0" for pin in self.outputs]
+        lines += self.nodeset()
         lines.append(f".option {self.settings.options}")
         return lines
+
+    def nodeset(self):
+        """Start values of the cell's inner nodes that the settings name, each checked against its netlist."""
+        nodes = self.settings.nodesets.get(self.cell.name, {})
+        if not nodes:
+            return []
+        text = self.netlists()[0].read_text().lower()
+        missing = [name for name in nodes if not re.search(rf"(?<![\w.]){re.escape(name)}(?![\w.])", text)]
+        if missing:
+            raise CharacterisationError(f"{self.cell.name} has no node {', '.join(missing)} for its nodeset")
+        values = " ".join(f"v(xdut.{name})={config.level(value, self.vdd):.4f}" for name, value in nodes.items())
+        return [f".nodeset {values}"]
 
     def text(self, runs, idle, title):
         """A deck that runs each transient and writes its vectors to NAME.txt.

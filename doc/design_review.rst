@@ -246,8 +246,12 @@ reviewer's findings did not hold and are listed after the table, so that they ar
        fully. The off latch transistor carries that current at VCE 0.29 to 0.32 V, with its
        base-collector junction forward by the output swing. Found by the headroom bench.
      - medium
-     - None yet. The latch clock pair is specified at Nx = 1; Nx = 2 would halve the ohmic drop.
-       Codes 6 and below keep the off current under 10 uA.
+     - None. The latch clock pair stays at Nx = 1. With Nx = 2 the compact HLO divider's highest rate
+       at code 6 at the slow corner fell from 61.62 to 59.65 GHz (3.2 %, against the 2 % that the
+       change was allowed to cost), in two bisections of ``study/rate.py`` on the extracted blocks of
+       commit 047f5ec and of the same commit with QC3 and QC4 at Nx = 2, and at 1 GHz the Nx = 2 block
+       followed the clock for the whole counting window at the slow corner. Codes 6 and below keep the
+       off current under 10 uA.
      - Row vce_min_on, 6 of 27 points at 125 C at typical and slow (``ecl:spec:vce_min_on``).
    * - R22
      - Self-heating of the Nx = 1 latch pair (11 K/mW, about 5 ns) unbalances the HLO latch for
@@ -261,8 +265,10 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - Bench ``hold`` writes each state after the opposite one was held for 20 ns. The on latch
        transistor then runs 8 to 17 K hotter than the off one, and the hold edge rises from 1.20 to
        1.27 times 2 VT / (RL - RE) to 1.37 to 1.44 (R24). In ph_divider_hlo at the slow corner the same
-       effect makes the block follow the clock for its first 19 ns at 1 GHz, 34 rising edges instead
-       of 32, where a run with self-heating off in the model gives 32 (``ecl:spec:hlo_low_rate``,
+       effect made the first block follow the clock for its first 19 ns at 1 GHz, 34 rising edges
+       instead of 32, where a run with self-heating off in the model gave 32. The compact block of
+       commit 047f5ec follows it for 34 ns, 41 rising edges, and 32 with self-heating off
+       (``ecl:spec:hlo_low_rate``,
        ``ecl:spec:edges_period_hand``).
 
 Two findings of the second round did not hold:
@@ -315,8 +321,8 @@ read the plan as changed and added R26 to R30.
      - high
      - The row sets the edge against 2 VT / (RL - RE), with RE from the corner's model, in the band 0.65
        to 1.35.
-     - Row hold_edge misses at all three corners, 1.465, 1.530 and 1.452 in the signoff run of
-       commit 928550e (``ecl:spec:hold_edge``). The probe's 1.13 to 1.22 left out the 20 ns hold of the
+     - Row hold_edge missed at all three corners, 1.465, 1.530 and 1.452 in the signoff run of
+       commit 928550e. R31 and R34 replaced its estimate and its write. The probe's 1.13 to 1.22 left out the 20 ns hold of the
        opposite state (R22) and D turning back in the latch phase; bisected without both, the bench
        gives 1.20 to 1.27, without the turn 1.37 to 1.44, without the hold 1.33 to 1.40. The two
        faults fail row hold_nominal. RE from the model agrees with an open-collector run within 3 %
@@ -381,8 +387,9 @@ Fourth round
 
 After both dividers landed, a CI run on two cores, a probe of the extracted blocks and a timing of
 signoff's own decks found three faults in the plan, and a reviewer's reading of the changed plan added
-five more. R33, R36 and R37 are covered by the redrawn sink and the budget figures. The others wait for
-the compact HLO latch, the wiring bench and the upset bench.
+five more. R33, R36 and R37 are covered by the redrawn sink and the budget figures, and R31, R32, R34 and
+R38 by the compact HLO latch of commit 047f5ec, the wiring bench and the hold bench's write from rest. R35
+waits for the upset bench.
 
 .. list-table::
    :header-rows: 1
@@ -399,14 +406,21 @@ the compact HLO latch, the wiring bench and the upset bench.
      - high
      - The estimate is 2 VT / (RL tanh(1 - RE / RL)), the band 0.8 to 1.35, and the row's figure is
        hold.edge_over_margin_estimate.
-     - Not built yet: bench ``hold`` still prints the old figure (``ecl:spec:hold_edge``).
+     - Bench ``hold`` prints hold.edge_over_margin_estimate, the edge bisected from rest over the margin
+       estimate, and row hold_edge holds at the three corners. Row hold_estimate_hand holds the estimate
+       within 9 % of its hand value of 0.842 mA at 27 C. The figures are in the hold tables of
+       doc/results/divider_rate.md.
    * - R32
      - The HLO block carries three to four times the static block's wiring load on its clock nets, so
        the study compares wiring, not latches.
      - high
      - ph_ecl_latch_hlo is redrawn narrower with its clock pairs side by side, under rows hlo_wiring and
        static_wiring.
-     - Not built yet (``ecl:spec:hlo_wiring``, ``ecl:spec:static_wiring``).
+     - ph_ecl_latch_hlo is 81.60 um wide (84.48 um before), with each clock joining the bases of two
+       neighbouring devices on Metal1, and the block's clock trunks run apart. Bench ``wiring`` gives
+       the HLO block 1.065 to 1.139 times the static block's load on each of the six nets (row
+       hlo_wiring) and the static block 17.97 fF at most (row static_wiring), in the net-load table of
+       doc/results/divider_rate.md. RATE_SENTENCE
    * - R33
      - signoff's logic transient of ph_divider_hlo took 156 s against 10 s for ph_divider_static, at 11
        Newton iterations a time point against 3, and CI took 52 min on two cores.
@@ -424,13 +438,15 @@ the compact HLO latch, the wiring bench and the upset bench.
      - high
      - Row hold_edge is judged on the edge bisected from rest, and the stressed edge stays in row
        hold_nominal, the faults and the hold table of ``make study``.
-     - Not built yet (``ecl:spec:hold_edge``).
+     - Bench ``hold`` bisects from rest in CI and after the stressed write too in ``make study``. Row
+       hold_edge holds, and both faults still fail row hold_nominal.
    * - R35
      - Code 4 lies under the stressed hold edge at the typical corner, so an upset bench that wrote its
        state the stressed way would find no state at a locked code.
      - medium
      - The upset runs write their state from rest, and the hold table reports both edges.
-     - Not built yet (``design:study:upset``).
+     - The hold tables of doc/results/divider_rate.md give both edges and the codes that hold after
+       each write. The upset bench is not built yet (``design:study:upset``).
    * - R36
      - With the HLO cost halved, the budget lines still came to about 64 min against the requirements'
        60.
@@ -452,7 +468,11 @@ the compact HLO latch, the wiring bench and the upset bench.
      - medium
      - A net takes every node joined to it through wiring resistors, a capacitor to its partner counts
        twice, and row static_wiring holds the static block.
-     - Not built yet (``ecl:spec:hlo_wiring``, ``ecl:spec:static_wiring``).
+     - Bench ``wiring`` sums each net so, and fails on a missing net, a zero sum, an unparsed value or
+       line and a wiring resistor that joins two nets. Its tests cover each of these, a capacitor behind
+       a wiring resistor and one to the partner, and the larger of two unequal ratios in both orders.
+       Row wiring_second holds the static block's CLK within 0.1 % of an AC run of its wiring with
+       CLK_N driven in opposite phase.
 
 The cause of R33 was run apart on the extracted ph_divider_hlo of commit 0cc4448, with its sinks'
 48 sg13_lv_nmos fingers of 4 um, by rewriting copies of the netlist in a probe that is not committed.

@@ -146,6 +146,19 @@ def supply(block, net, rail, strap, top_via, use, quiet=()):
     block.pin(net, "TopMetal1", 0, strap[0], block.width, strap[1], use=use, direction="INOUT")
 
 
+def latch_nets(at):
+    """Pins of the clock and data nets of a divider, the slave clocked in antiphase and feeding the master back
+    crossed, from a function of a placed cell's name and a pin."""
+    return {
+        "CLK": [at("buffer", "CLK"), at("master", "CLK"), at("slave", "CLK_N")],
+        "CLK_N": [at("buffer", "CLK_N"), at("master", "CLK_N"), at("slave", "CLK")],
+        "MQ": [at("master", "Q"), at("slave", "D")],
+        "MQ_N": [at("master", "Q_N"), at("slave", "D_N")],
+        "SQ": [at("slave", "Q"), at("master", "D_N"), at("output", "A")],
+        "SQ_N": [at("slave", "Q_N"), at("master", "D"), at("output", "A_N")],
+    }
+
+
 def divider_static():
     """Clock buffer, master latch, output buffer and slave latch abutted, routed over them on Metal4 and Metal5."""
     latch = ecl.latch_static()
@@ -168,16 +181,7 @@ def divider_static():
         cell, x0, mirrored = placed[name]
         return pin_point(cell, pin, x0, mirrored)
 
-    # list the pins of each net, the slave clocked in antiphase and feeding the master back crossed
-    nets = {
-        "CLK": [at("buffer", "CLK"), at("master", "CLK"), at("slave", "CLK_N")],
-        "CLK_N": [at("buffer", "CLK_N"), at("master", "CLK_N"), at("slave", "CLK")],
-        "MQ": [at("master", "Q"), at("slave", "D")],
-        "MQ_N": [at("master", "Q_N"), at("slave", "D_N")],
-        "SQ": [at("slave", "Q"), at("master", "D_N"), at("output", "A")],
-        "SQ_N": [at("slave", "Q_N"), at("master", "D"), at("output", "A_N")],
-        "VBR": [at("buffer", "VBR"), at("master", "VBR"), at("slave", "VBR")],
-    }
+    nets = latch_nets(at) | {"VBR": [at("buffer", "VBR"), at("master", "VBR"), at("slave", "VBR")]}
 
     # Clocks run low beside VBR. The data trunks alternate between the pairs and keep 2 um from the VCC rail.
     trunks = {"VBR": 1.9, "CLK": 4.4, "CLK_N": 6.8, "SQ": 9.0, "MQ": 11.0, "SQ_N": 13.0, "MQ_N": 15.0}
@@ -250,17 +254,8 @@ def divider_hlo():
         block.vwire("Metal1", x, y - 0.2, y_bar, 0.4)
         return x, y, 1
 
-    # list the pins of each net, the slave clocked in antiphase and feeding the master back crossed
-    nets = {
-        "CLK": [at("buffer", "CLK"), at("master", "CLK"), at("slave", "CLK_N")],
-        "CLK_N": [at("buffer", "CLK_N"), at("master", "CLK_N"), at("slave", "CLK")],
-        "MQ": [at("master", "Q"), at("slave", "D")],
-        "MQ_N": [at("master", "Q_N"), at("slave", "D_N")],
-        "SQ": [at("slave", "Q"), at("master", "D_N"), at("output", "A")],
-        "SQ_N": [at("slave", "Q_N"), at("master", "D"), at("output", "A_N")],
-        "VBR": [at("buffer", "VBR"), at("master", "VBR"), at("slave", "VBR"), sink_base("master_sink"),
-                sink_base("slave_sink")],
-    }
+    nets = latch_nets(at) | {"VBR": [at("buffer", "VBR"), at("master", "VBR"), at("slave", "VBR"),
+                                     sink_base("master_sink"), sink_base("slave_sink")]}
     for bit in range(len(ecl.SINK_WEIGHTS)):
         nets[f"SEL[{bit}]"] = [at("master_sink", f"SEL[{bit}]"), at("slave_sink", f"SEL[{bit}]")]
 

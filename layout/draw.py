@@ -146,15 +146,19 @@ class Cell:
         for number in range(lowest, highest):
             self.via(number, x, y, rows, columns)
 
-    def pin(self, name, layer, x1, y1, x2, y2, use="SIGNAL", direction="INPUT"):
+    def pin(self, name, layer, x1, y1, x2, y2, use="SIGNAL", direction="INPUT", text_x=None):
         """A labelled port: pin shape, drawing and text in the top cell."""
         self.box(layer, x1, y1, x2, y2)
-        self.label(name, layer, x1, y1, x2, y2, use, direction)
+        self.label(name, layer, x1, y1, x2, y2, use, direction, text_x)
 
-    def label(self, name, layer, x1, y1, x2, y2, use="SIGNAL", direction="INPUT"):
-        """Pin shape and text over metal that is already drawn."""
+    def label(self, name, layer, x1, y1, x2, y2, use="SIGNAL", direction="INPUT", text_x=None):
+        """Pin shape and text over metal that is already drawn, the text at text_x or the shape's middle."""
         self.box(f"{layer}.pin", x1, y1, x2, y2)
-        text = db.Text(name, db.Trans(db.Point(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+        if text_x is None:
+            text_x = (x1 + x2) / 2
+        elif not x1 <= text_x <= x2:
+            raise LayoutError(f"{self.name}: the {name} text at x {text_x} lies off its pin")
+        text = db.Text(name, db.Trans(db.Point(um(text_x), um((y1 + y2) / 2))))
         self.top.shapes(self.layer(f"{layer}.text")).insert(text)
         self.pins.append((name, layer, (x1, y1, x2, y2), use, direction))
 

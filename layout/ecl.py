@@ -99,9 +99,10 @@ def substrate_ties(cell, xs):
         cell.via(1, x + 0.39, 0.48)
 
 
-def rails(cell):
-    cell.pin("VEE", "Metal2", 0, 0, cell.width, RAIL, use="GROUND", direction="INOUT")
-    cell.pin("VCC", "Metal2", 0, HEIGHT - RAIL, cell.width, HEIGHT, use="POWER", direction="INOUT")
+def rails(cell, supply_x=None):
+    """Supply rails over the whole width, their labels at supply_x or in the middle."""
+    cell.pin("VEE", "Metal2", 0, 0, cell.width, RAIL, use="GROUND", direction="INOUT", text_x=supply_x)
+    cell.pin("VCC", "Metal2", 0, HEIGHT - RAIL, cell.width, HEIGHT, use="POWER", direction="INOUT", text_x=supply_x)
 
 
 class Latch:
@@ -332,7 +333,11 @@ def latch_hlo():
     edge = cell.device_box("QD1", "pSD").right
 
     substrate_ties(cell, [1.0, 19.0, 40.0, 55.0, 69.0, edge - 2.0])
-    rails(cell)
+    # Label the supplies between the loads. A cell-level run feeds each supply at its label, and from the
+    # middle of the cell 34 um of rail took 5 mV off the output's high level at the slow corner, which a
+    # divider's straps, with a stack every 4 um, do not.
+    loads = [cell.device_box(device, "pSD") for device in ("RL1", "RL2")]
+    rails(cell, supply_x=snap((loads[0].left + loads[1].right) / 2))
     return cell
 
 

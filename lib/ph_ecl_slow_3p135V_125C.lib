@@ -611,23 +611,23 @@ library (ph_ecl_slow_3p135V_125C) {
     }
   }
   cell (ph_ecl_latch_hlo) {
-    area : 1596.6720;
-    cell_leakage_power : 13649155.2;
+    area : 1542.2400;
+    cell_leakage_power : 13649453.0;
     leakage_power () {
       when : "D & !D_N & CLK & !CLK_N";
-      value : 13621731.7;
+      value : 13621982.6;
     }
     leakage_power () {
       when : "D & !D_N & !CLK & CLK_N";
-      value : 13676751.0;
+      value : 13677033.1;
     }
     leakage_power () {
       when : "!D & D_N & CLK & !CLK_N";
-      value : 13621512.3;
+      value : 13621857.2;
     }
     leakage_power () {
       when : "!D & D_N & !CLK & CLK_N";
-      value : 13676625.6;
+      value : 13676939.1;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -645,52 +645,52 @@ library (ph_ecl_slow_3p135V_125C) {
       direction : input;
       complementary_pin : "D_N";
       input_voltage : ecl_in_2p985_3p135;
-      capacitance : 11.88;
-      rise_capacitance : 15.28;
-      fall_capacitance : 8.473;
+      capacitance : 11.78;
+      rise_capacitance : 15.19;
+      fall_capacitance : 8.368;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
-          values ("-1.8750, -1.2500, -0.6250", "-3.7500, -3.1250, -1.8750", "-6.8750, -5.0000, -3.7500");
+          values ("-2.5000, -2.5000, -1.8750", "-3.7500, -3.7500, -2.5000", "-7.5000, -5.6250, -4.3750");
         }
         fall_constraint (constraint_3x3) {
-          values ("-2.5000, -3.7500, -5.6250", "-4.3750, -5.0000, -6.2500", "-8.7500, -8.1250, -8.1250");
+          values ("-3.1250, -3.7500, -5.6250", "-4.3750, -5.0000, -6.2500", "-8.7500, -8.1250, -8.1250");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
-          values ("1.8750, 1.8750, 1.2500", "3.7500, 3.1250, 2.5000", "7.5000, 5.6250, 4.3750");
+          values ("2.5000, 2.5000, 1.8750", "4.3750, 3.7500, 3.1250", "8.1250, 6.2500, 4.3750");
         }
         fall_constraint (constraint_3x3) {
-          values ("3.1250, 4.3750, 5.6250", "5.0000, 5.6250, 6.8750", "9.3750, 8.7500, 8.7500");
+          values ("3.7500, 4.3750, 5.6250", "5.0000, 5.6250, 6.8750", "9.3750, 8.7500, 8.7500");
         }
       }
     }
     pin (D_N) {
       direction : input;
       input_voltage : ecl_in_2p985_3p135;
-      capacitance : 11.83;
-      rise_capacitance : 15.29;
-      fall_capacitance : 8.368;
+      capacitance : 11.69;
+      rise_capacitance : 15.13;
+      fall_capacitance : 8.261;
     }
     pin (CLK) {
       direction : input;
       clock : true;
       complementary_pin : "CLK_N";
       input_voltage : ecl_in_1p935_2p235;
-      capacitance : 40.42;
-      rise_capacitance : 40.71;
-      fall_capacitance : 40.13;
+      capacitance : 26.95;
+      rise_capacitance : 27.29;
+      fall_capacitance : 26.61;
     }
     pin (CLK_N) {
       direction : input;
       input_voltage : ecl_in_1p935_2p235;
-      capacitance : 43.26;
-      rise_capacitance : 43.72;
-      fall_capacitance : 42.79;
+      capacitance : 27.46;
+      rise_capacitance : 27.94;
+      fall_capacitance : 26.98;
     }
     pin (Q) {
       direction : output;
@@ -701,16 +701,16 @@ library (ph_ecl_slow_3p135V_125C) {
         related_pin : "D";
         timing_sense : positive_unate;
         cell_rise (delay_3x3) {
-          values ("4.0038, 4.5409, 5.5436", "4.5297, 5.1941, 6.4619", "4.8100, 5.4926, 6.8459");
+          values ("3.9950, 4.5302, 5.5296", "4.5168, 5.1789, 6.4425", "4.7960, 5.4761, 6.8246");
         }
         rise_transition (delay_3x3) {
-          values ("6.3075, 6.8636, 8.2361", "14.6024, 14.7393, 15.1707", "28.2096, 28.2718, 28.4720");
+          values ("6.3005, 6.8645, 8.2247", "14.6059, 14.7428, 15.1721", "28.2149, 28.2769, 28.4757");
         }
         cell_fall (delay_3x3) {
-          values ("3.7861, 4.3191, 5.2848", "3.9975, 4.6584, 5.9299", "3.7833, 4.4644, 5.8175");
+          values ("3.7748, 4.3041, 5.2657", "3.9825, 4.6413, 5.9087", "3.7684, 4.4471, 5.7955");
         }
         fall_transition (delay_3x3) {
-          values ("5.9576, 6.5704, 8.0175", "14.4132, 14.5483, 14.9613", "28.0529, 28.1027, 28.3060");
+          values ("5.9394, 6.5395, 7.9896", "14.3980, 14.5345, 14.9442", "28.0433, 28.0922, 28.2947");
         }
       }
       timing () {
@@ -718,34 +718,34 @@ library (ph_ecl_slow_3p135V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("8.1948, 8.5241, 9.2117", "4.1587, 4.8212, 6.0474", "0.7878, 1.4566, 2.6668");
+          values ("8.5097, 8.8534, 9.5561", "4.3841, 5.0343, 6.2732", "0.9085, 1.5638, 2.7568");
         }
         rise_transition (delay_3x3) {
-          values ("10.0730, 10.4272, 11.4991", "11.5370, 12.3457, 13.7578", "9.9788, 10.2906, 11.0160");
+          values ("9.6085, 10.0420, 11.1759", "11.3216, 12.1634, 13.5818", "9.5804, 9.8918, 10.6286");
         }
         cell_fall (delay_3x3) {
-          values ("5.6705, 6.0967, 6.9253", "5.3470, 5.9309, 6.9864", "2.8966, 3.6679, 5.0620");
+          values ("5.6054, 6.0173, 6.8029", "5.3193, 5.8951, 6.9472", "2.9228, 3.6861, 5.0741");
         }
         fall_transition (delay_3x3) {
-          values ("2.7579, 3.4195, 5.2307", "4.8010, 5.3138, 6.4269", "7.8933, 8.5101, 9.7102");
+          values ("2.6228, 3.2293, 5.0165", "4.7683, 5.3025, 6.4111", "7.8893, 8.4833, 9.7001");
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (power_3x3) {
-          values ("0.2044, 0.2022, 0.2016", "0.2751, 0.2720, 0.2696", "0.3734, 0.3735, 0.3738");
+          values ("0.0506, 0.0488, 0.0485", "0.1215, 0.1187, 0.1164", "0.2197, 0.2199, 0.2205");
         }
         fall_power (power_3x3) {
-          values ("-0.1624, -0.1644, -0.1676", "-0.0943, -0.0969, -0.1004", "0.0058, 0.0053, 0.0044");
+          values ("-0.0135, -0.0154, -0.0188", "0.0553, 0.0525, 0.0486", "0.1547, 0.1541, 0.1530");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (power_3x3) {
-          values ("-10.5993, -10.5913, -10.5571", "-10.5819, -10.6143, -10.6521", "-10.6394, -10.6267, -10.6392");
+          values ("-13.2396, -13.2438, -13.2274", "-13.2358, -13.2721, -13.3150", "-13.3503, -13.3496, -13.3585");
         }
         fall_power (power_3x3) {
-          values ("-10.8964, -10.8792, -10.8427", "-10.9579, -10.9795, -11.0165", "-11.1029, -11.1018, -11.1183");
+          values ("-13.2964, -13.2967, -13.2740", "-13.3717, -13.4006, -13.4479", "-13.5790, -13.5854, -13.5977");
         }
       }
     }
@@ -758,16 +758,16 @@ library (ph_ecl_slow_3p135V_125C) {
         related_pin : "D";
         timing_sense : negative_unate;
         cell_rise (delay_3x3) {
-          values ("3.8350, 4.3808, 5.3831", "4.0330, 4.6951, 5.9682", "3.8231, 4.5033, 5.8547");
+          values ("3.8314, 4.3784, 5.3816", "4.0253, 4.6898, 5.9670", "3.8135, 4.4962, 5.8525");
         }
         rise_transition (delay_3x3) {
-          values ("6.3230, 6.8887, 8.2128", "14.6795, 14.8216, 15.2530", "28.2488, 28.3067, 28.5241");
+          values ("6.3319, 6.8876, 8.2169", "14.6788, 14.8216, 15.2566", "28.2477, 28.3066, 28.5256");
         }
         cell_fall (delay_3x3) {
-          values ("3.9289, 4.4483, 5.4197", "4.4656, 5.1202, 6.3717", "4.7414, 5.4149, 6.7509");
+          values ("3.9182, 4.4394, 5.4129", "4.4563, 5.1135, 6.3692", "4.7336, 5.4095, 6.7505");
         }
         fall_transition (delay_3x3) {
-          values ("5.9774, 6.5876, 8.0393", "14.3397, 14.4737, 14.8785", "28.0133, 28.0712, 28.2517");
+          values ("5.9318, 6.5773, 8.0364", "14.3296, 14.4678, 14.8747", "28.0084, 28.0664, 28.2482");
         }
       }
       timing () {
@@ -775,26 +775,26 @@ library (ph_ecl_slow_3p135V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("7.9280, 8.2841, 9.0177", "4.4006, 5.0346, 6.2077", "1.1311, 1.8037, 3.0027");
+          values ("8.2236, 8.5864, 9.3225", "4.5531, 5.1864, 6.3966", "1.2614, 1.9190, 3.1175");
         }
         rise_transition (delay_3x3) {
-          values ("9.4429, 9.8039, 10.8494", "10.2202, 10.9985, 12.5188", "9.5728, 9.8756, 10.6533");
+          values ("9.0427, 9.4526, 10.5356", "10.0126, 10.8187, 12.4051", "9.2888, 9.6276, 10.4516");
         }
         cell_fall (delay_3x3) {
-          values ("5.6137, 6.0326, 6.8447", "5.2639, 5.8403, 6.8932", "2.7871, 3.5496, 4.9408");
+          values ("5.5563, 5.9625, 6.7380", "5.2407, 5.8132, 6.8630", "2.7881, 3.5557, 4.9477");
         }
         fall_transition (delay_3x3) {
-          values ("2.6793, 3.3444, 5.2098", "4.7819, 5.3078, 6.4415", "7.9250, 8.5290, 9.7502");
+          values ("2.5477, 3.1515, 5.0109", "4.7459, 5.2822, 6.4127", "7.8703, 8.4894, 9.7028");
         }
       }
     }
     pin (VBR) {
       direction : input;
-      capacitance : 8.38;
+      capacitance : 8.268;
     }
     pin (IL) {
       direction : input;
-      capacitance : 2.09;
+      capacitance : 1.124;
     }
   }
 }

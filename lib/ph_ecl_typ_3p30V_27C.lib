@@ -611,23 +611,23 @@ library (ph_ecl_typ_3p30V_27C) {
     }
   }
   cell (ph_ecl_latch_hlo) {
-    area : 1596.6720;
-    cell_leakage_power : 14505257.2;
+    area : 1542.2400;
+    cell_leakage_power : 14505546.0;
     leakage_power () {
       when : "D & !D_N & CLK & !CLK_N";
-      value : 14495118.0;
+      value : 14495349.0;
     }
     leakage_power () {
       when : "D & !D_N & !CLK & CLK_N";
-      value : 14515611.0;
+      value : 14515842.0;
     }
     leakage_power () {
       when : "!D & D_N & CLK & !CLK_N";
-      value : 14494854.0;
+      value : 14495217.0;
     }
     leakage_power () {
       when : "!D & D_N & !CLK & CLK_N";
-      value : 14515446.0;
+      value : 14515776.0;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -645,52 +645,52 @@ library (ph_ecl_typ_3p30V_27C) {
       direction : input;
       complementary_pin : "D_N";
       input_voltage : ecl_in_3p150_3p300;
-      capacitance : 11.01;
-      rise_capacitance : 14.21;
-      fall_capacitance : 7.809;
+      capacitance : 10.89;
+      rise_capacitance : 14.09;
+      fall_capacitance : 7.696;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
-          values ("-1.2500, -0.6250, 0.6250", "-2.5000, -1.8750, 0.0000", "-5.0000, -3.1250, -1.2500");
+          values ("-1.8750, -1.2500, 0.0000", "-3.1250, -2.5000, -0.6250", "-5.0000, -3.1250, -1.8750");
         }
         fall_constraint (constraint_3x3) {
-          values ("-1.8750, -2.5000, -4.3750", "-3.1250, -3.7500, -5.0000", "-6.2500, -5.0000, -5.6250");
+          values ("-1.8750, -3.1250, -4.3750", "-3.1250, -3.7500, -5.0000", "-6.2500, -5.6250, -5.6250");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
-          values ("1.2500, 0.6250, -0.6250", "2.5000, 1.2500, 0.0000", "5.0000, 3.1250, 1.2500");
+          values ("1.8750, 0.6250, -0.6250", "3.1250, 1.8750, 0.6250", "5.6250, 3.1250, 1.2500");
         }
         fall_constraint (constraint_3x3) {
-          values ("2.5000, 3.1250, 5.0000", "3.7500, 4.3750, 5.6250", "6.8750, 5.6250, 6.2500");
+          values ("2.5000, 3.7500, 5.0000", "3.7500, 4.3750, 5.6250", "6.8750, 5.6250, 6.2500");
         }
       }
     }
     pin (D_N) {
       direction : input;
       input_voltage : ecl_in_3p150_3p300;
-      capacitance : 10.69;
-      rise_capacitance : 14.03;
-      fall_capacitance : 7.344;
+      capacitance : 10.53;
+      rise_capacitance : 13.84;
+      fall_capacitance : 7.23;
     }
     pin (CLK) {
       direction : input;
       clock : true;
       complementary_pin : "CLK_N";
       input_voltage : ecl_in_2p100_2p400;
-      capacitance : 35.91;
-      rise_capacitance : 36.21;
-      fall_capacitance : 35.61;
+      capacitance : 22.44;
+      rise_capacitance : 22.76;
+      fall_capacitance : 22.13;
     }
     pin (CLK_N) {
       direction : input;
       input_voltage : ecl_in_2p100_2p400;
-      capacitance : 38.62;
-      rise_capacitance : 39.32;
-      fall_capacitance : 37.91;
+      capacitance : 22.94;
+      rise_capacitance : 23.67;
+      fall_capacitance : 22.22;
     }
     pin (Q) {
       direction : output;
@@ -701,16 +701,16 @@ library (ph_ecl_typ_3p30V_27C) {
         related_pin : "D";
         timing_sense : positive_unate;
         cell_rise (delay_3x3) {
-          values ("3.3002, 3.8180, 4.7482", "3.8896, 4.5081, 5.6914", "4.4203, 5.0537, 6.3079");
+          values ("3.2926, 3.8090, 4.7359", "3.8792, 4.4949, 5.6743", "4.4098, 5.0408, 6.2901");
         }
         rise_transition (delay_3x3) {
-          values ("5.8011, 6.2635, 7.4307", "13.9988, 14.1192, 14.5217", "26.9761, 27.0361, 27.2415");
+          values ("5.8049, 6.2582, 7.4181", "13.9938, 14.1228, 14.5212", "26.9799, 27.0390, 27.2444");
         }
         cell_fall (delay_3x3) {
-          values ("2.9196, 3.4359, 4.3538", "2.8674, 3.4897, 4.6882", "2.3981, 3.0334, 4.2962");
+          values ("2.9042, 3.4187, 4.3372", "2.8533, 3.4730, 4.6692", "2.3831, 3.0160, 4.2741");
         }
         fall_transition (delay_3x3) {
-          values ("5.1385, 5.6414, 6.9643", "13.5523, 13.6807, 14.0824", "26.5433, 26.5945, 26.7985");
+          values ("5.1085, 5.6137, 6.9349", "13.5396, 13.6646, 14.0707", "26.5348, 26.5855, 26.7881");
         }
       }
       timing () {
@@ -718,34 +718,34 @@ library (ph_ecl_typ_3p30V_27C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("6.2591, 6.5677, 7.2130", "3.5812, 4.1093, 5.1121", "1.2041, 1.7822, 2.8347");
+          values ("6.4893, 6.8065, 7.4566", "3.6315, 4.1601, 5.1985", "1.2086, 1.7782, 2.8182");
         }
         rise_transition (delay_3x3) {
-          values ("7.7939, 8.1002, 9.1052", "7.7206, 8.4620, 9.8757", "7.4957, 7.8896, 8.7589");
+          values ("7.2731, 7.6895, 8.7872", "7.4918, 8.1982, 9.7178", "7.2501, 7.6510, 8.5337");
         }
         cell_fall (delay_3x3) {
-          values ("4.3566, 4.7326, 5.4497", "4.1122, 4.6416, 5.6064", "2.2771, 2.9882, 4.2613");
+          values ("4.2978, 4.6581, 5.3446", "4.0850, 4.6094, 5.5675", "2.2900, 2.9981, 4.2630");
         }
         fall_transition (delay_3x3) {
-          values ("2.1178, 2.6534, 4.3258", "3.8396, 4.3639, 5.4342", "6.2644, 6.8607, 8.0158");
+          values ("2.0317, 2.5105, 4.1039", "3.8483, 4.3573, 5.4251", "6.2668, 6.8401, 7.9827");
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (power_3x3) {
-          values ("-0.0613, -0.0628, -0.0601", "-0.0273, -0.0304, -0.0339", "0.0205, 0.0215, 0.0241");
+          values ("-0.2366, -0.2390, -0.2363", "-0.2036, -0.2069, -0.2106", "-0.1564, -0.1558, -0.1526");
         }
         fall_power (power_3x3) {
-          values ("0.0325, 0.0333, 0.0379", "0.0629, 0.0627, 0.0630", "0.1187, 0.1200, 0.1236");
+          values ("0.2078, 0.2088, 0.2121", "0.2414, 0.2390, 0.2392", "0.2951, 0.2962, 0.2997");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (power_3x3) {
-          values ("-9.0256, -9.0121, -8.9547", "-8.9845, -8.9990, -9.0337", "-9.1352, -9.1253, -9.1176");
+          values ("-11.7083, -11.7072, -11.6736", "-11.6824, -11.6948, -11.7457", "-11.8733, -11.8732, -11.8618");
         }
         fall_power (power_3x3) {
-          values ("-8.9712, -8.9610, -8.9009", "-9.0259, -9.0287, -9.0707", "-9.2772, -9.2695, -9.2649");
+          values ("-11.3533, -11.3503, -11.3102", "-11.4070, -11.4242, -11.4768", "-11.7254, -11.7153, -11.7178");
         }
       }
     }
@@ -758,16 +758,16 @@ library (ph_ecl_typ_3p30V_27C) {
         related_pin : "D";
         timing_sense : negative_unate;
         cell_rise (delay_3x3) {
-          values ("3.0000, 3.5240, 4.4674", "2.9067, 3.5261, 4.7184", "2.4299, 3.0613, 4.3156");
+          values ("2.9932, 3.5206, 4.4672", "2.8979, 3.5191, 4.7169", "2.4201, 3.0539, 4.3133");
         }
         rise_transition (delay_3x3) {
-          values ("5.7633, 6.2238, 7.3880", "14.0201, 14.1686, 14.5628", "26.9363, 27.0079, 27.2086");
+          values ("5.7631, 6.2237, 7.3855", "14.0207, 14.1670, 14.5698", "26.9361, 27.0085, 27.2107");
         }
         cell_fall (delay_3x3) {
-          values ("3.2290, 3.7381, 4.6418", "3.8563, 4.4703, 5.6459", "4.3936, 5.0216, 6.2652");
+          values ("3.2187, 3.7298, 4.6362", "3.8485, 4.4646, 5.6443", "4.3866, 5.0172, 6.2656");
         }
         fall_transition (delay_3x3) {
-          values ("5.1915, 5.7384, 7.0528", "13.5410, 13.6862, 14.0409", "26.5772, 26.6335, 26.8219");
+          values ("5.1665, 5.7289, 7.0518", "13.5391, 13.6829, 14.0353", "26.5710, 26.6319, 26.8178");
         }
       }
       timing () {
@@ -775,26 +775,26 @@ library (ph_ecl_typ_3p30V_27C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("5.8966, 6.2614, 6.9753", "3.7315, 4.2484, 5.2350", "1.5378, 2.1175, 3.1763");
+          values ("6.1379, 6.4885, 7.1892", "3.7667, 4.3016, 5.3163", "1.5428, 2.1272, 3.1868");
         }
         rise_transition (delay_3x3) {
-          values ("7.0868, 7.4092, 8.3944", "7.0205, 7.6737, 9.0176", "7.4450, 7.8562, 8.7811");
+          values ("6.6797, 7.0678, 8.1347", "6.8118, 7.4794, 8.8666", "7.2817, 7.7145, 8.6983");
         }
         cell_fall (delay_3x3) {
-          values ("4.3373, 4.7061, 5.4157", "4.0557, 4.5795, 5.5380", "2.1504, 2.8513, 4.1113");
+          values ("4.2800, 4.6358, 5.3202", "4.0293, 4.5520, 5.5093", "2.1487, 2.8524, 4.1138");
         }
         fall_transition (delay_3x3) {
-          values ("2.0762, 2.6313, 4.4045", "3.7996, 4.3238, 5.4194", "6.1402, 6.7322, 7.9186");
+          values ("1.9864, 2.4921, 4.2314", "3.7886, 4.3204, 5.4476", "6.1139, 6.7133, 7.8934");
         }
       }
     }
     pin (VBR) {
       direction : input;
-      capacitance : 6.862;
+      capacitance : 6.75;
     }
     pin (IL) {
       direction : input;
-      capacitance : 4.938;
+      capacitance : 3.883;
     }
   }
 }

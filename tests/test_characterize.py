@@ -284,6 +284,30 @@ def test_port_on_a_current_source_takes_an_injected_current():
     assert "i_inject_vbr" not in text
 
 
+def test_hlo_latch_starts_its_dummy_bases_below_vcc():
+    text = deck.static_deck(hlo_bench(), [], {}, "static", 1e9)
+    assert ".nodeset v(xdut.mid)=3.1900" in text
+    assert text.index(".nodeset") < text.index(".control")
+
+
+@pytest.mark.parametrize("table, message", [
+    ({"ph_ecl_latch_nokit": {"mid": "vdd"}}, "not characterised"),
+    ({"ph_ecl_latch_hlo": {"MID": "vdd"}}, "not a lower-case node name"),
+    ({"ph_ecl_latch_hlo": {"mid": "vcc - 0.1"}}, "not a number or a sum with vdd"),
+    ({"ph_ecl_latch_hlo": {}}, "not a table"),
+])
+def test_garbled_nodeset_fails(table, message):
+    with pytest.raises(CharacterisationError, match=message):
+        config.nodesets(table, ["ph_ecl_latch_hlo"])
+
+
+def test_nodeset_on_a_node_that_the_netlist_lacks_fails():
+    bench = hlo_bench()
+    bench.settings.nodesets = {"ph_ecl_latch_hlo": {"midpoint": "vdd - 0.11"}}
+    with pytest.raises(CharacterisationError, match="has no node midpoint for its nodeset"):
+        deck.static_deck(bench, [], {}, "static", 1e9)
+
+
 def test_leakage_without_a_state_fails():
     result = characterize.HalfResult(config.Half("D", "D_N", "CLK", "CLK_N", "Q", "Q_N"), static={(1, 1): 1e-3})
     with pytest.raises(CharacterisationError, match="no static power with D 1 and CLK 0"):

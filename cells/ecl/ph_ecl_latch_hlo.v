@@ -14,10 +14,10 @@ module ph_ecl_latch_hlo (D, D_N, CLK, CLK_N, Q, Q_N, VBR, IL, VCC, VEE);
   assign Q_N = ~Q;
 
   specify
-    (D => Q) = (4.51, 3.49);
-    (CLK => Q) = (4.11, 4.64);
-    (D => Q_N) = (3.53, 4.47);
-    (CLK => Q_N) = (4.25, 4.58);
-    $setuphold(negedge CLK, D, -1.88, 4.38);
+    (D => Q) = (4.49, 3.47);
+    (CLK => Q) = (4.16, 4.61);
+    (D => Q_N) = (3.52, 4.46);
+    (CLK => Q_N) = (4.30, 4.55);
+    $setuphold(negedge CLK, D, -2.50, 4.38);
   endspecify
 endmodule

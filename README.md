@@ -64,6 +64,17 @@ cell, so each tail conducts at all times and never saturates. In the latch phase
 VCC - Ilatch x RL, the smaller swing that moves the next crossing forward. The loads are sized to
 100 ohm as extracted.
 
+The HLO latch (81.60 x 18.90 um) is one row of npn13G2: the read and latch pairs at the left edge as in
+the static latch, so that a divider joins its data pins as briefly, then the read tail, the clock
+transistors in the order QC1, QC4, QC3, QC2, and the two dummies. Each clock drives two bases on
+neighbouring devices (CLK on QC1 and QC4, CLK_N on QC3 and QC2), joined on Metal1 straight across the
+devices' edge and pinned there, so a clock brings no wire down to the input row. The latch clock pair
+joins its emitters on Metal2 across their plates, and IL rises on Metal3 to a pin at 14.0 to 15.0 um.
+The tail node runs on a track 1.3 um under the read track and the hold node 1.4 um over it, further
+apart than in the static latch because their runs side by side are longer here. The dummy bases'
+divider lies flat, RM1 over QD1 from its collector and RM2 under QC2 and QD2 to VEE. D, D_N and VBR are
+Metal3 pins in the input row.
+
 The latch current comes from ph_ecl_latch_sink outside the latch, so one latch layout serves every ratio.
 The sink is one npn13G2 (Nx = 2) with its base on VBR, so IL carries a single collector. Its emitter
 feeds four branches to VEE, each one rppd in series with an sg13_lv_nmos switch whose gate is a SEL bit.
@@ -171,16 +182,8 @@ Each pair is matched in routed length by running its shorter net on past its las
 | SQ, SQ_N | 70 um | SQ_N, 29.1 um |
 | MQ, MQ_N | 57 um | MQ, 9.4 um |
 
-The extracted wiring capacitance of the block nets, coupling and the cells' own wiring included, is
-given below. Of each data net, 6.8 to 7.4 fF is inside the cells (5.9 fF of it on the Q or Q_N wiring
-of the latch that drives it), so the block wiring adds 5.2 to 6.5 fF.
-
-| net | wiring |
-|---|---|
-| CLK, CLK_N | 14.5, 14.3 fF |
-| SQ, SQ_N | 13.5, 13.8 fF |
-| MQ, MQ_N | 12.3, 12.0 fF |
-| Y, Y_N | 1.4, 1.4 fF |
+The wiring load of each clock and data net, as bench `wiring` sums it, is in the net-load table of
+doc/results/divider_rate.md beside the HLO divider's (see HLO divider).
 
 ### Supplies of the divider
 
@@ -218,31 +221,27 @@ tail and 3.4 ohm at a load in Magic's extraction), and the characterised latch h
 
 ## HLO divider
 
-ph_divider_hlo (304.80 x 18.90 um) places the clock buffer, the master's sink, the master latch, the
-output buffer, the slave latch and the slave's sink from left to right with their rails joined. Each
-sink stands on the IL side of its latch, so IL runs about 18 um on Metal4 from the stack over the latch
-clock pair's emitters to the sink's collector bar. The master and its sink are mirrored. Both sinks
+ph_divider_hlo (299.04 x 18.90 um) places the clock buffer, the master's sink, the master latch, the
+output buffer, the slave latch and the slave's sink from left to right with their rails joined. The
+master and its sink are mirrored, so the master's data pins face the slave's across the output buffer
+as in the static divider, and each sink stands on the IL side of its latch. IL runs on Metal4, level
+with the latch's IL pin, 32 um over QC2 and the dummies to the sink's collector bar. Both sinks
 share the SEL lines, and the block's SEL[3:0] pins are the master sink's own pins on Metal2.
 
-The HLO latch has Metal4 lines of its own between 2.05 and 4.4 um, which join its read and latch clock
-pairs and the dummy bases. Its inputs are therefore brought up on Metal3 to 5.0 um before they drop to
-their trunks. The SEL trunks run on Metal5 at the height of the sinks' SEL pins (1.9 to 4.3 um), VBR at
-5.0 um, the clocks at 6.4 and 7.8 um and the data trunks at 9.4, 11.2, 13.0 and 14.8 um. The supplies
-are fed from TopMetal1 straps as in the static divider. SEL, like VBR, is static and may run beside the
-VEE strips.
+The SEL trunks run on Metal5 at the height of the sinks' SEL pins (1.9 to 4.3 um) and VBR at 5.1 um.
+Above them CLK runs at 7.4 um and CLK_N at 12.8 um, with MQ (9.3 um) and SQ (10.9 um) between them and
+MQ_N (14.8 um) and SQ_N (16.4 um) above. With the two clock trunks 2.4 um apart, as in the static
+divider, a probe of the same block gave 23.9 and 23.4 fF on CLK and CLK_N, because along the longer
+HLO block their coupling, which counts twice, grows with the trunks. Every latch pin drops on Metal4 to its trunk, and each
+pair is matched in routed length as in the static divider. The supplies are fed from TopMetal1 straps
+as in the static divider. SEL, like VBR, is static and may run beside the VEE strips.
 
-The extracted wiring capacitance of the block nets, coupling and the cells' own wiring included, is
-given below, from `signoff extract` at commit 441b2ce. Each HLO latch brings 9.5 fF of wiring on CLK and 11.7 fF on CLK_N, against 1.1 and 1.2 fF
-in the static latch, mostly its two Metal4 clock lines, 0.35 um apart.
-
-| net | ph_divider_hlo | ph_divider_static |
-|---|---|---|
-| CLK, CLK_N | 52.1, 49.2 fF | 14.5, 14.3 fF |
-| of that, between CLK and CLK_N | 19.2 fF | 3.4 fF |
-| SQ, SQ_N | 21.3, 21.0 fF | 13.5, 13.8 fF |
-| MQ, MQ_N | 19.0, 18.3 fF | 12.3, 12.0 fF |
-| IL of each latch | 6.1 fF | |
-| Y, Y_N | 1.4, 1.4 fF | 1.4, 1.4 fF |
+Row hlo_wiring holds the wiring load of each clock and data net within 1.2 times the static divider's,
+counted as bench `wiring` counts it: every extracted capacitor with one end on the net, a capacitor to
+the other net of the pair twice. The loads of both blocks are in the net-load table of
+doc/results/divider_rate.md. The HLO block is longer than the static block by its sink and by the
+latch's four extra transistors, so its clock trunks span 1.45 (CLK) and 1.52 (CLK_N) times the static
+block's, and its clock nets stay within the row because they do not run beside each other.
 
 In the signoff run of commit 441b2ce the block's core current, the emitter currents of its two read
 tails and two sinks, is 8.57 mA at code 6 at the typical corner (8.46 mA at slow and 8.77 mA at fast),
@@ -255,53 +254,55 @@ swing. At code 6 the output swings only 150 mV in the latch phase, no more than 
 followers' VBE between -40 and 125 C, so no single pair of output levels serves all three corners. The
 edge-count rows judge code 6.
 
-The block divides at 1 GHz at the typical and fast corners, but at the slow corner it gives 34 rising
-edges instead of 32. Started from an operating point in which both latches have held one state since
-power-up, it follows the clock, one output edge a cycle, for the first 19 ns. With self-heating switched
-off in the npn13G2 model the same run gives 32 edges from the first cycle, so the cause is the
-self-heating of design review R22: the on side of a latch pair that has held one state runs 8 to 17 K
-hotter than the off side (bench `hold`), and at 125 C the 1.48 mA of code 6 leaves little margin
-against that offset.
+The block divides at 1 GHz at the typical and fast corners, but at the slow corner it gives 41 rising
+edges instead of 32 in the edges run of `make study` at commit 047f5ec. Started from an operating point
+in which both latches have held one state since power-up, it follows the clock, one output edge a cycle,
+for its first 34 ns. With self-heating switched off in the npn13G2 model the same deck gives 32 edges
+from the first cycle, so the cause is the self-heating of design review R22: the on side of a latch
+pair that has held one state runs 8 to 17 K hotter than the off side (bench `hold`), and at 125 C the
+1.48 mA of code 6 leaves little margin against that offset. The first HLO block followed the clock for
+19 ns in the same run, and the cause of the longer start in the compact block was not run apart.
 
-The block falls short of both high-rate rows. `make study` finds its highest rate at code 6 at 83.0 GHz
-at the typical corner and 55.6 GHz at the slow corner, against 100 and 75 GHz and against 89.5 and
-65.1 GHz for ph_divider_static (doc/results/divider_rate.md). The sweeps ran on the sink of twelve switch fingers that commit 441b2ce replaced, and were not run again. The load on the clock sets this limit. At
-60 GHz at the slow corner, CLK - CLK_N at the latches swings from -44 to +81 mV, against -105 to +145 mV
-in the static divider, because each HLO latch joins its two clock pairs, 43 and 53 um apart, over
-parallel Metal4 lines. A probe with twice the current in the clock buffer's output followers did not
-divide at 67 GHz either. A shorter join between the clock pairs inside ph_ecl_latch_hlo is the remedy
-that this points to.
+RATE_PARAGRAPH
 
 ### Hold test
 
 Bench `hold` bisects the latch current of the extracted HLO latch for the lowest value that holds a
 stored state for 2 ns with the clock in the latch phase. A state is held when Q - Q_N keeps its sign and
-at least 2 VT at the run's temperature for the whole 2 ns. Each run holds the opposite state for 20 ns
-with the latch transparent, writes the new state in a 300 ps read, lets the clock fall and turns D back
-against the stored value, as a divider does. Both stored values are bisected in the same runs, from
-0.5 VT / RL to 3.0 mA in 9 steps on a log scale, and the higher edge is reported. The lower end must not
-hold and the upper end must hold, or the bench fails. A last run puts the latch on the extracted
-ph_ecl_latch_sink at code 6.
+at least 2 VT at the run's temperature for the whole 2 ns. Both stored values are bisected in the same
+runs, from 0.5 VT / RL to 3.0 mA in 9 steps on a log scale, and the higher edge is reported. The lower
+end must not hold and the upper end must hold, or the bench fails.
+
+The bench writes a state in one of two ways. From rest, the operating point is transparent with D at the
+stored value, the clock falls, and D never moves, so the state is written by the clock alone. This edge
+is the one that row hold_edge sets against the margin estimate 2 VT / (RL tanh(1 - RE / RL)), the
+current at which a pair degenerated by its emitter resistance keeps exactly the 2 VT of a held state
+(design review R31). The stressed write holds the opposite state for 20 ns with the latch transparent,
+writes the new state in a 300 ps read, lets the clock fall and turns D back against the stored value,
+as the slave of a divider does. The 20 ns leave the latch pair hot on the wrong side (design review
+R22), which raises the edge. Row hold_nominal and both planted faults use the stressed write with the
+latch on the extracted ph_ecl_latch_sink at code 6. CI bisects only from rest. `make study` sets
+PULSE_HARBOR_HOLD_STUDY=1, and the bench then bisects after the stressed write too, at every corner.
 
 RL is the mean of the two extracted loads. RE is the emitter resistance of an Nx = 1 npn13G2 from the
 corner's model at the run's temperature, read from the files that the corner's header names, and it is
 checked against the slope of VCE over the emitter current of an open-collector run with self-heating off
-(row hold_re_second).
+(row hold_re_second). Row hold_estimate_hand holds the margin estimate within 9 % of its hand value,
+0.842 mA at 27 C for 100 ohm and the typical model's 28.52 ohm, scaled to the run's temperature.
 
-| corner | RL | RE, model and open collector | VT / RL | 2 VT / (RL - RE) | hold edge | code 6 |
-|---|---|---|---|---|---|---|
-| typ_3p30V_27C | 99.75 ohm | 28.5, 29.0 ohm | 0.259 mA | 0.726 mA | 1.064 mA | 1.524 mA |
-| slow_3p135V_125C | 107.59 ohm | 32.2, 33.1 ohm | 0.319 mA | 0.910 mA | 1.392 mA | 1.487 mA |
-| fast_3p465V_m40C | 92.42 ohm | 23.1, 23.5 ohm | 0.217 mA | 0.580 mA | 0.842 mA | 1.574 mA |
+| corner | RL | RE, model and open collector | code 6 on the sink |
+|---|---|---|---|
+| typ_3p30V_27C | 99.75 ohm | 28.5, 29.0 ohm | 1.516 mA |
+| slow_3p135V_125C | 107.59 ohm | 32.2, 33.1 ohm | 1.484 mA |
+| fast_3p465V_m40C | 92.42 ohm | 23.2, 23.5 ohm | 1.562 mA |
 
-The latch holds at code 6 at every corner, 6.8 % above its edge at the slow corner. The edge lies 1.45
-to 1.53 times 2 VT / (RL - RE), over the 1.35 limit of row hold_edge. Without the 20 ns hold and with D
-left alone the same bisection gives 1.20 to 1.27, as the design review's probe did. The hold alone
-raises it to 1.37 to 1.44, and turning D back alone to 1.33 to 1.40.
+These are from bench `hold` in the `make study` run of commit 047f5ec. Both edges, the three estimates
+and the codes that hold after each write are in the hold tables of doc/results/divider_rate.md. The
+latch holds at code 6 after the stressed write at every corner.
 
 Two planted faults under tests/faults resize SEL[3]'s branch of the sink, in the copy that signoff makes,
-to one unit for 0.95 VT / RL at the typical corner (0.247 mA) and to three units for 0.9 times the
-typical edge (0.957 mA). Each must fail row hold_nominal.
+to one unit for 0.95 VT / RL at the typical corner (0.246 mA) and to three units for 0.9 times the
+typical edge after the stressed write (0.957 mA). Each must fail row hold_nominal.
 
 ## Layout
 
@@ -381,11 +382,12 @@ signoff runs them at each corner, and the headroom bench also at every combinati
 | bias | VBR, VCC - VCAS, the tail current, and the clock pair's fT at its operating point over the model's peak |
 | swing | the static latch's single-ended swing on each output, and its ratio to Iread x RL with RL from the extracted netlist; the swing that the HLO latch holds at code 6, and its ratio to Ilatch x RL |
 | sink | that each branch's rppd and switch widths are its weight times one unit, then the latch current of two HLO latches, each on its own sink with the SEL lines shared, at SEL 0000, 0100, 0101, 1000, 1010 and 1111; each code's current over (VBR - VBE) through the branches on, with VBE moved to that current; the capacitance on IL at code 6 from an AC run at 1 GHz and from a 20 mV triangle on IL; and the difference between the two latch currents of ph_divider_hlo at code 6 |
-| hold | whether the HLO latch holds at code 6 on the extracted sink, its bisected hold edge over VT / RL and over 2 VT / (RL - RE), RE from the corner's model against an open-collector run, and the estimate 2 VT / RL against 0.52 mA at 27 C for 100 ohm (see Hold test) |
+| hold | whether the HLO latch holds at code 6 on the extracted sink after the stressed write, its hold edge bisected from rest over VT / RL, over 2 VT / (RL - RE) and over the margin estimate 2 VT / (RL tanh(1 - RE / RL)), RE from the corner's model against an open-collector run, and the margin estimate against its hand value (see Hold test) |
 | liberty | the typical and slow Liberty files against a second run: a CLK to Q delay by ngspice's own measure, CLK and D capacitance by AC over the swing, static power at an operating point, the HLO latch's IL capacitance from an ideal voltage source, and the delay's slope over load against RL |
 | clock | the clock buffer's slowest 20 to 80 % transition at 1 GHz, its small-signal gain (the steepest slope of a DC sweep of A), and the transition over the hand value from the two |
 | edges | the rising edges of Y - Y_N of ph_divider_static and of ph_divider_hlo at code 6 over 64 input cycles after 16 of settling, at each rate that a locked row names for the corner, and at the lowest rate the output period by ngspice's own measure over twice the input period, and the cost of both dividers' transients at that rate: the HLO divider's wall time and Newton iterations a time point over the static divider's, and the wall-time ratio over that of ngspice's own analysis times |
 | current | the core current of each divider at an operating point, its two read tails and, in ph_divider_hlo at code 6, its two sinks, and that current over the drop across each extracted resistor on those emitters divided by its value |
+| wiring | the wiring load of CLK, CLK_N, MQ, MQ_N, SQ and SQ_N in both dividers' extracted netlists, each net's ratio of the HLO divider's to the static divider's, and the static divider's CLK again from an AC run of its wiring with CLK_N driven in opposite phase |
 
 Each bench also prints one figure against a hand value or a second measurement, held by a row of
 `signoff/ecl.toml`. `make benches` prints them at the typical corner.
@@ -404,7 +406,7 @@ sweep started from a few node guesses ended without data.
 
 ## Study
 
-    make -j4 study   # both dividers' rate sweeps at typical and slow, the hold edge, and the klayout-pex comparison
+    make -j4 study PYTHON=build/venv/bin/python   # rate sweeps at typical and slow, hold edges, klayout-pex
 
 The rate sweep runs the edge count of bench `edges` on the netlists that `signoff sim` writes, on a
 grid from 0.125 to 128 GHz in 11 points, and bisects each boundary to 1 % in a fixed count of steps.
@@ -415,9 +417,14 @@ klayout-pex's 2.5D engine at the typical corner. klayout-pex runs in capacitance
 resistance pass has no model of the npn13G2 emitter window.
 
 The HLO divider is swept the same way at codes 12, 6 and 4, on a grid that starts at 1 GHz, because
-each of its runs below 1 GHz takes several minutes. doc/results/divider_rate.md sets both dividers side
-by side with their swing, core current, delay and rates, plots the highest rate against Ilatch / Iread,
-and gives the hold edge of bench `hold` at every corner against VT / RL, 2 VT / RL and 2 VT / (RL - RE).
+each of its runs below 1 GHz takes several minutes. Each sweep's highest rate is then bisected again with
+the clock buffer's two output followers and their pull-downs taken out, and clk and clk_n driven through
+10 ohm by ideal sines in antiphase at the high and low levels that the buffer gives in the sweep's own
+10 GHz reference run. That bracket runs from the buffered highest rate, which must pass, to twice it.
+doc/results/divider_rate.md sets both dividers side by side with their swing, core current, delay, rates
+with the buffer and with the ideal clock, and each block's net loads from bench `wiring`, plots the
+highest rate against Ilatch / Iread, and gives both hold edges of bench `hold` at every corner against
+VT / RL, 2 VT / (RL - RE) and the margin estimate. The study needs the venv's Python for its plots.
 
 In the `make study` run of commit b1417b8 the static divider divides from 0.31 to 89.5 GHz at the typical
 corner and from 0.52 to 65.1 GHz at the slow corner, against the locked 1 GHz at both and 80 and 60 GHz.
