@@ -12,8 +12,11 @@ from spice import BenchError
 DIVIDER, HLO, BIAS = "ph_divider_static", "ph_divider_hlo", "ph_ecl_tail_bias"
 # code 6, the HLO divider's default latch current
 HLO_SEL = "1000"
-# the master's and the slave's sink in ph_divider_hlo
+# the master's and the slave's sink and latch in ph_divider_hlo, and the drop of the latches' dummy bases
+# under VCC
 HLO_SINKS = ("xsinkm", "xsinks")
+HLO_LATCHES = ("xmaster", "xslave")
+DUMMY_BASE_DROP = 0.11
 SWING_PP = 0.4
 # VREF is the level-2 common mode, one VBE and half a swing below VCC
 VREF_DROP = 1.05
@@ -61,9 +64,11 @@ def instance(conditions, cell, sel=None, supply="vcc_div"):
     lines = []
     if cell == HLO:
         ports = drive.PORTS[HLO] | {"Y": "y", "Y_N": "y_n"}
-        # The operating point at the slow corner failed without a start on the sinks' emitters.
-        lines = [*drive.sink_sources(sel or HLO_SEL, conditions["vdd_cmos"]),
-                 *drive.nodeset({f"xdiv.{sink}_e": drive.VBR - drive.VBE for sink in HLO_SINKS})]
+        # The operating point at the slow corner failed without a start on the sinks' emitters, and at
+        # code 4 there without one on the latches' dummy bases.
+        start = {f"xdiv.{sink}_e": drive.VBR - drive.VBE for sink in HLO_SINKS}
+        start |= {f"xdiv.{latch}_mid": round(conditions["vdd"] - DUMMY_BASE_DROP, 4) for latch in HLO_LATCHES}
+        lines = [*drive.sink_sources(sel or HLO_SEL, conditions["vdd_cmos"]), *drive.nodeset(start)]
     elif sel is not None:
         raise BenchError(f"{cell} has no SEL lines")
     ports["VCC"] = supply

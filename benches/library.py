@@ -70,10 +70,15 @@ def read_lib(path):
     }
 
 
+def read_hlo(path):
+    """Capacitance of the HLO latch's IL and CLK pins."""
+    cell = libread.parse(path.read_text()).one("cell", HLO)
+    return {pin.lower(): float(cell.one("pin", pin).attribute("capacitance")) * 1e-15 for pin in ("IL", "CLK")}
+
+
 def read_il(path):
     """Capacitance of the HLO latch's IL pin."""
-    cell = libread.parse(path.read_text()).one("cell", HLO)
-    return float(cell.one("pin", "IL").attribute("capacitance")) * 1e-15
+    return read_hlo(path)["il"]
 
 
 def fixture(cell):
@@ -149,23 +154,41 @@ def delay_deck(conditions):
     return "\n".join(lines) + "\n"
 
 
+def swing_ac(pin, source, partner, top, swing=0.3):
+    """Differential AC runs of a pin and its partner at five levels over the pin's swing from top down."""
+    lines = [f"alter @{source}[acmag] = 1", f"alter @{partner}[acmag] = 1"]
+    for index in range(len(SIMPSON)):
+        level = top - swing * index / (len(SIMPSON) - 1)
+        lines += [f"alter {source} dc = {level:.4f}", f"alter {partner} dc = {2 * top - swing - level:.4f}",
+                  f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                  f"let c_{pin}{index} = -imag(i({source})) / (2 * pi * {AC_FREQUENCY:g})",
+                  f'echo "c_{pin}{index} = $&c_{pin}{index}"', "destroy all"]
+    return lines + [f"alter {source} dc = {top:.4f}", f"alter {partner} dc = {top - swing:.4f}",
+                    f"alter @{source}[acmag] = 0", f"alter @{partner}[acmag] = 0"]
+
+
 def ac_deck(conditions):
     """Differential AC capacitance of CLK with D high, and of D with the latch transparent, over their swings."""
     vdd = conditions["vdd"]
     lines = [f"* Liberty capacitance check at {vdd} V and {conditions['temp']} C", *circuit(conditions),
              f"vclk clk 0 dc {vdd - 0.9:.4f} ac 0", f"vclkn clk_n 0 dc {vdd - 1.2:.4f} ac 0 180",
              f"vd d 0 dc {vdd:.4f} ac 0", f"vdn d_n 0 dc {vdd - 0.3:.4f} ac 0 180", ".control"]
-    for pin, source, partner, top in (("clk", "vclk", "vclkn", vdd - 0.9), ("d", "vd", "vdn", vdd)):
-        lines += [f"alter @{source}[acmag] = 1", f"alter @{partner}[acmag] = 1"]
-        for index in range(len(SIMPSON)):
-            level = top - 0.3 * index / (len(SIMPSON) - 1)
-            lines += [f"alter {source} dc = {level:.4f}", f"alter {partner} dc = {2 * top - 0.3 - level:.4f}",
-                      f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                      f"let c_{pin}{index} = -imag(i({source})) / (2 * pi * {AC_FREQUENCY:g})",
-                      f'echo "c_{pin}{index} = $&c_{pin}{index}"', "destroy all"]
-        lines += [f"alter {source} dc = {top:.4f}", f"alter {partner} dc = {top - 0.3:.4f}",
-                  f"alter @{source}[acmag] = 0", f"alter @{partner}[acmag] = 0"]
+    lines += swing_ac("clk", "vclk", "vclkn", vdd - 0.9) + swing_ac("d", "vd", "vdn", vdd)
     lines += ["op", 'echo "i_cell = $&i(vcell)"', 'echo "v_vbr = $&v(vbr)"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hlo_clock_deck(conditions):
+    """Differential AC capacitance of the HLO latch's CLK over its swing, with D high at the latch's 150 mV
+    swing and the latch on its configured fixture."""
+    vdd = conditions["vdd"]
+    lines = [f"* HLO latch CLK capacitance check at {vdd} V and {conditions['temp']} C",
+             f".include {conditions['header']}", f".include {conditions['netlist']}",
+             f"vvcc vcc 0 {vdd:.4f}", "vvee vee 0 0", *fixture(HLO),
+             f"vclk clk 0 dc {vdd - 0.9:.4f} ac 0", f"vclkn clk_n 0 dc {vdd - 1.2:.4f} ac 0 180",
+             f"vd d 0 {vdd:.4f}", f"vdn d_n 0 {vdd - 0.15:.4f}",
+             f"xhlo d d_n clk clk_n q q_n vbr il vcc vee {HLO}", f"cq q 0 {LOAD:g}", f"cqn q_n 0 {LOAD:g}", ".control"]
+    lines += swing_ac("clk", "vclk", "vclkn", vdd - 0.9) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -205,7 +228,10 @@ def main():
         names = [f"c_{pin}{index}" for pin in ("clk", "d") for index in range(len(SIMPSON))] + ["i_cell", "v_vbr"]
         found = spice.values(spice.run(ac_deck(conditions), conditions["dir"], "liberty_ac"), names)
         vbr = spice.values(spice.run(vbr_deck(conditions, found["v_vbr"]), conditions["dir"], "liberty_vbr"), ["c_vbr"])["c_vbr"]
-        il_table = read_il(path)
+        hlo_table = read_hlo(path)
+        il_table = hlo_table["il"]
+        hlo_names = [f"c_clk{index}" for index in range(len(SIMPSON))]
+        hlo_found = spice.values(spice.run(hlo_clock_deck(conditions), conditions["dir"], "liberty_hlo_clk"), hlo_names)
         il_voltage = spice.values(spice.run(il_deck(conditions), conditions["dir"], "liberty_il_op"), ["v_il"])["v_il"]
         il = spice.values(spice.run(il_deck(conditions, il_voltage), conditions["dir"], "liberty_il"), ["c_il"])["c_il"]
         load_resistor = elements.resistor(latch, "VCC", "Q")
@@ -225,7 +251,9 @@ def main():
     print(f"  CLK: Liberty {table['clk'] * 1e15:.2f} fF, AC over the swing {clock * 1e15:.2f} fF")
     print(f"  D: Liberty {table['d'] * 1e15:.2f} fF, AC over the swing while transparent {data * 1e15:.2f} fF")
     print(f"  VBR: Liberty {table['vbr'] * 1e15:.2f} fF, AC from an ideal source {vbr * 1e15:.2f} fF")
+    hlo_clock = simpson([hlo_found[name] for name in hlo_names])
     print(f"  {HLO} IL at {il_voltage:.4f} V: Liberty {il_table * 1e15:.2f} fF, AC from an ideal source {il * 1e15:.2f} fF")
+    print(f"  {HLO} CLK: Liberty {hlo_table['clk'] * 1e15:.2f} fF, AC over the swing {hlo_clock * 1e15:.2f} fF")
     print(f"  CLK to Q rise energy: Liberty {table['energy'] * 1e15:.3f} fJ, ngspice measure {delay['energy'] * 1e15:.3f} fJ")
     print(f"  static: Liberty {table['static'] * 1e3:.3f} mW, VCC pin at the operating point {static * 1e3:.3f} mW")
     print(f"  Q rise delay over load {slope * 1e12 / 1e15:.4f} ps/fF, RL {rl:.1f} ohm = {rl * 1e-3:.4f} ps/fF")
@@ -235,6 +263,7 @@ def main():
     spice.figure("d_capacitance_ac_ratio", table["d"] / data)
     spice.figure("vbr_capacitance_second_ratio", table["vbr"] / vbr)
     spice.figure("il_capacitance_second_ratio", il_table / il)
+    spice.figure("hlo_clk_capacitance_ac_ratio", hlo_table["clk"] / hlo_clock)
     spice.figure("energy_second_ratio", table["energy"] / delay["energy"])
     spice.figure("static_second_ratio", table["static"] / static)
     spice.figure("delay_slope_hand_ratio", slope / rl)

@@ -423,6 +423,26 @@ def test_il_decks_hold_the_fixture_current_then_the_voltage_it_gave():
     assert all(line in second for line in fixture if line not in on_il)
 
 
+def test_hlo_clock_deck_sweeps_clk_on_the_fixture_with_d_at_the_latch_swing():
+    conditions = {"vdd": 3.3, "temp": 27, "header": "h", "netlist": "n"}
+    text = library.hlo_clock_deck(conditions)
+    assert all(line in text for line in library.fixture("ph_ecl_latch_hlo"))
+    assert "vd d 0 3.3000" in text and "vdn d_n 0 3.1500" in text
+    levels = [line.split("= ")[1] for line in text.split("\n") if line.startswith("alter vclk dc")]
+    assert levels == ["2.4000", "2.3250", "2.2500", "2.1750", "2.1000", "2.4000"]
+    assert text.count("ac lin 1") == len(library.SIMPSON)
+
+
+def test_bench_refuses_an_hlo_latch_without_clk_capacitance(tmp_path):
+    path = tmp_path / "no_clk.lib"
+    text = LIBS[0].read_text()
+    start = text.index("cell (ph_ecl_latch_hlo)")
+    clk = text.index("pin (CLK)", start)
+    path.write_text(text[:clk] + "pin (CLK_OTHER)" + text[clk + len("pin (CLK)"):])
+    with pytest.raises(CharacterisationError, match="CLK"):
+        library.read_hlo(path)
+
+
 def test_il_deck_of_a_cell_without_fixture_fails():
     with pytest.raises(library.BenchError, match="ph_ecl_latch_sink no fixture"):
         library.fixture("ph_ecl_latch_sink")

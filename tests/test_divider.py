@@ -189,7 +189,9 @@ def test_hlo_divider_runs_at_code_6_on_the_cmos_supply():
     print("SEL lines of the HLO divider's instance")
     lines = divider.instance(CONDITIONS | {"vdd_cmos": 1.2}, divider.HLO)
     assert lines[:4] == ["vsel0 sel0 0 0.0000", "vsel1 sel1 0 0.0000", "vsel2 sel2 0 0.0000", "vsel3 sel3 0 1.2000"]
-    assert lines[4] == ".nodeset v(xdiv.xsinkm_e)=0.6 v(xdiv.xsinks_e)=0.6"
+    vdd = CONDITIONS["vdd"]
+    assert lines[4] == (f".nodeset v(xdiv.xmaster_mid)={vdd - 0.11:g} v(xdiv.xsinkm_e)=0.6 v(xdiv.xsinks_e)=0.6 "
+                        f"v(xdiv.xslave_mid)={vdd - 0.11:g}")
     assert lines[5] == "xdiv a vref y y_n sel3 sel2 sel1 sel0 vbr vcas vcc_div 0 ph_divider_hlo"
 
 

@@ -73,7 +73,9 @@ joins its emitters on Metal2 across their plates, and IL rises on Metal3 to a pi
 The tail node runs on a track 1.3 um under the read track and the hold node 1.4 um over it, further
 apart than in the static latch because their runs side by side are longer here. The dummy bases'
 divider lies flat, RM1 over QD1 from its collector and RM2 under QC2 and QD2 to VEE. D, D_N and VBR are
-Metal3 pins in the input row.
+Metal3 pins in the input row. Its supply labels sit between the two loads rather than in the middle of
+the cell, because a cell-level run feeds each supply at its label, and 34 um of rail from the middle
+took 5 mV off the output's high level at the slow corner, which a divider's straps do not.
 
 The latch current comes from ph_ecl_latch_sink outside the latch, so one latch layout serves every ratio.
 The sink is one npn13G2 (Nx = 2) with its base on VBR, so IL carries a single collector. Its emitter
@@ -344,6 +346,15 @@ sink is left out of the fixture, so that the tables do not hang on how the extra
 sink's nets. At code 6 the sink gives 1.4 % more than the fixture at the typical corner (1.522 mA),
 1.5 % less at the slow corner (1.478 mA) and 4.9 % more at the fast corner (1.573 mA). The tables hold
 for code 6 only (`design:view:hlo_liberty_codes`).
+
+In the read phase a 150 mV input leaves about 0.3 mA in the off read transistor, so the HLO latch's
+high output sits only just above the 'vdd - 0.05' level of its Q pins at the slow corner. In the
+characteriser's D to Q run at a 5 ps slew into 2 fF at the slow corner it settles 0.4 mV above that level
+within the 250 ps window, 13 mV under its operating point, because the read transistor that has just
+turned off is still hot. With its supply labels in the middle of the cell, 5 mV of rail drop put it
+under the level, and the labels therefore sit between the loads (see HLO latch and its sink). The
+operating points of the HLO latch start its dummies' bases 0.11 V below VCC (`[nodeset]` in
+`characterize/ecl.toml`), without which its first static state did not converge at the typical corner.
 
 | figure | how it is measured |
 |---|---|
