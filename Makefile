@@ -100,7 +100,7 @@ study-compare: study-static $(HLO_SWEEPS) study-static-ideal $(HLO_IDEALS) study
 		$(foreach code,$(HLO_CODES),--ideal build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code)))_ideal.json) \
 		--hold build/study/hold --corners $(TYPICAL) $(SLOW) fast_3p465V_m40C
 
-study-pex: study-sim
+study-pex: study-static
 	$(PYTHON) study/pex.py ph_divider_static
 	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) --jobs 2 --lowest-ghz 8 --no-reference \
 		--netlist build/pex/ph_divider_static.spice --name static_rate_pex --out build/study/pex --work build/study/pex \

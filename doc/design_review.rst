@@ -570,5 +570,6 @@ the redrawn one (949 and 16938) and 35.8 s for ph_divider_static (633 and 8749).
 pieces of each netlist joined into their ports, the redrawn block took 50.7 s against 26.4 s, and with
 its switches replaced by resistors as well, 40.4 s. The supply mesh, whose pieces are 123 equations of
 the HLO block against 73 of the static block, and the 40 npn13G2, 30 resistors (28 rppd and 2 rhigh) and 14 switch fingers
-against 30 npn13G2 and 18 resistors, make up the remaining ratio. R32 draws the HLO latch narrower, which shortens the block and its
-supply mesh, and its effect on the ratio is not measured yet.
+against 30 npn13G2 and 18 resistors, make up the remaining ratio. The compact HLO block of
+R32 did not cut the matrix: in the CI run of commit c8fbb41 it has 954 equations against 949, and its 1 GHz
+transient in bench ``edges`` took 65 to 76 s, 2.11 to 2.17 times the static divider's on two cores.

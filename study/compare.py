@@ -53,7 +53,9 @@ def load_ideal(path):
     if not isinstance(found, dict) or not found:
         raise BenchError(f"{path} holds no corner")
     for corner, result in found.items():
-        if not isinstance(result, dict) or not result.get("highest") or "buffered" not in result or "cell" not in result:
+        if not isinstance(result, dict) or "buffered" not in result or "cell" not in result:
+            raise BenchError(f"{path}: {corner} has no ideal-clock highest rate")
+        if not result.get("highest") and not (result.get("highest", 0) is None and result["buffered"] is None):
             raise BenchError(f"{path}: {corner} has no ideal-clock highest rate")
     keys = {(result["cell"], result.get("sel")) for result in found.values()}
     if len(keys) != 1:
@@ -79,6 +81,8 @@ def ideal_highest(entry, name, corner):
     if not found:
         raise BenchError(f"no ideal-clock highest rate of {name} at {corner}")
     buffered = entry["sweep"].get("highest")
+    if buffered is None and found["buffered"] is None and found["highest"] is None:
+        return "none (no buffered rate to start from)"
     if buffered is None or found["buffered"] != buffered["rate"]:
         raise BenchError(f"the ideal-clock run of {name} at {corner} did not start from its sweep's highest rate")
     return rate.describe(rate.Boundary(**found["highest"]), "highest", end="the bracket's end")

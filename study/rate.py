@@ -375,9 +375,16 @@ def ideal_clock(args, corner, sweeps):
     conditions = conditions_from(args.sim, corner, args.netlist, args.cell)
     if entry.get("netlist") != conditions["netlist"]:
         raise BenchError(f"the buffered sweep at {corner} ran on {entry.get('netlist')}, not {conditions['netlist']}")
-    highest = (entry.get("sweep") or {}).get("highest")
-    if not highest:
+    sweep = entry.get("sweep")
+    if not isinstance(sweep, dict) or "highest" not in sweep:
         raise BenchError(f"the buffered sweep has no highest rate at {corner}")
+    highest = sweep["highest"]
+
+    # A divider that divides at no rate on the buffered clock has no bracket to start from.
+    if highest is None:
+        print(f"  {corner}: the buffered sweep divides at no rate, so the ideal clock is not run", flush=True)
+        return {"highest": None, "buffered": None, "points": [], "runs": 0, "cell": args.cell, "sel": args.sel,
+                "netlist": conditions["netlist"]}
 
     # read the buffered clock's levels at the reference rate
     period = 1 / REFERENCE_RATE

@@ -574,6 +574,51 @@ def test_table_without_an_ideal_clock_rate_fails():
         compare.rows(static, hlos)
 
 
+def test_table_of_a_sweep_that_divides_at_no_rate_has_no_ideal_rate():
+    print("a code that divides at no rate on the buffered clock, and so has no ideal-clock bracket")
+    entry = table_entry("ph_divider_hlo", "0101", ideal=None)
+    entry["sweep"]["highest"] = None
+    entry["ideal"] = {"highest": None, "buffered": None}
+    (line,) = compare.rows({"slow": table_entry("ph_divider_static", None)}, {"0101": {"slow": entry}})[1:]
+    assert "| none (no buffered rate to start from) |" in line
+
+
+def test_table_with_an_ideal_rate_but_no_buffered_rate_fails():
+    print("an ideal-clock rate beside a sweep that divides at no rate")
+    entry = table_entry("ph_divider_static", None)
+    entry["sweep"]["highest"] = None
+    with pytest.raises(BenchError, match="did not start from its sweep's highest rate"):
+        compare.rows({"slow": entry}, {})
+
+
+def test_ideal_run_of_a_sweep_without_a_highest_rate_runs_nothing(tmp_path, monkeypatch):
+    print("the ideal clock after a sweep that divides at no rate at one corner")
+    import argparse
+    import json
+    (tmp_path / "hlo_code4.json").write_text(json.dumps(
+        {"slow": {"sweep": {"highest": None}, "cell": "ph_divider_hlo", "sel": "0101", "netlist": "n.spice"}}))
+    monkeypatch.setattr(rate, "conditions_from", lambda *args: {"netlist": "n.spice"})
+    args = argparse.Namespace(work=str(tmp_path), name="hlo_code4", jobs=1, corners=["slow"], sim=str(tmp_path),
+                              cell="ph_divider_hlo", sel="0101", netlist=None)
+    rate.ideal_sweeps(args, "abc1234")
+    written = json.loads((tmp_path / "hlo_code4_ideal.json").read_text())["slow"]
+    assert written["highest"] is None and written["buffered"] is None and written["runs"] == 0
+    assert compare.load_ideal(tmp_path / "hlo_code4_ideal.json")[0] == ("ph_divider_hlo", "0101")
+
+
+def test_ideal_run_of_a_sweep_without_its_highest_entry_fails(tmp_path, monkeypatch):
+    print("the ideal clock after a sweep whose record lacks its highest rate")
+    import argparse
+    import json
+    (tmp_path / "hlo_code4.json").write_text(json.dumps(
+        {"slow": {"sweep": {}, "cell": "ph_divider_hlo", "sel": "0101", "netlist": "n.spice"}}))
+    monkeypatch.setattr(rate, "conditions_from", lambda *args: {"netlist": "n.spice"})
+    args = argparse.Namespace(work=str(tmp_path), name="hlo_code4", jobs=1, corners=["slow"], sim=str(tmp_path),
+                              cell="ph_divider_hlo", sel="0101", netlist=None)
+    with pytest.raises(BenchError, match="no highest rate at slow"):
+        rate.ideal_sweeps(args, "abc1234")
+
+
 def test_table_with_an_ideal_run_of_another_sweep_fails():
     print("an ideal-clock run that started from another sweep's highest rate")
     entry = table_entry("ph_divider_static", None)

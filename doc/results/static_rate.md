@@ -1,6 +1,6 @@
 # Static divider rates
 
-Written by `make study` at commit b1417b8. A rate passes when exactly 32 rising edges of Y - Y_N (+50 mV after -50 mV) fall in 64 input cycles after 16 of settling, with a 400 mV peak-to-peak sine at A. The grid runs from 0.125 to 128 GHz in 11 points, and each boundary is bisected to 1 %. Swing, supply current and delay are read at 10 GHz.
+Written by `make study` at commit 2a85c1b. A rate passes when exactly 32 rising edges of Y - Y_N (+50 mV after -50 mV) fall in 64 input cycles after 16 of settling, with a 400 mV peak-to-peak sine at A. The grid runs from 0.125 to 128 GHz in 11 points, and each boundary is bisected to 1 %. Swing, supply current and delay are read at 10 GHz.
 
 | corner | swing of Y (mV) | supply (mA) | A falling to output (ps) | lowest rate | highest rate | smallest output peak at the highest rate (mV) |
 |---|---|---|---|---|---|---|
