@@ -1,6 +1,6 @@
 # ph_divider_static under two extractions
 
-Written by `make study` at commit a849c84, at typ_3p30V_27C, from sweeps run at commit a849c84 (signoff) and a849c84 (klayout-pex). The signoff netlist is Magic's RC extraction that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in capacitance mode, because its resistance pass has no model of the npn13G2 emitter window, so it holds no wiring resistance. SQ, the slave's Q output, is the base of the output follower into Y (named sq and _56 in the two netlists). Each rppd is simulated alone at 0.1 V. The highest rate is the rate sweep's upper boundary, bisected to 1 %, with the klayout-pex netlist swapped in for the divider and everything else unchanged.
+Written by `make study` at commit cc7f556, at typ_3p30V_27C, from sweeps run at commit 2a85c1b (signoff) and 2a85c1b (klayout-pex). The signoff netlist is Magic's RC extraction that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in capacitance mode, because its resistance pass has no model of the npn13G2 emitter window, so it holds no wiring resistance. SQ, the slave's Q output, is the base of the output follower into Y (named sq and _55 in the two netlists). Each rppd is simulated alone at 0.1 V under the header of signoff's sim run that the sweep used. The highest rate is the rate sweep's upper boundary, bisected to 1 %, with the klayout-pex netlist swapped in for the divider and everything else unchanged.
 
 | figure | signoff | klayout-pex | difference |
 |---|---|---|---|
