@@ -374,7 +374,8 @@ read the plan as changed and added R26 to R30.
        extracted wiring against 14.5 fF in the static divider, 19.7 fF of it between CLK and CLK_N,
        mostly the two parallel Metal4 lines inside each HLO latch that join its read and latch clock
        pairs. At 60 GHz CLK - CLK_N at the latches swings half as far as in the static divider. The
-       miss stands in ``ecl:spec:hlo_high_rate_slow`` and ``ecl:spec:hlo_high_rate_typ``.
+       compact latch of R32 removed those lines, and the block still misses both rows
+       (``ecl:spec:hlo_high_rate_slow``, ``ecl:spec:hlo_high_rate_typ``).
    * - R30
      - The budget lines summed to the whole 50 minutes, with no line for installs or OpenROAD.
      - low
@@ -420,7 +421,10 @@ waits for the upset bench.
        neighbouring devices on Metal1, and the block's clock trunks run apart. Bench ``wiring`` gives
        the HLO block 1.065 to 1.139 times the static block's load on each of the six nets (row
        hlo_wiring) and the static block 17.97 fF at most (row static_wiring), in the net-load table of
-       doc/results/divider_rate.md. RATE_SENTENCE
+       doc/results/divider_rate.md. In the ``make study`` run of commit 2a85c1b its highest rate at
+       code 6 rose from 83.0 to 90.0 GHz at the typical corner and from 55.6 to 61.6 GHz at the slow
+       corner, against 89.5 and 65.1 GHz for the static divider, so rows hlo_high_rate_typ and
+       hlo_high_rate_slow still miss (``ecl:spec:hlo_high_rate_typ``, ``ecl:spec:hlo_high_rate_slow``).
    * - R33
      - signoff's logic transient of ph_divider_hlo took 156 s against 10 s for ph_divider_static, at 11
        Newton iterations a time point against 3, and CI took 52 min on two cores.

@@ -257,7 +257,7 @@ followers' VBE between -40 and 125 C, so no single pair of output levels serves 
 edge-count rows judge code 6.
 
 The block divides at 1 GHz at the typical and fast corners, but at the slow corner it gives 41 rising
-edges instead of 32 in the edges run of `make study` at commit 047f5ec. Started from an operating point
+edges instead of 32 in the edges run of `make study` at commit 2a85c1b. Started from an operating point
 in which both latches have held one state since power-up, it follows the clock, one output edge a cycle,
 for its first 34 ns. With self-heating switched off in the npn13G2 model the same deck gives 32 edges
 from the first cycle, so the cause is the self-heating of design review R22: the on side of a latch
@@ -265,7 +265,15 @@ pair that has held one state runs 8 to 17 K hotter than the off side (bench `hol
 1.48 mA of code 6 leaves little margin against that offset. The first HLO block followed the clock for
 19 ns in the same run, and the cause of the longer start in the compact block was not run apart.
 
-RATE_PARAGRAPH
+The block falls short of both high-rate rows (100 GHz at the typical corner, 75 GHz at the slow
+corner). The table of doc/results/divider_rate.md gives its rates at codes 12, 6 and 4 beside the
+static divider's, from one commit, with the clock buffer and with the clock nets driven by ideal sines.
+At code 6 the compact block divides up to the static divider's highest rate at the typical corner and
+stays 5 % under it at the slow corner, where the first block stayed 15 % under it. With the ideal clock
+both gain, the static divider more, so the clock buffer's drive still limits both and the HLO
+divider's latch stays the slower at the slow corner. The probe that set row hlo_wiring expected about
+93.5 and 63.7 GHz at code 6 for a block at the static block's loads. The compact block stays about
+3.5 % under both in the `make study` run of commit 2a85c1b, and the difference was not run apart.
 
 ### Hold test
 
@@ -298,7 +306,7 @@ checked against the slope of VCE over the emitter current of an open-collector r
 | slow_3p135V_125C | 107.59 ohm | 32.2, 33.1 ohm | 1.484 mA |
 | fast_3p465V_m40C | 92.42 ohm | 23.2, 23.5 ohm | 1.562 mA |
 
-These are from bench `hold` in the `make study` run of commit 047f5ec. Both edges, the three estimates
+These are from bench `hold` in the `make study` run of commit 9944bba. Both edges, the three estimates
 and the codes that hold after each write are in the hold tables of doc/results/divider_rate.md. The
 latch holds at code 6 after the stressed write at every corner.
 
@@ -437,12 +445,12 @@ with the buffer and with the ideal clock, and each block's net loads from bench 
 highest rate against Ilatch / Iread, and gives both hold edges of bench `hold` at every corner against
 VT / RL, 2 VT / (RL - RE) and the margin estimate. The study needs the venv's Python for its plots.
 
-In the `make study` run of commit b1417b8 the static divider divides from 0.31 to 89.5 GHz at the typical
+In the `make study` run of commit 2a85c1b the static divider divides from 0.31 to 89.5 GHz at the typical
 corner and from 0.52 to 65.1 GHz at the slow corner, against the locked 1 GHz at both and 80 and 60 GHz.
 Below the lowest rate the clock buffer's edges are too slow and the output chatters (64 and more rising
 edges instead of 32). Above the highest rate some half-cycles of the output stay under 50 mV and their edges are not
 counted, or the divider slips: at typical 90.0 GHz gives 21 edges with a smallest peak of 44 mV, where
-89.5 GHz gave 32 with 92 mV, and at slow 65.4 GHz gives 33 edges with 78 mV. The klayout-pex comparison was last run at commit a849c84, where its netlist gave 8.7 % less
+89.5 GHz gave 32 with 92 mV, and at slow 65.4 GHz gives 33 edges with 78 mV. In the klayout-pex comparison of the same run its netlist gave 8.7 % less
 capacitance on the slave's output, no wiring resistance, and a highest rate 2.7 % above the signoff
 netlist's.
 

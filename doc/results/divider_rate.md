@@ -1,26 +1,48 @@
 # Static and HLO divider rates
 
-Written by `make study`. The static divider's sweep ran at commit b1417b8, and the HLO divider's at commit b1417b8, both on the same ph_ecl_clock_buffer and with the same edge count: exactly 32 rising edges of Y - Y_N (+50 mV after -50 mV) in 64 input cycles after 16 of settling, a 400 mV peak-to-peak sine at A, each boundary bisected to 1 %. Swing, core current and delay are read at 10 GHz. The core current is the emitter current of both read tails and, in the HLO divider, of both sinks at the operating point. The gain column is the highest rate per mA of core current over the static divider's at that corner, which sets both dividers to equal core current on the assumption that the rate scales with it.
+Written by `make study`. The static divider's sweep ran at commit 2a85c1b, and the HLO divider's at commit 2a85c1b, both on the same ph_ecl_clock_buffer and with the same edge count: exactly 32 rising edges of Y - Y_N (+50 mV after -50 mV) in 64 input cycles after 16 of settling, a 400 mV peak-to-peak sine at A, each boundary bisected to 1 %. Swing, core current and delay are read at 10 GHz. The core current is the emitter current of both read tails and, in the HLO divider, of both sinks at the operating point. The gain column is the highest rate per mA of core current over the static divider's at that corner, which sets both dividers to equal core current on the assumption that the rate scales with it.
+
+The ideal-clock column is the highest rate bisected again with the clock buffer's two output followers and their pull-downs taken out of the block, and clk and clk_n driven through 10 ohm by sines in antiphase between the settled levels that the buffer delivers at 10 GHz at that corner. Its bracket runs from the buffered highest rate, which must pass, up to a factor of 2 above it.
 
 The reference letter's static divider used transistors of the clock pair's size throughout, while its HLO divider had read and latch pairs of half that size. Here the read and latch pairs of both latches are sized alike (Nx = 1), so the comparison holds the sizing fixed.
 
-| divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | gain at equal core current |
-|---|---|---|---|---|---|---|---|---|
-| static | typ_3p30V_27C | 1.00 | 270.8 | 5.57 | 18.6 | 0.3088 GHz | 89.53 GHz |  |
-| HLO, code 12 | typ_3p30V_27C | 1.00 | 279.0 | 11.24 | 22.2 | below 1 GHz (the grid's end) | 74.08 GHz | 0.41 |
-| HLO, code 6 | typ_3p30V_27C | 0.50 | 172.0 | 8.58 | 20.6 | below 1 GHz (the grid's end) | 83 GHz | 0.60 |
-| HLO, code 4 | typ_3p30V_27C | 0.33 | 125.9 | 7.60 | 19.4 | below 1 GHz (the grid's end) | 71.71 GHz | 0.59 |
-| static | slow_3p135V_125C | 1.00 | 273.0 | 5.54 | 25.1 | 0.5165 GHz | 65.05 GHz |  |
-| HLO, code 12 | slow_3p135V_125C | 1.00 | 266.8 | 10.98 | 29.4 | below 1 GHz (the grid's end) | 55 GHz | 0.43 |
-| HLO, code 6 | slow_3p135V_125C | 0.50 | 115.8 | 8.46 | 26.7 | 1.022 GHz | 55.59 GHz | 0.56 |
-| HLO, code 4 | slow_3p135V_125C | 0.33 | 91.1 | 7.52 | 14.2 | none from 1 to 128 GHz (the grid's ends) | none from 1 to 128 GHz (the grid's ends) | none |
+| divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | highest rate, ideal clock | gain at equal core current |
+|---|---|---|---|---|---|---|---|---|---|
+| static | typ_3p30V_27C | 1.00 | 270.8 | 5.57 | 18.6 | 0.3088 GHz | 89.53 GHz | 100.3 GHz |  |
+| HLO, code 12 | typ_3p30V_27C | 1.00 | 280.3 | 11.18 | 19.5 | below 1 GHz (the grid's end) | 83.45 GHz | 96.06 GHz | 0.46 |
+| HLO, code 6 | typ_3p30V_27C | 0.50 | 169.8 | 8.57 | 18.2 | below 1 GHz (the grid's end) | 90.02 GHz | 95.03 GHz | 0.65 |
+| HLO, code 4 | typ_3p30V_27C | 0.33 | 133.9 | 7.59 | 17.4 | below 1 GHz (the grid's end) | 83 GHz | 83.45 GHz | 0.68 |
+| static | slow_3p135V_125C | 1.00 | 273.0 | 5.54 | 25.1 | 0.5165 GHz | 65.05 GHz | 73.28 GHz |  |
+| HLO, code 12 | slow_3p135V_125C | 1.00 | 274.0 | 10.94 | 26.3 | below 1 GHz (the grid's end) | 61.62 GHz | 70.17 GHz | 0.48 |
+| HLO, code 6 | slow_3p135V_125C | 0.50 | 126.6 | 8.46 | 24.2 | 1.067 GHz | 61.62 GHz | 64.7 GHz | 0.62 |
+| HLO, code 4 | slow_3p135V_125C | 0.33 | 96.9 | 7.51 | 22.1 | none from 1 to 128 GHz (the grid's ends) | none from 1 to 128 GHz (the grid's ends) | none (no buffered rate to start from) | none |
 
-The hold edge of the extracted HLO latch from bench hold at commit 867fbbf, bisected with the clock held in the latch phase after the opposite state was held for 20 ns, against the bound VT / RL, the ideal pair's 2 VT / RL and the degenerated pair's 2 VT / (RL - RE):
+The wiring load of each block's clock nets and of its master's (MQ) and slave's (SQ) outputs, from the netlist that its sweeps ran on:
 
-| corner | hold edge (mA) | VT / RL (mA) | 2 VT / RL (mA) | 2 VT / (RL - RE) (mA) | edge over 2 VT / (RL - RE) |
-|---|---|---|---|---|---|
-| typ_3p30V_27C | 1.064 | 0.259 | 0.519 | 0.726 | 1.46 |
-| slow_3p135V_125C | 1.392 | 0.319 | 0.638 | 0.910 | 1.53 |
-| fast_3p465V_m40C | 0.842 | 0.217 | 0.435 | 0.580 | 1.45 |
+| divider | CLK (fF) | CLK_N (fF) | MQ (fF) | MQ_N (fF) | SQ (fF) | SQ_N (fF) |
+|---|---|---|---|---|---|---|
+| static | 17.97 | 17.77 | 13.19 | 12.86 | 14.67 | 14.98 |
+| HLO | 19.59 | 19.52 | 14.05 | 14.19 | 16.10 | 17.07 |
+
+The hold edges of the extracted HLO latch are from bench hold at commit 9944bba, each the worse of the two stored values, bisected to 1 %. From rest, the latch is written by the clock with D left at the stored value. The stressed write holds the opposite state for 20 ns, turns D to the stored value for one read phase and turns it back as the clock falls, as the slave of a divider does. The estimates are the bound VT / RL, the edge of bistability of a pair degenerated by RE, 2 VT / (RL - RE), and the margin estimate 2 VT / (RL tanh(1 - RE / RL)), at which that pair keeps exactly the 2 VT of a held state.
+
+| corner | VT / RL (mA) | 2 VT / (RL - RE) (mA) | 2 VT / (RL tanh(1 - RE / RL)) (mA) |
+|---|---|---|---|
+| typ_3p30V_27C | 0.259 | 0.726 | 0.846 |
+| slow_3p135V_125C | 0.319 | 0.910 | 1.054 |
+| fast_3p465V_m40C | 0.217 | 0.580 | 0.685 |
+
+A code holds where its nominal latch current reaches the edge. Codes 12, 6 and 4 give 3.00, 1.50 and 1.00 mA at 0.25 mA a unit of the sink. The sink's own current differs from these by a few percent.
+
+| corner | write | hold edge (mA) | over VT / RL | over 2 VT / (RL - RE) | over the margin estimate | codes that hold |
+|---|---|---|---|---|---|---|
+| typ_3p30V_27C | from rest | 0.874 | 3.37 | 1.20 | 1.03 | 12, 6, 4 |
+| typ_3p30V_27C | after the stressed write | 1.051 | 4.05 | 1.45 | 1.24 | 12, 6 |
+| slow_3p135V_125C | from rest | 1.145 | 3.59 | 1.26 | 1.09 | 12, 6 |
+| slow_3p135V_125C | after the stressed write | 1.376 | 4.31 | 1.51 | 1.31 | 12, 6 |
+| fast_3p465V_m40C | from rest | 0.685 | 3.15 | 1.18 | 1.00 | 12, 6, 4 |
+| fast_3p465V_m40C | after the stressed write | 0.832 | 3.83 | 1.43 | 1.21 | 12, 6, 4 |
+
+At typ_3p30V_27C, code 4 holds from rest but not after the stressed write.
 
 ![highest rate against Ilatch / Iread](divider_rate.png)
