@@ -234,8 +234,8 @@ The SEL trunks run on Metal5 at the height of the sinks' SEL pins (1.9 to 4.3 um
 Above them CLK runs at 7.4 um and CLK_N at 12.8 um, with MQ (9.3 um) and SQ (10.9 um) between them and
 MQ_N (14.8 um) and SQ_N (16.4 um) above. With the two clock trunks 2.4 um apart, as in the static
 divider, a probe of the same block gave 23.9 and 23.4 fF on CLK and CLK_N, because along the longer
-HLO block their coupling, which counts twice, grows with the trunks. Every latch pin drops on Metal4 to its trunk, and each
-pair is matched in routed length as in the static divider. The supplies are fed from TopMetal1 straps
+HLO block their coupling, which counts twice, grows with the trunks. Every latch pin drops on Metal4
+to its trunk, and each pair is matched in routed length as in the static divider. The supplies are fed from TopMetal1 straps
 as in the static divider. SEL, like VBR, is static and may run beside the VEE strips.
 
 Row hlo_wiring holds the wiring load of each clock and data net within 1.2 times the static divider's,
@@ -245,11 +245,11 @@ doc/results/divider_rate.md. The HLO block is longer than the static block by it
 latch's four extra transistors, so its clock trunks span 1.45 (CLK) and 1.52 (CLK_N) times the static
 block's, and its clock nets stay within the row because they do not run beside each other.
 
-In the signoff run of commit 441b2ce the block's core current, the emitter currents of its two read
-tails and two sinks, is 8.57 mA at code 6 at the typical corner (8.46 mA at slow and 8.77 mA at fast),
-against 9 mA in the design. The two latch currents differ by 0.30 to 0.49 % (row sink_mismatch). At SEL
-1111 the largest collector current per emitter in the block is 3.35 mA, in the slave's latch clock transistor XSLAVE_XQC3 at the fast corner,
-125 C and 3.465 V.
+In the CI run of commit d7d8b73 the block's core current, the emitter currents of its two read tails
+and two sinks, is 8.57 mA at code 6 at the typical corner (8.46 mA at slow and 8.77 mA at fast),
+against 9 mA in the design. At SEL 1111 the largest collector current per emitter in the block is
+3.35 mA, in the slave's latch clock transistor XSLAVE_XQC3 at the fast corner, 125 C and 3.465 V. The
+two latch currents differ by under 0.5 % (row sink_mismatch).
 
 The logic check runs the block at code 12 (SEL 1111), where the latch phase keeps the 300 mV read
 swing. At code 6 the output swings only 150 mV in the latch phase, no more than the spread of the output
@@ -263,15 +263,16 @@ for its first 34 ns. With self-heating switched off in the npn13G2 model the sam
 from the first cycle, so the cause is the self-heating of design review R22: the on side of a latch
 pair that has held one state runs 8 to 17 K hotter than the off side (bench `hold`), and at 125 C the
 1.48 mA of code 6 leaves little margin against that offset. The first HLO block followed the clock for
-19 ns in the same run, and the cause of the longer start in the compact block was not run apart.
+19 ns in the edges run of commit 441b2ce, and the cause of the longer start in the compact block was
+not run apart.
 
 The block falls short of both high-rate rows (100 GHz at the typical corner, 75 GHz at the slow
 corner). The table of doc/results/divider_rate.md gives its rates at codes 12, 6 and 4 beside the
 static divider's, from one commit, with the clock buffer and with the clock nets driven by ideal sines.
 At code 6 the compact block divides up to the static divider's highest rate at the typical corner and
 stays 5 % under it at the slow corner, where the first block stayed 15 % under it. With the ideal clock
-both gain, the static divider more, so the clock buffer's drive still limits both and the HLO
-divider's latch stays the slower at the slow corner. The probe that set row hlo_wiring expected about
+the static divider gains about 12 % and the HLO divider about 5 % at both corners, so the clock buffer
+holds the static divider back more, and of the two latches the HLO latch is the slower. The probe that set row hlo_wiring expected about
 93.5 and 63.7 GHz at code 6 for a block at the static block's loads. The compact block stays about
 3.5 % under both in the `make study` run of commit 2a85c1b, and the difference was not run apart.
 
@@ -458,32 +459,33 @@ netlist's.
 
 | budget | line | last run |
 |---|---|---|
-| whole CI run, 2 cores | 50 min | 22 min 44 s |
-| installs (apt, venv, packages) | 1 min | 12 s |
-| layout and extraction (lclayout and OpenROAD not built yet) | 4 min | 7 s |
-| characterisation, three latch cells at typical and slow | 6 min | 207 s |
+| whole CI run, 2 cores | 50 min | 19 min 13 s |
+| installs (apt, venv, packages) | 1 min | 9 s |
+| layout and extraction (lclayout and OpenROAD not built yet) | 4 min | 6 s |
+| characterisation, three latch cells at typical and slow | 6 min | 193 s |
 | pytest | 2 min | 48 s |
-| signoff run, ecl.toml, three corners | 28 min | 1089 s |
-| of that, logic, arcs, spec and faults, side by side | | 485, 394, 967 and 122 s |
-| spec benches, all their runs, and the span from first start to last end | | headroom 1256 s (27 points) over 640 s, edges 390 over 266 s, hold 126 over 83 s, sink 85 over 46 s, bias 55 over 29 s, clock 14 s, current 13 s, swing 12 s, liberty 7 s |
-| one divider transient, 80 input cycles at 1 GHz | 60 s | 36 to 39 s (static), 68 to 77 s (HLO) |
-| that transient, ph_divider_hlo over ph_divider_static, wall time | 2 | 1.84 to 1.99 |
-| the same, Newton iterations a time point | 1.5 | 1.006 to 1.036 |
-| `make` on a fresh clone | 8 min on 2 cores | 6 min 47 s, and 7 min 28 s at commit f257cc3, which follows the bench logs |
-| `make test` (the CI test step) | | 22 min 31 s |
+| signoff run, ecl.toml, three corners | 28 min | 898 s |
+| of that, logic, arcs, spec and faults, side by side | | 612, 416, 861 and 37 s |
+| spec benches, all their runs, and the span from first start to last end | | headroom 1202 s (27 points) over 614 s, edges 353 over 219 s, sink 102 over 69 s, bias 50 over 29 s, hold 31 over 20 s, swing 16 s, current 14 s, clock 12 s, liberty 8 s, wiring under 1 s |
+| one divider transient, 80 input cycles at 1 GHz | 60 s | 30 to 33 s (static), 64 to 74 s (HLO) |
+| that transient, ph_divider_hlo over ph_divider_static, wall time | 2 | 2.10 to 2.25 |
+| the same, Newton iterations a time point | 1.5 | 1.005 to 1.010 |
+| `make` on a fresh clone | 8 min on 2 cores | 5 min 49 s |
+| `make test` (the CI test step) | | 19 min 5 s |
 | core current of ph_divider_static at typical | 6 mA within 10 % | 5.57 mA |
 | core current of ph_divider_hlo at code 6 at typical | 9 mA within 10 % | 8.57 mA |
 
-The last-run column is one `.ci/run` of commit 441b2ce on a clean clone with an empty HOME, held to two
+The last-run column is one `.ci/run` of commit d7d8b73 on a clean clone with an empty HOME, held to two
 cores with `taskset -c 0,1`. `make` ran on a second clean clone at the same time, held to two other
-cores, and so did the `make` of commit f257cc3 beside a CI run held to four cores. The signoff checks run side by side, and `python3 study/timing.py` prints their times from
+cores. The signoff checks run side by side, and `python3 study/timing.py` prints their times from
 `build/signoff/ecl`: a check's time from the report, and a bench's or a logic deck's from its command
 file, written as the run starts, to its log, last written as it ends. The transients and ratios come
 from bench `edges`, one figure a corner, and the core currents from bench `current`.
 
-The wall-time ratio moves with the load on the machine. The same transients took 2.06 and 2.19 times
-the static divider's in two runs one after the other on an idle machine of eight cores, and 2.56 and
-2.29 in bench `edges` run alone at the typical and slow corners, so row budget_wall is a stretch row
+The wall-time ratio moves with the load on the machine. On the block of commit 441b2ce the same
+transients took 2.06 and 2.19 times the static divider's in two runs one after the other on an idle
+machine of eight cores, and 2.56 and 2.29 in bench `edges` run alone at the typical and slow corners,
+where that commit's CI run gave 1.84 to 1.99, so row budget_wall is a stretch row
 and the miss stands in `signoff/pending` (`design:budget:divider_transient`). The iterations a time
 point are counts and are held by row budget_iterations. Row budget_wall_second holds the wall-time
 ratio within 10 % of the ratio of ngspice's own analysis times. Design review R33 gives the cause and the
@@ -491,7 +493,7 @@ figures of the redraw.
 
 signoff's logic decks of the two dividers take 3.0 Newton iterations a time point each since the
 redraw, against 11 for the HLO divider before it. Run side by side with the other checks on two cores,
-their times follow the scheduling more than the circuit (0.48 to 0.81 times the static divider's in the
+their times follow the scheduling more than the circuit (0.42 to 1.35 times the static divider's in the
 run above). Run as a pair on the idle machine, the HLO divider's deck at the typical corner took 10.8
 and 13.1 s against 4.6 and 7.6 s, 1.7 to 2.4 times, and it is not held to 2 (design review R37).
 
