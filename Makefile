@@ -9,7 +9,7 @@ SLOW := slow_3p135V_125C
 BENCHES := headroom bias swing sink hold clock edges current wiring
 
 .PHONY: all layout lef extract characterise liberty benches signoff run-signoff study study-sim study-hold \
-	study-static $(HLO_SWEEPS) study-compare study-pex test clean
+	study-static study-compare study-pex test clean
 
 all: layout extract benches
 
@@ -63,7 +63,7 @@ HLO_CODES := 12:1111 6:1000 4:0101
 HLO_SWEEPS := $(foreach code,$(HLO_CODES),study-hlo-$(firstword $(subst :, ,$(code))))
 HLO_IDEALS := $(foreach code,$(HLO_CODES),study-hlo-ideal-$(firstword $(subst :, ,$(code))))
 
-.PHONY: study-static-ideal $(HLO_IDEALS)
+.PHONY: $(HLO_SWEEPS) study-static-ideal $(HLO_IDEALS)
 
 study: study-compare study-pex
 
