@@ -89,6 +89,14 @@ def fixture(cell):
     return [line for line in entry["fixture"].split("\n") if line.strip()]
 
 
+def hlo_circuit(conditions, title, bias, sources):
+    """The HLO latch with its outputs loaded, on the bias lines given and the sources of its inputs."""
+    return [f"* {title} at {conditions['vdd']} V and {conditions['temp']} C",
+            f".include {conditions['header']}", f".include {conditions['netlist']}",
+            f"vvcc vcc 0 {conditions['vdd']:.4f}", "vvee vee 0 0", *bias, *sources,
+            f"xhlo d d_n clk clk_n q q_n vbr il vcc vee {HLO}", f"cq q 0 {LOAD:g}", f"cqn q_n 0 {LOAD:g}", ".control"]
+
+
 def il_deck(conditions, il=None):
     """The HLO latch holding 0 on its configured fixture for an operating point, or else with the fixture's
     lines on IL replaced by an ideal source at the voltage it gave, for AC at 1 GHz."""
@@ -96,11 +104,9 @@ def il_deck(conditions, il=None):
     lines = fixture(HLO)
     if il is not None:
         lines = [line for line in lines if "IL" not in line.split()[1:]] + [f"vil IL VEE dc {il:.6f} ac 1"]
-    lines = [f"* IL capacitance check at {vdd} V and {conditions['temp']} C",
-             f".include {conditions['header']}", f".include {conditions['netlist']}",
-             f"vvcc vcc 0 {vdd:.4f}", "vvee vee 0 0", *lines,
-             f"vclk clk 0 {vdd - 1.2:.4f}", f"vclkn clk_n 0 {vdd - 0.9:.4f}", f"vd d 0 {vdd - 0.15:.4f}", f"vdn d_n 0 {vdd:.4f}",
-             f"xhlo d d_n clk clk_n q q_n vbr il vcc vee {HLO}", f"cq q 0 {LOAD:g}", f"cqn q_n 0 {LOAD:g}", ".control"]
+    lines = hlo_circuit(conditions, "IL capacitance check", lines,
+                        [f"vclk clk 0 {vdd - 1.2:.4f}", f"vclkn clk_n 0 {vdd - 0.9:.4f}", f"vd d 0 {vdd - 0.15:.4f}",
+                         f"vdn d_n 0 {vdd:.4f}"])
     if il is None:
         lines += ["op", 'echo "v_il = $&v(il)"']
     else:
@@ -182,12 +188,9 @@ def hlo_clock_deck(conditions):
     """Differential AC capacitance of the HLO latch's CLK over its swing, with D high at the latch's 150 mV
     swing and the latch on its configured fixture."""
     vdd = conditions["vdd"]
-    lines = [f"* HLO latch CLK capacitance check at {vdd} V and {conditions['temp']} C",
-             f".include {conditions['header']}", f".include {conditions['netlist']}",
-             f"vvcc vcc 0 {vdd:.4f}", "vvee vee 0 0", *fixture(HLO),
-             f"vclk clk 0 dc {vdd - 0.9:.4f} ac 0", f"vclkn clk_n 0 dc {vdd - 1.2:.4f} ac 0 180",
-             f"vd d 0 {vdd:.4f}", f"vdn d_n 0 {vdd - 0.15:.4f}",
-             f"xhlo d d_n clk clk_n q q_n vbr il vcc vee {HLO}", f"cq q 0 {LOAD:g}", f"cqn q_n 0 {LOAD:g}", ".control"]
+    lines = hlo_circuit(conditions, "HLO latch CLK capacitance check", fixture(HLO),
+                        [f"vclk clk 0 dc {vdd - 0.9:.4f} ac 0", f"vclkn clk_n 0 dc {vdd - 1.2:.4f} ac 0 180",
+                         f"vd d 0 {vdd:.4f}", f"vdn d_n 0 {vdd - 0.15:.4f}"])
     lines += swing_ac("clk", "vclk", "vclkn", vdd - 0.9) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -150,6 +150,13 @@ class Latch:
         bar = self.pins[device]["b"]
         self.cell.vwire("Metal1", x, y, bar.top, 0.4)
 
+    def join_bases(self, first, second):
+        """The base bars of two neighbouring devices joined on Metal1 across their edge; returns the bars."""
+        left_bar, right_bar = self.pins[first]["b"], self.pins[second]["b"]
+        self.cell.hwire("Metal1", left_bar.right - 0.1, right_bar.left + 0.1, snap((left_bar.bottom + left_bar.top) / 2),
+                        left_bar.height())
+        return left_bar, right_bar
+
     def base_x(self, device):
         """First pin-grid x over a base bar, where its input comes down."""
         bar = self.pins[device]["b"]
@@ -298,9 +305,7 @@ def latch_hlo():
     # Each clock joins its two base bars straight across the devices' edge on Metal1, and is pinned there,
     # so that a clock brings no wire down to the input row.
     for pin, first, second in (("CLK", "QC1", "QC4"), ("CLK_N", "QC3", "QC2")):
-        left_bar, right_bar = pins[first]["b"], pins[second]["b"]
-        y = snap((left_bar.bottom + left_bar.top) / 2)
-        cell.hwire("Metal1", left_bar.right - 0.1, right_bar.left + 0.1, y, left_bar.height())
+        left_bar, right_bar = latch.join_bases(first, second)
         x = on_pin_grid((left_bar.right + right_bar.left) / 2)
         cell.pin(pin, "Metal1", x - 0.24, left_bar.bottom, x + 0.24, left_bar.top)
 
@@ -315,9 +320,7 @@ def latch_hlo():
 
     # Bias both dummy bases about 0.15 V below VCC from a divider laid flat over and under them: RM1 above QD1
     # from its collector, RM2 below QC2 and QD2 to VEE, and the middle node on a Metal1 column between the dummies.
-    left_bar, right_bar = pins["QD2"]["b"], pins["QD1"]["b"]
-    y_bar = snap((left_bar.bottom + left_bar.top) / 2)
-    cell.hwire("Metal1", left_bar.right - 0.1, right_bar.left + 0.1, y_bar, left_bar.height())
+    latch.join_bases("QD2", "QD1")
     x_mid = snap(cell.device_box("QD1", "pSD").left)
     cell.device("RM1", "rppd", {"w": "1u", "l": "4.3u", "b": "0"}, snap(x_mid + HLO_DIVIDER_HEAD), HLO_DIVIDER_TOP, 1)
     cell.device("RM2", "rhigh", {"w": "0.5u", "l": "8u", "b": "0"}, snap(x_mid - 0.28), HLO_DIVIDER_BOTTOM, 1)

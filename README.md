@@ -364,6 +364,8 @@ turned off is still hot. With its supply labels in the middle of the cell, 5 mV 
 under the level, and the labels therefore sit between the loads (see HLO latch and its sink). The
 operating points of the HLO latch start its dummies' bases 0.11 V below VCC (`[nodeset]` in
 `characterize/ecl.toml`), without which its first static state did not converge at the typical corner.
+The bases sit 0.15 V below VCC, but a start there failed the same state at the slow corner, so the
+operating point hangs on the start value.
 
 | figure | how it is measured |
 |---|---|
