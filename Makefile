@@ -15,7 +15,7 @@ all: layout extract benches
 
 # layout and LEF of every cell
 layout:
-	$(PYTHON) layout/build.py $(ECL_CELLS) --gds build/gds --lef build/lef
+	$(PYTHON) -m layout.build $(ECL_CELLS) --gds build/gds --lef build/lef
 
 # refresh the committed LEF from the build
 lef: layout
@@ -27,13 +27,13 @@ extract: layout
 
 # Liberty of the latches at typical and slow, from the extracted netlists, into build/lib
 characterise: extract
-	@start=$$(date +%s); $(PYTHON) characterize/characterize.py --out build/lib --jobs 2; \
+	@start=$$(date +%s); $(PYTHON) -m characterize.characterize --out build/lib --jobs 2; \
 		status=$$?; echo "step characterise: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # refresh the committed Liberty from the build, and the Verilog models from the typical Liberty
 liberty: characterise
 	cp build/lib/ph_ecl_*.lib lib/
-	$(PYTHON) characterize/verilog.py lib/ph_ecl_typ_3p30V_27C.lib
+	$(PYTHON) -m characterize.verilog lib/ph_ecl_typ_3p30V_27C.lib
 
 # Print the own benches at the typical corner, following each bench's log while it runs. This is a
 # report, not a gate: signoff sim exits non-zero for rows whose cells are still pending, and make test
@@ -41,7 +41,7 @@ liberty: characterise
 benches: layout
 	-@for bench in $(BENCHES); do \
 		echo "bench $$bench at $(TYPICAL): started"; rm -rf build/benches/$$bench; \
-		$(PYTHON) benches/follow.py build/benches/$$bench -- \
+		$(PYTHON) -m benches.follow build/benches/$$bench -- \
 			signoff sim signoff/ecl.toml $$bench --corner $(TYPICAL) --out build/benches/$$bench; \
 	done
 
@@ -76,36 +76,36 @@ study-hold: layout extract
 		--out build/study/hold
 
 study-static: study-sim
-	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
+	$(PYTHON) -m study.rate --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
 
 $(HLO_SWEEPS): study-hlo-%: study-sim
-	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2 --cell ph_divider_hlo \
+	$(PYTHON) -m study.rate --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2 --cell ph_divider_hlo \
 		--sel $(lastword $(subst :, ,$(filter $*:%,$(HLO_CODES)))) --lowest-ghz 1 --name hlo_code$* \
 		--work build/study/hlo_code$* --out build/study/hlo --title "HLO divider rates at code $*"
 
 # Each sweep's highest rate again with the clock buffer's output followers replaced by ideal sines on clk and
 # clk_n, bisected up from the sweep's own highest rate at the levels of its reference run.
 study-static-ideal: study-static
-	$(PYTHON) study/rate.py --ideal-clock --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
+	$(PYTHON) -m study.rate --ideal-clock --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2
 
 $(HLO_IDEALS): study-hlo-ideal-%: study-hlo-%
-	$(PYTHON) study/rate.py --ideal-clock --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2 \
+	$(PYTHON) -m study.rate --ideal-clock --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2 \
 		--cell ph_divider_hlo --sel $(lastword $(subst :, ,$(filter $*:%,$(HLO_CODES)))) --name hlo_code$* \
 		--work build/study/hlo_code$*
 
 study-compare: study-static $(HLO_SWEEPS) study-static-ideal $(HLO_IDEALS) study-hold
-	$(PYTHON) study/compare.py --static build/study/rate/static_rate.json \
+	$(PYTHON) -m study.compare --static build/study/rate/static_rate.json \
 		$(foreach code,$(HLO_CODES),--hlo build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code))).json) \
 		--ideal build/study/rate/static_rate_ideal.json \
 		$(foreach code,$(HLO_CODES),--ideal build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code)))_ideal.json) \
 		--hold build/study/hold --corners $(TYPICAL) $(SLOW) fast_3p465V_m40C
 
 study-pex: study-static
-	$(PYTHON) study/pex.py ph_divider_static
-	$(PYTHON) study/rate.py --sim build/study/sim --corners $(TYPICAL) --jobs 2 --lowest-ghz 8 --no-reference \
+	$(PYTHON) -m study.pex ph_divider_static
+	$(PYTHON) -m study.rate --sim build/study/sim --corners $(TYPICAL) --jobs 2 --lowest-ghz 8 --no-reference \
 		--netlist build/pex/ph_divider_static.spice --name static_rate_pex --out build/study/pex --work build/study/pex \
 		--title "Static divider rates, klayout-pex extraction"
-	$(PYTHON) study/extractions.py
+	$(PYTHON) -m study.extractions
 
 test: extract characterise
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; echo "step pytest: $$(( $$(date +%s) - start )) s"

@@ -4,12 +4,8 @@ import math
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import divider  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider, spice
+from benches.spice import BenchError
 
 BUFFER, LATCH = "ph_ecl_clock_buffer", "ph_ecl_latch_static"
 RATE = 1e9

@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-from spice import NUMBER, BenchError
+from benches.spice import BenchError, NUMBER
 
 # rusage lines of the transient analysis
 LINES = {"equations": "Circuit Equations", "iterations": "Transient iterations", "points": "Transient timepoints", "load_s": "Transient load time",

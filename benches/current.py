@@ -1,16 +1,9 @@
 # Core current of both dividers
 
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import divider  # noqa: E402
-import drive  # noqa: E402
-import elements  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider, elements, spice
+from benches.spice import BenchError
 
 INSTANCE = "xdiv"
 # each divider's figure and the tail devices of its core, the HLO divider's latch currents from its sinks

@@ -5,9 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import drive
-import spice
-from spice import BenchError
+from benches import drive, spice
+from benches.spice import BenchError
 
 DIVIDER, HLO, BIAS = "ph_divider_static", "ph_divider_hlo", "ph_ecl_tail_bias"
 # code 6, the HLO divider's default latch current

@@ -1,6 +1,6 @@
 # Test circuit shared by the ECL benches
 
-from spice import BenchError
+from benches.spice import BenchError
 
 INSTANCES = {"ph_ecl_latch_static": "xlatch", "ph_ecl_tail_bias": "xbias", "ph_ecl_latch_hlo": "xhlo",
              "ph_ecl_latch_sink": "xsink", "ph_divider_static": "xdiv", "ph_ecl_clock_buffer": "xcb",

@@ -6,12 +6,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
 
-import cost  # noqa: E402
-import divider  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import cost, divider, spice
+from benches.spice import BenchError
 
 LIMITS = ROOT / "signoff/ecl.limits.toml"
 PREFIX = "edges.static_"

@@ -2,8 +2,8 @@
 
 import math
 
-import spice
-from spice import BenchError
+from benches import spice
+from benches.spice import BenchError
 
 # VBE at 1.5 mA a emitter in the typical model, from the headroom table of the architecture
 VBE_TABLE = [(-40.0, 0.95), (27.0, 0.90), (125.0, 0.82)]

@@ -3,13 +3,8 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import divider  # noqa: E402
-import drive  # noqa: E402
-import elements  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider, drive, elements, spice
+from benches.spice import BenchError
 
 CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_hlo", "ph_ecl_latch_sink"]
 BLOCKS = ["ph_divider_static", "ph_divider_hlo", "ph_ecl_clock_buffer", "ph_ecl_output_buffer"]

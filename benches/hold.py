@@ -7,13 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import divider  # noqa: E402
-import drive  # noqa: E402
-import elements  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider, drive, elements, spice
+from benches.spice import BenchError
 
 LATCH, SINK, BIAS = "ph_ecl_latch_hlo", "ph_ecl_latch_sink", "ph_ecl_tail_bias"
 # Hand values at 27 C for RL = 100 ohm and the 28.52 ohm RE of an Nx = 1 npn13G2 in the typical model

@@ -6,14 +6,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "characterize"))
 
-import elements  # noqa: E402
-import libread  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
-from waves import CharacterisationError  # noqa: E402
+from benches import elements, spice
+from benches.spice import BenchError
+from characterize import libread
+from characterize.waves import CharacterisationError
 
 LATCH, HLO = "ph_ecl_latch_static", "ph_ecl_latch_hlo"
 LIMITS = ROOT / "signoff/ecl.limits.toml"

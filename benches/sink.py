@@ -2,15 +2,9 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import divider  # noqa: E402
-import drive  # noqa: E402
-import elements  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider, drive, elements, spice
+from benches.spice import BenchError
 
 SINK, LATCH = "ph_ecl_latch_sink", "ph_ecl_latch_hlo"
 # SEL settings of the study, code 0 as the point that leaves a latch with no current

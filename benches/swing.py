@@ -3,12 +3,8 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import drive  # noqa: E402
-import elements  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import drive, elements, spice
+from benches.spice import BenchError
 
 LATCH, HLO = "ph_ecl_latch_static", "ph_ecl_latch_hlo"
 # code 6, the default latch current

@@ -6,12 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import divider  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider, spice
+from benches.spice import BenchError
 
 NETS = ("clk", "clk_n", "mq", "mq_n", "sq", "sq_n")
 PARTNERS = {"clk": "clk_n", "clk_n": "clk", "mq": "mq_n", "mq_n": "mq", "sq": "sq_n", "sq_n": "sq"}

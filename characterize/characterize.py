@@ -10,17 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent / "benches"))
-
-import config  # noqa: E402
-import deck  # noqa: E402
-import latch  # noqa: E402
-import libwrite  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
-from waves import CharacterisationError, read_waves  # noqa: E402
+from benches import spice
+from benches.spice import BenchError
+from characterize import config, deck, latch, libwrite
+from characterize.waves import CharacterisationError, read_waves
 
 AC_FREQUENCY = 1e9
 

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from waves import CharacterisationError
+from characterize.waves import CharacterisationError
 
 MODEL_FOLDER = "ihp-sg13g2/libs.tech/ngspice/models"
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}

@@ -4,8 +4,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import config
-from waves import CharacterisationError
+from characterize import config
+from characterize.waves import CharacterisationError
 
 RAMP_SHARE = 0.6
 

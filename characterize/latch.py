@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from deck import Edge, Run, ramp
-from waves import CharacterisationError, charge, slowest, stored, transition
+from characterize.deck import Edge, Run, ramp
+from characterize.waves import CharacterisationError, charge, slowest, stored, transition
 
 PERIOD = 300e-12
 KINDS = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))

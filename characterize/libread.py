@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass, field
 
-from waves import CharacterisationError
+from characterize.waves import CharacterisationError
 
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
 

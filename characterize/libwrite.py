@@ -3,9 +3,8 @@
 import re
 from pathlib import Path
 
-import config
-import latch
-from waves import CharacterisationError
+from characterize import config, latch
+from characterize.waves import CharacterisationError
 
 CURRENT_MODE_NOTE = """\
   /* Current-mode cells. Liberty cannot state these properties of their pins:

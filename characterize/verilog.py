@@ -4,11 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-
-import libread  # noqa: E402
-from waves import CharacterisationError  # noqa: E402
+from characterize import libread
+from characterize.waves import CharacterisationError
 
 
 def middle(table):

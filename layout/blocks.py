@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-import ecl
-from draw import DBU, HEIGHT, VIA_SIZE, VIA_SPACE, Cell, LayoutError, snap, um
+from layout import ecl
+from layout.draw import Cell, DBU, HEIGHT, LayoutError, VIA_SIZE, VIA_SPACE, snap, um
 
 WIRE = 0.4
 

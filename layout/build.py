@@ -5,11 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from draw import LayoutError, load_pdk  # noqa: E402
-import blocks  # noqa: E402
-import ecl  # noqa: E402
+from layout import blocks, ecl
+from layout.draw import LayoutError, load_pdk
 
 FAMILIES = [ecl.CELLS, blocks.CELLS]
 

@@ -1,6 +1,5 @@
 # Drawing helpers for SG13G2 cells
 
-import math
 import os
 import sys
 from pathlib import Path

@@ -2,7 +2,7 @@
 
 import math
 
-from draw import GRID, HEIGHT, MIN_PAD, PIN_PITCH, VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE, Cell, LayoutError, on_pin_grid, pad_size, snap
+from layout.draw import Cell, GRID, HEIGHT, LayoutError, MIN_PAD, PIN_PITCH, VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE, on_pin_grid, pad_size, snap
 
 RAIL = 1.2
 MARGIN = 0.24

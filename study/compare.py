@@ -6,15 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "study"))
-
-import divider  # noqa: E402
-import drive  # noqa: E402
-import rate  # noqa: E402
-import wiring  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider, drive, wiring
+from benches.spice import BenchError
+from study import rate
 
 # read tail of either latch, from which Ilatch / Iread is taken at the specified 3.0 mA
 IREAD_MA = 3.0

@@ -6,13 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "study"))
-
-import pex  # noqa: E402
-import rate  # noqa: E402
-import elements  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import elements
+from benches.spice import BenchError
+from study import pex, rate
 
 CELL = "ph_divider_static"
 # The slave's Q output (SQ) runs to the master and the output buffer. klayout-pex names only labelled nets,

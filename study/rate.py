@@ -12,13 +12,9 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
 
-import current  # noqa: E402
-import divider  # noqa: E402
-import elements  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import current, divider, elements, spice
+from benches.spice import BenchError
 
 GRID_GHZ = (0.125, 128.0)
 GRID_POINTS = 11

@@ -8,17 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import bias  # noqa: E402
-import drive  # noqa: E402
-import elements  # noqa: E402
-import headroom  # noqa: E402
-import hold  # noqa: E402
-import sink  # noqa: E402
-import spice  # noqa: E402
-import swing  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import bias, drive, elements, headroom, hold, sink, spice, swing
+from benches.spice import BenchError
 
 
 # ngspice output
@@ -462,8 +454,8 @@ def test_hlo_circuit_needs_the_cmos_supply():
 
 
 def test_sink_bench_refuses_bad_sel_in_one_line():
-    done = subprocess.run([sys.executable, str(ROOT / "benches/sink.py"), "--sel", "1000", "10000"],
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "benches.sink", "--sel", "1000", "10000"],
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.strip().splitlines() == ["bench failed: SEL '10000' is not four bits from 0000 to 1111"]
 
@@ -573,7 +565,7 @@ def test_sink_bench_with_a_broken_sink_fails_in_one_line(tmp_path, drop, extra, 
     netlist.write_text((tmp_path / "sink.spice").read_text() + ".subckt ph_ecl_latch_hlo D D_N CLK CLK_N Q Q_N VBR IL VCC VEE\n.ends\n")
     environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3",
                    "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "typ_3p30V_27C", "SIGNOFF_VDD_CMOS": "1.2", "PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, str(ROOT / "benches/sink.py")], capture_output=True, text=True, env=environment)
+    done = subprocess.run([sys.executable, "-m", "benches.sink"], cwd=ROOT, capture_output=True, text=True, env=environment)
     print(done.stderr)
     assert done.returncode == 1
     assert len(done.stderr.strip().splitlines()) == 1 and words in done.stderr

@@ -1,18 +1,14 @@
 # Core current and sink mismatch of the dividers
 
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import current  # noqa: E402
-import sink  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import current, sink, spice
+from benches.spice import BenchError
 
 HLO = spice.subcircuit(spice.read_netlist(CASES / "divider_hlo_tails.spice"), "ph_divider_hlo")
 

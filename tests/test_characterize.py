@@ -2,7 +2,6 @@
 
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,18 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 LIBS = [ROOT / "lib/ph_ecl_typ_3p30V_27C.lib", ROOT / "lib/ph_ecl_slow_3p135V_125C.lib"]
-sys.path.insert(0, str(ROOT / "characterize"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import characterize  # noqa: E402
-import config  # noqa: E402
-import deck  # noqa: E402
-import latch  # noqa: E402
-import libread  # noqa: E402
-import library  # noqa: E402
-import libwrite  # noqa: E402
-import verilog  # noqa: E402
-from waves import CharacterisationError, Waves, charge, read_waves, stored, transition  # noqa: E402
+from benches import library
+from characterize import characterize, config, deck, latch, libread, libwrite, verilog
+from characterize.waves import CharacterisationError, Waves, charge, read_waves, stored, transition
 
 LEVELS = (3.1, 3.2)
 

@@ -1,17 +1,14 @@
 # Simulation cost from ngspice's rusage
 
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import cost  # noqa: E402
-import edges  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import cost, edges
+from benches.spice import BenchError
 
 OUTPUT = (CASES / "rusage_hlo.out").read_text()
 

@@ -1,19 +1,15 @@
 # Sine source, edge counter and clock transitions of the divider benches
 
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import clock  # noqa: E402
-import divider  # noqa: E402
-import edges  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import clock, divider, edges
+from benches.spice import BenchError
 
 CONDITIONS = {"vdd": 3.3, "temp": 27.0, "header": "header.spice", "netlist": "cells.spice", "dir": "."}
 LIMITS = (ROOT / "signoff/ecl.limits.toml").read_text()

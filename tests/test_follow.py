@@ -1,12 +1,8 @@
 # Following bench logs while a command runs
 
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import follow  # noqa: E402
+from benches import follow
 
 WRITER = """
 import sys, time

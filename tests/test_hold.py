@@ -1,7 +1,6 @@
 # Hold bench
 
 import math
-import sys
 import tomllib
 from pathlib import Path
 
@@ -10,12 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 FIXTURES = ROOT / "tests/fixtures"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import elements  # noqa: E402
-import hold  # noqa: E402
-import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import elements, hold, spice
+from benches.spice import BenchError
 
 TWO_VT_27C = 2 * elements.thermal_voltage(27.0)
 # RL and RE of the three corners' runs at commit 1fbf59c

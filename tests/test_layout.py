@@ -11,11 +11,8 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
 
-import blocks  # noqa: E402
-import draw  # noqa: E402
-import ecl  # noqa: E402
+from layout import blocks, draw, ecl
 
 CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_latch_sink",
          "ph_ecl_clock_buffer", "ph_ecl_output_buffer", "ph_divider_static", "ph_divider_hlo"]
@@ -25,8 +22,8 @@ STRAPPED = {"ph_divider_static": 1.64, "ph_divider_hlo": 1.64}
 
 def build(tmp_path, *cells, environment=None):
     print("building", " ".join(cells))
-    return subprocess.run([sys.executable, str(ROOT / "layout/build.py"), *cells, "--gds", str(tmp_path / "gds"),
-                           "--lef", str(tmp_path / "lef")], capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "layout.build", *cells, "--gds", str(tmp_path / "gds"),
+                           "--lef", str(tmp_path / "lef")], cwd=ROOT, capture_output=True, text=True,
                           env=environment or os.environ.copy())
 
 
@@ -211,8 +208,7 @@ def test_divider_top_vias_stand_apart(built, cell):
 
 
 def test_sink_weights_agree_with_the_benches():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import drive
+    from benches import drive
     assert ecl.SINK_WEIGHTS == drive.WEIGHTS == [1, 2, 3, 6]
 
 

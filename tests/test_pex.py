@@ -9,10 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "study"))
 
-import pex  # noqa: E402
-from pex import PexError  # noqa: E402
+from study import pex
+from study.pex import PexError
 
 
 def pieces():
@@ -194,9 +193,9 @@ def test_extract_fails_on_a_file_that_is_no_gds(tmp_path):
 
 def test_command_line_fails_in_one_line_without_gds(tmp_path):
     print("extracting from a GDS that is not there")
-    done = subprocess.run([sys.executable, str(ROOT / "study/pex.py"), "tiny_latch",
+    done = subprocess.run([sys.executable, "-m", "study.pex", "tiny_latch",
                            "--gds", str(tmp_path / "none.gds"), "--output", str(tmp_path / "tiny_latch.spice")],
-                          capture_output=True, text=True)
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.strip().count("\n") == 0 and "no GDS of tiny_latch" in done.stderr
     assert not (tmp_path / "tiny_latch.spice").exists()

@@ -1,19 +1,15 @@
 # Rate sweep driver
 
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "study"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import compare  # noqa: E402
-import divider  # noqa: E402
-import rate  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import divider
+from benches.spice import BenchError
+from study import compare, rate
 
 GRID = divider.log_grid(1e9, 64e9, 7)
 
@@ -210,21 +206,21 @@ def write_sweep(path, highest):
 
 def test_highest_rate_read_from_a_sweep(tmp_path):
     print("reading the highest rate of a sweep")
-    import extractions
+    from study import extractions
     path = write_sweep(tmp_path / "sweep.json", {"rate": 8.5e10, "beyond_grid": False})
     assert extractions.highest(path) == (8.5e10, False, "abc1234")
 
 
 def test_highest_rate_of_a_missing_sweep_fails(tmp_path):
     print("reading a sweep that was never written")
-    import extractions
+    from study import extractions
     with pytest.raises(extractions.pex.PexError, match="no sweep"):
         extractions.highest(tmp_path / "sweep.json")
 
 
 def test_highest_rate_of_a_garbled_sweep_fails(tmp_path):
     print("reading a sweep that is not JSON")
-    import extractions
+    from study import extractions
     path = tmp_path / "sweep.json"
     path.write_text("{typ")
     with pytest.raises(extractions.pex.PexError, match="holds no highest rate and commit"):
@@ -233,7 +229,7 @@ def test_highest_rate_of_a_garbled_sweep_fails(tmp_path):
 
 def test_highest_rate_where_nothing_passed_fails(tmp_path):
     print("reading a sweep in which no rate passed")
-    import extractions
+    from study import extractions
     with pytest.raises(extractions.pex.PexError, match="no rate passed"):
         extractions.highest(write_sweep(tmp_path / "sweep.json", None))
 
@@ -280,7 +276,7 @@ def test_report_without_reference_figures(tmp_path):
 
 def test_follower_base_found_from_the_output_port():
     print("finding the net that follows into Y")
-    import extractions
+    from study import extractions
     netlist = extractions.pex.read_netlist(".subckt cell Y VCC VEE\nXQ30 VCC _56 Y VEE npn13G2 Nx=1\n"
                                            "XQ1 _56 _2 _3 VEE npn13G2 Nx=1\n.ends\n", "case", "cell")
     assert extractions.follower_base(netlist) == "_56"
@@ -288,7 +284,7 @@ def test_follower_base_found_from_the_output_port():
 
 def test_follower_base_missing_fails():
     print("finding a follower into Y where there is none")
-    import extractions
+    from study import extractions
     netlist = extractions.pex.read_netlist(".subckt cell Y VCC VEE\nXQ1 VCC _2 _3 VEE npn13G2 Nx=1\n.ends\n", "case", "cell")
     with pytest.raises(extractions.pex.PexError, match="0 npn13G2 bases follow into Y"):
         extractions.follower_base(netlist)

@@ -2,15 +2,10 @@
 
 import json
 import os
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "study"))
-
-import timing  # noqa: E402
+from study import timing
 
 CHECKS = {"logic": {"seconds": 134.0}, "arcs": {"seconds": 172.0}, "spec": {"seconds": 291.0}, "faults": {"seconds": 47.0},
           "drc": {"seconds": 7.0}}

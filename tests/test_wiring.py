@@ -9,11 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import spice  # noqa: E402
-import wiring  # noqa: E402
-from spice import BenchError  # noqa: E402
+from benches import spice, wiring
+from benches.spice import BenchError
 
 STATIC, HLO = wiring.CELLS
 GOOD = (CASES / "wiring_good.spice").read_text()
@@ -196,7 +194,7 @@ def environment(tmp_path, netlist):
 
 def test_bench_prints_its_figures(tmp_path):
     print("running the bench on the good case")
-    done = subprocess.run([sys.executable, "benches/wiring.py"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, "-m", "benches.wiring"], cwd=ROOT, capture_output=True, text=True,
                           env=environment(tmp_path, GOOD))
     assert done.returncode == 0, done.stderr
     assert "hlo_over_static_max = 2.5\n" in done.stdout
@@ -206,7 +204,7 @@ def test_bench_prints_its_figures(tmp_path):
 
 def test_bench_fails_on_a_missing_net(tmp_path):
     print("running the bench on a netlist without MQ")
-    done = subprocess.run([sys.executable, "benches/wiring.py"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, "-m", "benches.wiring"], cwd=ROOT, capture_output=True, text=True,
                           env=environment(tmp_path, case("missing.spice")))
     assert done.returncode == 1
     assert "bench failed" in done.stderr and "no net mq" in done.stderr

@@ -479,7 +479,7 @@ netlist's.
 
 The last-run column is one `.ci/run` of commit d7d8b73 on a clean clone with an empty HOME, held to two
 cores with `taskset -c 0,1`. `make` ran on a second clean clone at the same time, held to two other
-cores. The signoff checks run side by side, and `python3 study/timing.py` prints their times from
+cores. The signoff checks run side by side, and `python3 -m study.timing` prints their times from
 `build/signoff/ecl`: a check's time from the report, and a bench's or a logic deck's from its command
 file, written as the run starts, to its log, last written as it ends. The transients and ratios come
 from bench `edges`, one figure a corner, and the core currents from bench `current`.
