@@ -8,7 +8,7 @@ from benches.spice import BenchError
 INSTANCE = "xdiv"
 # each divider's figure and the tail devices of its core, the HLO divider's latch currents from its sinks
 CORES = {
-    divider.DIVIDER: ("static_core_ma", ["XMASTER_XQT", "XSLAVE_XQT"]),
+    divider.STATIC: ("static_core_ma", ["XMASTER_XQT", "XSLAVE_XQT"]),
     divider.HLO: ("hlo_core_ma", ["XMASTER_XQT", "XSLAVE_XQT", "XSINKM_XQ0", "XSINKS_XQ0"]),
 }
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from benches import drive, spice
 from benches.spice import BenchError
 
-DIVIDER, HLO, BIAS = "ph_divider_static", "ph_divider_hlo", "ph_ecl_tail_bias"
+STATIC, HLO, BIAS = "ph_divider_static", "ph_divider_hlo", "ph_ecl_tail_bias"
 # code 6, the HLO divider's default latch current
 HLO_SEL = "1000"
 # the master's and the slave's sink and latch in ph_divider_hlo, and the drop of the latches' dummy bases
@@ -40,7 +40,7 @@ class Waveform:
     others: tuple = ()
 
 
-def rate_name(figure):
+def rate_of_figure(figure):
     """Input rate in Hz of a figure named as static_80g or hlo_1g."""
     match = re.fullmatch(r"[a-z]+_(\d+(?:p\d+)?)g", figure)
     if not match:
@@ -59,7 +59,7 @@ def supplies(conditions, title):
 def instance(conditions, cell, sel=None, supply="vcc_div"):
     """The divider's instance line, its VCC on the ammeter's node, and for the HLO divider its SEL
     lines at the CMOS supply, at the code that sel names (code 6 if none)."""
-    ports = dict(drive.PORTS[DIVIDER])
+    ports = dict(drive.PORTS[STATIC])
     lines = []
     if cell == HLO:
         ports = drive.PORTS[HLO] | {"Y": "y", "Y_N": "y_n"}
@@ -74,7 +74,7 @@ def instance(conditions, cell, sel=None, supply="vcc_div"):
     return [*lines, f"xdiv {' '.join(ports.values())} {cell}"]
 
 
-def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=DIVIDER, measures=(), columns=("out",),
+def deck(conditions, rate, name, cycles=SETTLE_CYCLES + COUNT_CYCLES, cell=STATIC, measures=(), columns=("out",),
          before=(), saves=(), sel=None):
     """The divider on its tail bias, a sine of 400 mV peak to peak at A against VREF, both outputs
     loaded, and the columns (out = Y - Y_N, y, clock_in = A - VREF, supply = the divider's VCC current)
@@ -175,7 +175,7 @@ def peaks(wave, start, stop):
     return max(inside), min(inside)
 
 
-def count(conditions, rate, name, measures=(), cell=DIVIDER, may_fail=(), sel=None):
+def count(conditions, rate, name, measures=(), cell=STATIC, may_fail=(), sel=None):
     """Rising output edges over the counting window at one input rate, the waveform, and what ngspice printed."""
     period = 1 / rate
     start, stop = SETTLE_CYCLES * period, (SETTLE_CYCLES + COUNT_CYCLES) * period

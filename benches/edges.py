@@ -13,7 +13,7 @@ from benches.spice import BenchError
 LIMITS = ROOT / "signoff/ecl.limits.toml"
 PREFIX = "edges.static_"
 # each divider's figures, the HLO divider at code 6
-DIVIDERS = {"edges.static_": divider.DIVIDER, "edges.hlo_": divider.HLO}
+DIVIDERS = {"edges.static_": divider.STATIC, "edges.hlo_": divider.HLO}
 # output periods that ngspice times at the lowest rate, between these rising zero crossings
 FIRST_RISE, LAST_RISE = 10, 30
 
@@ -32,7 +32,7 @@ def rates(limits_text, corner, prefix=PREFIX):
         figure = row.get("figure", "")
         if figure.startswith(prefix) and corner in row.get("corners", names):
             name = figure.split(".", 1)[1]
-            found[name] = divider.rate_name(name)
+            found[name] = divider.rate_of_figure(name)
     if not found:
         raise BenchError(f"no row on {prefix}* holds at {corner}")
     return dict(sorted(found.items(), key=lambda item: item[1]))
@@ -92,8 +92,8 @@ def main():
         spice.figure(name, edges)
     for ratio in period_ratios.values():
         spice.figure("period_ratio", ratio)
-    wall, iterations, analysis = cost.ratios(costs[divider.HLO], costs[divider.DIVIDER])
-    print(f"  {divider.HLO} over {divider.DIVIDER} at {lowest / 1e9:g} GHz: wall time {wall:.3f}, "
+    wall, iterations, analysis = cost.ratios(costs[divider.HLO], costs[divider.STATIC])
+    print(f"  {divider.HLO} over {divider.STATIC} at {lowest / 1e9:g} GHz: wall time {wall:.3f}, "
           f"Newton iterations a time point {iterations:.3f}, ngspice's transient analysis time {analysis:.3f}")
     spice.figure("hlo_wall_ratio", wall)
     spice.figure("hlo_iteration_ratio", iterations)

@@ -11,7 +11,7 @@ from benches.spice import BenchError
 
 NETS = ("clk", "clk_n", "mq", "mq_n", "sq", "sq_n")
 PARTNERS = {"clk": "clk_n", "clk_n": "clk", "mq": "mq_n", "mq_n": "mq", "sq": "sq_n", "sq_n": "sq"}
-CELLS = (divider.DIVIDER, divider.HLO)
+CELLS = (divider.STATIC, divider.HLO)
 AC_NET = "clk"
 # At 1 MHz the wiring resistors move the current by about (2 pi f R C) squared, far below the print's digits.
 AC_HZ = 1e6
@@ -171,19 +171,19 @@ def main():
         ratio = ratios(static, hlo)
 
         # measure the static divider's clock again in an AC run
-        deck = ac_deck(wiring(text, divider.DIVIDER), AC_NET)
+        deck = ac_deck(wiring(text, divider.STATIC), AC_NET)
         ac_ff = ac_capacitance(spice.run(deck, conditions["dir"], f"wiring_{AC_NET}"))
     except BenchError as error:
         return spice.fail(error)
 
     # print the table and figures
-    print(f"  {'net':6} {divider.DIVIDER:>18} {divider.HLO:>16} {'ratio':>7}")
+    print(f"  {'net':6} {divider.STATIC:>18} {divider.HLO:>16} {'ratio':>7}")
     for net in NETS:
         print(f"  {net:6} {static[net]:15.3f} fF {hlo[net]:13.3f} fF {ratio[net]:7.3f}")
     worst_net, worst = largest(ratio)
     static_net, static_ff = largest(static)
     print(f"  largest ratio on {worst_net}, largest static load on {static_net}")
-    print(f"  {AC_NET} of {divider.DIVIDER}: {static[AC_NET]:.3f} fF summed, {ac_ff:.3f} fF from the AC run at {AC_HZ / 1e6:g} MHz")
+    print(f"  {AC_NET} of {divider.STATIC}: {static[AC_NET]:.3f} fF summed, {ac_ff:.3f} fF from the AC run at {AC_HZ / 1e6:g} MHz")
     spice.figure("hlo_over_static_max", worst)
     spice.figure("static_max_ff", static_ff)
     spice.figure("ac_second_ratio", static[AC_NET] / ac_ff)

@@ -12,7 +12,7 @@ from study import rate
 
 # read tail of either latch, from which Ilatch / Iread is taken at the specified 3.0 mA
 IREAD_MA = 3.0
-DIVIDER_NAMES = {divider.DIVIDER: "static", divider.HLO: "HLO"}
+DIVIDER_NAMES = {divider.STATIC: "static", divider.HLO: "HLO"}
 HOLD_FIGURES = ("bound_ma", "degenerated_ma", "margin_estimate_ma",
                 *(prefix + name for prefix in ("", "stressed_") for name in
                   ("edge_ma", "edge_over_bound", "edge_over_degenerated", "edge_over_margin_estimate")))

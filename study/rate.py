@@ -199,7 +199,7 @@ def swap_subcircuit(cells_text, replacement_text, name):
     return pattern.sub(lambda _: new[0] if new[0].endswith("\n") else new[0] + "\n", cells_text)
 
 
-def conditions_from(sim, corner, replacement=None, cell=divider.DIVIDER):
+def conditions_from(sim, corner, replacement=None, cell=divider.STATIC):
     """Header, netlist, supply and temperature of a signoff sim run of the edges bench at a corner. With a
     replacement netlist, its subcircuit of the cell stands in for signoff's, in a copy beside the run."""
     folder = Path(sim) / "spec/edges" / corner
@@ -228,7 +228,7 @@ def point_name(rate):
     return f"rate_{rate / 1e9:.6g}g".replace(".", "p")
 
 
-def evaluator(conditions, folder, cell=divider.DIVIDER, sel=None):
+def evaluator(conditions, folder, cell=divider.STATIC, sel=None):
     """A function that runs the edge count at one rate in a folder of its own."""
     def evaluate(rate):
         name = point_name(rate)
@@ -417,7 +417,7 @@ def ideal_sweeps(args, made_at):
     print(f"wrote {out}")
 
 
-def reference(conditions, folder, cell=divider.DIVIDER, sel=None):
+def reference(conditions, folder, cell=divider.STATIC, sel=None):
     """Swing of Y, mean supply current of the divider and clock-to-output delay at the reference rate,
     each beside a second figure: Itail x RL of the slave, the supply current at the operating point, and
     ngspice's own time from one falling crossing of A to the next output crossing. The core current, the
@@ -582,7 +582,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="another extraction of the divider, swapped in for signoff's")
     parser.add_argument("--lowest-ghz", type=float, default=GRID_GHZ[0], help="leave out grid points below this rate")
     parser.add_argument("--title", default="Static divider rates")
-    parser.add_argument("--cell", default=divider.DIVIDER, choices=sorted(current.CORES))
+    parser.add_argument("--cell", default=divider.STATIC, choices=sorted(current.CORES))
     parser.add_argument("--sel", help="SEL[3:0] of the HLO divider, as 1000 for code 6")
     parser.add_argument("--no-reference", action="store_true",
                         help="leave out the figures at the reference rate, which probe the signoff netlist's device names")

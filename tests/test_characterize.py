@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 LIBS = [ROOT / "lib/ph_ecl_typ_3p30V_27C.lib", ROOT / "lib/ph_ecl_slow_3p135V_125C.lib"]
 
-from benches import library
+from benches import liberty
 from characterize import characterize, config, deck, latch, libread, libwrite, verilog
 from characterize.waves import CharacterisationError, Waves, charge, read_waves, stored, transition
 
@@ -357,7 +357,7 @@ def test_model_constraint_takes_the_larger_edge_in_either_order():
 # the liberty bench's reading of the files
 
 def test_bench_reads_the_middle_entries_of_the_typical_file():
-    table = library.read_lib(LIBS[0])
+    table = liberty.read_lib(LIBS[0])
     parsed = libread.parse(LIBS[0].read_text())
     arc = next(group for group in parsed.one("cell", "ph_ecl_latch_static").one("pin", "Q").all("timing")
                if group.attributes.get("timing_type") == "rising_edge")
@@ -368,15 +368,15 @@ def test_bench_reads_the_middle_entries_of_the_typical_file():
 def test_bench_refuses_a_file_without_its_table_point(tmp_path):
     path = tmp_path / "coarse.lib"
     path.write_text(LIBS[0].read_text().replace('index_1 ("5, 15, 30");', 'index_1 ("5, 16, 30");'))
-    with pytest.raises(library.BenchError, match="no point at 15 ps"):
-        library.read_lib(path)
+    with pytest.raises(liberty.BenchError, match="no point at 15 ps"):
+        liberty.read_lib(path)
 
 
 def test_simpson_mean_needs_five_samples():
-    assert library.simpson([2.0] * 5) == pytest.approx(2.0)
-    assert library.simpson([0, 1, 2, 3, 4]) == pytest.approx(2.0)
-    with pytest.raises(library.BenchError, match="4 samples"):
-        library.simpson([1, 2, 3, 4])
+    assert liberty.simpson([2.0] * 5) == pytest.approx(2.0)
+    assert liberty.simpson([0, 1, 2, 3, 4]) == pytest.approx(2.0)
+    with pytest.raises(liberty.BenchError, match="4 samples"):
+        liberty.simpson([1, 2, 3, 4])
 
 
 def test_constraint_table_missing_a_point_fails():
@@ -390,7 +390,7 @@ def test_constraint_table_missing_a_point_fails():
 
 
 def test_bench_reads_the_hlo_latch_il_capacitance():
-    assert 1 < library.read_il(LIBS[0]) * 1e15 < 10
+    assert 1 < liberty.read_il(LIBS[0]) * 1e15 < 10
 
 
 def test_bench_refuses_a_file_without_the_hlo_latch(tmp_path):
@@ -398,17 +398,17 @@ def test_bench_refuses_a_file_without_the_hlo_latch(tmp_path):
     text = LIBS[0].read_text()
     path.write_text(text.replace("cell (ph_ecl_latch_hlo)", "cell (ph_ecl_latch_other)"))
     with pytest.raises(CharacterisationError, match="ph_ecl_latch_hlo"):
-        library.read_il(path)
+        liberty.read_il(path)
 
 
 def test_il_decks_hold_the_fixture_current_then_the_voltage_it_gave():
     conditions = {"vdd": 3.3, "temp": 27, "header": "h", "netlist": "n"}
-    fixture = library.fixture("ph_ecl_latch_hlo")
+    fixture = liberty.fixture("ph_ecl_latch_hlo")
     on_il = [line for line in fixture if "IL" in line.split()[1:]]
     assert on_il and len(on_il) < len(fixture)
-    first = library.il_deck(conditions)
+    first = liberty.il_deck(conditions)
     assert all(line in first for line in fixture) and "vil " not in first
-    second = library.il_deck(conditions, 1.3877)
+    second = liberty.il_deck(conditions, 1.3877)
     assert "vil IL VEE dc 1.387700 ac 1" in second
     assert not any(line in second for line in on_il)
     assert all(line in second for line in fixture if line not in on_il)
@@ -416,12 +416,12 @@ def test_il_decks_hold_the_fixture_current_then_the_voltage_it_gave():
 
 def test_hlo_clock_deck_sweeps_clk_on_the_fixture_with_d_at_the_latch_swing():
     conditions = {"vdd": 3.3, "temp": 27, "header": "h", "netlist": "n"}
-    text = library.hlo_clock_deck(conditions)
-    assert all(line in text for line in library.fixture("ph_ecl_latch_hlo"))
+    text = liberty.hlo_clock_deck(conditions)
+    assert all(line in text for line in liberty.fixture("ph_ecl_latch_hlo"))
     assert "vd d 0 3.3000" in text and "vdn d_n 0 3.1500" in text
     levels = [line.split("= ")[1] for line in text.split("\n") if line.startswith("alter vclk dc")]
     assert levels == ["2.4000", "2.3250", "2.2500", "2.1750", "2.1000", "2.4000"]
-    assert text.count("ac lin 1") == len(library.SIMPSON)
+    assert text.count("ac lin 1") == len(liberty.SIMPSON)
 
 
 def test_bench_refuses_an_hlo_latch_without_clk_capacitance(tmp_path):
@@ -431,9 +431,9 @@ def test_bench_refuses_an_hlo_latch_without_clk_capacitance(tmp_path):
     clk = text.index("pin (CLK)", start)
     path.write_text(text[:clk] + "pin (CLK_OTHER)" + text[clk + len("pin (CLK)"):])
     with pytest.raises(CharacterisationError, match="CLK"):
-        library.read_hlo(path)
+        liberty.read_hlo(path)
 
 
 def test_il_deck_of_a_cell_without_fixture_fails():
-    with pytest.raises(library.BenchError, match="ph_ecl_latch_sink no fixture"):
-        library.fixture("ph_ecl_latch_sink")
+    with pytest.raises(liberty.BenchError, match="ph_ecl_latch_sink no fixture"):
+        liberty.fixture("ph_ecl_latch_sink")

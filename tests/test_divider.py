@@ -58,13 +58,13 @@ def test_zero_rate_fails():
 @pytest.mark.parametrize("name, rate", [("static_80g", 80e9), ("static_1g", 1e9), ("hlo_0p5g", 0.5e9)])
 def test_rate_from_figure_name(name, rate):
     print(f"reading the rate of {name}")
-    assert divider.rate_name(name) == rate
+    assert divider.rate_of_figure(name) == rate
 
 
 def test_figure_without_rate_fails():
     print("reading a figure that names no rate")
     with pytest.raises(BenchError, match="does not name a rate"):
-        divider.rate_name("static_core_ma")
+        divider.rate_of_figure("static_core_ma")
 
 
 # edge counter
@@ -199,9 +199,9 @@ def test_hlo_divider_at_another_code():
 
 def test_static_divider_has_no_sel_lines():
     print("a SEL code on the static divider")
-    assert divider.instance(CONDITIONS, divider.DIVIDER) == ["xdiv a vref y y_n vbr vcas vcc_div 0 ph_divider_static"]
+    assert divider.instance(CONDITIONS, divider.STATIC) == ["xdiv a vref y y_n vbr vcas vcc_div 0 ph_divider_static"]
     with pytest.raises(BenchError, match="no SEL lines"):
-        divider.instance(CONDITIONS, divider.DIVIDER, "1000")
+        divider.instance(CONDITIONS, divider.STATIC, "1000")
 
 
 def test_hlo_divider_with_a_code_out_of_range_fails():
