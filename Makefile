@@ -6,6 +6,7 @@ ECL_CELLS := ph_ecl_latch_static ph_ecl_tail_bias ph_ecl_latch_static_pair ph_ec
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_3p30V_27C
 SLOW := slow_3p135V_125C
+FAST := fast_3p465V_m40C
 BENCHES := headroom bias swing sink hold clock edges current wiring
 
 .PHONY: all layout lef extract characterise liberty benches signoff run-signoff study study-sim study-hold \
@@ -72,7 +73,7 @@ study-sim: layout extract
 
 # The hold bench bisects after the stressed write too when PULSE_HARBOR_HOLD_STUDY is 1, which signoff passes on.
 study-hold: layout extract
-	-PULSE_HARBOR_HOLD_STUDY=1 signoff sim signoff/ecl.toml hold --corner $(TYPICAL),$(SLOW),fast_3p465V_m40C \
+	-PULSE_HARBOR_HOLD_STUDY=1 signoff sim signoff/ecl.toml hold --corner $(TYPICAL),$(SLOW),$(FAST) \
 		--out build/study/hold
 
 study-static: study-sim
@@ -98,7 +99,7 @@ study-compare: study-static $(HLO_SWEEPS) study-static-ideal $(HLO_IDEALS) study
 		$(foreach code,$(HLO_CODES),--hlo build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code))).json) \
 		--ideal build/study/rate/static_rate_ideal.json \
 		$(foreach code,$(HLO_CODES),--ideal build/study/hlo_code$(firstword $(subst :, ,$(code)))/hlo_code$(firstword $(subst :, ,$(code)))_ideal.json) \
-		--hold build/study/hold --corners $(TYPICAL) $(SLOW) fast_3p465V_m40C
+		--hold build/study/hold --corners $(TYPICAL) $(SLOW) $(FAST)
 
 study-pex: study-static
 	$(PYTHON) -m study.pex ph_divider_static

@@ -5,11 +5,10 @@ import time
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
 from benches import cost, divider, spice
 from benches.spice import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/ecl.limits.toml"
 PREFIX = "edges.static_"
 # each divider's figures, the HLO divider at code 6
@@ -61,17 +60,24 @@ def main():
         results, period_ratios, costs = {}, {}, {}
         for prefix, cell in DIVIDERS.items():
             for name, rate in wanted[prefix].items():
+                # count the rising edges, timing the transient and its periods at the lowest rate
                 print(f"  {name}: {cell} at {rate / 1e9:g} GHz over {divider.SETTLE_CYCLES + divider.COUNT_CYCLES} cycles")
-                measures = [*period_measure(), "rusage all"] if rate == lowest else []
+                timed_here = rate == lowest
+                measures = [*period_measure(), "rusage all"] if timed_here else []
                 start = time.monotonic()
                 edges, wave, output = divider.count(conditions, rate, name, measures, cell=cell,
-                                                    may_fail=["output_periods"] if measures else [])
+                                                    may_fail=["output_periods"] if timed_here else [])
                 took = time.monotonic() - start
-                if measures:
+                results[name] = edges
+
+                # cost of the transient
+                if timed_here:
                     costs[cell] = cost.read(output, took)
                     print(f"  {name}: {costs[cell].describe()}")
-                # A divider that does not divide leaves the measure failed; its count is still printed.
-                if measures:
+
+                # Read the output period by ngspice's own measure. A divider that does not divide leaves the
+                # measure failed, and its count is still printed.
+                if timed_here:
                     try:
                         timed = spice.values(output, ["output_periods"])["output_periods"]
                     except BenchError as error:
@@ -80,9 +86,10 @@ def main():
                         period_ratios[name] = timed / ((LAST_RISE - FIRST_RISE) * 2 / rate)
                         print(f"  {name}: ngspice times {LAST_RISE - FIRST_RISE} output periods in {timed * 1e9:.4f} ns, "
                               f"{period_ratios[name]:.5f} of twice the input period")
+
+                # output peaks over the counted cycles
                 period = 1 / rate
                 high, low = divider.peaks(wave, divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.COUNT_CYCLES) * period)
-                results[name] = edges
                 print(f"  {name}: {edges} rising edges (expected {divider.EXPECTED}), output {low * 1e3:.1f} to {high * 1e3:.1f} mV, "
                       f"transient {took:.1f} s")
     except BenchError as error:

@@ -5,12 +5,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
 from benches import elements, spice
 from benches.spice import BenchError
 from characterize import libread
 from characterize.waves import CharacterisationError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LATCH, HLO = "ph_ecl_latch_static", "ph_ecl_latch_hlo"
 LIMITS = ROOT / "signoff/ecl.limits.toml"

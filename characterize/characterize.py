@@ -1,26 +1,28 @@
 # Liberty of the current-mode latches from ngspice on the extracted netlists
 
 import argparse
+import math
 import os
 import shutil
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches import spice
 from benches.spice import BenchError
-from characterize import config, deck, latch, libwrite
+from characterize import config, deck, libwrite, measure
 from characterize.waves import CharacterisationError, read_waves
 
 AC_FREQUENCY = 1e9
 
 
 @dataclass
-class HalfResult:
-    half: object
+class LatchResult:
+    latch: object
     arcs: dict = field(default_factory=dict)
     constraints: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
@@ -49,78 +51,78 @@ def batch(runner, bench, runs, idle, folder, name):
     folder = Path(folder)
     for old in folder.glob("*.txt"):
         old.unlink()
-    title = f"{name}: {bench.cell.name} {bench.half.d} at {bench.corner.name}"
+    title = f"{name}: {bench.cell.name} {bench.latch.d} at {bench.corner.name}"
     runner.run(bench.text(runs, idle, title), folder, name)
     return {run.name: read_waves(folder / f"{run.name}.txt", bench.names()) for run in runs}
 
 
 def split(items, count):
-    size = -(-len(items) // count)
+    size = math.ceil(len(items) / count)
     return [items[index:index + size] for index in range(0, len(items), size)]
 
 
 def delays(runner, settings, bench, idle, folder, result):
-    planned = latch.delay_runs(bench, settings.slews, settings.loads, settings.settle, settings.fixed_slew)
+    planned = measure.delay_runs(bench, settings.slews, settings.loads, settings.settle, settings.fixed_slew)
     middle_slew = settings.slews[len(settings.slews) // 2]
     for index, part in enumerate(split(planned, 4)):
         waves = batch(runner, bench, [run for run, _ in part], idle, folder / f"delay{index}", f"delay{index}")
         for run, arcs in part:
-            measured = latch.measure_arcs(bench, waves[run.name], arcs)
+            measured = measure.measure_arcs(bench, waves[run.name], arcs)
             result.arcs.update(measured)
             for arc in arcs:
                 if arc.loads[0] == arc.loads[1]:
-                    loads = {bench.half.q: arc.loads[0], bench.half.q_n: arc.loads[1]}
-                    result.energy[(arc.related, arc.rising, arc.slew, arc.loads[0])] = latch.energy(bench, waves[run.name], arc, loads)
+                    loads = {bench.latch.q: arc.loads[0], bench.latch.q_n: arc.loads[1]}
+                    result.energy[(arc.related, arc.rising, arc.slew, arc.loads[0])] = measure.energy(bench, waves[run.name], arc, loads)
             if any(edge.slew == middle_slew for edge in run.edges):
-                if run.loads[bench.half.q] == run.loads[bench.half.q_n]:
-                    for pin, rising, value in latch.input_charges(bench, waves[run.name], run):
+                if run.loads[bench.latch.q] == run.loads[bench.latch.q_n]:
+                    for pin, rising, value in measure.input_charges(bench, waves[run.name], run):
                         result.capacitance.setdefault((pin, rising), []).append(value)
 
 
 def constraints(runner, settings, bench, idle, folder, result):
     """Setup and hold by bisection, the same number of steps at every point."""
     points = [(clock, data) for clock in settings.slews for data in settings.slews]
-    low = {(point, kind): settings.constraint_range[0] for point in points for kind in latch.KINDS}
-    high = {(point, kind): settings.constraint_range[1] for point in points for kind in latch.KINDS}
+    low = {(point, kind): settings.constraint_range[0] for point in points for kind in measure.KINDS}
+    high = {(point, kind): settings.constraint_range[1] for point in points for kind in measure.KINDS}
 
     def round_of(offsets_of, name):
         runs, checks = [], {}
         for index, point in enumerate(points):
             for label, offsets in offsets_of(point):
-                run, check = latch.constraint_run(bench, f"k{index}{label}", point[0], point[1], offsets, settings.fixed_slew)
+                run, check = measure.constraint_run(bench, f"point{index}{label}", point[0], point[1], offsets, settings.fixed_slew)
                 runs.append(run)
                 checks[run.name] = (point, check)
         waves = batch(runner, bench, runs, idle, folder / name, name)
-        return {run_name: (point, latch.constraint_results(bench, waves[run_name], check)) for run_name, (point, check) in checks.items()}
+        return {run_name: (point, measure.constraint_results(bench, waves[run_name], check)) for run_name, (point, check) in checks.items()}
 
-    ends = round_of(lambda point: [("lo", {kind: low[(point, kind)] for kind in latch.KINDS}),
-                                   ("hi", {kind: high[(point, kind)] for kind in latch.KINDS})], "bracket")
+    ends = round_of(lambda point: [("_low", {kind: low[(point, kind)] for kind in measure.KINDS}),
+                                   ("_high", {kind: high[(point, kind)] for kind in measure.KINDS})], "bracket")
     for index, point in enumerate(points):
-        for kind in latch.KINDS:
-            at_low, at_high = ends[f"k{index}lo"][1][kind], ends[f"k{index}hi"][1][kind]
-            name = (f"{kind[0]} of {bench.half.d} {'rising' if kind[1] else 'falling'} at slews "
+        for kind in measure.KINDS:
+            at_low, at_high = ends[f"point{index}_low"][1][kind], ends[f"point{index}_high"][1][kind]
+            name = (f"{kind[0]} of {bench.latch.d} {'rising' if kind[1] else 'falling'} at slews "
                     f"{point[0] * 1e12:g}/{point[1] * 1e12:g} ps")
-            latch.check_bracket(name, at_low, at_high, low[(point, kind)], high[(point, kind)])
+            measure.check_bracket(name, at_low, at_high, low[(point, kind)], high[(point, kind)])
     for step in range(settings.constraint_steps):
-        found = round_of(lambda point: [("", {kind: (low[(point, kind)] + high[(point, kind)]) / 2 for kind in latch.KINDS})], f"step{step}")
+        found = round_of(lambda point: [("", {kind: (low[(point, kind)] + high[(point, kind)]) / 2 for kind in measure.KINDS})], f"step{step}")
         for point, works in found.values():
             for kind, good in works.items():
-                low[(point, kind)], high[(point, kind)] = latch.bisect(low[(point, kind)], high[(point, kind)], good)
+                low[(point, kind)], high[(point, kind)] = measure.bisect(low[(point, kind)], high[(point, kind)], good)
     result.constraints = {key: value for key, value in high.items()}
 
 
 def statics(runner, bench, idle, folder, result, leakage):
     """Static power of the whole cell with every latch in each state, and the latch's bias port capacitance."""
-    half = bench.half
+    latch = bench.latch
     states = []
     if leakage:
         for d in (1, 0):
             for clk in (1, 0):
                 state = {}
-                for other in bench.cell.halves:
+                for other in bench.cell.latches:
                     state.update({other.d: d, other.clk: clk})
                 states.append((f"{d}{clk}", state))
-    text = deck.static_deck(bench, states, idle, f"static: {bench.cell.name} {half.d} at {bench.corner.name}", AC_FREQUENCY)
+    text = deck.static_deck(bench, states, idle, f"static: {bench.cell.name} {latch.d} at {bench.corner.name}", AC_FREQUENCY)
     output = runner.run(text, folder / "static", "static")
     names = [f"i{name}" for name, _ in states] + [f"c{port}" for port in bench.own_probed()]
     found = spice.values(output, names)
@@ -132,14 +134,14 @@ def statics(runner, bench, idle, folder, result, leakage):
     result.bias_capacitance = {port: found[f"c{port}"] for port in bench.own_probed()}
 
 
-def characterise_half(runner, settings, cell, corner, half, folder):
-    bench = deck.Bench(settings, cell, corner, half)
+def characterise_latch(runner, settings, cell, corner, latch, folder):
+    bench = deck.Bench(settings, cell, corner, latch)
     idle = {}
-    for other in cell.halves:
-        if other is not half:
+    for other in cell.latches:
+        if other is not latch:
             idle.update({other.d: 0, other.clk: 1})
-    result = HalfResult(half)
-    statics(runner, bench, idle, folder, result, half is cell.halves[0])
+    result = LatchResult(latch)
+    statics(runner, bench, idle, folder, result, latch is cell.latches[0])
     delays(runner, settings, bench, idle, folder, result)
     constraints(runner, settings, bench, idle, folder, result)
     return result
@@ -157,7 +159,7 @@ def check_netlists(settings, cell):
 
 
 def characterise(runner, settings, corners, work, jobs):
-    """Every latch of every cell at every corner, run side by side: {corner: {cell: [HalfResult]}} and
+    """Every latch of every cell at every corner, run side by side: {corner: {cell: [LatchResult]}} and
     {corner: error} for the corners that failed."""
     tasks, errors = [], {}
     for corner in corners:
@@ -169,18 +171,27 @@ def characterise(runner, settings, corners, work, jobs):
             errors[corner.name] = error
             continue
         shutil.rmtree(work / corner.name, ignore_errors=True)
-        tasks += [(corner, cell, half) for cell in settings.cells for half in cell.halves]
-    found = {}
+        tasks += [(corner, cell, latch) for cell in settings.cells for latch in cell.latches]
+    found, started = {}, time.monotonic()
+    left = Counter((corner.name, cell.name) for corner, cell, _ in tasks)
     with ThreadPoolExecutor(max_workers=max(1, min(len(tasks), 2 * jobs))) as pool:
-        futures = [pool.submit(characterise_half, runner, settings, cell, corner, half,
-                               work / corner.name / cell.name / half.d.lower()) for corner, cell, half in tasks]
-        for (corner, cell, _), future in zip(tasks, futures):
+        futures = {pool.submit(characterise_latch, runner, settings, cell, corner, latch,
+                               work / corner.name / cell.name / latch.d.lower()): (corner, cell, latch)
+                   for corner, cell, latch in tasks}
+
+        # report each cell at each corner as its last latch finishes
+        for future in as_completed(futures):
+            corner, cell, latch = futures[future]
+            left[(corner.name, cell.name)] -= 1
             try:
-                result = future.result()
+                results = found.setdefault(corner.name, {}).setdefault(cell.name, [None] * len(cell.latches))
+                results[cell.latches.index(latch)] = future.result()
             except (CharacterisationError, BenchError) as error:
                 errors.setdefault(corner.name, error)
+                print(f"characterise {corner.name} {cell.name}: latch {latch.d} failed: {error}", flush=True)
                 continue
-            found.setdefault(corner.name, {}).setdefault(cell.name, []).append(result)
+            if not left[(corner.name, cell.name)]:
+                print(f"characterise {corner.name} {cell.name}: done at {time.monotonic() - started:.0f} s", flush=True)
     return {name: cells for name, cells in found.items() if name not in errors}, errors
 
 
@@ -234,7 +245,8 @@ def main(arguments=None):
         partial = target.with_suffix(".partial")
         partial.write_text(text)
         partial.replace(target)
-        print(f"characterise {corner.name}: wrote {target.relative_to(root)}", flush=True)
+        shown = target.relative_to(root) if target.is_relative_to(root) else target
+        print(f"characterise {corner.name}: wrote {shown}", flush=True)
     print(f"characterise: {runner.count} ngspice runs in {time.monotonic() - started:.0f} s", flush=True)
     return 1 if errors or len(results) < len(corners) else 0
 

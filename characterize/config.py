@@ -28,7 +28,7 @@ class Corner:
 
 
 @dataclass
-class Half:
+class Latch:
     """One latch of a cell: its data, clock and output pins."""
     d: str
     d_n: str
@@ -48,7 +48,7 @@ class Cell:
     levels: dict
     fixture: list
     bias: dict
-    halves: list = field(default_factory=list)
+    latches: list = field(default_factory=list)
 
 
 @dataclass
@@ -115,7 +115,7 @@ def level(expression, vdd):
         raise CharacterisationError(f"level {expression!r} is not a number or a sum with vdd") from None
 
 
-def halves(ports):
+def latches(ports):
     """The latches of a cell, found by their pin names with a common suffix."""
     found = []
     for port in ports:
@@ -127,7 +127,7 @@ def halves(ports):
         missing = [name for name in names if name not in ports]
         if missing:
             raise CharacterisationError(f"latch D{suffix} has no pin {', '.join(missing)}")
-        found.append(Half(*names))
+        found.append(Latch(*names))
     return found
 
 
@@ -138,11 +138,11 @@ def cell(entry):
             raise CharacterisationError(f"cell {name} has no {key} in the signoff configuration")
     ports = entry["ports"].split()
     found = Cell(name, ports, entry["levels"], [line for line in entry.get("fixture", "").split("\n") if line.strip()],
-                 entry.get("bias", {}), halves(ports))
-    if not found.halves:
+                 entry.get("bias", {}), latches(ports))
+    if not found.latches:
         raise CharacterisationError(f"cell {name} has no latch: no pin D or D0")
-    for half in found.halves:
-        for pin in (half.d, half.d_n, half.clk, half.clk_n, half.q, half.q_n):
+    for latch in found.latches:
+        for pin in (latch.d, latch.d_n, latch.clk, latch.clk_n, latch.q, latch.q_n):
             if pin not in found.levels:
                 raise CharacterisationError(f"cell {name}: pin {pin} has no levels")
     return found

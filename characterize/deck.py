@@ -54,16 +54,16 @@ def fixture_subcircuits(lines):
 class Bench:
     """A cell at a corner with every input on a PWL source and a load on every output."""
 
-    def __init__(self, settings, cell, corner, half):
-        self.settings, self.cell, self.corner, self.half = settings, cell, corner, half
+    def __init__(self, settings, cell, corner, latch):
+        self.settings, self.cell, self.corner, self.latch = settings, cell, corner, latch
         self.vdd = corner.vdd
         self.levels = {pin: tuple(config.level(value, self.vdd) for value in pair) for pin, pair in cell.levels.items()}
         self.complement = {}
-        for other in cell.halves:
+        for other in cell.latches:
             for true, false in other.pairs().items():
                 self.complement[true] = false
-        self.inputs = [pin for other in cell.halves for pin in (other.d, other.clk)]
-        self.outputs = [pin for other in cell.halves for pin in (other.q, other.q_n)]
+        self.inputs = [pin for other in cell.latches for pin in (other.d, other.clk)]
+        self.outputs = [pin for other in cell.latches for pin in (other.q, other.q_n)]
 
     def probed(self):
         """Bias ports left open to the fixture, which reach the cell through a 0 V probe."""
@@ -79,7 +79,7 @@ class Bench:
 
     def own_probed(self):
         """The probed ports of this latch, by the suffix of its pin names."""
-        suffix = self.half.d[1:]
+        suffix = self.latch.d[1:]
         return [port for port in self.probed() if port[len(port.rstrip("0123456789")):] == suffix]
 
     def netlists(self):
@@ -115,8 +115,8 @@ class Bench:
         return points
 
     def pins(self):
-        half = self.half
-        return [half.d, half.d_n, half.clk, half.clk_n, half.q, half.q_n]
+        latch = self.latch
+        return [latch.d, latch.d_n, latch.clk, latch.clk_n, latch.q, latch.q_n]
 
     def vectors(self):
         pins = self.pins()
@@ -180,12 +180,12 @@ class Bench:
         for run in runs:
             state = dict(idle)
             state.update(run.start)
-            if set(run.start) != {self.half.d, self.half.clk}:
+            if set(run.start) != {self.latch.d, self.latch.clk}:
                 raise CharacterisationError(f"run {run.name} does not start both input pairs of its latch")
-            for pin in (self.half.d, self.half.d_n, self.half.clk, self.half.clk_n):
+            for pin in (self.latch.d, self.latch.d_n, self.latch.clk, self.latch.clk_n):
                 points = " ".join(f"{time:.6g} {value:.6g}" for time, value in self.waveform(pin, state, run.edges))
                 lines.append(f"alter @{source(pin)}[pwl] = [ {points} ]")
-            for pin in (self.half.q, self.half.q_n):
+            for pin in (self.latch.q, self.latch.q_n):
                 lines.append(f"alter c_{node(pin)} = {run.loads.get(pin, 0.0):.6g}")
             lines += [f"tran {settings.step:.6g} {run.stop:.6g} 0 {settings.max_step:.6g}",
                       f"wrdata {run.name}.txt {' '.join(self.vectors())}", "destroy all"]
@@ -208,7 +208,7 @@ def static_deck(bench, states, idle, title, frequency):
 
     Each state is a name and a dict of pair values; the deck echoes iNAME = and cPORT = lines."""
     start = dict(idle)
-    start.update(states[0][1] if states else {bench.half.d: 0, bench.half.clk: 1})
+    start.update(states[0][1] if states else {bench.latch.d: 0, bench.latch.clk: 1})
     lines = bench.circuit(start, title) + [".control"]
     for name, state in states:
         values = dict(idle)

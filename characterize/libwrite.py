@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from characterize import config, latch
+from characterize import config, measure
 from characterize.waves import CharacterisationError
 
 CURRENT_MODE_NOTE = """\
@@ -53,10 +53,10 @@ def voltage_groups(settings, corner):
     """input_voltage and output_voltage groups for each distinct pair of levels, by pin."""
     inputs, outputs, by_pin = {}, {}, {}
     for cell in settings.cells:
-        for half in cell.halves:
-            for pin in (half.d, half.d_n, half.clk, half.clk_n, half.q, half.q_n):
+        for latch in cell.latches:
+            for pin in (latch.d, latch.d_n, latch.clk, latch.clk_n, latch.q, latch.q_n):
                 low, high = (config.level(value, corner.vdd) for value in cell.levels[pin])
-                output = pin in (half.q, half.q_n)
+                output = pin in (latch.q, latch.q_n)
                 groups = outputs if output else inputs
                 name = f"{'ecl_out' if output else 'ecl_in'}_{low:.3f}_{high:.3f}".replace(".", "p")
                 groups[name] = (low, high)
@@ -94,35 +94,35 @@ def input_pin(result, pin, complement, voltage, clock, timing):
 
 
 def constraint_groups(settings, result):
-    half, lines = result.half, []
+    latch, lines = result.latch, []
     for test, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
-        lines += ["      timing () {", f'        related_pin : "{half.clk}";', f"        timing_type : {timing_type};"]
+        lines += ["      timing () {", f'        related_pin : "{latch.clk}";', f"        timing_type : {timing_type};"]
         for value, group in ((1, "rise_constraint"), (0, "fall_constraint")):
             try:
                 values = [[result.constraints[((clock, data), (test, value))] for data in settings.slews] for clock in settings.slews]
             except KeyError:
-                raise CharacterisationError(f"{test} of {half.d} is not a full table") from None
+                raise CharacterisationError(f"{test} of {latch.d} is not a full table") from None
             lines += table(group, "constraint_3x3", values, 1e12, 8)
         lines.append("      }")
     return lines
 
 
 def output_pin(settings, result, pin, function, voltage, positive, loads):
-    half = result.half
+    latch = result.latch
     lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
              f"      output_voltage : {voltage};", f"      max_capacitance : {number(max(loads) * 1e15)};"]
-    for related, kind in ((half.d, "positive_unate" if positive else "negative_unate"), (half.clk, "non_unate")):
+    for related, kind in ((latch.d, "positive_unate" if positive else "negative_unate"), (latch.clk, "non_unate")):
         lines += ["      timing () {", f'        related_pin : "{related}";']
-        if related == half.clk:
+        if related == latch.clk:
             lines.append("        timing_type : rising_edge;")
         lines.append(f"        timing_sense : {kind};")
         for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition")):
-            delays, slews = latch.tables(result.arcs, related, pin, rising, settings.slews, settings.loads)
+            delays, slews = measure.tables(result.arcs, related, pin, rising, settings.slews, settings.loads)
             lines += table(delay_name, "delay_3x3", delays, 1e12, 8)
             lines += table(slew_name, "delay_3x3", slews, 1e12, 8)
         lines.append("      }")
-    if pin == half.q:
-        for related in (half.d, half.clk):
+    if pin == latch.q:
+        for related in (latch.d, latch.clk):
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
             for rising, name in ((True, "rise_power"), (False, "fall_power")):
                 values = []
@@ -146,9 +146,9 @@ def leakage(cell, results):
                 raise CharacterisationError(f"{cell.name}: no static power with D {d} and CLK {clk}")
             terms = []
             for result in results:
-                half = result.half
-                terms += [half.d if d else f"!{half.d}", f"!{half.d_n}" if d else half.d_n,
-                          half.clk if clk else f"!{half.clk}", f"!{half.clk_n}" if clk else half.clk_n]
+                latch = result.latch
+                terms += [latch.d if d else f"!{latch.d}", f"!{latch.d_n}" if d else latch.d_n,
+                          latch.clk if clk else f"!{latch.clk}", f"!{latch.clk_n}" if clk else latch.clk_n]
             values.append(static[(d, clk)])
             lines += ["    leakage_power () {", f'      when : "{" & ".join(terms)}";', f"      value : {static[(d, clk)] * 1e9:.1f};", "    }"]
     return [f"    cell_leakage_power : {sum(values) / len(values) * 1e9:.1f};"] + lines
@@ -160,18 +160,18 @@ def cell_text(settings, cell, results, by_pin):
     lines += ["    pg_pin (VCC) {", "      voltage_name : VCC;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VEE) {", "      voltage_name : VEE;", "      pg_type : primary_ground;", "    }"]
     for result in results:
-        half = result.half
-        suffix = half.d[1:]
-        lines += [f"    latch (IQ{suffix}, IQN{suffix}) {{", f'      enable : "{half.clk}";', f'      data_in : "{half.d}";', "    }"]
+        latch = result.latch
+        suffix = latch.d[1:]
+        lines += [f"    latch (IQ{suffix}, IQN{suffix}) {{", f'      enable : "{latch.clk}";', f'      data_in : "{latch.d}";', "    }"]
     for result in results:
-        half = result.half
-        suffix = half.d[1:]
-        lines += input_pin(result, half.d, half.d_n, by_pin[(cell.name, half.d)], False, constraint_groups(settings, result))
-        lines += input_pin(result, half.d_n, None, by_pin[(cell.name, half.d_n)], False, [])
-        lines += input_pin(result, half.clk, half.clk_n, by_pin[(cell.name, half.clk)], True, [])
-        lines += input_pin(result, half.clk_n, None, by_pin[(cell.name, half.clk_n)], False, [])
-        lines += output_pin(settings, result, half.q, f"IQ{suffix}", by_pin[(cell.name, half.q)], True, settings.loads)
-        lines += output_pin(settings, result, half.q_n, f"IQN{suffix}", by_pin[(cell.name, half.q_n)], False, settings.loads)
+        latch = result.latch
+        suffix = latch.d[1:]
+        lines += input_pin(result, latch.d, latch.d_n, by_pin[(cell.name, latch.d)], False, constraint_groups(settings, result))
+        lines += input_pin(result, latch.d_n, None, by_pin[(cell.name, latch.d_n)], False, [])
+        lines += input_pin(result, latch.clk, latch.clk_n, by_pin[(cell.name, latch.clk)], True, [])
+        lines += input_pin(result, latch.clk_n, None, by_pin[(cell.name, latch.clk_n)], False, [])
+        lines += output_pin(settings, result, latch.q, f"IQ{suffix}", by_pin[(cell.name, latch.q)], True, settings.loads)
+        lines += output_pin(settings, result, latch.q_n, f"IQN{suffix}", by_pin[(cell.name, latch.q_n)], False, settings.loads)
         for port, value in result.bias_capacitance.items():
             if value <= 0:
                 raise CharacterisationError(f"{cell.name}: {port} has a capacitance of {value * 1e15:.3g} fF at 1 GHz")

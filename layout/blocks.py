@@ -146,6 +146,45 @@ def supply(block, net, rail, strap, top_via, use, quiet=()):
     block.pin(net, "TopMetal1", 0, strap[0], block.width, strap[1], use=use, direction="INOUT")
 
 
+def place_row(name, row, template):
+    """Abut a row of cells, {key: (cell, mirrored)}, left to right into a block of the template's height. Returns
+    the block, each key's (cell, x, mirrored), and a function of a key and a pin that gives the pin's point."""
+    placed, x = {}, 0.0
+    for key, (cell, mirrored) in row.items():
+        placed[key] = (cell, x, mirrored)
+        x = snap(x + cell.width)
+    block = Cell.around(template, name, x)
+
+    # place the cells
+    for cell, x0, mirrored in placed.values():
+        block.place(cell, x0, 0, mirrored)
+
+    def at(key, pin):
+        cell, x0, mirrored = placed[key]
+        return pin_point(cell, pin, x0, mirrored)
+
+    return block, placed, at
+
+
+def label_ports(block, placed, ports):
+    """Label the block's ports on the pins of its placed cells, {key: pin names}."""
+    for key, names in ports.items():
+        cell, x0, mirrored = placed[key]
+        for pin, layer, (x1, y1, x2, y2), use, direction in cell.pins:
+            if pin in names:
+                if mirrored:
+                    x1, x2 = cell.width - x2, cell.width - x1
+                block.label(pin, layer, x0 + x1, y1, x0 + x2, y2, use, direction)
+
+
+def feed_supplies(block, spans, trunks, static):
+    """Feed the supplies from TopMetal1, keeping the stacks clear of every trunk near a rail but the static ones."""
+    for net, settings in SUPPLIES.items():
+        y1, y2 = settings["rail"]
+        quiet = [spans[name] for name, y in trunks.items() if name not in static and y1 - QUIET < y < y2 + QUIET]
+        supply(block, net, quiet=quiet, **settings)
+
+
 def latch_nets(at):
     """Pins of the clock and data nets of a divider, the slave clocked in antiphase and feeding the master back
     crossed, from a function of a placed cell's name and a pin."""
@@ -167,19 +206,7 @@ def divider_static():
 
     # The master is mirrored, so its data pins face the slave's across the output buffer.
     row = {"buffer": (buffer, False), "master": (latch, True), "output": (output, False), "slave": (latch, False)}
-    placed, x = {}, 0.0
-    for name, (cell, mirrored) in row.items():
-        placed[name] = (cell, x, mirrored)
-        x = snap(x + cell.width)
-    block = Cell.around(latch, "ph_divider_static", x)
-
-    # place the cells
-    for cell, x0, mirrored in placed.values():
-        block.place(cell, x0, 0, mirrored)
-
-    def at(name, pin):
-        cell, x0, mirrored = placed[name]
-        return pin_point(cell, pin, x0, mirrored)
+    block, placed, at = place_row("ph_divider_static", row, latch)
 
     nets = latch_nets(at) | {"VBR": [at("buffer", "VBR"), at("master", "VBR"), at("slave", "VBR")]}
 
@@ -197,17 +224,10 @@ def divider_static():
     spans = {net: route(block, ends, trunks[net], **extra.get(net, {})) for net, ends in nets.items()}
 
     # label the ports
-    for name, ports in (("buffer", ("A", "VREF", "VBR", "VCAS")), ("output", ("Y", "Y_N"))):
-        cell, x0, _ = placed[name]
-        for pin, layer, (x1, y1, x2, y2), use, direction in cell.pins:
-            if pin in ports:
-                block.label(pin, layer, x0 + x1, y1, x0 + x2, y2, use, direction)
+    label_ports(block, placed, {"buffer": ("A", "VREF", "VBR", "VCAS"), "output": ("Y", "Y_N")})
 
-    # Feed the supplies from TopMetal1. VBR is a bias, so it may run beside the VEE strips.
-    for net, settings in SUPPLIES.items():
-        y1, y2 = settings["rail"]
-        quiet = [spans[name] for name, y in trunks.items() if name != "VBR" and y1 - QUIET < y < y2 + QUIET]
-        supply(block, net, quiet=quiet, **settings)
+    # VBR is a bias, so the supply stacks may run beside it at the VEE strips.
+    feed_supplies(block, spans, trunks, static={"VBR"})
     return block
 
 
@@ -228,19 +248,7 @@ def divider_hlo():
     # Each sink sits on the IL side of its latch, so IL stays short. The master and its sink are mirrored.
     row = {"buffer": (buffer, False), "master_sink": (sink, True), "master": (latch, True), "output": (output, False),
            "slave": (latch, False), "slave_sink": (sink, False)}
-    placed, x = {}, 0.0
-    for name, (cell, mirrored) in row.items():
-        placed[name] = (cell, x, mirrored)
-        x = snap(x + cell.width)
-    block = Cell.around(latch, "ph_divider_hlo", x)
-
-    # place the cells
-    for cell, x0, mirrored in placed.values():
-        block.place(cell, x0, 0, mirrored)
-
-    def at(name, pin):
-        cell, x0, mirrored = placed[name]
-        return pin_point(cell, pin, x0, mirrored)
+    block, placed, at = place_row("ph_divider_hlo", row, latch)
 
     def local(name, point):
         cell, x0, mirrored = placed[name]
@@ -286,21 +294,11 @@ def divider_hlo():
         block.vwire("Metal4", x_sink, y_latch, y_sink, WIRE)
 
     # label the ports
-    for name, ports in (("buffer", ("A", "VREF", "VBR", "VCAS")), ("output", ("Y", "Y_N")),
-                        ("master_sink", tuple(f"SEL[{bit}]" for bit in range(len(ecl.SINK_WEIGHTS))))):
-        cell, x0, mirrored = placed[name]
-        for pin, layer, (x1, y1, x2, y2), use, direction in cell.pins:
-            if pin in ports:
-                if mirrored:
-                    x1, x2 = cell.width - x2, cell.width - x1
-                block.label(pin, layer, x0 + x1, y1, x0 + x2, y2, use, direction)
+    sel = tuple(f"SEL[{bit}]" for bit in range(len(ecl.SINK_WEIGHTS)))
+    label_ports(block, placed, {"buffer": ("A", "VREF", "VBR", "VCAS"), "output": ("Y", "Y_N"), "master_sink": sel})
 
-    # Feed the supplies from TopMetal1. VBR and SEL are static, so they may run beside the VEE strips.
-    for net, settings in SUPPLIES.items():
-        y1, y2 = settings["rail"]
-        quiet = [spans[name] for name, y in trunks.items()
-                 if name != "VBR" and not name.startswith("SEL") and y1 - QUIET < y < y2 + QUIET]
-        supply(block, net, quiet=quiet, **settings)
+    # VBR and SEL are static, so the supply stacks may run beside them at the VEE strips.
+    feed_supplies(block, spans, trunks, static={"VBR", *sel})
     return block
 
 

@@ -6,13 +6,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-
 from benches import bias, drive, elements, headroom, hold, sink, spice, swing
 from benches.spice import BenchError
 
-
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 # ngspice output
 
 def test_values_read_measure_lines():

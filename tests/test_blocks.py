@@ -4,12 +4,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-
 from benches import current, sink, spice
 from benches.spice import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 HLO = spice.subcircuit(spice.read_netlist(CASES / "divider_hlo_tails.spice"), "ph_divider_hlo")
 
 

@@ -6,14 +6,13 @@ from pathlib import Path
 
 import pytest
 
+from benches import liberty
+from characterize import characterize, config, deck, libread, libwrite, measure, verilog
+from characterize.waves import CharacterisationError, Waves, charge, read_waves, stored, transition
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 LIBS = [ROOT / "lib/ph_ecl_typ_3p30V_27C.lib", ROOT / "lib/ph_ecl_slow_3p135V_125C.lib"]
-
-from benches import liberty
-from characterize import characterize, config, deck, latch, libread, libwrite, verilog
-from characterize.waves import CharacterisationError, Waves, charge, read_waves, stored, transition
-
 LEVELS = (3.1, 3.2)
 
 
@@ -122,7 +121,7 @@ def arcs(first, second):
 
 def test_tables_take_the_slowest_side_state_in_either_order():
     for first, second in ((4e-12, 5e-12), (5e-12, 4e-12)):
-        delays, slews = latch.tables(arcs(first, second), "CLK", "Q", True, [5e-12, 15e-12], [2e-15, 8e-15])
+        delays, slews = measure.tables(arcs(first, second), "CLK", "Q", True, [5e-12, 15e-12], [2e-15, 8e-15])
         assert delays == [[5e-12, 5e-12], [5e-12, 5e-12]]
         assert slews == [[2.5e-12, 2.5e-12], [2.5e-12, 2.5e-12]]
 
@@ -132,11 +131,11 @@ def test_tables_missing_the_last_point_fails():
     for key in [key for key in found if key[3] == 15e-12 and key[4] == 8e-15]:
         del found[key]
     with pytest.raises(CharacterisationError, match="slew 15 ps, load 8 fF"):
-        latch.tables(found, "CLK", "Q", True, [5e-12, 15e-12], [2e-15, 8e-15])
+        measure.tables(found, "CLK", "Q", True, [5e-12, 15e-12], [2e-15, 8e-15])
 
 
 def test_load_pairs_hold_every_side_load_and_no_empty_pair():
-    pairs = latch.load_pairs([2e-15, 8e-15])
+    pairs = measure.load_pairs([2e-15, 8e-15])
     assert (0.0, 0.0) not in pairs
     assert {(2e-15, 0.0), (2e-15, 2e-15), (2e-15, 8e-15), (0.0, 8e-15)} <= set(pairs)
     assert len(pairs) == 8
@@ -146,18 +145,18 @@ def test_load_pairs_hold_every_side_load_and_no_empty_pair():
 
 def test_bracket_that_works_at_its_lower_bound_fails():
     with pytest.raises(CharacterisationError, match="works at the lower bound -20 ps"):
-        latch.check_bracket("setup", True, True, -20e-12, 20e-12)
+        measure.check_bracket("setup", True, True, -20e-12, 20e-12)
 
 
 def test_bracket_that_fails_at_its_upper_bound_fails():
     with pytest.raises(CharacterisationError, match="fails at the upper bound 20 ps"):
-        latch.check_bracket("hold", False, False, -20e-12, 20e-12)
+        measure.check_bracket("hold", False, False, -20e-12, 20e-12)
 
 
 def test_bisection_closes_on_the_change_in_a_fixed_step_count():
     low, high = -20e-12, 20e-12
     for _ in range(6):
-        low, high = latch.bisect(low, high, (low + high) / 2 >= 3.1e-12)
+        low, high = measure.bisect(low, high, (low + high) / 2 >= 3.1e-12)
     assert high - low == pytest.approx(40e-12 / 64)
     assert low < 3.1e-12 <= high
 
@@ -239,7 +238,7 @@ def test_ngspice_stopping_early_fails_with_the_missing_run(tmp_path):
 
     class Bench:
         cell = type("Cell", (), {"name": "cell"})
-        half = type("Half", (), {"d": "D"})
+        latch = type("Latch", (), {"d": "D"})
         corner = type("Corner", (), {"name": "typ"})
 
         def text(self, runs, idle, title):
@@ -258,7 +257,7 @@ def hlo_bench():
     settings = config.settings(ROOT, "characterize/ecl.toml")
     cell = next(cell for cell in settings.cells if cell.name == "ph_ecl_latch_hlo")
     corner = settings.corners["typ_3p30V_27C"]
-    return deck.Bench(settings, cell, corner, cell.halves[0])
+    return deck.Bench(settings, cell, corner, cell.latches[0])
 
 
 def test_current_source_on_a_bias_port_is_found():
@@ -300,7 +299,7 @@ def test_nodeset_on_a_node_that_the_netlist_lacks_fails():
 
 
 def test_leakage_without_a_state_fails():
-    result = characterize.HalfResult(config.Half("D", "D_N", "CLK", "CLK_N", "Q", "Q_N"), static={(1, 1): 1e-3})
+    result = characterize.LatchResult(config.Latch("D", "D_N", "CLK", "CLK_N", "Q", "Q_N"), static={(1, 1): 1e-3})
     with pytest.raises(CharacterisationError, match="no static power with D 1 and CLK 0"):
         libwrite.leakage(type("Cell", (), {"name": "cell"}), [result])
 
@@ -327,7 +326,7 @@ def test_liberty_holds_both_latches_with_every_pin(path):
         group = library.one("cell", cell.name)
         pins = {pin.names[0] for pin in group.all("pin")}
         assert pins == set(cell.ports) - {"VCC", "VEE"}
-        assert len(group.all("latch")) == len(cell.halves)
+        assert len(group.all("latch")) == len(cell.latches)
         assert float(group.attribute("cell_leakage_power")) > 0
 
 
@@ -381,10 +380,10 @@ def test_simpson_mean_needs_five_samples():
 
 def test_constraint_table_missing_a_point_fails():
     settings = type("Settings", (), {"slews": [5e-12, 15e-12]})
-    half = config.Half("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")
-    constraints = {((clock, data), kind): 1e-12 for clock in settings.slews for data in settings.slews for kind in latch.KINDS}
+    latch = config.Latch("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")
+    constraints = {((clock, data), kind): 1e-12 for clock in settings.slews for data in settings.slews for kind in measure.KINDS}
     del constraints[((15e-12, 15e-12), ("hold", 0))]
-    result = characterize.HalfResult(half, constraints=constraints)
+    result = characterize.LatchResult(latch, constraints=constraints)
     with pytest.raises(CharacterisationError, match="hold of D is not a full table"):
         libwrite.constraint_groups(settings, result)
 

@@ -4,12 +4,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-
 from benches import cost, edges
 from benches.spice import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 OUTPUT = (CASES / "rusage_hlo.out").read_text()
 
 

@@ -5,12 +5,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-
 from benches import clock, divider, edges
 from benches.spice import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 CONDITIONS = {"vdd": 3.3, "temp": 27.0, "header": "header.spice", "netlist": "cells.spice", "dir": "."}
 LIMITS = (ROOT / "signoff/ecl.limits.toml").read_text()
 

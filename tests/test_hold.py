@@ -6,13 +6,12 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-FIXTURES = ROOT / "tests/fixtures"
-
 from benches import elements, hold, spice
 from benches.spice import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+FIXTURES = ROOT / "tests/fixtures"
 TWO_VT_27C = 2 * elements.thermal_voltage(27.0)
 # RL and RE of the three corners' runs at commit 1fbf59c
 CORNERS = {"typ_3p30V_27C": (27.0, 99.75, 28.52), "slow_3p135V_125C": (125.0, 107.59, 32.17),

@@ -10,16 +10,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-
 from layout import blocks, draw, ecl
 
+
+ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["ph_ecl_latch_static", "ph_ecl_tail_bias", "ph_ecl_latch_static_pair", "ph_ecl_latch_hlo", "ph_ecl_latch_sink",
          "ph_ecl_clock_buffer", "ph_ecl_output_buffer", "ph_divider_static", "ph_divider_hlo"]
 # blocks fed from TopMetal1 straps of this width along their edges
 STRAPPED = {"ph_divider_static": 1.64, "ph_divider_hlo": 1.64}
-
-
 def build(tmp_path, *cells, environment=None):
     print("building", " ".join(cells))
     return subprocess.run([sys.executable, "-m", "layout.build", *cells, "--gds", str(tmp_path / "gds"),

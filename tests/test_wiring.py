@@ -7,12 +7,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-
 from benches import spice, wiring
 from benches.spice import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 STATIC, HLO = wiring.CELLS
 GOOD = (CASES / "wiring_good.spice").read_text()
 

@@ -29,16 +29,16 @@ def load_pairs(loads):
 
 def delay_runs(bench, slews, loads, settle, fixed):
     """Transparent D to Q runs, and CLK to Q runs that open the latch on a stored value opposite to D."""
-    half, runs = bench.half, []
+    latch, runs = bench.latch, []
     for slew in slews:
         for pair in load_pairs(loads):
             first = 30e-12 + ramp(slew)
             second = first + settle
-            run = Run(f"d_{len(runs)}", second + settle, {half.d: 0, half.clk: 1},
-                      [Edge(half.d, first, slew, 1), Edge(half.d, second, slew, 0)],
-                      {half.q: pair[0], half.q_n: pair[1]})
-            arcs = [Arc(half.d, True, slew, first, first - ramp(slew) / 2 - 1e-12, second - ramp(slew) / 2 - 1e-12, pair),
-                    Arc(half.d, False, slew, second, second - ramp(slew) / 2 - 1e-12, run.stop - 1e-12, pair)]
+            run = Run(f"d_{len(runs)}", second + settle, {latch.d: 0, latch.clk: 1},
+                      [Edge(latch.d, first, slew, 1), Edge(latch.d, second, slew, 0)],
+                      {latch.q: pair[0], latch.q_n: pair[1]})
+            arcs = [Arc(latch.d, True, slew, first, first - ramp(slew) / 2 - 1e-12, second - ramp(slew) / 2 - 1e-12, pair),
+                    Arc(latch.d, False, slew, second, second - ramp(slew) / 2 - 1e-12, run.stop - 1e-12, pair)]
             runs.append((run, arcs))
     for slew in slews:
         for pair in load_pairs(loads):
@@ -46,22 +46,22 @@ def delay_runs(bench, slews, loads, settle, fixed):
             base = 30e-12
             for value in (1, 0):
                 opening = base + 120e-12 + ramp(slew) / 2
-                edges += [Edge(half.clk, base, fixed, 0), Edge(half.d, base + 60e-12, fixed, value),
-                          Edge(half.clk, opening, slew, 1)]
-                arcs.append(Arc(half.clk, bool(value), slew, opening, opening - ramp(slew) / 2 - 1e-12,
+                edges += [Edge(latch.clk, base, fixed, 0), Edge(latch.d, base + 60e-12, fixed, value),
+                          Edge(latch.clk, opening, slew, 1)]
+                arcs.append(Arc(latch.clk, bool(value), slew, opening, opening - ramp(slew) / 2 - 1e-12,
                                 opening + settle - 40e-12, pair))
                 base = opening + settle
-            run = Run(f"c_{len(runs)}", base, {half.d: 0, half.clk: 1}, edges, {half.q: pair[0], half.q_n: pair[1]})
+            run = Run(f"c_{len(runs)}", base, {latch.d: 0, latch.clk: 1}, edges, {latch.q: pair[0], latch.q_n: pair[1]})
             runs.append((run, arcs))
     return runs
 
 
 def measure_arcs(bench, waves, arcs):
     """Delay and slew of both outputs at each arc: {(related, output, output rises, slew, load, side load): (delay, slew)}."""
-    half, found = bench.half, {}
+    latch, found = bench.latch, {}
     for arc in arcs:
-        for output, rising, load, side in ((half.q, arc.rising, arc.loads[0], arc.loads[1]),
-                                           (half.q_n, not arc.rising, arc.loads[1], arc.loads[0])):
+        for output, rising, load, side in ((latch.q, arc.rising, arc.loads[0], arc.loads[1]),
+                                           (latch.q_n, not arc.rising, arc.loads[1], arc.loads[0])):
             if not load:
                 continue
             middle, slew = transition(waves, output, arc.start, arc.stop, bench.levels[output], rising)
@@ -111,7 +111,7 @@ def constraint_run(bench, name, clock_slew, data_slew, offsets, fixed):
 
     A setup offset is the time from D's middle to the falling clock's middle, a hold offset the time
     from the falling clock's middle to D's. The clock opens again at the end of each slot."""
-    half, edges, checks = bench.half, [], []
+    latch, edges, checks = bench.latch, [], []
     value = 0
     for index, kind in enumerate(KINDS):
         base = 30e-12 + index * PERIOD
@@ -120,21 +120,21 @@ def constraint_run(bench, name, clock_slew, data_slew, offsets, fixed):
         if target == value:
             raise CharacterisationError(f"slot {kind} does not change D")
         if test == "setup":
-            edges += [Edge(half.d, anchor, data_slew, target), Edge(half.clk, anchor + offsets[kind], clock_slew, 0)]
+            edges += [Edge(latch.d, anchor, data_slew, target), Edge(latch.clk, anchor + offsets[kind], clock_slew, 0)]
             expected = target
         else:
-            edges += [Edge(half.clk, anchor, clock_slew, 0), Edge(half.d, anchor + offsets[kind], data_slew, target)]
+            edges += [Edge(latch.clk, anchor, clock_slew, 0), Edge(latch.d, anchor + offsets[kind], data_slew, target)]
             expected = value
-        edges.append(Edge(half.clk, base + PERIOD - 30e-12, fixed, 1))
+        edges.append(Edge(latch.clk, base + PERIOD - 30e-12, fixed, 1))
         checks.append((kind, base + PERIOD - 30e-12 - ramp(fixed) / 2 - 2e-12, expected))
         value = target
-    return Run(name, 30e-12 + len(KINDS) * PERIOD, {half.d: 0, half.clk: 1}, edges), checks
+    return Run(name, 30e-12 + len(KINDS) * PERIOD, {latch.d: 0, latch.clk: 1}, edges), checks
 
 
 def constraint_results(bench, waves, checks):
     """Whether the latch stored the expected value in each slot."""
-    half = bench.half
-    return {kind: stored(waves, half.q, half.q_n, time, bench.levels[half.q]) == expected for kind, time, expected in checks}
+    latch = bench.latch
+    return {kind: stored(waves, latch.q, latch.q_n, time, bench.levels[latch.q]) == expected for kind, time, expected in checks}
 
 
 def check_bracket(name, works_at_low, works_at_high, low, high):
