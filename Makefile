@@ -72,9 +72,12 @@ study-sim: layout extract
 	-signoff sim signoff/ecl.toml edges --corner $(TYPICAL),$(SLOW) --out build/study/sim
 
 # The hold bench bisects after the stressed write too when PULSE_HARBOR_HOLD_STUDY is 1, which signoff passes on.
+# signoff sim records no commit, so the commit at the run's start is written beside it once it ends.
 study-hold: layout extract
-	-PULSE_HARBOR_HOLD_STUDY=1 signoff sim signoff/ecl.toml hold --corner $(TYPICAL),$(SLOW),$(FAST) \
-		--out build/study/hold
+	@commit=$$($(PYTHON) -c 'from study import rate; print(rate.commit())') || exit 1; \
+		PULSE_HARBOR_HOLD_STUDY=1 signoff sim signoff/ecl.toml hold --corner $(TYPICAL),$(SLOW),$(FAST) \
+			--out build/study/hold; \
+		echo "$$commit" > build/study/hold/commit.txt
 
 study-static: study-sim
 	$(PYTHON) -m study.rate --sim build/study/sim --corners $(TYPICAL) $(SLOW) --jobs 2

@@ -5,16 +5,16 @@ import math
 from benches import spice
 from benches.spice import BenchError
 
-# VBE at 1.5 mA a emitter in the typical model, from the headroom table of the architecture
+# VBE of an npn13G2 at 1.5 mA an emitter in the typical model, at -40, 27 and 125 C
 VBE_TABLE = [(-40.0, 0.95), (27.0, 0.90), (125.0, 0.82)]
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 
 def vbe_hand(temp):
-    """VBE of the headroom table at a temperature, linear between its points."""
+    """VBE of the table at a temperature, linear between its points."""
     points = VBE_TABLE
     if not points[0][0] <= temp <= points[-1][0]:
-        raise BenchError(f"{temp} C is outside the headroom table ({points[0][0]:g} to {points[-1][0]:g} C)")
+        raise BenchError(f"{temp} C is outside the VBE table ({points[0][0]:g} to {points[-1][0]:g} C)")
     for (t1, v1), (t2, v2) in zip(points, points[1:]):
         if t1 <= temp <= t2:
             return v1 + (v2 - v1) * (temp - t1) / (t2 - t1)

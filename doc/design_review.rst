@@ -1,18 +1,19 @@
 Design review
 =============
 
-This table carries the review of the architecture into the library. Each row gives the failing case that
-the review found, its severity, the fix that the design took, and the test or run that now covers it.
+This table carries the design review of pulse-harbor into the library. Each row gives the failing case
+that the review found, its severity, the fix that the design took, and the test or run that now covers it.
 A row whose test is not built yet names its row in ``signoff/pending``, which CI prints on every run.
 
 Rows whose cover exists are judged by ``signoff run signoff/ecl.toml`` on the netlists that
 ``signoff extract`` writes, at the typical corner typ_3p30V_27C, the slow corner slow_3p135V_125C and the
 fast corner fast_3p465V_m40C, with the headroom points added by ``at``. The figures of rows R1, R16 and
-R25 come from that run on commit a85228a, those of R19, R23 and R27 from the run on commit c3aae34,
-which redrew the sink, and the figures of ph_divider_hlo and the hold test in R4, R8, R9, R22, R24, R25,
-R26 and R29 from the run on commit 928550e, which built them, and those of R33 from the run on commit
-441b2ce, which redrew the sink again. The other rows quote the runs of the
-commits that built their cover; in the run of a85228a the cells behind them are unchanged.
+R25 come from that run on commit a85228a, those of R23 from the run on commit c3aae34, which redrew the sink,
+the figures of ph_divider_hlo and the hold test in R4, R8, R22, R24, R26 and R29 from the run on commit
+928550e, which built them, and those of R33 from the run on commit 441b2ce, which redrew the sink again.
+The other rows quote the runs of the commits that built their cover. In the run of a85228a the cells
+behind them are unchanged. Where a row names a table of the README or of doc/results, the current
+figures stand there with their run.
 
 .. list-table::
    :header-rows: 1
@@ -84,34 +85,31 @@ commits that built their cover; in the run of a85228a the cells behind them are 
      - The budget lines filled the CI time before installs and flows, and the rate sweep did not fit
        on 2 cores.
      - high
-     - CI is held to 50 minutes on 2 cores and prints each step's time; sweeps belong to ``make study``.
-     - ``.ci/run`` prints the time of each step. The step times of the last run are in the README.
-       The characteriser batches the runs of one latch at one corner into 12 ngspice processes and
-       runs two at a time, one thread each. The three latch cells at both Liberty corners took 208 to 259 s
-       on two cores in five earlier runs, over the project's 4 min line once, and 172 to 175 s in the three
-       runs of this issue. The static divider's edge counts at its locked rates run in CI (28 to 31 s
-       for each 1 GHz transient, 5 s at 60, 80 and 115 GHz), and its full sweep runs in ``make study``
-       (24 minutes on six cores).
+     - CI is held to a wall-time line on 2 cores and prints each step's time. Sweeps belong to
+       ``make study``.
+     - ``.ci/run`` prints the time of each step. The README's budget table gives every line beside the
+       last run, the characterisation and the static divider's 1 GHz transients included. The
+       characteriser batches the runs of one latch at one corner into 12 ngspice processes and runs two
+       at a time, one thread each. The static divider's edge counts at its locked rates run in CI, and
+       its full sweep runs in ``make study``.
    * - R8
      - The hold bound VT / RL is loose by a factor of 2, so a broken hold bench still catches the
        planted 0.95 VT / RL fault.
      - medium
      - The measured edge must also lie within 35 % of 2 VT / RL, and a second fault sets the sink to
        0.9 times the measured edge. The sink has 0.25 mA units, and the study codes are 12, 6, 4 and 3.
-     - Bench ``hold`` bisects the hold edge of the extracted HLO latch. In the signoff run of commit
-       928550e it lies 4.10, 4.36 and 3.87 times VT / RL at typical, slow and fast (row hold_bound),
-       and the latch holds on the extracted sink at code 6 at every corner (row hold_nominal). The
-       faults sink_below_bound (0.247 mA, 0.95 VT / RL at typical) and sink_below_edge (0.957 mA, 0.9
-       times the typical edge) each fail row hold_nominal in the same run. Row hold_edge misses
-       (R24). The sink's weights changed later (R19).
+     - Bench ``hold`` bisects the hold edge of the extracted HLO latch, and row hold_bound holds it
+       above VT / RL at every corner (the hold tables of doc/results/divider_rate.md). In the signoff
+       run of commit 928550e the latch holds on the extracted sink at code 6 at every corner (row
+       hold_nominal), and the faults sink_below_bound and sink_below_edge (README, Hold test) each fail
+       row hold_nominal. Row hold_edge missed in that run (R24). The sink's weights changed later (R19).
    * - R9
      - One sink shared by two HLO latches splits its current by mismatch and wiring.
      - medium
      - One ph_ecl_latch_sink per HLO latch, both on the same SEL bits.
      - Bench ``sink`` runs two HLO latches, each on its own sink, with the SEL lines shared, and
-       prints both latch currents at every code, each held by rows sink_code3 to sink_code12. In
-       ph_divider_hlo at code 6 the two latch currents differ by 0.49, 0.39 and 0.61 % at typical, slow
-       and fast (row sink_mismatch, signoff run of commit 928550e).
+       prints both latch currents at every code, each held by rows sink_code3 to sink_code12. Row
+       sink_mismatch holds the two latch currents of ph_divider_hlo at code 6 (README, HLO divider).
    * - R10
      - Low-current prescaler stages have a smaller VBE, which pushes their tails above BVCEO when hot.
      - medium
@@ -123,20 +121,20 @@ commits that built their cover; in the run of a85228a the cells behind them are 
    * - R11
      - The VBE values and the 420 GHz fT peak did not match the typical model and ignored self-heating.
      - low
-     - The headroom table uses VBE of 0.90, 0.82 and 0.95 V, and fT is quoted as the specification's
-       350 GHz.
+     - The headroom table uses VBE of 0.90, 0.82 and 0.95 V, and fT is quoted as the process
+       specification's 350 GHz.
      - Bench ``bias`` prints the clock pair's fT at its operating point beside the model's peak, with
-       self-heating on: 321 GHz against a 341 GHz peak at the typical corner (row clock_ft_ratio,
-       0.94 to 0.98 over the three corners), and the peak against the 350 GHz of the specification
-       (row ft_peak_hand). Bench ``headroom`` holds the conducting clock transistor's VCE to the
+       self-heating on. It gives 321 GHz against a 341 GHz peak at the typical corner (row
+       clock_ft_ratio, 0.94 to 0.98 over the three corners), and the peak against that 350 GHz (row
+       ft_peak_hand). Bench ``headroom`` holds the conducting clock transistor's VCE to the
        table's VBE within 0.15 V at every point (row clock_on_vs_table, 0.07 to 0.10 V below it).
 
 Second round
 ------------
 
-A second review read the plan and the specification once the first cells were signed off. It added the
-fast corner and five locked rows, and a reviewer of the changed plan added R17 to R20. Two of that
-reviewer's findings did not hold and are listed after the table, so that they are not raised again.
+A second review read the design again once the first cells were signed off. It added the fast corner
+and five locked rows, and a reviewer of the changed design added R17 to R20. Two of that reviewer's
+findings did not hold and are listed after the table, so that they are not raised again.
 
 .. list-table::
    :header-rows: 1
@@ -176,10 +174,10 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - Bench ``headroom`` prints the largest collector current per emitter over its four states, and row
        collector_current_hand compares it with the drop across RE over RE in the same state (0.977 to 0.998).
        The first run with the fast corner gave 3.76 mA on a read transistor at the fast corner, 125 C and
-       3.465 V, so ph_ecl_tail_bias was resized: shorter R1 and R2 flatten the tail's rise with temperature,
+       3.465 V, so ph_ecl_tail_bias was resized. Shorter R1 and R2 flatten the tail's rise with temperature,
        and a larger RA and RB divider, a shorter RS and the shunt pair at Nx = 2 cut its rise with VCC. The
        row now holds, with 3.37 mA on a latch transistor holding a 1 at that point and 2.46 to 3.37 mA over
-       its six points. The typical tail is 2.80 mA as a result (see the README, section Cells).
+       its six points. The tail currents that followed are in the README (Static latch and tail bias).
    * - R15
      - No row ran the prescaler at the rates that the dividers feed it. A stage that stops at 15 GHz,
        or a divider output too small to clock it, passed every row.
@@ -198,10 +196,9 @@ reviewer's findings did not hold and are listed after the table, so that they ar
        held at 30 ps or less at 1 GHz.
      - Bench ``clock`` drives ph_ecl_clock_buffer, loaded by a divider's two static latches, with a
        400 mV peak-to-peak sine at 1 GHz. Row clock_transition holds its slowest 20 to 80 % transition
-       at 30 ps or less (15.2 ps at typical, 25.6 ps at slow, 9.4 ps at fast), and row
-       clock_transition_hand sets it against the small-signal gain and the sine's slope (1.14 to 1.15
-       of the hand value). Bench ``edges`` counts exactly 32 rising edges of ph_divider_static at 1 GHz
-       at all three corners (row static_low_rate). The HLO divider's row waits for that block
+       at 30 ps or less, and row clock_transition_hand sets it against the small-signal gain and the
+       sine's slope (the clock table of the README, Clock buffer and static divider). Bench ``edges``
+       counts exactly 32 rising edges of ph_divider_static at 1 GHz at all three corners (row static_low_rate). The HLO divider's row waits for that block
        (``ecl:spec:hlo_low_rate``).
    * - R17
      - Counting only the prescaler output passes a stage that free-runs within 25 % of its rate for
@@ -210,7 +207,8 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - high
      - The chain rows count the rising edges of all seven outputs (64, 32, 16, 8, 4, 2 and 1 over 128
        input cycles after 80 of settling) and print the summed distance, which must be 0. The slice
-       bench stops at the first prescaler stage. The ecl run has a 20 minute budget.
+       bench stops at the first prescaler stage. The ecl run has a line of its own in the README's
+       budget table.
      - Not built yet: the chain rows of R15 and ``design:bench:chain``, whose tests put one output
        short and another over.
    * - R18
@@ -228,11 +226,11 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - The sink's bits are weighted 1, 2, 3 and 6 units, so the largest setting is 3.0 mA, and the
        collector-current row is measured at SEL 1111. Code 6 is SEL 1000.
      - The sink's schematic and layout have 1, 2, 3 and 6 units on SEL[0] to SEL[3], and bench
-       ``sink`` gives 2.76 to 3.00 mA at SEL 1111 at the three corners in the signoff run of commit
-       c3aae34. The headroom bench runs at SEL 1111, where row collector_current_max holds at 3.45 mA
-       (the HLO latch clock pair at the fast corner, 125 C and 3.465 V). Since R23 the sink is one
-       device, whose branches are sized so that code 12 sits about 2.6 % under 3.0 mA at typical and
-       codes 3 to 8 about 3.5 % over.
+       ``sink`` prints the current at SEL 1111 at the three corners (the sink table of the README, HLO
+       latch and its sink). The headroom bench runs at SEL 1111, where row collector_current_max holds
+       (the collector-current table of the README, Static latch and tail bias). Since R23 the sink is
+       one device, whose branches are sized so that code 12 sits under 3.0 mA and codes 3 to 8 slightly
+       over.
    * - R20
      - No test checked that the select register resets to code 6, so a block that stored the wrong
        bit inverted would still pass the shift test.
@@ -241,18 +239,19 @@ reviewer's findings did not hold and are listed after the table, so that they ar
        CNT_RST_N.
      - Not built yet: ``design:block:ph_counter_block``.
    * - R21
-     - At code 12 and 125 C the Nx = 1 latch clock pair of the HLO latch leaves 12 to 19 uA on its off
-       side, because its 300 mV clock less the ohmic drop of the on device at 2.9 mA does not switch it
-       fully. The off latch transistor carries that current at VCE 0.29 to 0.32 V, with its
-       base-collector junction forward by the output swing. Found by the headroom bench.
+     - At code 12 and 125 C the Nx = 1 latch clock pair of the HLO latch leaves part of its current on
+       its off side, because its 300 mV clock less the ohmic drop of the on device does not switch it
+       fully. The off latch transistor carries that current with its base-collector junction forward by
+       the output swing, at a VCE under row vce_min_on. Found by the headroom bench.
      - medium
      - None. The latch clock pair stays at Nx = 1. With Nx = 2 the compact HLO divider's highest rate
        at code 6 at the slow corner fell from 61.62 to 59.65 GHz (3.2 %, against the 2 % that the
-       change was allowed to cost), in two bisections of ``study/rate.py`` on the extracted blocks of
+       change was allowed to cost), in two bisections of ``python3 -m study.rate`` on the extracted blocks of
        commit 047f5ec and of the same commit with QC3 and QC4 at Nx = 2, and at 1 GHz the Nx = 2 block
        followed the clock for the whole counting window at the slow corner. Codes 6 and below keep the
        off current under 10 uA.
-     - Row vce_min_on, 6 of 27 points at 125 C at typical and slow (``ecl:spec:vce_min_on``).
+     - Row vce_min_on misses at 125 C at typical and slow (the misses table of the README, Rows that
+       the HLO divider misses, and ``ecl:spec:vce_min_on``).
    * - R22
      - Self-heating of the Nx = 1 latch pair (11 K/mW, about 5 ns) unbalances the HLO latch for
        several ns after a state is written against one held for long. In a probe of the extracted latch
@@ -263,24 +262,23 @@ reviewer's findings did not hold and are listed after the table, so that they ar
      - None in the cell. The hold test must write each state after the opposite one was held for
        20 ns or more.
      - Bench ``hold`` writes each state after the opposite one was held for 20 ns. The on latch
-       transistor then runs 8 to 17 K hotter than the off one, and the hold edge rises from 1.20 to
-       1.27 times 2 VT / (RL - RE) to 1.37 to 1.44 (R24). In ph_divider_hlo at the slow corner the same
-       effect made the first block follow the clock for its first 19 ns at 1 GHz, 34 rising edges
-       instead of 32, where a run with self-heating off in the model gave 32. The compact block of
-       commit 047f5ec follows it for 34 ns, 41 rising edges, and 32 with self-heating off
-       (``ecl:spec:hlo_low_rate``,
+       transistor then runs 8 to 17 K hotter than the off one, and the hold edge rises (R24). In
+       ph_divider_hlo at the slow corner the same effect made the first block follow the clock for its
+       first 19 ns at 1 GHz, 34 rising edges instead of 32, where a run with self-heating off in the
+       model gave 32. The compact block of commit 047f5ec follows it for longer, and gives 32 with
+       self-heating off (the misses table of the README, ``ecl:spec:hlo_low_rate`` and
        ``ecl:spec:edges_period_hand``).
 
 Two findings of the second round did not hold:
 
 - The plus and minus 10 % current rows were said to be unable to hold at both the slow and the fast
   corner, because rppd spreads by 1.22. The tail's VBE moves against the resistor spread at these
-  corners. In this run the extracted tail gives 2.80 mA at typical, 2.79 mA at slow and 2.85 mA at fast (row
-  tail_current). The single-device sink of R23 gives 1.52 mA at code 6 at typical, 1.48 mA at slow and
-  1.57 mA at fast (row sink_code6) in the signoff run of commit c3aae34.
+  corners. The extracted tail holds row tail_current at every corner (the tail table of the README,
+  Static latch and tail bias), and the single-device sink of R23 holds row sink_code6 (the sink table
+  of the README, HLO latch and its sink).
 - A corner without a Liberty file was said to fail the Liberty and arcs checks for every cell. signoff
-  judges Liberty and arcs only at the corners that name a lib, and in this run it ran the logic check
-  at the fast corner on the Verilog models, where it passed. The fast Liberty stands pending as
+  judges Liberty and arcs only at the corners that name a lib, and in the signoff run of commit 92cf7e3
+  it ran the logic check at the fast corner on the Verilog models, where it passed. The fast Liberty stands pending as
   ``design:view:fast_liberty``.
 
 Third round
@@ -288,7 +286,7 @@ Third round
 
 After both latches and the sink were signed off as cells, a probe ran two extracted latches of each kind
 in a bare divide-by-two loop on an ideal clock, and bisected one HLO latch's hold edge. A reviewer then
-read the plan as changed and added R26 to R30.
+read the design as changed and added R26 to R30.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +319,10 @@ read the plan as changed and added R26 to R30.
      - high
      - The row sets the edge against 2 VT / (RL - RE), with RE from the corner's model, in the band 0.65
        to 1.35.
-     - Row hold_edge missed at all three corners, 1.465, 1.530 and 1.452 in the signoff run of
-       commit 928550e. R31 and R34 replaced its estimate and its write. The probe's 1.13 to 1.22 left out the 20 ns hold of the
-       opposite state (R22) and D turning back in the latch phase; bisected without both, the bench
+     - Row hold_edge missed at all three corners in the signoff run of commit 928550e. R31 and R34
+       replaced its estimate and its write, and the hold tables of doc/results/divider_rate.md give the
+       edges of the current latch over each estimate. The probe's 1.13 to 1.22 left out the 20 ns hold of the
+       opposite state (R22) and D turning back in the latch phase. Bisected without both, the bench
        gives 1.20 to 1.27, without the turn 1.37 to 1.44, without the hold 1.33 to 1.40. The two
        faults fail row hold_nominal. RE from the model agrees with an open-collector run within 3 %
        (row hold_re_second).
@@ -338,22 +337,22 @@ read the plan as changed and added R26 to R30.
        -49 mV, an edge that reaches +50 mV just after the window and a count of 33. The static divider
        gives 32 edges at 80 GHz at typical with Y - Y_N from -199 to +196 mV, and 32 at 60 GHz at slow
        with -173 to +173 mV. At 115 GHz it gives none, with an output that stays between +123 and
-       +170 mV. ph_divider_hlo gives none at 100 GHz at typical, with Y - Y_N within -14 and +16 mV
-       (signoff run of commit 928550e). The chain rows wait for the prescaler.
+       +170 mV. ph_divider_hlo gives none at 100 GHz at typical (the misses table of the README). The
+       chain rows wait for the prescaler.
    * - R26
      - A fixed 50 mV hold margin is 1.5 VT at 125 C but 2.5 VT at -40 C, which pushes a correct latch to
        the edge of the hold band at the fast corner.
      - high
      - A state is held when the output keeps its sign and at least 2 VT at the run's temperature.
      - Bench ``hold`` uses 2 VT at the run's temperature. Rows hold_nominal and hold_bound hold at
-       three corners in the signoff run of commit 928550e, and row hold_edge misses (R24).
+       three corners in the signoff run of commit 928550e, and row hold_edge missed there (R24).
    * - R27
      - Code 4 lies under the slow corner's hold edge, so the upset band cannot pass there.
      - high
      - The upset study runs codes 12, 8 and 6 at the slow corner and reports code 4 there as holding no
        state. The lock gains row sink_code8.
-     - Bench ``sink`` prints the code-8 current (SEL 1010) for row sink_code8: 2.03 mA at typical,
-       1.96 mA at slow and 2.11 mA at fast with the single-device sink of R23. The upset study is not built yet (``ecl:spec:upset_band_low``
+     - Bench ``sink`` prints the code-8 current (SEL 1010) for row sink_code8 (the sink table of the
+       README, HLO latch and its sink). The upset study is not built yet (``ecl:spec:upset_band_low``
        and the other upset rows).
    * - R28
      - The KLayout post-step of the CMOS cells had no answer to the flip-flop's M1.b and Metal2-at-the-rail
@@ -369,26 +368,27 @@ read the plan as changed and added R26 to R30.
      - None yet. The complete HLO divider is run at 75 GHz at the slow corner as soon as it exists.
      - ph_divider_hlo gives 0 edges at 75 GHz at the slow corner and at 100 GHz at typical in the
        signoff run of commit 928550e. ``make study`` at commit b1417b8 puts its highest rate at code 6
-       at 55.6 GHz (slow) and 83.0 GHz (typical), 19.4 GHz under the slow row, and under the static
-       divider's 65.1 and 89.5 GHz (doc/results/divider_rate.md). The clock nets carry 53 and 50 fF of
+       at 55.6 GHz (slow) and 83.0 GHz (typical), 19.4 GHz under the slow row and under the static
+       divider's. The clock nets carry 53 and 50 fF of
        extracted wiring against 14.5 fF in the static divider, 19.7 fF of it between CLK and CLK_N,
        mostly the two parallel Metal4 lines inside each HLO latch that join its read and latch clock
        pairs. At 60 GHz CLK - CLK_N at the latches swings half as far as in the static divider. The
        compact latch of R32 removed those lines, and the block still misses both rows
        (``ecl:spec:hlo_high_rate_slow``, ``ecl:spec:hlo_high_rate_typ``).
    * - R30
-     - The budget lines summed to the whole 50 minutes, with no line for installs or OpenROAD.
+     - The budget lines summed to the whole CI line, with no line for installs or OpenROAD.
      - low
-     - New lines: installs 1, layout, lclayout and OpenROAD 4, characterisation 6, pytest 2, signoff ecl
-       28, cmos 5, slice 4 minutes.
-     - ``.ci/run`` prints each step's time; the README's budget table holds the last run.
+     - New lines for installs, for layout with lclayout and OpenROAD, for characterisation, for pytest
+       and for the signoff run of each configuration.
+     - ``.ci/run`` prints each step's time. The README's budget table gives each line beside the last
+       run. The lines of the cmos and slice runs (5 and 4 minutes) wait for their configurations.
 
 Fourth round
 ------------
 
 After both dividers landed, a CI run on two cores, a probe of the extracted blocks and a timing of
-signoff's own decks found three faults in the plan, and a reviewer's reading of the changed plan added
-five more. R33, R36 and R37 are covered by the redrawn sink and the budget figures, and R31, R32, R34 and
+signoff's own decks found three faults in the design, and a reviewer's reading of the changed design
+added five more. R33, R36 and R37 are covered by the redrawn sink and the budget figures, and R31, R32, R34 and
 R38 by the compact HLO latch of commit 047f5ec, the wiring bench and the hold bench's write from rest. R35
 waits for the upset bench.
 
@@ -409,7 +409,7 @@ waits for the upset bench.
        hold.edge_over_margin_estimate.
      - Bench ``hold`` prints hold.edge_over_margin_estimate, the edge bisected from rest over the margin
        estimate, and row hold_edge holds at the three corners. Row hold_estimate_hand holds the estimate
-       within 9 % of its hand value of 0.842 mA at 27 C. The figures are in the hold tables of
+       against its hand value (README, Hold test). The figures are in the hold tables of
        doc/results/divider_rate.md.
    * - R32
      - The HLO block carries three to four times the static block's wiring load on its clock nets, so
@@ -418,13 +418,12 @@ waits for the upset bench.
      - ph_ecl_latch_hlo is redrawn narrower with its clock pairs side by side, under rows hlo_wiring and
        static_wiring.
      - ph_ecl_latch_hlo is 81.60 um wide (84.48 um before), with each clock joining the bases of two
-       neighbouring devices on Metal1, and the block's clock trunks run apart. Bench ``wiring`` gives
-       the HLO block 1.065 to 1.139 times the static block's load on each of the six nets (row
-       hlo_wiring) and the static block 17.97 fF at most (row static_wiring), in the net-load table of
-       doc/results/divider_rate.md. In the ``make study`` run of commit 2a85c1b its highest rate at
-       code 6 rose from 83.0 to 90.0 GHz at the typical corner and from 55.6 to 61.6 GHz at the slow
-       corner, against 89.5 and 65.1 GHz for the static divider, so rows hlo_high_rate_typ and
-       hlo_high_rate_slow still miss (``ecl:spec:hlo_high_rate_typ``, ``ecl:spec:hlo_high_rate_slow``).
+       neighbouring devices on Metal1, and the block's clock trunks run apart. Bench ``wiring`` holds
+       the HLO block's load on each of the six nets within row hlo_wiring and the static block within
+       row static_wiring (the net-load table of doc/results/divider_rate.md). Its highest rate at code
+       6 rose above that of R29 at both corners (the rate table of doc/results/divider_rate.md), and
+       rows hlo_high_rate_typ and hlo_high_rate_slow still miss (``ecl:spec:hlo_high_rate_typ``,
+       ``ecl:spec:hlo_high_rate_slow``).
    * - R33
      - signoff's logic transient of ph_divider_hlo took 156 s against 10 s for ph_divider_static, at 11
        Newton iterations a time point against 3, and CI took 52 min on two cores.
@@ -452,20 +451,20 @@ waits for the upset bench.
      - The hold tables of doc/results/divider_rate.md give both edges and the codes that hold after
        each write. The upset bench is not built yet (``design:study:upset``).
    * - R36
-     - With the HLO cost halved, the budget lines still came to about 64 min against the requirements'
-       60.
+     - With the HLO cost halved, the budget lines still came to about 64 min against the project's
+       limit of 60.
      - high
      - Four cuts: the HLO switch fingers (R33), the hold bisection from rest only in CI, upset charges
        bisected to 10 % in CI, and the prescaler latches' Liberty as a later view. ``make`` leaves out
        the chain rows and the study.
      - The README's budget table times a CI run on two cores step by step, with signoff's checks apart
-       (``study/timing.py``). The other three cuts come with their parts.
+       (``python3 -m study.timing``). The other three cuts come with their parts.
    * - R37
      - A ratio of 2 on signoff's logic run cannot be reached by redrawing the switches.
      - medium
      - The ratio lines apply to the edge bench's 80-cycle transient at 1 GHz.
-     - Rows budget_wall and budget_iterations on bench ``edges``. ``study/timing.py`` prints the logic
-       runs' ratio, which is not held to 2.
+     - Rows budget_wall and budget_iterations on bench ``edges``. ``python3 -m study.timing`` prints
+       the logic runs' ratio, which is not held to 2.
    * - R38
      - Row hlo_wiring could be met by making the static block worse, counted a capacitor between CLK and
        CLK_N once, and read a missing net as zero.
@@ -575,5 +574,5 @@ pieces of each netlist joined into their ports, the redrawn block took 50.7 s ag
 its switches replaced by resistors as well, 40.4 s. The supply mesh, whose pieces are 123 equations of
 the HLO block against 73 of the static block, and the 40 npn13G2, 30 resistors (28 rppd and 2 rhigh) and 14 switch fingers
 against 30 npn13G2 and 18 resistors, make up the remaining ratio. The compact HLO block of
-R32 did not cut the matrix: in the CI run of commit c8fbb41 it has 954 equations against 949, and its 1 GHz
-transient in bench ``edges`` took 65 to 76 s, 2.11 to 2.17 times the static divider's on two cores.
+R32 did not cut the matrix. In the CI run of commit c8fbb41 it has 954 equations against 949. The time of
+its 1 GHz transient in bench ``edges`` on two cores is in the README's budget table.

@@ -1,7 +1,6 @@
 # Static and HLO dividers side by side
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
@@ -18,34 +17,21 @@ HOLD_FIGURES = ("bound_ma", "degenerated_ma", "margin_estimate_ma",
                   ("edge_ma", "edge_over_bound", "edge_over_degenerated", "edge_over_margin_estimate")))
 # latch current of one unit of the sink
 HOLD_UNIT_MA = 0.25
+HOLD_RECORD = "commit.txt"
 
 
 def load_sweep(path):
     """Each corner's sweep and reference figures of one rate.py run."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no sweep at {path}: run make study first")
-    try:
-        found = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path} does not parse: {error}") from None
+    found = rate.load_runs(path)
     for corner, result in found.items():
-        if not result.get("reference") or "sweep" not in result:
+        if not isinstance(result, dict) or not result.get("reference") or "sweep" not in result:
             raise BenchError(f"{path}: {corner} has no sweep or no reference figures")
     return found
 
 
 def load_ideal(path):
     """Each corner's ideal-clock highest rate of one rate.py --ideal-clock run, with the cell and SEL it ran at."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no ideal-clock run at {path}: run make study first")
-    try:
-        found = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path} does not parse: {error}") from None
-    if not isinstance(found, dict) or not found:
-        raise BenchError(f"{path} holds no corner")
+    found = rate.load_runs(path, "ideal-clock run")
     for corner, result in found.items():
         if not isinstance(result, dict) or "buffered" not in result or "cell" not in result:
             raise BenchError(f"{path}: {corner} has no ideal-clock highest rate")
@@ -143,6 +129,24 @@ def hold_figures(folder, corner):
     return found
 
 
+def hold_commit(folder):
+    """The commit that a signoff sim run of the hold bench was made at, from the record that make study-hold
+    writes beside it once the run ends."""
+    folder = Path(folder)
+    logs = [log.stat().st_mtime for log in (folder / "spec/hold").glob("*/command.log")]
+    if not logs:
+        raise BenchError(f"no hold run at {folder / 'spec/hold'}")
+    record = folder / HOLD_RECORD
+    if not record.is_file():
+        raise BenchError(f"{record} is missing, so the hold run's commit is not known (make study-hold writes it)")
+    if record.stat().st_mtime < max(logs):
+        raise BenchError(f"{record} is older than the hold run in {folder}, so it does not name that run's commit")
+    found = record.read_text().strip()
+    if not found:
+        raise BenchError(f"{record} names no commit")
+    return found
+
+
 def code_ma(sel):
     return drive.code(sel) * HOLD_UNIT_MA
 
@@ -150,11 +154,6 @@ def code_ma(sel):
 def held_codes(edge_ma, sels):
     """The SEL settings whose nominal latch current reaches a hold edge."""
     return [sel for sel in sels if code_ma(sel) >= edge_ma]
-
-
-def listed(words):
-    words = [str(word) for word in words]
-    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def hold_lines(hold, corners, sels, commit):
@@ -173,8 +172,8 @@ def hold_lines(hold, corners, sels, commit):
         found = hold[corner]
         lines.append(f"| {corner} | {found['bound_ma']:.3f} | {found['degenerated_ma']:.3f} | "
                      f"{found['margin_estimate_ma']:.3f} |")
-    lines += ["", f"A code holds where its nominal latch current reaches the edge. Codes {listed(codes)} give "
-              f"{listed(f'{code_ma(sel):.2f}' for sel in sels)} mA at {HOLD_UNIT_MA} mA a unit of the sink. The sink's "
+    lines += ["", f"A code holds where its nominal latch current reaches the edge. Codes {rate.listed(codes)} give "
+              f"{rate.listed(f'{code_ma(sel):.2f}' for sel in sels)} mA at {HOLD_UNIT_MA} mA a unit of the sink. The sink's "
               "own current differs from these by a few percent.", "",
               "| corner | write | hold edge (mA) | over VT / RL | over 2 VT / (RL - RE) | over the margin estimate | "
               "codes that hold |", "|---|---|---|---|---|---|---|"]
@@ -194,7 +193,7 @@ def hold_lines(hold, corners, sels, commit):
                                     (stressed - rest, "after the stressed write", "from rest")):
             if only:
                 numbers = [drive.code(sel) for sel in sels if sel in only]
-                sentences.append(f"At {corner}, code{'s' * (len(numbers) > 1)} {listed(numbers)} "
+                sentences.append(f"At {corner}, code{'s' * (len(numbers) > 1)} {rate.listed(numbers)} "
                                  f"hold{'s' * (len(numbers) == 1)} {first} but not {second}.")
     lines += ["", " ".join(sentences) or "Every code holds after both writes alike at every corner.", ""]
     return lines
@@ -230,42 +229,68 @@ def _boundary(entry, side):
     return None if found is None else rate.Boundary(**found)
 
 
-def report(static, hlos, hold, corners, out, made_by, loads):
-    lines = ["# Static and HLO divider rates", "",
-             f"Written by `{made_by['command']}`. The static divider's sweep ran at commit {made_by['static']}, and the HLO "
-             f"divider's at commit {made_by['hlo']}, both on the same ph_ecl_clock_buffer and with the same edge count: "
-             "exactly 32 rising edges of Y - Y_N (+50 mV after -50 mV) in 64 input cycles after 16 of settling, a 400 mV "
-             "peak-to-peak sine at A, each boundary bisected to 1 %. Swing, core current and delay are read at 10 GHz. "
-             "The core current is the emitter current of both read tails and, in the HLO divider, of both sinks at the "
-             "operating point. The gain column is the highest rate per mA of core current over the static divider's at "
-             "that corner, which sets both dividers to equal core current on the assumption that the rate scales with it.",
+def fastest(hlos, corner):
+    """The HLO divider's greatest highest rate at a corner over its codes, and the codes that reach it."""
+    found = {sel: _boundary(result[corner], "highest") for sel, result in hlos.items() if corner in result}
+    reached = [boundary for boundary in found.values() if boundary]
+    if not reached:
+        return None, []
+    best = max(reached, key=lambda boundary: boundary.rate)
+    return best, [drive.code(sel) for sel, boundary in found.items() if boundary and boundary.rate == best.rate]
+
+
+def headline(static, hlos):
+    """The sentences that open the page, each corner's highest rate of both dividers."""
+    sentences = []
+    for corner, entry in static.items():
+        best, codes = fastest(hlos, corner)
+        hlo = (f"{rate.describe(best, 'highest')} at code{'s' * (len(codes) > 1)} {rate.listed(codes)}" if best
+               else "none at any code")
+        sentences.append(f"At {corner} the highest rate is {rate.describe(_boundary(entry, 'highest'), 'highest')} "
+                         f"for the static divider and {hlo} for the HLO divider.")
+    return " ".join(sentences)
+
+
+def sweeps_ran(made_by):
+    if made_by["static"] == made_by["hlo"]:
+        return f"Both sweeps ran at commit {made_by['static']}"
+    return f"The static divider's sweep ran at commit {made_by['static']}, and the HLO divider's at commit {made_by['hlo']}"
+
+
+def report(static, hlos, hold, corners, out, command, made_by, loads):
+    lines = ["# Static and HLO divider rates", "", headline(static, hlos), "",
+             "| divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | highest rate, ideal clock | gain at equal core current |",
+             "|---|---|---|---|---|---|---|---|---|---|", *rows(static, hlos), "",
+             f"{sweeps_ran(made_by)}, on the same ph_ecl_clock_buffer and with the same edge count. {rate.passing_rule()} "
+             f"Each boundary is bisected to {rate.TOLERANCE * 100:g} %, and swing, core current and delay are read at "
+             f"{rate.REFERENCE_RATE / 1e9:g} GHz. The core current is the emitter current of both read tails and, in the "
+             "HLO divider, of both sinks at the operating point. The gain column is the highest rate per mA of core "
+             "current over the static divider's at that corner, which sets both dividers to equal core current on the "
+             "assumption that the rate scales with it.",
              "",
              f"The ideal-clock column is the highest rate bisected again with the clock buffer's two output followers and "
              f"their pull-downs taken out of the block, and clk and clk_n driven through {rate.IDEAL_OHM} ohm by sines in "
              f"antiphase between the settled levels that the buffer delivers at {rate.REFERENCE_RATE / 1e9:g} GHz at that "
              f"corner. Its bracket runs from the buffered highest rate, which must pass, up to a factor of {rate.IDEAL_SPAN:g} "
-             "above it.",
+             f"above it. These runs were made at commit {made_by['ideal']}.",
              "",
-             "The reference letter's static divider used transistors of the clock pair's size throughout, while its HLO "
-             "divider had read and latch pairs of half that size. Here the read and latch pairs of both latches are sized "
-             "alike (Nx = 1), so the comparison holds the sizing fixed.", "",
-             "| divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | highest rate, ideal clock | gain at equal core current |",
-             "|---|---|---|---|---|---|---|---|---|---|", *rows(static, hlos), "",
+             "In 11.8 GHz GaInP/GaAs HBT dynamic frequency divider using HLO-FF technique (Microwave and Optical "
+             "Technology Letters 50, 2008, section 3) the static divider used transistors of the clock pair's size "
+             "throughout, while the HLO divider had read and latch pairs of half that size. Here the read and latch pairs "
+             "of both latches are sized alike (Nx = 1), so the comparison holds the sizing fixed.", "",
              *load_lines(*loads), "",
-             *hold_lines(hold, corners, list(hlos), made_by["hold"])]
-    lines += ["![highest rate against Ilatch / Iread](divider_rate.png)", ""]
+             *hold_lines(hold, corners, list(hlos), made_by["hold"]),
+             "![highest rate against Ilatch / Iread](divider_rate.png)", *rate.generated_by(command, "divider_rate.png")]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "divider_rate.md").write_text("\n".join(lines))
-    plot(static, hlos, out / "divider_rate.png", made_by["command"])
+    label = (f"sweeps at commit {made_by['static']}" if made_by["static"] == made_by["hlo"]
+             else f"static sweep at commit {made_by['static']}, HLO sweeps at commit {made_by['hlo']}")
+    plot(static, hlos, out / "divider_rate.png", command, label)
 
 
-def plot(static, hlos, path, command):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 3.5))
+def plot(static, hlos, path, command, label):
+    figure, axes = rate.new_plot()
     for number, corner in enumerate(static):
         colour = f"C{number}"
         points = sorted((ratio(sel), highest_ghz(found[corner])) for sel, found in hlos.items() if corner in found)
@@ -277,13 +302,13 @@ def plot(static, hlos, path, command):
     axes.set_ylabel("highest rate (GHz)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Description": f"Generated by {command}; do not edit"})
-    plt.close(figure)
+    rate.save_plot(figure, path, command, label)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Table and plot of both dividers' rates and the HLO latch's hold edge.")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(description="Table and plot of both dividers' rates and the HLO latch's hold edge, "
+                                     "written from stored runs.")
     parser.add_argument("--static", required=True, help="rate.py JSON of the static divider")
     parser.add_argument("--hlo", action="append", required=True, help="rate.py JSON of the HLO divider at one code, once a code")
     parser.add_argument("--hold", required=True, help="--out folder of a signoff sim run of the hold bench with "
@@ -294,6 +319,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/results")
     args = parser.parse_args(argv)
     try:
+        # read the sweeps, one code an HLO file
         static = load_sweep(args.static)
         hlos = {}
         for path in args.hlo:
@@ -303,16 +329,21 @@ def main(argv=None):
                 raise BenchError(f"{path}: the HLO sweeps name SEL {sorted(map(str, sels))}, not one code")
             hlos[sels.pop()] = found
         hlos = dict(sorted(hlos.items(), key=lambda item: -drive.code(item[0])))
-        attach_ideal([static, *hlos.values()], [load_ideal(path) for path in args.ideal])
+
+        # attach the ideal-clock runs, the net loads and the hold edges
+        ideals = [load_ideal(path) for path in args.ideal]
+        attach_ideal([static, *hlos.values()], ideals)
         loads = block_loads([static, *hlos.values()])
         hold = {corner: hold_figures(args.hold, corner) for corner in args.corners}
-        commits = {entry["commit"] for found in hlos.values() for entry in found.values()}
-        made_by = {"command": "make study", "static": ", ".join(sorted({entry["commit"] for entry in static.values()})),
-                   "hlo": ", ".join(sorted(commits)), "hold": rate.commit()}
-        report(static, hlos, hold, args.corners, args.out, made_by, loads)
+
+        # name each run by the commit it was made at
+        made_by = {"static": rate.commits(static.values()),
+                   "hlo": rate.commits(entry for found in hlos.values() for entry in found.values()),
+                   "ideal": rate.commits(entry for _, found in ideals for entry in found.values()),
+                   "hold": hold_commit(args.hold)}
+        report(static, hlos, hold, args.corners, args.out, rate.command_line("study.compare", argv), made_by, loads)
     except BenchError as error:
-        print(f"compare: {error}", file=sys.stderr)
-        return 1
+        return rate.failure("compare", error)
     print(f"wrote {Path(args.out) / 'divider_rate.md'} and .png")
     return 0
 

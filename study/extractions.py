@@ -47,7 +47,79 @@ def difference(old, new):
     return f"{(new - old) / old * 100:+.1f} %"
 
 
+def measure(args):
+    """RL from VCC to SQ, its rppd device and wiring, and the capacitance on SQ, in both netlists."""
+    conditions = rate.conditions_from(args.sim, CORNER)
+    figures = {}
+    for source, path in (("signoff", args.signoff_netlist), ("klayout-pex", args.pex_netlist)):
+        netlist = pex.load_netlist(path, CELL)
+        folder = pex.OUTPUT / f"{CELL}.values" / source
+
+        def device_ohms(devices):
+            return elements.resistances(conditions, devices, folder)
+
+        net = follower_base(netlist)
+        load = pex.load_resistance(netlist, "VCC", net, device_ohms)
+        figures[source] = {"rl": load.total_ohms, "device": load.device_ohms, "wiring": load.wiring_ohms,
+                           "c": pex.net_capacitance(netlist, net) * 1e15, "net": net}
+    return figures
+
+
+def load_figures(path):
+    """The figures that measure stored, with the commit they were measured at."""
+    path = Path(path)
+    if not path.is_file():
+        raise pex.PexError(f"no measured figures at {path}: run python3 -m study.extractions first")
+    try:
+        stored = json.loads(path.read_text())
+        for source in ("signoff", "klayout-pex"):
+            if set(stored[source]) != {"rl", "device", "wiring", "c", "net"}:
+                raise KeyError(source)
+        if not stored["commit"]:
+            raise KeyError("commit")
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise pex.PexError(f"{path} holds no figures of both netlists and their commit") from None
+    return stored
+
+
+def page(stored, rates, command):
+    """The comparison as Markdown lines."""
+    def rate_text(found):
+        value, beyond, _ = found
+        return f"above {value / 1e9:.2f} (the grid's end)" if beyond else f"{value / 1e9:.2f}"
+
+    def rate_words(found):
+        return rate.describe(rate.Boundary(found[0], beyond_grid=found[1]), "highest")
+
+    old, new = stored["signoff"], stored["klayout-pex"]
+    first_rate, second_rate = rates["signoff"][0], rates["klayout-pex"][0]
+    made = {source: found[2] for source, found in rates.items()}
+    sweeps = (f"Both sweeps ran at commit {made['signoff']}" if made["signoff"] == made["klayout-pex"]
+              else f"The signoff sweep ran at commit {made['signoff']} and the klayout-pex sweep at commit {made['klayout-pex']}")
+    rows = [("RL, VCC to SQ (ohm)", old["rl"], new["rl"]), ("of which the rppd device (ohm)", old["device"], new["device"]),
+            ("of which wiring in series (ohm)", old["wiring"], new["wiring"]), ("capacitance on SQ (fF)", old["c"], new["c"])]
+    lines = [f"# {CELL} under two extractions", "",
+             f"At {CORNER} the highest rate is {rate_words(rates['klayout-pex'])} with the klayout-pex netlist and "
+             f"{rate_words(rates['signoff'])} with the signoff netlist ({difference(first_rate, second_rate)}).", "",
+             "| figure | signoff | klayout-pex | difference |", "|---|---|---|---|"]
+    for label, first, second in rows:
+        change = difference(first, second) if first else "none"
+        lines.append(f"| {label} | {first:.3f} | {second:.3f} | {change} |")
+    lines += [f"| highest rate (GHz) | {rate_text(rates['signoff'])} | {rate_text(rates['klayout-pex'])} | "
+              f"{difference(first_rate, second_rate)} |", "",
+              f"{sweeps}, and RL and the capacitance were measured at commit {stored['commit']}. The signoff netlist is "
+              "Magic's RC extraction that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in "
+              "capacitance mode, because its resistance pass has no model of the npn13G2 emitter window, so it holds no "
+              f"wiring resistance. SQ, the slave's Q output, is the base of the output follower into Y (named {old['net']} "
+              f"and {new['net']} in the two netlists). Each rppd is simulated alone at 0.1 V under the header of signoff's "
+              f"sim run that the sweep used. The highest rate is the rate sweep's upper boundary, bisected to "
+              f"{rate.TOLERANCE * 100:g} %, with the klayout-pex netlist swapped in for the divider and everything else "
+              "unchanged."]
+    return lines + rate.generated_by(command)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(description="RL, a node capacitance and the highest rate under both extractions.")
     parser.add_argument("--signoff-sweep", default="build/study/rate/static_rate.json")
     parser.add_argument("--pex-sweep", default="build/study/pex/static_rate_pex.json")
@@ -55,53 +127,32 @@ def main(argv=None):
     parser.add_argument("--pex-netlist", default=f"build/pex/{CELL}.spice")
     parser.add_argument("--out", default="doc/results/static_pex.md")
     parser.add_argument("--sim", default="build/study/sim", help="--out folder of the signoff sim run that the sweep used")
+    parser.add_argument("--figures", default="build/study/pex/static_pex.json",
+                        help="where the measured figures of both netlists are stored with their commit")
+    parser.add_argument("--render", action="store_true",
+                        help="write the page again from the stored figures and sweeps, simulating nothing")
     args = parser.parse_args(argv)
-    # ngspice finds the kit's compiled models through the start-up file that signoff wrote
-    os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
+    command = rate.command_line("study.extractions", argv)
     try:
-        conditions = rate.conditions_from(args.sim, CORNER)
-        figures = {}
-        for source, path in (("signoff", args.signoff_netlist), ("klayout-pex", args.pex_netlist)):
-            netlist = pex.load_netlist(path, CELL)
-            folder = pex.OUTPUT / f"{CELL}.values" / source
+        # measure both netlists and store the figures with their commit
+        if not args.render:
+            # ngspice finds the kit's compiled models through the start-up file that signoff wrote
+            os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
+            made_at = rate.commit()
+            figures = measure(args)
+            Path(args.figures).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.figures).write_text(json.dumps(figures | {"commit": made_at, "command": command}, indent=1))
+            print(f"wrote {args.figures}")
 
-            def device_ohms(devices):
-                return elements.resistances(conditions, devices, folder)
-
-            net = follower_base(netlist)
-            load = pex.load_resistance(netlist, "VCC", net, device_ohms)
-            figures[source] = {"rl": load.total_ohms, "device": load.device_ohms, "wiring": load.wiring_ohms,
-                               "c": pex.net_capacitance(netlist, net) * 1e15, "net": net}
+        # write the page from what was stored
+        stored = load_figures(args.figures)
         rates = {"signoff": highest(args.signoff_sweep), "klayout-pex": highest(args.pex_sweep)}
     except (pex.PexError, BenchError, OSError) as error:
-        print(f"extractions: {error}", file=sys.stderr)
-        return 1
-
-    def rate_text(found):
-        value, beyond, _ = found
-        return f"above {value / 1e9:.4g} (the grid's end)" if beyond else f"{value / 1e9:.4g}"
-
-    old, new = figures["signoff"], figures["klayout-pex"]
-    rows = [("RL, VCC to SQ (ohm)", old["rl"], new["rl"]), ("of which the rppd device (ohm)", old["device"], new["device"]),
-            ("of which wiring in series (ohm)", old["wiring"], new["wiring"]), ("capacitance on SQ (fF)", old["c"], new["c"])]
-    lines = [f"# {CELL} under two extractions", "",
-             f"Written by `make study` at commit {rate.commit()}, at {CORNER}, from sweeps run at commit "
-             f"{rates['signoff'][2]} (signoff) and {rates['klayout-pex'][2]} (klayout-pex). The signoff netlist is Magic's RC extraction "
-             "that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in capacitance mode, "
-             "because its resistance pass has no model of the npn13G2 emitter window, so it holds no wiring resistance. "
-             f"SQ, the slave's Q output, is the base of the output follower into Y (named {old['net']} and {new['net']} "
-             "in the two netlists). Each rppd is simulated alone at 0.1 V under the header of signoff's sim run that the sweep used. The highest rate is the rate sweep's upper boundary, bisected to 1 %, "
-             "with the klayout-pex netlist swapped in for the divider and everything else unchanged.", "",
-             "| figure | signoff | klayout-pex | difference |", "|---|---|---|---|"]
-    for label, first, second in rows:
-        change = difference(first, second) if first else "none"
-        lines.append(f"| {label} | {first:.3f} | {second:.3f} | {change} |")
-    first_rate, second_rate = rates["signoff"][0], rates["klayout-pex"][0]
-    lines.append(f"| highest rate (GHz) | {rate_text(rates['signoff'])} | {rate_text(rates['klayout-pex'])} | "
-                 f"{difference(first_rate, second_rate)} |")
+        return rate.failure("extractions", error)
+    lines = page(stored, rates, command)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
+    out.write_text("\n".join(lines))
     print("\n".join(lines))
     return 0
 

@@ -5,17 +5,17 @@ import json
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
 from benches import current, divider, elements, spice
 from benches.spice import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
 GRID_GHZ = (0.125, 128.0)
 GRID_POINTS = 11
 TOLERANCE = 0.01
@@ -31,6 +31,7 @@ IDEAL_OHM = 10
 # the ideal clock's bracket runs from the buffered highest rate to this multiple of it
 IDEAL_SPAN = 2.0
 IDEAL_NETLIST = "cells_ideal_clock.spice"
+TITLE = "Static divider rates"
 
 
 @dataclass
@@ -400,21 +401,30 @@ def ideal_clock(args, corner, sweeps):
             "cell": args.cell, "sel": args.sel, "netlist": conditions["netlist"]}
 
 
-def ideal_sweeps(args, made_at):
+def ideal_sweeps(args, made_at, command):
     """The ideal clock's highest rate at every corner, written beside the buffered sweep's JSON."""
     path = Path(args.work) / f"{args.name}.json"
-    if not path.is_file():
-        raise BenchError(f"no buffered sweep at {path}: run the sweep without --ideal-clock first")
-    try:
-        sweeps = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path} does not parse: {error}") from None
+    sweeps = load_runs(path, "buffered sweep", "run the sweep without --ideal-clock first")
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(args.corners)))) as pool:
         found = dict(zip(args.corners, pool.map(lambda corner: ideal_clock(args, corner, sweeps), args.corners)))
     out = path.with_name(f"{args.name}_ideal.json")
-    out.write_text(json.dumps({corner: entry | {"commit": made_at, "command": "make study"}
+    out.write_text(json.dumps({corner: entry | {"commit": made_at, "command": command}
                                for corner, entry in found.items()}, indent=1))
     print(f"wrote {out}")
+
+
+def load_runs(path, what="sweep", hint="run make study first"):
+    """The corners of a JSON file that this module wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no {what} at {path}: {hint}")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} does not parse: {error}") from None
+    if not isinstance(found, dict) or not found:
+        raise BenchError(f"{path} holds no corner")
+    return found
 
 
 def reference(conditions, folder, cell=divider.STATIC, sel=None):
@@ -472,34 +482,86 @@ def net_named(circuit, name):
     return found[0]
 
 
+def git(*args):
+    """The output of a git command in the project, None where git fails."""
+    try:
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+
+
 def commit():
     """The commit that the study ran on, marked when the tree has changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
+    head, dirty = git("rev-parse", "--short", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
+    if head is None or dirty is None:
         return "unknown (git failed)"
     return head + (" with uncommitted changes" if dirty else "")
 
 
+def failure(program, error):
+    """Print why a program stopped, and return its exit status."""
+    print(f"{program}: {error}", file=sys.stderr)
+    return 1
+
+
+def commits(entries):
+    """The commit or commits that the corners of stored runs record, in words."""
+    found = {entry.get("commit") if isinstance(entry, dict) else None for entry in entries}
+    if not found or None in found or "" in found:
+        raise BenchError("a stored run records no commit")
+    return listed(sorted(found))
+
+
+def listed(words):
+    words = [str(word) for word in words]
+    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def command_line(module, argv):
+    """The command that ran a module, in the form that the Makefile uses."""
+    return shlex.join(["python3", "-m", module, *argv])
+
+
+def ghz(rate):
+    return f"{rate / 1e9:.2f} GHz"
+
+
 def describe(boundary, side, grid=None, end="the grid's end"):
     if boundary is None:
-        return f"none from {grid[0] / 1e9:.4g} to {grid[-1] / 1e9:.4g} GHz (the grid's ends)" if grid else "none"
+        return f"none from {grid[0] / 1e9:.2f} to {ghz(grid[-1])} (the grid's ends)" if grid else "none"
     if boundary.beyond_grid:
         word = "below" if side == "lowest" else "above"
-        return f"{word} {boundary.rate / 1e9:.4g} GHz ({end})"
-    return f"{boundary.rate / 1e9:.4g} GHz"
+        return f"{word} {ghz(boundary.rate)} ({end})"
+    return ghz(boundary.rate)
+
+
+def passing_rule():
+    """The sentence that says when a rate passes, from the bench's own settings."""
+    hysteresis = f"{divider.HYSTERESIS * 1e3:.0f} mV"
+    return (f"A rate passes when exactly {divider.EXPECTED} rising edges of Y - Y_N (+{hysteresis} after -{hysteresis}) "
+            f"fall in {divider.COUNT_CYCLES} input cycles after {divider.SETTLE_CYCLES} of settling, with a "
+            f"{divider.SWING_PP * 1e3:.0f} mV peak-to-peak sine at A.")
+
+
+def highest_rates(results):
+    """The sentence that gives the highest rate at every corner."""
+    found = [f"{describe(result['sweep'].highest, 'highest')} at {corner}"
+             for corner, result in results.items() if result["sweep"].highest]
+    missing = [corner for corner, result in results.items() if not result["sweep"].highest]
+    sentences = [f"The highest rate is {listed(found)}."] if found else []
+    if missing:
+        sentences.append(f"No rate passes at {listed(missing)}.")
+    return " ".join(sentences)
+
+
+def generated_by(command, image=None):
+    page = f"This page and {image} are" if image else "This page is"
+    return ["", f"{page} generated from the stored runs by the command below.", "", "```", command, "```", ""]
 
 
 def report(results, command, out, title, name, grid, made_at):
     """The table as Markdown and the plot of edge-count error against rate."""
-    lines = [f"# {title}", "",
-             f"Written by `{command}` at commit {made_at}. A rate passes when exactly {divider.EXPECTED} rising edges "
-             f"of Y - Y_N (+{divider.HYSTERESIS * 1e3:.0f} mV after -{divider.HYSTERESIS * 1e3:.0f} mV) fall in "
-             f"{divider.COUNT_CYCLES} input cycles after {divider.SETTLE_CYCLES} of settling, with a 400 mV peak-to-peak "
-             f"sine at A. The grid runs from {grid[0] / 1e9:.4g} to {grid[-1] / 1e9:.4g} GHz in {len(grid)} points, and each "
-             f"boundary is bisected to {TOLERANCE * 100:g} %. Swing, supply current and delay are read at "
-             f"{REFERENCE_RATE / 1e9:g} GHz.", "",
+    lines = [f"# {title}", "", highest_rates(results), "",
              "| corner | swing of Y (mV) | supply (mA) | A falling to output (ps) | lowest rate | highest rate | smallest output peak at the highest rate (mV) |",
              "|---|---|---|---|---|---|---|"]
     for corner, result in results.items():
@@ -510,9 +572,14 @@ def report(results, command, out, title, name, grid, made_at):
                         else "not run | not run | not run")
         lines.append(f"| {corner} | {at_reference} | "
                      f"{describe(sweep_result.lowest, 'lowest', grid)} | {describe(sweep_result.highest, 'highest', grid)} | {peak} |")
+    lines += ["", f"The sweep ran at commit {made_at}. {passing_rule()} The grid runs from {grid[0] / 1e9:.4g} to "
+              f"{grid[-1] / 1e9:.4g} GHz in {len(grid)} points, and each boundary is bisected to {TOLERANCE * 100:g} %. "
+              f"Swing, supply current and delay are read at {REFERENCE_RATE / 1e9:g} GHz."]
     checked = {corner: result["reference"] for corner, result in results.items() if result["reference"]}
     if checked:
         lines += checks(checked)
+
+    # list the holes and the runs that stopped
     notes = []
     for corner, result in results.items():
         sweep_result = result["sweep"]
@@ -520,17 +587,17 @@ def report(results, command, out, title, name, grid, made_at):
             notes.append(f"At {corner} no grid point passed.")
         if sweep_result.holes:
             notes.append(f"At {corner} grid points inside the passing range failed: "
-                         + ", ".join(f"{rate / 1e9:.4g} GHz" for rate in sweep_result.holes) + ".")
+                         + ", ".join(ghz(rate) for rate in sweep_result.holes) + ".")
         failed = [point for point in sweep_result.points if point.edges is None]
         for point in failed:
-            notes.append(f"At {corner} the run at {point.rate / 1e9:.4g} GHz failed: {point.reason}")
+            notes.append(f"At {corner} the run at {ghz(point.rate)} failed: {point.reason}")
     if notes:
         lines += ["", *notes]
-    lines += ["", f"![edge-count error against rate]({name}.png)", ""]
+    lines += ["", f"![edge-count error against rate]({name}.png)", *generated_by(command, f"{name}.png")]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{name}.md").write_text("\n".join(lines))
-    plot(results, out / f"{name}.png", command)
+    plot(results, out / f"{name}.png", command, f"sweep at commit {made_at}")
 
 
 def checks(checked):
@@ -549,12 +616,26 @@ def checks(checked):
     return lines
 
 
-def plot(results, path, command):
+def new_plot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 3.5))
+    return plt.subplots(figsize=(6, 3.5))
+
+
+def save_plot(figure, path, command, label):
+    """Write a plot, with the runs that it shows named in its corner and the command in its metadata."""
+    import matplotlib.pyplot as plt
+
+    figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Description": f"Generated by {command} ({label}); do not edit"})
+    plt.close(figure)
+
+
+def plot(results, path, command, label):
+    figure, axes = new_plot()
     for corner, result in results.items():
         done = [point for point in result["sweep"].points if point.edges is not None]
         axes.plot([point.rate / 1e9 for point in done], [point.edges - divider.EXPECTED for point in done], "o-", label=corner, markersize=3)
@@ -566,46 +647,89 @@ def plot(results, path, command):
     axes.set_ylabel(f"rising edges - {divider.EXPECTED}")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Description": f"Generated by {command}; do not edit"})
-    plt.close(figure)
+    save_plot(figure, path, command, label)
+
+
+def sweep_from(record):
+    """A sweep again from its stored record."""
+    def boundary(found):
+        return None if found is None else Boundary(**found)
+    return Sweep(list(record["grid"]), [Point(**point) for point in record["points"]],
+                 boundary(record["lowest"]), boundary(record["highest"]), list(record["holes"]))
+
+
+def render(path, out, command, title=None):
+    """The page and plot of a stored sweep, from its JSON alone; returns the page."""
+    found = load_runs(path)
+    results = {}
+    for corner, entry in found.items():
+        try:
+            results[corner] = {"sweep": sweep_from(entry["sweep"]), "reference": entry["reference"]}
+        except (KeyError, TypeError) as error:
+            raise BenchError(f"{path}: {corner} holds no whole sweep ({error})") from None
+    grids = {tuple(result["sweep"].grid) for result in results.values()}
+    if len(grids) != 1:
+        raise BenchError(f"{path}: the corners ran on {len(grids)} grids, not one")
+    titles = {entry.get("title") for entry in found.values()} - {None}
+    name = Path(path).stem
+    report(results, command, out, title or (titles.pop() if len(titles) == 1 else TITLE), name, list(grids.pop()),
+           commits(found.values()))
+    return Path(out) / f"{name}.md"
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(description="Rate sweep of a divider on signoff's extracted netlists.")
-    parser.add_argument("--sim", required=True, help="--out folder of a signoff sim run of the edges bench")
-    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--sim", help="--out folder of a signoff sim run of the edges bench")
+    parser.add_argument("--corners", nargs="+")
     parser.add_argument("--out", default="doc/results")
     parser.add_argument("--name", default="static_rate")
     parser.add_argument("--work", default="build/study/rate")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--netlist", help="another extraction of the divider, swapped in for signoff's")
     parser.add_argument("--lowest-ghz", type=float, default=GRID_GHZ[0], help="leave out grid points below this rate")
-    parser.add_argument("--title", default="Static divider rates")
+    parser.add_argument("--title", help=f"the page's title, else the stored sweep's or '{TITLE}'")
     parser.add_argument("--cell", default=divider.STATIC, choices=sorted(current.CORES))
     parser.add_argument("--sel", help="SEL[3:0] of the HLO divider, as 1000 for code 6")
     parser.add_argument("--no-reference", action="store_true",
                         help="leave out the figures at the reference rate, which probe the signoff netlist's device names")
     parser.add_argument("--ideal-clock", action="store_true",
                         help="bisect the highest rate again with clk and clk_n driven by ideal sines, after the sweep of this --name")
+    parser.add_argument("--render", metavar="JSON",
+                        help="write the page and plot of a stored sweep again into --out, running no simulation")
     args = parser.parse_args(argv)
-    command = "make study"
+    command = command_line("study.rate", argv)
+
+    # write a stored sweep's page again
+    if args.render:
+        try:
+            page = render(args.render, args.out, command, args.title)
+        except BenchError as error:
+            return failure("study", error)
+        print(f"wrote {page} and .png")
+        return 0
+
+    if not args.sim or not args.corners:
+        parser.error("--sim and --corners are needed unless --render is given")
     made_at = commit()
     grid = [point for point in divider.log_grid(GRID_GHZ[0] * 1e9, GRID_GHZ[1] * 1e9, GRID_POINTS)
             if point >= args.lowest_ghz * 1e9 * (1 - 1e-9)]
     if len(grid) < 2:
-        print(f"study: fewer than two grid points at or above {args.lowest_ghz:g} GHz", file=sys.stderr)
-        return 1
+        return failure("study", f"fewer than two grid points at or above {args.lowest_ghz:g} GHz")
+
     # ngspice finds the kit's compiled models through the start-up file that signoff wrote
     os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
     os.environ["PDK"] = "ihp-sg13g2"
+
+    # bisect again with the ideal clock
     if args.ideal_clock:
         try:
-            ideal_sweeps(args, made_at)
+            ideal_sweeps(args, made_at, command)
         except BenchError as error:
-            print(f"study: {error}", file=sys.stderr)
-            return 1
+            return failure("study", error)
         return 0
+
+    # sweep every corner
     results = {}
     try:
         for corner in args.corners:
@@ -617,16 +741,21 @@ def main(argv=None):
             results[corner] = {"sweep": result, "netlist": conditions["netlist"],
                                "reference": None if args.no_reference else reference(conditions, folder, args.cell, args.sel)}
     except BenchError as error:
-        print(f"study: {error}", file=sys.stderr)
-        return 1
+        return failure("study", error)
+
+    # store the runs with their commit, then write the page from what was stored
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
-    (work / f"{args.name}.json").write_text(json.dumps(
+    path = work / f"{args.name}.json"
+    path.write_text(json.dumps(
         {corner: {"sweep": asdict(result["sweep"]), "reference": result["reference"], "commit": made_at, "cell": args.cell,
-                  "sel": args.sel, "command": command, "netlist": result["netlist"]}
+                  "sel": args.sel, "command": command, "title": args.title or TITLE, "netlist": result["netlist"]}
          for corner, result in results.items()}, indent=1))
-    report(results, command, args.out, args.title, args.name, grid, made_at)
-    print(f"wrote {Path(args.out) / args.name}.md and .png")
+    try:
+        page = render(path, args.out, command)
+    except BenchError as error:
+        return failure("study", error)
+    print(f"wrote {path}, {page} and .png")
     return 0
 
 

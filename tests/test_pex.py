@@ -7,13 +7,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-
 from study import pex
 from study.pex import PexError
 
-
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 def pieces():
     return pex.load_netlist(CASES / "pex_pieces.spice")
 

@@ -5,12 +5,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-
 from benches import divider
 from benches.spice import BenchError
 from study import compare, rate
 
+ROOT = Path(__file__).resolve().parents[1]
 GRID = divider.log_grid(1e9, 64e9, 7)
 
 
@@ -81,14 +80,14 @@ def test_lowest_grid_point_passing_is_beyond_the_grid():
     print("a divider that passes at the grid's lowest rate")
     result = rate.sweep(window(0, 45e9), GRID)
     assert result.lowest.beyond_grid and result.lowest.rate == GRID[0]
-    assert rate.describe(result.lowest, "lowest") == "below 1 GHz (the grid's end)"
+    assert rate.describe(result.lowest, "lowest") == "below 1.00 GHz (the grid's end)"
 
 
 def test_highest_grid_point_passing_is_beyond_the_grid():
     print("a divider that still passes at the grid's highest rate")
     result = rate.sweep(window(3e9, 1e12), GRID)
     assert result.highest.beyond_grid and result.highest.rate == GRID[-1]
-    assert rate.describe(result.highest, "highest") == "above 64 GHz (the grid's end)"
+    assert rate.describe(result.highest, "highest") == "above 64.00 GHz (the grid's end)"
 
 
 def test_nothing_passing_reports_no_boundary():
@@ -269,8 +268,8 @@ def test_report_without_reference_figures(tmp_path):
     result = rate.sweep(window(3e9, 45e9, failed=[GRID[6]]), GRID)
     rate.report({"typ_3p30V_27C": {"sweep": result, "reference": None}}, "make study", tmp_path, "Rates", "rates", GRID, "abc1234")
     text = (tmp_path / "rates.md").read_text()
-    assert "at commit abc1234" in text and "not run | not run | not run" in text
-    assert "the run at 64 GHz failed: ngspice stopped" in text
+    assert "The sweep ran at commit abc1234." in text and "not run | not run | not run" in text
+    assert "the run at 64.00 GHz failed: ngspice stopped" in text
     assert "Itail x RL" not in text and (tmp_path / "rates.png").stat().st_size > 0
 
 
@@ -382,7 +381,7 @@ def test_ideal_bracket_passing_at_its_top_is_beyond_it():
     print("an ideal clock that still divides at twice the buffered highest rate")
     boundary, points = rate.ideal_bracket(window(0, 1e12), 55e9)
     assert boundary.beyond_grid and boundary.rate == 110e9 and len(points) == 2
-    assert rate.describe(boundary, "highest", end="the bracket's end") == "above 110 GHz (the bracket's end)"
+    assert rate.describe(boundary, "highest", end="the bracket's end") == "above 110.00 GHz (the bracket's end)"
 
 
 def test_ideal_run_writes_its_own_netlist(tmp_path, fake_ngspice):
@@ -402,7 +401,7 @@ def test_ideal_run_without_the_buffered_sweep_fails(tmp_path):
     import argparse
     args = argparse.Namespace(work=str(tmp_path), name="hlo_code6", jobs=1, corners=["slow"])
     with pytest.raises(BenchError, match="no buffered sweep"):
-        rate.ideal_sweeps(args, "abc1234")
+        rate.ideal_sweeps(args, "abc1234", "python3 -m study.rate --ideal-clock")
 
 
 def test_ideal_run_of_another_code_fails(tmp_path):
@@ -414,7 +413,7 @@ def test_ideal_run_of_another_code_fails(tmp_path):
     args = argparse.Namespace(work=str(tmp_path), name="hlo_code6", jobs=1, corners=["slow"], sim=str(tmp_path),
                               cell="ph_divider_hlo", sel="1000", netlist=None)
     with pytest.raises(BenchError, match="not ph_divider_hlo at SEL 1000"):
-        rate.ideal_sweeps(args, "abc1234")
+        rate.ideal_sweeps(args, "abc1234", "python3 -m study.rate --ideal-clock")
 
 
 # side-by-side table of both dividers
@@ -559,7 +558,7 @@ def table_entry(cell, sel, highest=5e10, ideal=6e10):
 def test_table_gives_the_ideal_clock_rate():
     print("a table row of the static divider with its ideal-clock highest rate")
     (line,) = compare.rows({"slow": table_entry("ph_divider_static", None)}, {})
-    assert line == "| static | slow | 1.00 | 300.0 | 6.00 | 12.0 | below 1 GHz (the grid's end) | 50 GHz | 60 GHz |  |"
+    assert line == "| static | slow | 1.00 | 300.0 | 6.00 | 12.0 | below 1.00 GHz (the grid's end) | 50.00 GHz | 60.00 GHz |  |"
 
 
 def test_table_without_an_ideal_clock_rate_fails():
@@ -596,9 +595,10 @@ def test_ideal_run_of_a_sweep_without_a_highest_rate_runs_nothing(tmp_path, monk
     monkeypatch.setattr(rate, "conditions_from", lambda *args: {"netlist": "n.spice"})
     args = argparse.Namespace(work=str(tmp_path), name="hlo_code4", jobs=1, corners=["slow"], sim=str(tmp_path),
                               cell="ph_divider_hlo", sel="0101", netlist=None)
-    rate.ideal_sweeps(args, "abc1234")
+    rate.ideal_sweeps(args, "abc1234", "python3 -m study.rate --ideal-clock")
     written = json.loads((tmp_path / "hlo_code4_ideal.json").read_text())["slow"]
     assert written["highest"] is None and written["buffered"] is None and written["runs"] == 0
+    assert (written["commit"], written["command"]) == ("abc1234", "python3 -m study.rate --ideal-clock")
     assert compare.load_ideal(tmp_path / "hlo_code4_ideal.json")[0] == ("ph_divider_hlo", "0101")
 
 
@@ -612,7 +612,7 @@ def test_ideal_run_of_a_sweep_without_its_highest_entry_fails(tmp_path, monkeypa
     args = argparse.Namespace(work=str(tmp_path), name="hlo_code4", jobs=1, corners=["slow"], sim=str(tmp_path),
                               cell="ph_divider_hlo", sel="0101", netlist=None)
     with pytest.raises(BenchError, match="no highest rate at slow"):
-        rate.ideal_sweeps(args, "abc1234")
+        rate.ideal_sweeps(args, "abc1234", "python3 -m study.rate --ideal-clock")
 
 
 def test_table_with_an_ideal_run_of_another_sweep_fails():
@@ -709,3 +709,277 @@ def test_net_loads_without_a_netlist_fail(tmp_path, monkeypatch):
     wiring_stub(monkeypatch, {})
     with pytest.raises(BenchError, match="names no netlist that exists"):
         compare.block_loads([{"typ": {"cell": "ph_divider_static", "netlist": str(tmp_path / "gone.spice")}}])
+
+
+# result pages written again from stored runs
+
+def stored_sweep(tmp_path, commits=("abc1234", "abc1234"), title=None):
+    """A sweep of two corners stored as main stores it, and the results it was made from."""
+    import json
+    from dataclasses import asdict
+    results = {corner: {"sweep": rate.sweep(window(low, high), GRID), "reference": None}
+               for corner, low, high in (("typ", 3e9, 45e9), ("slow", 2e9, 30.87e9))}
+    record = {corner: {"sweep": asdict(result["sweep"]), "reference": None, "commit": made_at}
+              for (corner, result), made_at in zip(results.items(), commits)}
+    if title:
+        record = {corner: entry | {"title": title} for corner, entry in record.items()}
+    path = tmp_path / "rates.json"
+    path.write_text(json.dumps(record))
+    return path, results
+
+
+def test_rates_carry_two_decimals():
+    print("rates of 0.3088, 83.0 and 100.32 GHz as the pages show them")
+    assert [rate.ghz(value) for value in (0.308787e9, 82.9977e9, 100.3201e9)] == ["0.31 GHz", "83.00 GHz", "100.32 GHz"]
+    assert rate.describe(None, "highest", [1e9, 128e9]) == "none from 1.00 to 128.00 GHz (the grid's ends)"
+
+
+def test_passing_rule_takes_the_swing_from_the_bench(monkeypatch):
+    print("the sine's peak-to-peak at A read from benches/divider.py")
+    assert "with a 400 mV peak-to-peak sine at A." in rate.passing_rule()
+    monkeypatch.setattr(divider, "SWING_PP", 0.5)
+    assert "with a 500 mV peak-to-peak sine at A." in rate.passing_rule()
+
+
+@pytest.mark.parametrize("made, expected", [(("abc1234", "abc1234"), "abc1234"),
+                                            (("abc1234", "def5678"), "abc1234 and def5678"),
+                                            (("def5678", "abc1234"), "abc1234 and def5678")])
+def test_commits_of_stored_runs(made, expected):
+    print(f"corners stored at commits {made}")
+    assert rate.commits({"commit": made_at} for made_at in made) == expected
+
+
+@pytest.mark.parametrize("entries", [[{"commit": "abc1234"}, {}], [{"commit": ""}], [], ["abc1234"]])
+def test_stored_run_without_a_commit_fails(entries):
+    print(f"corners stored as {entries}")
+    with pytest.raises(BenchError, match="records no commit"):
+        rate.commits(entries)
+
+
+def test_command_is_quoted_as_the_makefile_writes_it():
+    print("the command of an HLO sweep with a title of several words")
+    assert (rate.command_line("study.rate", ["--name", "hlo_code6", "--title", "HLO divider rates at code 6"])
+            == "python3 -m study.rate --name hlo_code6 --title 'HLO divider rates at code 6'")
+
+
+def test_page_written_again_equals_the_page_of_the_run(tmp_path):
+    print("a stored sweep written again, against the page written from the sweep in memory")
+    path, results = stored_sweep(tmp_path)
+    rate.report(results, "python3 -m study.rate", tmp_path / "run", rate.TITLE, "rates", GRID, "abc1234")
+    page = rate.render(path, tmp_path / "again", "python3 -m study.rate")
+    assert page.read_text() == (tmp_path / "run/rates.md").read_text()
+    assert (tmp_path / "again/rates.png").stat().st_size > 0
+
+
+def test_page_written_again_opens_with_the_result(tmp_path):
+    print("the page of a stored sweep of typ and slow")
+    path, _ = stored_sweep(tmp_path, title="HLO divider rates at code 6")
+    text = rate.render(path, tmp_path, "python3 -m study.rate --render rates.json").read_text()
+    print(text)
+    lines = text.splitlines()
+    assert lines[0] == "# HLO divider rates at code 6"
+    assert lines[2] == "The highest rate is 44.77 GHz at typ and 30.81 GHz at slow."
+    assert "| typ | not run | not run | not run | 3.00 GHz | 44.77 GHz | none |" in lines
+    assert text.count("The sweep ran at commit abc1234.") == 1 and "Written by" not in text
+    assert text.endswith("```\npython3 -m study.rate --render rates.json\n```\n")
+
+
+def test_page_of_runs_at_two_commits_names_both(tmp_path):
+    print("a stored sweep whose corners ran at two commits")
+    path, _ = stored_sweep(tmp_path, ("def5678", "abc1234"))
+    assert "The sweep ran at commit abc1234 and def5678." in rate.render(path, tmp_path, "command").read_text()
+
+
+def test_page_of_a_sweep_where_no_rate_passes(tmp_path):
+    print("the opening sentence where one corner divides at no rate")
+    results = {"typ": {"sweep": rate.sweep(window(3e9, 45e9), GRID), "reference": None},
+               "slow": {"sweep": rate.sweep(window(1e15, 2e15), GRID), "reference": None}}
+    assert rate.highest_rates(results) == "The highest rate is 44.77 GHz at typ. No rate passes at slow."
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda record: record["typ"]["sweep"].pop("points"), "typ holds no whole sweep"),
+    (lambda record: record["slow"].pop("commit"), "records no commit"),
+    (lambda record: record["slow"]["sweep"].update(grid=[1e9, 2e9]), "2 grids, not one"),
+    (lambda record: record.clear(), "holds no corner"),
+])
+def test_garbled_stored_sweep_fails(tmp_path, change, reason):
+    print(f"a stored sweep that fails with {reason!r}")
+    import json
+    path, _ = stored_sweep(tmp_path)
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(BenchError, match=reason):
+        rate.render(path, tmp_path, "command")
+
+
+def test_render_of_a_missing_sweep_fails(tmp_path, capsys):
+    print("writing the page of a sweep that was never stored")
+    assert rate.main(["--render", str(tmp_path / "rates.json"), "--out", str(tmp_path)]) == 1
+    assert "no sweep at" in capsys.readouterr().err
+
+
+def test_sweep_without_its_simulation_folder_is_refused():
+    print("a sweep asked for without --sim")
+    with pytest.raises(SystemExit):
+        rate.main(["--corners", "typ"])
+
+
+# pages of both dividers and of both extractions
+
+def highest_entry(value):
+    return {"sweep": {"highest": None if value is None else {"rate": value, "beyond_grid": False}}}
+
+
+@pytest.mark.parametrize("rates, best, codes", [
+    ({"1111": 80e9, "1000": 90e9}, 90e9, [6]),
+    ({"1111": 90e9, "1000": 80e9}, 90e9, [12]),
+    ({"1111": 61.6e9, "1000": 61.6e9, "0101": None}, 61.6e9, [12, 6]),
+    ({"1111": None, "0101": None}, None, []),
+])
+def test_fastest_code_at_a_corner(rates, best, codes):
+    print(f"highest rates {rates} at slow")
+    found, reached = compare.fastest({sel: {"slow": highest_entry(value)} for sel, value in rates.items()}, "slow")
+    assert (found.rate if found else None) == best and reached == codes
+
+
+def test_headline_gives_both_dividers_at_each_corner():
+    print("the opening sentence of the divider page at one corner")
+    static = {"slow": highest_entry(65.048e9)}
+    hlos = {"1111": {"slow": highest_entry(61.619e9)}, "1000": {"slow": highest_entry(61.619e9)},
+            "0101": {"slow": highest_entry(None)}}
+    assert compare.headline(static, hlos) == ("At slow the highest rate is 65.05 GHz for the static divider and "
+                                              "61.62 GHz at codes 12 and 6 for the HLO divider.")
+    assert "and none at any code for the HLO divider." in compare.headline(static, {"0101": {"slow": highest_entry(None)}})
+
+
+@pytest.mark.parametrize("hlo, expected", [("abc1234", "Both sweeps ran at commit abc1234"),
+                                           ("def5678", "The static divider's sweep ran at commit abc1234, "
+                                                       "and the HLO divider's at commit def5678")])
+def test_sweeps_named_by_their_commits(hlo, expected):
+    print(f"static sweeps at abc1234 and HLO sweeps at {hlo}")
+    assert compare.sweeps_ran({"static": "abc1234", "hlo": hlo}) == expected
+
+
+def test_divider_page_names_each_run_once(tmp_path):
+    print("the divider page of one static and one HLO sweep")
+    static = {"typ": table_entry("ph_divider_static", None)}
+    hlos = {"1000": {"typ": table_entry("ph_divider_hlo", "1000", highest=5.5e10)}}
+    hold_log(tmp_path, "typ", HOLD_LOG)
+    hold = {"typ": compare.hold_figures(tmp_path, "typ")}
+    loads = (("clk",), {"ph_divider_static": {"clk": 21.5}})
+    made_by = {"static": "abc1234", "hlo": "abc1234", "ideal": "def5678", "hold": "0123abc"}
+    compare.report(static, hlos, hold, ["typ"], tmp_path / "out", "python3 -m study.compare --static s.json", made_by, loads)
+    text = (tmp_path / "out/divider_rate.md").read_text()
+    print(text)
+    assert text.splitlines()[2] == ("At typ the highest rate is 50.00 GHz for the static divider and 55.00 GHz at "
+                                    "code 6 for the HLO divider.")
+    assert text.count("abc1234") == 1 and "Both sweeps ran at commit abc1234," in text
+    assert "These runs were made at commit def5678." in text and "from bench hold at commit 0123abc" in text
+    assert "with a 400 mV peak-to-peak sine at A." in text and "make study" not in text
+    assert text.endswith("```\npython3 -m study.compare --static s.json\n```\n")
+    assert (tmp_path / "out/divider_rate.png").stat().st_size > 0
+
+
+def hold_run(folder, age):
+    """A hold run whose logs are age seconds old."""
+    import os
+    import time
+    hold_log(folder, "typ", HOLD_LOG)
+    log = folder / "spec/hold/typ/command.log"
+    os.utime(log, (time.time() - age, time.time() - age))
+    return log.stat().st_mtime
+
+
+def record_at(folder, text, when):
+    import os
+    record = folder / compare.HOLD_RECORD
+    record.write_text(text)
+    os.utime(record, (when, when))
+
+
+@pytest.mark.parametrize("offset", [0, 10])
+def test_hold_commit_read_from_its_record(tmp_path, offset):
+    print(f"a hold run whose record is {offset} s newer than its logs")
+    made = hold_run(tmp_path, 1000)
+    record_at(tmp_path, "9944bba\n", made + offset)
+    assert compare.hold_commit(tmp_path) == "9944bba"
+
+
+@pytest.mark.parametrize("record, offset, reason", [("9944bba\n", -1, "older than the hold run"),
+                                                    (None, 0, "is missing"), ("\n", 1, "names no commit")])
+def test_hold_commit_without_a_current_record_fails(tmp_path, record, offset, reason):
+    print(f"a hold run whose record fails with {reason!r}")
+    made = hold_run(tmp_path, 1000)
+    if record is not None:
+        record_at(tmp_path, record, made + offset)
+    with pytest.raises(BenchError, match=reason):
+        compare.hold_commit(tmp_path)
+
+
+def test_hold_commit_without_a_run_fails(tmp_path):
+    print("a record with no hold run beside it")
+    record_at(tmp_path, "9944bba\n", 0)
+    with pytest.raises(BenchError, match="no hold run"):
+        compare.hold_commit(tmp_path)
+
+
+STORED_FIGURES = {"signoff": {"rl": 104.2715, "device": 100.16, "wiring": 4.1115, "c": 13.53785, "net": "sq"},
+                  "klayout-pex": {"rl": 100.16, "device": 100.16, "wiring": 0.0, "c": 12.36538, "net": "_55"},
+                  "commit": "cc7f556"}
+
+
+def test_extraction_page_opens_with_the_rates():
+    print("the page of both extractions, the klayout-pex sweep beyond its grid")
+    from study import extractions
+    lines = extractions.page(STORED_FIGURES, {"signoff": (89.5347e9, False, "2a85c1b"), "klayout-pex": (128e9, True, "2a85c1b")},
+                             "python3 -m study.extractions --render")
+    print("\n".join(lines))
+    assert lines[2] == ("At typ_3p30V_27C the highest rate is above 128.00 GHz (the grid's end) with the klayout-pex "
+                        "netlist and 89.53 GHz with the signoff netlist (+43.0 %).")
+    assert "| highest rate (GHz) | 89.53 | above 128.00 (the grid's end) | +43.0 % |" in lines
+    assert "| of which wiring in series (ohm) | 4.112 | 0.000 | -100.0 % |" in lines
+    text = "\n".join(lines)
+    assert "Both sweeps ran at commit 2a85c1b, and RL and the capacitance were measured at commit cc7f556." in text
+    assert lines[-3] == "python3 -m study.extractions --render" and lines[-1] == ""
+
+
+def test_extraction_page_of_sweeps_at_two_commits():
+    print("the signoff and klayout-pex sweeps at different commits")
+    from study import extractions
+    lines = extractions.page(STORED_FIGURES, {"signoff": (90e9, False, "abc1234"), "klayout-pex": (90e9, False, "def5678")}, "c")
+    assert "The signoff sweep ran at commit abc1234 and the klayout-pex sweep at commit def5678," in "\n".join(lines)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no measured figures"),
+    ("{signoff", "holds no figures"),
+    ('{"signoff": {}, "klayout-pex": {}, "commit": "cc7f556"}', "holds no figures"),
+    ("commit", "holds no figures"),
+])
+def test_garbled_stored_figures_fail(tmp_path, text, reason):
+    print(f"stored figures that fail with {reason!r}")
+    import json
+    from study import extractions
+    path = tmp_path / "static_pex.json"
+    if text == "commit":
+        text = json.dumps(STORED_FIGURES | {"commit": ""})
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(extractions.pex.PexError, match=reason):
+        extractions.load_figures(path)
+
+
+def test_extraction_page_written_again_from_stored_figures(tmp_path):
+    print("writing the page of both extractions from stored figures and sweeps")
+    import json
+    from study import extractions
+    (tmp_path / "figures.json").write_text(json.dumps(STORED_FIGURES))
+    sweeps = [write_sweep(tmp_path / f"{name}.json", {"rate": value, "beyond_grid": False})
+              for name, value in (("signoff", 89.53e9), ("pex", 91.99e9))]
+    argv = ["--render", "--figures", str(tmp_path / "figures.json"), "--signoff-sweep", str(sweeps[0]),
+            "--pex-sweep", str(sweeps[1]), "--out", str(tmp_path / "static_pex.md")]
+    assert extractions.main(argv) == 0
+    text = (tmp_path / "static_pex.md").read_text()
+    assert "| highest rate (GHz) | 89.53 | 91.99 | +2.7 % |" in text and "measured at commit cc7f556" in text

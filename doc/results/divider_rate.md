@@ -1,21 +1,23 @@
 # Static and HLO divider rates
 
-Written by `make study`. The static divider's sweep ran at commit 2a85c1b, and the HLO divider's at commit 2a85c1b, both on the same ph_ecl_clock_buffer and with the same edge count: exactly 32 rising edges of Y - Y_N (+50 mV after -50 mV) in 64 input cycles after 16 of settling, a 400 mV peak-to-peak sine at A, each boundary bisected to 1 %. Swing, core current and delay are read at 10 GHz. The core current is the emitter current of both read tails and, in the HLO divider, of both sinks at the operating point. The gain column is the highest rate per mA of core current over the static divider's at that corner, which sets both dividers to equal core current on the assumption that the rate scales with it.
-
-The ideal-clock column is the highest rate bisected again with the clock buffer's two output followers and their pull-downs taken out of the block, and clk and clk_n driven through 10 ohm by sines in antiphase between the settled levels that the buffer delivers at 10 GHz at that corner. Its bracket runs from the buffered highest rate, which must pass, up to a factor of 2 above it.
-
-The reference letter's static divider used transistors of the clock pair's size throughout, while its HLO divider had read and latch pairs of half that size. Here the read and latch pairs of both latches are sized alike (Nx = 1), so the comparison holds the sizing fixed.
+At typ_3p30V_27C the highest rate is 89.53 GHz for the static divider and 90.02 GHz at code 6 for the HLO divider. At slow_3p135V_125C the highest rate is 65.05 GHz for the static divider and 61.62 GHz at codes 12 and 6 for the HLO divider.
 
 | divider | corner | Ilatch / Iread | swing of Y (mV) | core current (mA) | A falling to output (ps) | lowest rate | highest rate | highest rate, ideal clock | gain at equal core current |
 |---|---|---|---|---|---|---|---|---|---|
-| static | typ_3p30V_27C | 1.00 | 270.8 | 5.57 | 18.6 | 0.3088 GHz | 89.53 GHz | 100.3 GHz |  |
-| HLO, code 12 | typ_3p30V_27C | 1.00 | 280.3 | 11.18 | 19.5 | below 1 GHz (the grid's end) | 83.45 GHz | 96.06 GHz | 0.46 |
-| HLO, code 6 | typ_3p30V_27C | 0.50 | 169.8 | 8.57 | 18.2 | below 1 GHz (the grid's end) | 90.02 GHz | 95.03 GHz | 0.65 |
-| HLO, code 4 | typ_3p30V_27C | 0.33 | 133.9 | 7.59 | 17.4 | below 1 GHz (the grid's end) | 83 GHz | 83.45 GHz | 0.68 |
-| static | slow_3p135V_125C | 1.00 | 273.0 | 5.54 | 25.1 | 0.5165 GHz | 65.05 GHz | 73.28 GHz |  |
-| HLO, code 12 | slow_3p135V_125C | 1.00 | 274.0 | 10.94 | 26.3 | below 1 GHz (the grid's end) | 61.62 GHz | 70.17 GHz | 0.48 |
-| HLO, code 6 | slow_3p135V_125C | 0.50 | 126.6 | 8.46 | 24.2 | 1.067 GHz | 61.62 GHz | 64.7 GHz | 0.62 |
-| HLO, code 4 | slow_3p135V_125C | 0.33 | 96.9 | 7.51 | 22.1 | none from 1 to 128 GHz (the grid's ends) | none from 1 to 128 GHz (the grid's ends) | none (no buffered rate to start from) | none |
+| static | typ_3p30V_27C | 1.00 | 270.8 | 5.57 | 18.6 | 0.31 GHz | 89.53 GHz | 100.32 GHz |  |
+| HLO, code 12 | typ_3p30V_27C | 1.00 | 280.3 | 11.18 | 19.5 | below 1.00 GHz (the grid's end) | 83.45 GHz | 96.06 GHz | 0.46 |
+| HLO, code 6 | typ_3p30V_27C | 0.50 | 169.8 | 8.57 | 18.2 | below 1.00 GHz (the grid's end) | 90.02 GHz | 95.03 GHz | 0.65 |
+| HLO, code 4 | typ_3p30V_27C | 0.33 | 133.9 | 7.59 | 17.4 | below 1.00 GHz (the grid's end) | 83.00 GHz | 83.45 GHz | 0.68 |
+| static | slow_3p135V_125C | 1.00 | 273.0 | 5.54 | 25.1 | 0.52 GHz | 65.05 GHz | 73.28 GHz |  |
+| HLO, code 12 | slow_3p135V_125C | 1.00 | 274.0 | 10.94 | 26.3 | below 1.00 GHz (the grid's end) | 61.62 GHz | 70.17 GHz | 0.48 |
+| HLO, code 6 | slow_3p135V_125C | 0.50 | 126.6 | 8.46 | 24.2 | 1.07 GHz | 61.62 GHz | 64.70 GHz | 0.62 |
+| HLO, code 4 | slow_3p135V_125C | 0.33 | 96.9 | 7.51 | 22.1 | none from 1.00 to 128.00 GHz (the grid's ends) | none from 1.00 to 128.00 GHz (the grid's ends) | none (no buffered rate to start from) | none |
+
+Both sweeps ran at commit 2a85c1b, on the same ph_ecl_clock_buffer and with the same edge count. A rate passes when exactly 32 rising edges of Y - Y_N (+50 mV after -50 mV) fall in 64 input cycles after 16 of settling, with a 400 mV peak-to-peak sine at A. Each boundary is bisected to 1 %, and swing, core current and delay are read at 10 GHz. The core current is the emitter current of both read tails and, in the HLO divider, of both sinks at the operating point. The gain column is the highest rate per mA of core current over the static divider's at that corner, which sets both dividers to equal core current on the assumption that the rate scales with it.
+
+The ideal-clock column is the highest rate bisected again with the clock buffer's two output followers and their pull-downs taken out of the block, and clk and clk_n driven through 10 ohm by sines in antiphase between the settled levels that the buffer delivers at 10 GHz at that corner. Its bracket runs from the buffered highest rate, which must pass, up to a factor of 2 above it. These runs were made at commit cc7f556.
+
+The reference letter's static divider used transistors of the clock pair's size throughout, while its HLO divider had read and latch pairs of half that size. Here the read and latch pairs of both latches are sized alike (Nx = 1), so the comparison holds the sizing fixed.
 
 The wiring load of each block's clock nets and of its master's (MQ) and slave's (SQ) outputs, from the netlist that its sweeps ran on:
 
@@ -46,3 +48,9 @@ A code holds where its nominal latch current reaches the edge. Codes 12, 6 and 4
 At typ_3p30V_27C, code 4 holds from rest but not after the stressed write.
 
 ![highest rate against Ilatch / Iread](divider_rate.png)
+
+This page and divider_rate.png are generated from the stored runs by the command below.
+
+```
+python3 -m study.compare --static build/study/rate/static_rate.json --hlo build/study/hlo_code12/hlo_code12.json --hlo build/study/hlo_code6/hlo_code6.json --hlo build/study/hlo_code4/hlo_code4.json --ideal build/study/rate/static_rate_ideal.json --ideal build/study/hlo_code12/hlo_code12_ideal.json --ideal build/study/hlo_code6/hlo_code6_ideal.json --ideal build/study/hlo_code4/hlo_code4_ideal.json --hold build/study/hold --corners typ_3p30V_27C slow_3p135V_125C fast_3p465V_m40C
+```
