@@ -17,7 +17,7 @@ Both sweeps ran at commit 2a85c1b, on the same ph_ecl_clock_buffer and with the 
 
 The ideal-clock column is the highest rate bisected again with the clock buffer's two output followers and their pull-downs taken out of the block, and clk and clk_n driven through 10 ohm by sines in antiphase between the settled levels that the buffer delivers at 10 GHz at that corner. Its bracket runs from the buffered highest rate, which must pass, up to a factor of 2 above it. These runs were made at commit cc7f556.
 
-The reference letter's static divider used transistors of the clock pair's size throughout, while its HLO divider had read and latch pairs of half that size. Here the read and latch pairs of both latches are sized alike (Nx = 1), so the comparison holds the sizing fixed.
+In 11.8 GHz GaInP/GaAs HBT dynamic frequency divider using HLO-FF technique (Microwave and Optical Technology Letters 50, 2008, section 3) the static divider used transistors of the clock pair's size throughout, while the HLO divider had read and latch pairs of half that size. Here the read and latch pairs of both latches are sized alike (Nx = 1), so the comparison holds the sizing fixed.
 
 The wiring load of each block's clock nets and of its master's (MQ) and slave's (SQ) outputs, from the netlist that its sweeps ran on:
 
