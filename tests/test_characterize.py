@@ -228,6 +228,22 @@ def test_corner_with_no_model_section_fails_with_one_line_and_no_liberty(tmp_pat
     assert not list((project / "out").glob("*.lib"))
 
 
+@pytest.mark.parametrize("inside", [True, False])
+def test_liberty_written_inside_or_outside_the_project(tmp_path, capsys, monkeypatch, inside):
+    (tmp_path / "project").mkdir()
+    project = bad_project(tmp_path / "project")
+    out = project / "out" if inside else tmp_path / "elsewhere"
+    print(f"writing Liberty to {out}")
+    monkeypatch.setattr(characterize, "characterise", lambda runner, settings, corners, work, jobs:
+                        ({corner.name: {} for corner in corners}, {}))
+    monkeypatch.setattr(libwrite, "library", lambda settings, corner, cells: f"library ({corner.name}) {{ }}\n")
+    code = characterize.main(["--root", str(project), "--out", str(out), "--work", "work", "--corner", "typ_3p30V_27C"])
+    printed = capsys.readouterr().out
+    assert code == 0
+    assert (out / "ph_ecl_typ_3p30V_27C.lib").read_text() == "library (typ_3p30V_27C) { }\n"
+    assert f"wrote {'out/' if inside else str(out) + '/'}ph_ecl_typ_3p30V_27C.lib" in printed
+
+
 def test_ngspice_stopping_early_fails_with_the_missing_run(tmp_path):
     class Stopping:
         count = 0
