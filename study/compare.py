@@ -35,7 +35,9 @@ def load_ideal(path):
     for corner, result in found.items():
         if not isinstance(result, dict) or "buffered" not in result or "cell" not in result:
             raise BenchError(f"{path}: {corner} has no ideal-clock highest rate")
-        if not result.get("highest") and not (result.get("highest", 0) is None and result["buffered"] is None):
+        # a corner whose sweep found no highest rate has no ideal-clock run, and says so by two nulls
+        nothing_to_start = result["buffered"] is None and "highest" in result and result["highest"] is None
+        if not result.get("highest") and not nothing_to_start:
             raise BenchError(f"{path}: {corner} has no ideal-clock highest rate")
     keys = {(result["cell"], result.get("sel")) for result in found.values()}
     if len(keys) != 1:

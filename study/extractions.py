@@ -65,25 +65,8 @@ def measure(args):
     return figures
 
 
-def load_figures(path):
-    """The figures that measure stored, with the commit they were measured at."""
-    path = Path(path)
-    if not path.is_file():
-        raise pex.PexError(f"no measured figures at {path}: run python3 -m study.extractions first")
-    try:
-        stored = json.loads(path.read_text())
-        for source in ("signoff", "klayout-pex"):
-            if set(stored[source]) != {"rl", "device", "wiring", "c", "net"}:
-                raise KeyError(source)
-        if not stored["commit"]:
-            raise KeyError("commit")
-    except (json.JSONDecodeError, KeyError, TypeError):
-        raise pex.PexError(f"{path} holds no figures of both netlists and their commit") from None
-    return stored
-
-
-def page(stored, rates, command):
-    """The comparison as Markdown lines."""
+def page(figures, made_at, rates, command):
+    """The comparison as Markdown lines, RL and the capacitance measured at commit made_at."""
     def rate_text(found):
         value, beyond, _ = found
         return f"above {value / 1e9:.2f} (the grid's end)" if beyond else f"{value / 1e9:.2f}"
@@ -91,7 +74,7 @@ def page(stored, rates, command):
     def rate_words(found):
         return rate.describe(rate.Boundary(found[0], beyond_grid=found[1]), "highest")
 
-    old, new = stored["signoff"], stored["klayout-pex"]
+    old, new = figures["signoff"], figures["klayout-pex"]
     first_rate, second_rate = rates["signoff"][0], rates["klayout-pex"][0]
     made = {source: found[2] for source, found in rates.items()}
     sweeps = (f"Both sweeps ran at commit {made['signoff']}" if made["signoff"] == made["klayout-pex"]
@@ -107,7 +90,7 @@ def page(stored, rates, command):
         lines.append(f"| {label} | {first:.3f} | {second:.3f} | {change} |")
     lines += [f"| highest rate (GHz) | {rate_text(rates['signoff'])} | {rate_text(rates['klayout-pex'])} | "
               f"{difference(first_rate, second_rate)} |", "",
-              f"{sweeps}, and RL and the capacitance were measured at commit {stored['commit']}. The signoff netlist is "
+              f"{sweeps}, and RL and the capacitance were measured at commit {made_at}. The signoff netlist is "
               "Magic's RC extraction that `signoff extract` writes. The klayout-pex netlist comes from its 2.5D engine in "
               "capacitance mode, because its resistance pass has no model of the npn13G2 emitter window, so it holds no "
               f"wiring resistance. SQ, the slave's Q output, is the base of the output follower into Y (named {old['net']} "
@@ -115,7 +98,7 @@ def page(stored, rates, command):
               f"sim run that the sweep used. The highest rate is the rate sweep's upper boundary, bisected to "
               f"{rate.TOLERANCE * 100:g} %, with the klayout-pex netlist swapped in for the divider and everything else "
               "unchanged."]
-    return lines + rate.generated_by(command)
+    return lines + rate.generated_by(command, source="the stored sweeps and its own runs of each rppd")
 
 
 def main(argv=None):
@@ -127,29 +110,17 @@ def main(argv=None):
     parser.add_argument("--pex-netlist", default=f"build/pex/{CELL}.spice")
     parser.add_argument("--out", default="doc/results/static_pex.md")
     parser.add_argument("--sim", default="build/study/sim", help="--out folder of the signoff sim run that the sweep used")
-    parser.add_argument("--figures", default="build/study/pex/static_pex.json",
-                        help="where the measured figures of both netlists are stored with their commit")
-    parser.add_argument("--render", action="store_true",
-                        help="write the page again from the stored figures and sweeps, simulating nothing")
     args = parser.parse_args(argv)
-    command = rate.command_line("study.extractions", argv)
-    try:
-        # measure both netlists and store the figures with their commit
-        if not args.render:
-            # ngspice finds the kit's compiled models through the start-up file that signoff wrote
-            os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
-            made_at = rate.commit()
-            figures = measure(args)
-            Path(args.figures).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.figures).write_text(json.dumps(figures | {"commit": made_at, "command": command}, indent=1))
-            print(f"wrote {args.figures}")
 
-        # write the page from what was stored
-        stored = load_figures(args.figures)
+    # ngspice finds the kit's compiled models through the start-up file that signoff wrote
+    os.environ["SPICE_USERINIT_DIR"] = str(Path(args.sim, "spice").resolve())
+    made_at = rate.commit()
+    try:
+        figures = measure(args)
         rates = {"signoff": highest(args.signoff_sweep), "klayout-pex": highest(args.pex_sweep)}
     except (pex.PexError, BenchError, OSError) as error:
         return rate.failure("extractions", error)
-    lines = page(stored, rates, command)
+    lines = page(figures, made_at, rates, rate.command_line("study.extractions", argv))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))

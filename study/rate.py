@@ -554,9 +554,9 @@ def highest_rates(results):
     return " ".join(sentences)
 
 
-def generated_by(command, image=None):
+def generated_by(command, image=None, source="the stored runs"):
     page = f"This page and {image} are" if image else "This page is"
-    return ["", f"{page} generated from the stored runs by the command below.", "", "```", command, "```", ""]
+    return ["", f"{page} generated from {source} by the command below.", "", "```", command, "```", ""]
 
 
 def report(results, command, out, title, name, grid, made_at):

@@ -39,7 +39,7 @@ def test_imports_follow_the_structure(package):
 
 
 def test_no_module_edits_sys_path():
-    # The layout's drawing helper adds the kit's PCell folder, which lies outside the project.
+    # The drawing helper puts the kit's PCell folder under PDK_ROOT on the path, so that the kit's PCells load.
     kit_path = ROOT / "layout" / "draw.py"
     for path in sorted([*ROOT.glob("*/*.py"), *ROOT.glob("tests/*.py")]):
         if path.parts[len(ROOT.parts)] == "build" or path == kit_path:

@@ -926,15 +926,14 @@ def test_hold_commit_without_a_run_fails(tmp_path):
 
 
 STORED_FIGURES = {"signoff": {"rl": 104.2715, "device": 100.16, "wiring": 4.1115, "c": 13.53785, "net": "sq"},
-                  "klayout-pex": {"rl": 100.16, "device": 100.16, "wiring": 0.0, "c": 12.36538, "net": "_55"},
-                  "commit": "cc7f556"}
+                  "klayout-pex": {"rl": 100.16, "device": 100.16, "wiring": 0.0, "c": 12.36538, "net": "_55"}}
 
 
 def test_extraction_page_opens_with_the_rates():
     print("the page of both extractions, the klayout-pex sweep beyond its grid")
     from study import extractions
-    lines = extractions.page(STORED_FIGURES, {"signoff": (89.5347e9, False, "2a85c1b"), "klayout-pex": (128e9, True, "2a85c1b")},
-                             "python3 -m study.extractions --render")
+    lines = extractions.page(STORED_FIGURES, "cc7f556", {"signoff": (89.5347e9, False, "2a85c1b"), "klayout-pex": (128e9, True, "2a85c1b")},
+                             "python3 -m study.extractions")
     print("\n".join(lines))
     assert lines[2] == ("At typ_3p30V_27C the highest rate is above 128.00 GHz (the grid's end) with the klayout-pex "
                         "netlist and 89.53 GHz with the signoff netlist (+43.0 %).")
@@ -942,44 +941,11 @@ def test_extraction_page_opens_with_the_rates():
     assert "| of which wiring in series (ohm) | 4.112 | 0.000 | -100.0 % |" in lines
     text = "\n".join(lines)
     assert "Both sweeps ran at commit 2a85c1b, and RL and the capacitance were measured at commit cc7f556." in text
-    assert lines[-3] == "python3 -m study.extractions --render" and lines[-1] == ""
+    assert lines[-3] == "python3 -m study.extractions" and lines[-1] == ""
 
 
 def test_extraction_page_of_sweeps_at_two_commits():
     print("the signoff and klayout-pex sweeps at different commits")
     from study import extractions
-    lines = extractions.page(STORED_FIGURES, {"signoff": (90e9, False, "abc1234"), "klayout-pex": (90e9, False, "def5678")}, "c")
+    lines = extractions.page(STORED_FIGURES, "cc7f556", {"signoff": (90e9, False, "abc1234"), "klayout-pex": (90e9, False, "def5678")}, "c")
     assert "The signoff sweep ran at commit abc1234 and the klayout-pex sweep at commit def5678," in "\n".join(lines)
-
-
-@pytest.mark.parametrize("text, reason", [
-    (None, "no measured figures"),
-    ("{signoff", "holds no figures"),
-    ('{"signoff": {}, "klayout-pex": {}, "commit": "cc7f556"}', "holds no figures"),
-    ("commit", "holds no figures"),
-])
-def test_garbled_stored_figures_fail(tmp_path, text, reason):
-    print(f"stored figures that fail with {reason!r}")
-    import json
-    from study import extractions
-    path = tmp_path / "static_pex.json"
-    if text == "commit":
-        text = json.dumps(STORED_FIGURES | {"commit": ""})
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(extractions.pex.PexError, match=reason):
-        extractions.load_figures(path)
-
-
-def test_extraction_page_written_again_from_stored_figures(tmp_path):
-    print("writing the page of both extractions from stored figures and sweeps")
-    import json
-    from study import extractions
-    (tmp_path / "figures.json").write_text(json.dumps(STORED_FIGURES))
-    sweeps = [write_sweep(tmp_path / f"{name}.json", {"rate": value, "beyond_grid": False})
-              for name, value in (("signoff", 89.53e9), ("pex", 91.99e9))]
-    argv = ["--render", "--figures", str(tmp_path / "figures.json"), "--signoff-sweep", str(sweeps[0]),
-            "--pex-sweep", str(sweeps[1]), "--out", str(tmp_path / "static_pex.md")]
-    assert extractions.main(argv) == 0
-    text = (tmp_path / "static_pex.md").read_text()
-    assert "| highest rate (GHz) | 89.53 | 91.99 | +2.7 % |" in text and "measured at commit cc7f556" in text
