@@ -51,8 +51,8 @@ def sweep_deck(conditions):
     return "\n".join(lines) + "\n"
 
 
-def small_signal_gain(wave):
-    """Steepest slope of the DC transfer, the small-signal gain where the output crosses."""
+def dc_gain(wave):
+    """DC gain, the steepest slope of the DC transfer where the output crosses."""
     slopes = [(v2 - v1) / (x2 - x1) for x1, x2, v1, v2 in zip(wave.times, wave.times[1:], wave.values, wave.values[1:])
               if x2 > x1]
     if not slopes:
@@ -110,7 +110,7 @@ def main():
         rising, falling, top, bottom = transitions(divider.read_waveform(folder / "clock.txt", stop), start, stop)
         spice.run(sweep_deck(conditions), folder, "gain")
         vref = conditions["vdd"] - divider.VREF_DROP
-        gain = small_signal_gain(divider.read_waveform(folder / "gain.txt", vref + SWEEP_SPAN))
+        gain = dc_gain(divider.read_waveform(folder / "gain.txt", vref + SWEEP_SPAN))
         worst = max(rising + falling)
         hand = hand_transition(top - bottom, gain)
     except BenchError as error:
@@ -118,7 +118,7 @@ def main():
 
     print(f"  clock {bottom * 1e3:.1f} to {top * 1e3:.1f} mV; rising {max(rising) * 1e12:.2f} ps, "
           f"falling {max(falling) * 1e12:.2f} ps (20 to 80 %)")
-    print(f"  small-signal gain {gain:.2f}; hand 0.6 x {(top - bottom) * 1e3:.0f} mV / ({gain:.2f} x "
+    print(f"  DC gain {gain:.2f}; hand 0.6 x {(top - bottom) * 1e3:.0f} mV / ({gain:.2f} x "
           f"{2 * math.pi * RATE * divider.SWING_PP / 2 * 1e-9:.3f} mV/ps) = {hand * 1e12:.2f} ps")
     spice.figure("transition_ps", worst * 1e12)
     spice.figure("transition_hand_ratio", worst / hand)

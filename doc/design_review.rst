@@ -196,7 +196,7 @@ findings did not hold and are listed after the table, so that they are not raise
        held at 30 ps or less at 1 GHz.
      - Bench ``clock`` drives ph_ecl_clock_buffer, loaded by a divider's two static latches, with a
        400 mV peak-to-peak sine at 1 GHz. Row clock_transition holds its slowest 20 to 80 % transition
-       at 30 ps or less, and row clock_transition_hand sets it against the small-signal gain and the
+       at 30 ps or less, and row clock_transition_hand sets it against the DC gain and the
        sine's slope (the clock table of the README, Clock buffer and static divider). Bench ``edges``
        counts exactly 32 rising edges of ph_divider_static at 1 GHz at all three corners (row static_low_rate). The HLO divider's row waits for that block
        (``ecl:spec:hlo_low_rate``).
@@ -476,6 +476,12 @@ waits for the upset bench.
        a wiring resistor and one to the partner, and the larger of two unequal ratios in both orders.
        Row wiring_second holds the static block's CLK within 0.1 % of an AC run of its wiring with
        CLK_N driven in opposite phase.
+   * - R39
+     - Four statements claimed more than the design gives.
+     - low
+     - The tail current's lowest value, the stressed write's clock phase, the clock buffer's gain and the HLO
+       chain rows were reworded. The circuit is unchanged.
+     - The README and signoff/pending.
 
 The cause of R33 was run apart on the extracted ph_divider_hlo of commit 0cc4448, with its sinks'
 48 sg13_lv_nmos fingers of 4 um, by rewriting copies of the netlist in a probe that is not committed.

@@ -285,10 +285,10 @@ def test_hand_transition_without_gain_fails():
 def test_gain_is_the_steepest_slope():
     print("gain of a transfer with slopes 2, 10 and 3")
     wave = divider.Waveform([0.0, 0.01, 0.02, 0.03], [0.0, 0.02, 0.12, 0.15])
-    assert clock.small_signal_gain(wave) == pytest.approx(10)
+    assert clock.dc_gain(wave) == pytest.approx(10)
 
 
 def test_gain_of_an_inverting_transfer_fails():
     print("a transfer that falls")
     with pytest.raises(BenchError, match="does not rise"):
-        clock.small_signal_gain(divider.Waveform([0.0, 0.01], [0.1, 0.0]))
+        clock.dc_gain(divider.Waveform([0.0, 0.01], [0.1, 0.0]))
