@@ -482,6 +482,14 @@ waits for the upset bench.
      - The tail current's lowest value, the stressed write's clock phase, the clock buffer's gain and the HLO
        chain rows were reworded. The circuit is unchanged.
      - The README and signoff/pending.
+   * - R40
+     - Wide Metal2 lines stood 0.21 to 0.23 um apart, under M2.e, in ph_ecl_latch_sink and ph_ecl_clock_buffer
+       and so in both dividers, and signoff's DRC did not show it.
+     - high
+     - The sink's drain bars stand 0.24 um apart and the clock buffer's emitter band 0.24 um above the tail
+       emitter plate.
+     - ``layout/wide_space.py`` measures M1.e, M1.f, Mn.e and Mn.f between any two lines, and pytest runs
+       it on every cell (README, Layout).
 
 The cause of R33 was run apart on the extracted ph_divider_hlo of commit 0cc4448, with its sinks'
 48 sg13_lv_nmos fingers of 4 um, by rewriting copies of the netlist in a probe that is not committed.

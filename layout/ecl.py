@@ -29,12 +29,13 @@ SINK_EMITTER_OHM = 22.0
 SINK_SIZING = [(2, 3, []), (3, 6, []), (0, 4, [2]), (1, 8, [3])]
 
 # the sink's rows: the top of its switch taps, the gate join below the switches, the resistors' tops under the
-# npn13G2, the emitter bus under the resistors and the drain bars over them, and the resistor columns
+# npn13G2, the emitter bus under the resistors and the drain bars over them, and the resistor columns. The drain bars
+# are 0.4 um wide and their via pads wider, so they stand 0.24 um apart (M2.e).
 SINK_TAP_TOP = 0.87
 SINK_GATE_JOIN = 0.42
 SINK_RESISTOR_TOP = 10.4
 SINK_EMITTER_BUS = 5.2
-SINK_DRAIN_BARS = [11.05, 11.66, 12.27, 12.88]
+SINK_DRAIN_BARS = [10.96, 11.6, 12.24, 12.88]
 # where a block taps the sink's base bar from below, and the rows of Via1 into each switch's drains
 SINK_BASE_TAP = (4.32, 12.9)
 SINK_DRAIN_VIAS = 4
@@ -770,9 +771,10 @@ def _gain_stage(cell, x0, names, load, emitter, emitters=6):
 
     # join both emitters over the tail collector
     left, tail, right = pins[names["left"]["input"]], pins[names["tail"]], pins[names["right"]["input"]]
-    # The band is kept 0.21 um clear of the tail emitter plate and made wide, because its resistance degenerates the pair.
+    # The band is made wide, because its resistance degenerates the pair, and so it is kept 0.24 um clear of the
+    # tail emitter plate (M2.e).
     y_band = snap(ROW_LOW + 1.24)
-    band_bottom, band_top = snap(tail["e"].top + 0.23), snap(y_band + 0.46)
+    band_bottom, band_top = snap(tail["e"].top + 0.24), snap(y_band + 0.46)
     cell.via(1, Latch.centre(tail["c"]), y_band, columns=4)
     cell.box("Metal2", snap(left["e"].right - 0.8), band_bottom, snap(right["e"].left + 0.8), band_top)
     cell.box("Metal2", snap(left["e"].right - 0.8), left["e"].top - 0.2, left["e"].right, band_top)

@@ -180,8 +180,8 @@ MACRO ph_divider_hlo
       RECT 82.800 1.540 83.100 17.540 ;
       RECT 85.720 1.540 86.020 13.540 ;
       RECT 88.130 1.540 88.430 17.540 ;
-      RECT 90.540 1.540 90.840 11.250 ;
-      RECT 289.800 1.540 290.100 11.250 ;
+      RECT 90.540 1.540 90.840 11.160 ;
+      RECT 289.800 1.540 290.100 11.160 ;
       RECT 292.210 1.540 292.510 17.540 ;
       RECT 294.620 1.540 294.920 13.540 ;
       RECT 297.540 1.540 297.840 17.540 ;
@@ -397,23 +397,23 @@ MACRO ph_divider_hlo
       RECT 257.445 10.460 258.245 15.900 ;
       RECT 275.195 10.460 275.995 18.300 ;
       RECT 92.870 10.530 95.830 12.880 ;
-      RECT 96.690 10.530 98.150 12.270 ;
-      RECT 99.010 10.530 99.970 11.810 ;
-      RECT 100.830 10.530 101.290 11.200 ;
-      RECT 279.350 10.530 279.810 11.200 ;
-      RECT 280.670 10.530 281.630 11.810 ;
-      RECT 282.490 10.530 283.950 12.270 ;
+      RECT 96.690 10.530 98.150 12.240 ;
+      RECT 99.010 10.530 99.970 11.750 ;
+      RECT 100.830 10.530 101.290 11.110 ;
+      RECT 279.350 10.530 279.810 11.110 ;
+      RECT 280.670 10.530 281.630 11.750 ;
+      RECT 282.490 10.530 283.950 12.240 ;
       RECT 284.810 10.530 287.770 12.880 ;
       RECT 186.025 10.610 187.875 10.850 ;
       RECT 192.725 10.610 194.575 10.850 ;
       RECT 186.550 10.850 187.350 18.300 ;
       RECT 193.250 10.850 194.050 18.300 ;
-      RECT 100.860 11.200 101.260 11.550 ;
-      RECT 279.380 11.200 279.780 11.550 ;
-      RECT 99.140 11.810 99.840 12.160 ;
-      RECT 280.800 11.810 281.500 12.160 ;
-      RECT 96.865 12.270 97.975 12.470 ;
-      RECT 282.665 12.270 283.775 12.470 ;
+      RECT 100.860 11.110 101.260 11.460 ;
+      RECT 279.380 11.110 279.780 11.460 ;
+      RECT 99.140 11.750 99.840 12.100 ;
+      RECT 280.800 11.750 281.500 12.100 ;
+      RECT 96.865 12.240 97.975 12.440 ;
+      RECT 282.665 12.240 283.775 12.440 ;
       RECT 97.240 12.700 97.640 13.460 ;
       RECT 283.000 12.700 283.400 13.460 ;
       RECT 92.975 12.880 95.725 13.080 ;
@@ -577,14 +577,14 @@ MACRO ph_divider_hlo
       RECT 279.330 4.800 287.790 5.600 ;
       RECT 186.370 5.160 187.070 5.560 ;
       RECT 193.570 5.160 194.270 5.560 ;
-      RECT 12.785 5.370 13.585 5.600 ;
+      RECT 12.785 5.370 13.585 5.610 ;
       RECT 27.345 5.370 28.145 6.300 ;
-      RECT 53.235 5.370 54.035 5.600 ;
+      RECT 53.235 5.370 54.035 5.610 ;
       RECT 67.795 5.370 68.595 6.300 ;
       RECT 186.420 5.560 187.020 6.200 ;
       RECT 193.620 5.560 194.220 6.200 ;
-      RECT 12.785 5.600 27.345 6.300 ;
-      RECT 53.235 5.600 67.795 6.300 ;
+      RECT 12.785 5.610 27.345 6.300 ;
+      RECT 53.235 5.610 67.795 6.300 ;
       RECT 3.715 5.640 7.520 6.040 ;
       RECT 33.410 5.640 37.215 6.040 ;
       RECT 44.165 5.640 45.765 14.115 ;
@@ -650,24 +650,24 @@ MACRO ph_divider_hlo
       RECT 56.940 9.580 57.215 10.280 ;
       RECT 64.705 9.580 64.980 10.280 ;
       RECT 69.795 9.580 70.495 10.280 ;
-      RECT 90.490 9.730 90.890 11.250 ;
-      RECT 289.750 9.730 290.150 11.250 ;
-      RECT 88.080 10.340 88.480 11.860 ;
-      RECT 292.160 10.340 292.560 11.860 ;
-      RECT 90.890 10.850 100.860 11.250 ;
-      RECT 100.860 10.850 101.260 11.550 ;
-      RECT 279.380 10.850 279.780 11.550 ;
-      RECT 279.780 10.850 289.750 11.250 ;
-      RECT 85.670 10.950 86.070 12.470 ;
-      RECT 294.570 10.950 294.970 12.470 ;
-      RECT 88.480 11.460 99.140 11.860 ;
-      RECT 99.140 11.460 99.840 12.160 ;
-      RECT 280.800 11.460 281.500 12.160 ;
-      RECT 281.500 11.460 292.160 11.860 ;
+      RECT 90.490 9.640 90.890 11.160 ;
+      RECT 289.750 9.640 290.150 11.160 ;
+      RECT 88.080 10.280 88.480 11.800 ;
+      RECT 292.160 10.280 292.560 11.800 ;
+      RECT 90.890 10.760 100.860 11.160 ;
+      RECT 100.860 10.760 101.260 11.460 ;
+      RECT 279.380 10.760 279.780 11.460 ;
+      RECT 279.780 10.760 289.750 11.160 ;
+      RECT 85.670 10.920 86.070 12.440 ;
+      RECT 294.570 10.920 294.970 12.440 ;
+      RECT 88.480 11.400 99.140 11.800 ;
+      RECT 99.140 11.400 99.840 12.100 ;
+      RECT 280.800 11.400 281.500 12.100 ;
+      RECT 281.500 11.400 292.160 11.800 ;
       RECT 81.730 11.560 83.150 13.080 ;
       RECT 297.490 11.560 298.910 13.080 ;
-      RECT 86.070 12.070 97.975 12.470 ;
-      RECT 282.665 12.070 294.570 12.470 ;
+      RECT 86.070 12.040 97.975 12.440 ;
+      RECT 282.665 12.040 294.570 12.440 ;
       RECT 83.150 12.680 95.725 13.080 ;
       RECT 284.915 12.680 297.490 13.080 ;
       RECT 97.240 12.700 97.640 13.100 ;

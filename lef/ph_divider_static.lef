@@ -381,14 +381,14 @@ MACRO ph_divider_static
       RECT 158.890 4.770 167.690 5.170 ;
       RECT 137.890 5.160 138.590 5.560 ;
       RECT 145.090 5.160 145.790 5.560 ;
-      RECT 12.785 5.370 13.585 5.600 ;
+      RECT 12.785 5.370 13.585 5.610 ;
       RECT 27.345 5.370 28.145 6.300 ;
-      RECT 53.235 5.370 54.035 5.600 ;
+      RECT 53.235 5.370 54.035 5.610 ;
       RECT 67.795 5.370 68.595 6.300 ;
       RECT 137.940 5.560 138.540 6.200 ;
       RECT 145.140 5.560 145.740 6.200 ;
-      RECT 12.785 5.600 27.345 6.300 ;
-      RECT 53.235 5.600 67.795 6.300 ;
+      RECT 12.785 5.610 27.345 6.300 ;
+      RECT 53.235 5.610 67.795 6.300 ;
       RECT 3.715 5.640 7.520 6.040 ;
       RECT 33.410 5.640 37.215 6.040 ;
       RECT 44.165 5.640 45.765 14.115 ;

@@ -213,12 +213,12 @@ MACRO ph_ecl_clock_buffer
       RECT 43.115 3.815 54.215 5.370 ;
       RECT 59.065 3.815 62.765 5.370 ;
       RECT 67.615 3.815 78.715 5.370 ;
-      RECT 12.785 5.370 13.585 5.600 ;
+      RECT 12.785 5.370 13.585 5.610 ;
       RECT 27.345 5.370 28.145 6.300 ;
-      RECT 53.235 5.370 54.035 5.600 ;
+      RECT 53.235 5.370 54.035 5.610 ;
       RECT 67.795 5.370 68.595 6.300 ;
-      RECT 12.785 5.600 27.345 6.300 ;
-      RECT 53.235 5.600 67.795 6.300 ;
+      RECT 12.785 5.610 27.345 6.300 ;
+      RECT 53.235 5.610 67.795 6.300 ;
       RECT 3.715 5.640 7.520 6.040 ;
       RECT 33.410 5.640 37.215 6.040 ;
       RECT 44.165 5.640 45.765 14.115 ;

@@ -84,7 +84,7 @@ MACRO ph_ecl_latch_sink
       RECT 12.170 1.000 12.470 2.500 ;
       RECT 14.580 1.000 14.880 3.300 ;
       RECT 17.500 1.000 17.800 4.100 ;
-      RECT 10.920 1.540 11.220 11.250 ;
+      RECT 10.920 1.540 11.220 11.160 ;
       RECT 13.330 1.540 13.630 17.540 ;
       RECT 15.740 1.540 16.040 13.540 ;
       RECT 18.660 1.540 18.960 17.540 ;
@@ -101,13 +101,13 @@ MACRO ph_ecl_latch_sink
       RECT 1.790 5.200 2.750 6.730 ;
       RECT 3.610 5.200 5.070 5.960 ;
       RECT 5.930 5.200 8.890 6.230 ;
-      RECT 0.470 10.530 0.930 11.200 ;
-      RECT 1.790 10.530 2.750 11.810 ;
-      RECT 3.610 10.530 5.070 12.270 ;
+      RECT 0.470 10.530 0.930 11.110 ;
+      RECT 1.790 10.530 2.750 11.750 ;
+      RECT 3.610 10.530 5.070 12.240 ;
       RECT 5.930 10.530 8.890 12.880 ;
-      RECT 0.500 11.200 0.900 11.550 ;
-      RECT 1.920 11.810 2.620 12.160 ;
-      RECT 3.785 12.270 4.895 12.470 ;
+      RECT 0.500 11.110 0.900 11.460 ;
+      RECT 1.920 11.750 2.620 12.100 ;
+      RECT 3.785 12.240 4.895 12.440 ;
       RECT 6.035 12.880 8.785 13.080 ;
       RECT 2.615 13.460 4.080 13.700 ;
       RECT 4.560 13.460 6.415 13.700 ;
@@ -121,15 +121,15 @@ MACRO ph_ecl_latch_sink
       RECT 0.720 3.300 14.930 3.700 ;
       RECT 0.720 4.100 17.850 4.500 ;
       RECT 0.450 4.800 8.910 5.600 ;
-      RECT 10.870 9.730 11.270 11.250 ;
-      RECT 13.280 10.340 13.680 11.860 ;
-      RECT 0.500 10.850 0.900 11.550 ;
-      RECT 0.900 10.850 10.870 11.250 ;
-      RECT 15.690 10.950 16.090 12.470 ;
-      RECT 1.920 11.460 2.620 12.160 ;
-      RECT 2.620 11.460 13.280 11.860 ;
+      RECT 10.870 9.640 11.270 11.160 ;
+      RECT 13.280 10.280 13.680 11.800 ;
+      RECT 0.500 10.760 0.900 11.460 ;
+      RECT 0.900 10.760 10.870 11.160 ;
+      RECT 15.690 10.920 16.090 12.440 ;
+      RECT 1.920 11.400 2.620 12.100 ;
+      RECT 2.620 11.400 13.280 11.800 ;
       RECT 18.610 11.560 20.030 13.080 ;
-      RECT 3.785 12.070 15.690 12.470 ;
+      RECT 3.785 12.040 15.690 12.440 ;
       RECT 6.035 12.680 18.610 13.080 ;
       RECT 2.665 13.935 6.365 15.490 ;
       RECT 0.000 17.700 20.160 18.900 ;

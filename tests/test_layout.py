@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import blocks, draw, ecl
+from layout import blocks, draw, ecl, wide_space
 
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -203,6 +203,14 @@ def test_divider_top_vias_stand_apart(built, cell):
         print(f"{rail}: {len(found)} TopVia1 groups")
         assert len(found) >= 20
     assert all((cuts & db.Region(group)).count() == blocks.TOP_VIA_GROUP for group in groups)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_wide_lines_keep_their_space(built, cell):
+    # signoff's DRC deck misses two wide lines closer than M1.e, M1.f, Mn.e or Mn.f, so they are measured here
+    found = wide_space.check_gds(built / "gds" / f"{cell}.gds", wide_space.kit_rules())
+    print(f"{cell}: {len(found)} wide-line spacing violations")
+    assert found == []
 
 
 def test_sink_weights_agree_with_the_benches():

@@ -81,6 +81,14 @@ bottom, so latches and buffers abut into dividers with their rails joined. Pins 
 in x. The LEF files in `lef/` are written by the generator in `layout/` and committed. signoff checks
 that they equal a fresh build.
 
+signoff's DRC runs the kit's KLayout deck, which measures the wide-line spacing rules (M1.e, M1.f, Mn.e
+and Mn.f) from the wide part of a line to the other shapes of the layer. It reports a wide line beside a
+narrower one, but not two wide lines closer than the rule. The check in `layout/wide_space.py`
+measures these rules between any two facing edges of which one is on a wide part, with the kit's values,
+and pytest runs it on every cell. You can run it on a build as well:
+
+    python3 -m layout.wide_space build/gds/*.gds
+
 ## Liberty and Verilog models
 
     make characterise   # build/lib/ph_ecl_*.lib from the extracted netlists
