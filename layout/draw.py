@@ -10,6 +10,7 @@ DBU = 0.001
 GRID = 0.005
 PIN_PITCH = 0.48
 HEIGHT = 18.90
+KIT_KLAYOUT = Path("ihp-sg13g2/libs.tech/klayout")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0),
@@ -46,7 +47,7 @@ def pad_size(count):
 def load_pdk():
     """The SG13_dev PCell library, registered once."""
     root = os.environ.get("PDK_ROOT", "")
-    klayout_dir = Path(root, "ihp-sg13g2/libs.tech/klayout")
+    klayout_dir = Path(root, KIT_KLAYOUT)
     if not root or not (klayout_dir / "python/sg13g2_pycell_lib").is_dir():
         raise LayoutError(f"no IHP SG13G2 kit under PDK_ROOT={root or '(unset)'}")
     for folder in (klayout_dir / "python", klayout_dir / "python/pycell4klayout-api/source/python"):

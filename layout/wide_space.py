@@ -8,12 +8,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout.draw import LAYERS, METALS
+from layout.draw import KIT_KLAYOUT, LAYERS, METALS
 
 # The kit's deck measures M1.e, M1.f, Mn.e and Mn.f from the wide part of a line to the other shapes of the layer,
 # and reports nothing where both lines are wide. These rules are measured here between any two facing edges, of
 # which at least one is on a wide part.
 LETTERS = ("e", "f")
+TECH_VALUES = KIT_KLAYOUT / "python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 
 
 class WideSpaceError(Exception):
@@ -25,7 +26,7 @@ def kit_rules(pdk_root=None):
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise WideSpaceError("PDK_ROOT is not set")
-    path = Path(root, "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+    path = Path(root, TECH_VALUES)
     try:
         values = json.loads(path.read_text())["drc_rules"]
     except (OSError, ValueError, KeyError, TypeError) as error:

@@ -172,10 +172,10 @@ def test_missing_kit_fails(tmp_path):
 
 
 def test_kit_values_without_a_rule_fail(tmp_path):
-    source = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+    source = Path(os.environ["PDK_ROOT"], wide_space.TECH_VALUES)
     values = json.loads(source.read_text())
     del values["drc_rules"]["Mn_e_cr"]
-    copy = tmp_path / "nokit/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+    copy = tmp_path / "nokit" / wide_space.TECH_VALUES
     copy.parent.mkdir(parents=True)
     copy.write_text(json.dumps(values))
     with pytest.raises(wide_space.WideSpaceError, match="Mn_e_cr"):
